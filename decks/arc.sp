@@ -1,0 +1,35 @@
+* iris-pincap energy-method deck: {cell} {pins}, corner {corner}, {variant} netlist
+* Each point drives one input pin up and down through linear ramps, with the
+* other inputs at a side state, and reads the charge each edge draws.
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temp}
+
+* supplies
+Vvpwr VPWR 0 {vdd}
+Vvpb VPB 0 {vdd}
+Vvgnd VGND 0 0
+Vvnb VNB 0 0
+
+* inputs: levels are set point by point with alter
+{sources}
+
+* loads: values are set point by point with alter
+{loads}
+{fixtures}
+Xdut {ports} {subckt}
+
+* Integrate each source current on a 1 F capacitor so that the charge comes from
+* the simulator's own integration, not from the saved time points. Start them at
+* zero with .ic: a resistor to ground would hold the leakage current times its
+* value, and that offset swamps femtocoulombs in double precision.
+{integrators}
+Fsupply 0 nsupply Vvpwr 1
+Csupply nsupply 0 1
+.ic {initial}
+
+.control
+set num_threads=1
+{points}
+.endc
+.end

@@ -1,0 +1,1 @@
+"""iris-pincap: pin capacitance of interface cells."""

@@ -1,0 +1,320 @@
+"""Cells, side states and arcs."""
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import PREFIX, KitError
+
+CELLS = Path("cells.toml")
+EDGES = ("rise", "fall")
+
+
+# Liberty boolean functions
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def _tokens(text):
+    tokens = []
+    for name, constant, symbol in _TOKEN.findall(text):
+        if name:
+            tokens.append(("name", name))
+        elif constant:
+            tokens.append(("const", int(constant)))
+        elif symbol.strip():
+            tokens.append(("op", symbol))
+    return tokens
+
+
+class Function:
+    """A Liberty function, such as "(!A0&!S) | (!A1&S)"."""
+
+    def __init__(self, text):
+        self.text = text
+        self._tokens = _tokens(text)
+        self._position = 0
+        self._tree = self._or()
+        if self._position != len(self._tokens):
+            raise KitError(f"can't read function '{text}'")
+
+    def _peek(self):
+        return self._tokens[self._position] if self._position < len(self._tokens) else (None, None)
+
+    def _take(self):
+        token = self._peek()
+        self._position += 1
+        return token
+
+    def _or(self):
+        terms = [self._xor()]
+        while self._peek() in (("op", "|"), ("op", "+")):
+            self._take()
+            terms.append(self._xor())
+        return ("or", terms) if len(terms) > 1 else terms[0]
+
+    def _xor(self):
+        terms = [self._and()]
+        while self._peek() == ("op", "^"):
+            self._take()
+            terms.append(self._and())
+        return ("xor", terms) if len(terms) > 1 else terms[0]
+
+    def _and(self):
+        terms = [self._not()]
+        while True:
+            kind, value = self._peek()
+            if (kind, value) in (("op", "&"), ("op", "*")):
+                self._take()
+                terms.append(self._not())
+            elif kind in ("name", "const") or (kind, value) in (("op", "("), ("op", "!")):
+                terms.append(self._not())
+            else:
+                break
+        return ("and", terms) if len(terms) > 1 else terms[0]
+
+    def _not(self):
+        if self._peek() == ("op", "!"):
+            self._take()
+            node = ("not", self._not())
+        else:
+            node = self._atom()
+        while self._peek() == ("op", "'"):
+            self._take()
+            node = ("not", node)
+        return node
+
+    def _atom(self):
+        kind, value = self._take()
+        if kind == "name":
+            return ("name", value)
+        if kind == "const":
+            return ("const", value)
+        if (kind, value) == ("op", "("):
+            node = self._or()
+            if self._take() != ("op", ")"):
+                raise KitError(f"can't read function '{self.text}': unbalanced parenthesis")
+            return node
+        raise KitError(f"can't read function '{self.text}'")
+
+    def names(self):
+        """Return the pin names the function reads."""
+        return sorted({value for kind, value in self._tokens if kind == "name"})
+
+    def __call__(self, levels):
+        return _evaluate(self._tree, levels, self.text)
+
+
+def _evaluate(node, levels, text):
+    kind, value = node
+    if kind == "const":
+        return value
+    if kind == "name":
+        if value not in levels:
+            raise KitError(f"function '{text}' reads {value}, which has no level")
+        return levels[value]
+    if kind == "not":
+        return 1 - _evaluate(value, levels, text)
+    results = [_evaluate(term, levels, text) for term in value]
+    if kind == "and":
+        return int(all(results))
+    if kind == "or":
+        return int(any(results))
+    return sum(results) % 2
+
+
+# Side states
+
+
+@dataclass(frozen=True)
+class State:
+    """Levels of the other inputs, and a flop's stored state."""
+
+    levels: tuple
+    stored: int | None = None
+
+    @property
+    def label(self):
+        words = [f"{name}={level}" for name, level in self.levels]
+        if self.stored is not None:
+            words.append(f"Q={self.stored}")
+        return " ".join(words) if words else "-"
+
+    def as_dict(self):
+        return dict(self.levels)
+
+
+def parse_state(label):
+    """Read a state label such as "A1=0 S=1" or "D=0 CLK=1 Q=1"."""
+    levels = []
+    stored = None
+    if label.strip() == "-":
+        return State(())
+    for word in label.split():
+        name, _, level = word.partition("=")
+        if level not in ("0", "1"):
+            raise KitError(f"can't read state '{label}'")
+        if name == "Q":
+            stored = int(level)
+        else:
+            levels.append((name, int(level)))
+    return State(tuple(levels), stored)
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    settle_ns: float
+    settle_kohm: float
+    unseen: list
+    functions: dict = field(default_factory=dict)
+    three_state: dict = field(default_factory=dict)
+    clock: str | None = None
+    next_state: Function | None = None
+    preamble_ns: float = 0.0
+    load_levels: dict = field(default_factory=dict)
+    pull: dict | None = None
+
+    @property
+    def full_name(self):
+        return PREFIX + self.name
+
+    @property
+    def sequential(self):
+        return self.next_state is not None
+
+    def check_pin(self, pin):
+        """Fail on a pin that is not an input of the cell."""
+        if pin not in self.inputs:
+            raise KitError(f"pin '{pin}' is not an input of {self.name}; inputs: {', '.join(self.inputs)}")
+
+    def states(self, pin):
+        """List every side state of a pin."""
+        self.check_pin(pin)
+        others = [name for name in self.inputs if name != pin and name != self.clock]
+        if self.sequential and pin != self.clock:
+            others.append(self.clock)
+        stored_levels = (0, 1) if self.sequential else (None,)
+        found = []
+        for stored in stored_levels:
+            for vector in itertools.product((0, 1), repeat=len(others)):
+                found.append(State(tuple(zip(others, vector)), stored))
+        return found
+
+    def outputs_at(self, levels, stored):
+        """Return each output's level (0, 1 or 'z') for input levels and a stored state."""
+        values = dict(levels)
+        if self.sequential:
+            values["IQ"] = stored
+            values["IQ_N"] = 1 - stored
+        result = {}
+        for output in self.outputs:
+            enable = self.three_state.get(output)
+            if enable is not None and enable(values):
+                result[output] = "z"
+            else:
+                result[output] = self.functions[output](values)
+        return result
+
+    def window(self, state, pin, edge):
+        """Return the stored state and output levels before and after one edge.
+
+        The pin starts low: the rise window comes first, then the fall window.
+        """
+        low = dict(state.levels) | {pin: 0}
+        high = dict(state.levels) | {pin: 1}
+        stored = state.stored
+        if self.sequential and pin == self.clock:
+            low[self.clock] = 0
+            high[self.clock] = 1
+        before_levels, after_levels = (low, high) if edge == "rise" else (high, low)
+        stored_before = stored
+        if self.sequential and pin == self.clock:
+            captured = self.next_state(low)
+            stored_before = stored if edge == "rise" else captured
+        stored_after = stored_before
+        if self.sequential and pin == self.clock and edge == "rise":
+            stored_after = self.next_state(before_levels)
+        before = self.outputs_at(before_levels, stored_before)
+        after = self.outputs_at(after_levels, stored_after)
+        return before, after
+
+    def events(self, state, pin, edge):
+        """Return the output events of one edge: output -> rise, fall, enable or disable."""
+        before, after = self.window(state, pin, edge)
+        found = {}
+        for output in self.outputs:
+            old, new = before[output], after[output]
+            if old == new:
+                continue
+            if old == "z":
+                found[output] = "enable"
+            elif new == "z":
+                found[output] = "disable"
+            else:
+                found[output] = "rise" if new == 1 else "fall"
+        return found
+
+    def is_arc(self, state, pin, edge):
+        return bool(self.events(state, pin, edge))
+
+
+def load_cells(summary, path=CELLS):
+    """Read cells.toml and join it with the kit Liberty's functions."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    data = tomllib.loads(path.read_text())
+    cells = {}
+    for entry in data.get("cell", []):
+        name = entry["name"]
+        if name not in summary["cells"]:
+            raise KitError(f"cell '{name}' is not in the kit summary")
+        pins = summary["cells"][name]["pins"]
+        for pin in entry["inputs"] + entry["outputs"]:
+            if pin not in pins:
+                raise KitError(f"pin '{pin}' is not in the kit cell {name}")
+        cell = Cell(
+            name=name,
+            inputs=list(entry["inputs"]),
+            outputs=list(entry["outputs"]),
+            settle_ns=float(entry["settle_ns"]),
+            settle_kohm=float(entry["settle_kohm"]),
+            unseen=[tuple(point) for point in entry.get("unseen", [])],
+            clock=entry.get("clock"),
+            preamble_ns=float(entry.get("preamble_ns", 0.0)),
+            load_levels=dict(entry.get("load_levels", {})),
+            pull=entry.get("pull"),
+        )
+        for output in cell.outputs:
+            function = pins[output].get("function")
+            if function is None:
+                raise KitError(f"kit gives no function for {name} {output}")
+            cell.functions[output] = Function(function)
+            if "three_state" in pins[output]:
+                cell.three_state[output] = Function(pins[output]["three_state"])
+        ff = summary["cells"][name].get("ff")
+        if ff:
+            if not cell.clock:
+                raise KitError(f"{name} is a flop but cells.toml names no clock")
+            if ff["clocked_on"].strip("() ") != cell.clock:
+                raise KitError(f"{name} clocked on {ff['clocked_on']}, not {cell.clock}")
+            cell.next_state = Function(ff["next_state"])
+        cells[name] = cell
+    return cells
+
+
+def settle_factors(path=CELLS):
+    """Read the corner factors of the window formula."""
+    data = tomllib.loads(Path(path).read_text())
+    return {name: float(value) for name, value in data["settle"].items()}
+
+
+def cell_names(path=CELLS):
+    """List the cells of cells.toml, in order, without reading the kit."""
+    data = tomllib.loads(Path(path).read_text())
+    return [entry["name"] for entry in data.get("cell", [])]

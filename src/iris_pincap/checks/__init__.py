@@ -1,0 +1,1 @@
+"""Checks of the written models, independent of the code that makes them."""

@@ -1,0 +1,86 @@
+"""Limits, written figures and bounds shared by the checks."""
+
+import json
+import math
+import os
+import tomllib
+from pathlib import Path
+
+from ..decks import DeckError
+
+ACCURACY = Path("spec/accuracy.toml")
+FARADS = {"ff": 1e-15, "pf": 1e-12}
+
+
+class CheckError(DeckError):
+    """A check that can't run or whose input is wrong."""
+
+
+def limits(section, path=ACCURACY):
+    """Read one section of the specification's accuracy limits."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    data = tomllib.loads(path.read_text())
+    if section not in data:
+        raise CheckError(f"{path} has no [{section}]")
+    return data[section]
+
+
+def bound(direct, rel, abs_ff):
+    """Return the allowed error at a direct value: rel of it or abs_ff, whichever is larger."""
+    return max(rel * abs(direct), abs_ff)
+
+
+def compare(value, direct, rel, abs_ff):
+    """Return the error, the bound and whether the value is within it."""
+    if not (math.isfinite(value) and math.isfinite(direct)):
+        raise CheckError(f"can't compare {value} with {direct}")
+    error = value - direct
+    allowed = bound(direct, rel, abs_ff)
+    return error, allowed, abs(error) <= allowed
+
+
+def read_written(path, cell_name, prefix="sky130_fd_sc_hd__"):
+    """Read the capacitance figures of one cell from a written Liberty file, in fF."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"written Liberty {path} is missing")
+    library = parse_liberty(path.read_text())
+    unit = library["capacitive_load_unit"]
+    if unit is None:
+        raise CheckError(f"{path} has no capacitive_load_unit")
+    name = str(getattr(unit[1], "value", unit[1])).lower()
+    if name not in FARADS:
+        raise CheckError(f"{path}: unknown capacitance unit {name}")
+    to_ff = float(unit[0]) * FARADS[name] / FARADS["ff"]
+    group = library.get_group("cell", prefix + cell_name)
+    if group is None:
+        raise CheckError(f"{path} holds no cell {prefix + cell_name}")
+    figures = {}
+    for pin in group.get_groups("pin"):
+        if str(getattr(pin["direction"], "value", pin["direction"])) != "input":
+            continue
+        entry = {}
+        for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if pin[attribute] is None:
+                raise CheckError(f"{path}: {cell_name} {pin.args[0]} has no {attribute}")
+            entry[attribute] = float(pin[attribute]) * to_ff
+        for attribute in ("rise_capacitance_range", "fall_capacitance_range"):
+            value = pin[attribute]
+            if value is None or len(value) != 2:
+                raise CheckError(f"{path}: {cell_name} {pin.args[0]} has no {attribute}")
+            entry[attribute] = [float(value[0]) * to_ff, float(value[1]) * to_ff]
+        figures[str(getattr(pin.args[0], "value", pin.args[0]))] = entry
+    return figures
+
+
+def write_json(path, payload):
+    """Write a JSON result atomically."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(payload, indent=1))
+    temporary.replace(path)

@@ -1,0 +1,133 @@
+"""Unseen-point check of pin models."""
+
+import csv
+import json
+import statistics
+from pathlib import Path
+
+from .. import runner
+from ..cells import EDGES, load_cells
+from ..decks import Point, grid, make_deck, reference, rows_of
+from ..kit import kit_library
+from ..cells import cell_names
+from ..table import Table
+from .common import CheckError, compare, limits, read_written, write_json
+
+WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
+
+
+def check_points(cell, slews, loads):
+    """Fail on an unseen point that is on the grid in either axis or outside it."""
+    if not cell.unseen:
+        raise CheckError(f"{cell.name} lists no unseen points in cells.toml")
+    for slew, load in cell.unseen:
+        if any(abs(slew - value) <= 1e-9 * value for value in slews):
+            raise CheckError(f"{cell.name} unseen slew {slew} ns is on the grid")
+        if any(abs(load - value) <= 1e-9 * value for value in loads):
+            raise CheckError(f"{cell.name} unseen load {load} pF is on the grid")
+        if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
+            raise CheckError(f"{cell.name} unseen point ({slew} ns, {load} pF) is outside the grid")
+    if not any(slews[-2] < slew for slew, _ in cell.unseen):
+        raise CheckError(f"{cell.name} has no unseen point in the last slew interval")
+    if not any(loads[-2] < load for _, load in cell.unseen):
+        raise CheckError(f"{cell.name} has no unseen point in the last load interval")
+
+
+def model_value(model, pin, state, edge, window, slew, load):
+    """Read the model of one pin, state and edge at a point."""
+    try:
+        data = model["pins"][pin]["states"][state]["tables"][edge][window]
+    except KeyError:
+        raise CheckError(f"model has no {window} table for {pin} {state} {edge}") from None
+    return Table.from_dict(data)(slew, load)
+
+
+def run(kit, corner, cell_name, build="build", jobs=None, log=print):
+    """Run the unseen-point check of one cell at one corner and write its verdict."""
+    bounds = limits("pin_capacitance")
+    rel, abs_ff = bounds["unseen_rel"], bounds["unseen_abs_ff"]
+    summary = kit_library(kit, corner, cell_names(), build=build)
+    cell = load_cells(summary)[cell_name]
+    model_path = Path(build) / "model" / corner.name / f"{cell.name}.json"
+    if not model_path.is_file():
+        raise CheckError(f"model {model_path} is missing")
+    model = json.loads(model_path.read_text())
+    written = read_written(Path(build) / "lib" / "cells" / corner.name / f"{cell.name}.lib", cell.name)
+    slews, loads = grid(summary, cell)
+    check_points(cell, slews, loads)
+    ref_slew, ref_load = reference(slews, loads)
+    targets = [(float(slew), float(load)) for slew, load in cell.unseen] + [(ref_slew, ref_load)]
+
+    # Render direct runs, one deck a pin
+    jobs_list = []
+    for pin in cell.inputs:
+        points = [Point(pin, state, slew, load) for state in cell.states(pin) for slew, load in targets]
+        label = f"unseen/{cell.name}/{pin}/{corner.name}"
+        deck = make_deck(kit, cell, corner, summary, "full", points, label, build)
+        jobs_list.append((deck, points))
+    log(f"unseen {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, p in jobs_list)} points")
+    results = runner.run_decks([deck for deck, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
+    rows = []
+    for (deck, points), readings in zip(jobs_list, results):
+        rows += rows_of(deck, cell, corner, "full", points, readings)
+
+    # Compare the model at every point
+    items = []
+
+    def judge(kind, pin, edge, state, slew, load, value, direct):
+        error, allowed, passed = compare(value, direct, rel, abs_ff)
+        items.append({
+            "kind": kind, "pin": pin, "edge": edge, "state": state, "slew_ns": slew, "load_pf": load,
+            "value_ff": value, "direct_ff": direct, "error_ff": error, "bound_ff": allowed,
+            "error_pct": 100.0 * error / direct, "ratio": abs(error) / allowed, "passed": passed,
+        })
+
+    for row in rows:
+        for window, column in WINDOWS.items():
+            value = model_value(model, row["pin"], row["state"], row["edge"], window, row["slew_ns"], row["load_pf"])
+            judge(f"model {window}", row["pin"], row["edge"], row["state"], row["slew_ns"], row["load_pf"],
+                  value, row[column])
+
+    # Compare the written figures at the reference point
+    for pin in cell.inputs:
+        if pin not in written:
+            raise CheckError(f"written Liberty has no figures for {cell.name} {pin}")
+        at_reference = [row for row in rows if row["pin"] == pin and row["slew_ns"] == ref_slew
+                        and row["load_pf"] == ref_load]
+        for edge in EDGES:
+            direct = {row["state"]: row["energy_charge_ff"] for row in at_reference if row["edge"] == edge}
+            arcs = [state.label for state in cell.states(pin) if cell.is_arc(state, pin, edge)]
+            basis = arcs or list(direct)
+            mean = statistics.fmean(direct[state] for state in basis)
+            judge(f"written {edge}_capacitance", pin, edge, "mean", ref_slew, ref_load,
+                  written[pin][f"{edge}_capacitance"], mean)
+            least = min(direct, key=direct.get)
+            greatest = max(direct, key=direct.get)
+            low, high = written[pin][f"{edge}_capacitance_range"]
+            judge(f"written {edge}_capacitance_range min", pin, edge, least, ref_slew, ref_load, low, direct[least])
+            judge(f"written {edge}_capacitance_range max", pin, edge, greatest, ref_slew, ref_load, high,
+                  direct[greatest])
+
+    # Write the verdict
+    worst = max(items, key=lambda item: item["ratio"])
+    failed = [item for item in items if not item["passed"]]
+    text = (f"{worst['kind']} {worst['pin']} {worst['edge']} {worst['state']} at ({worst['slew_ns']:g} ns, "
+            f"{worst['load_pf']:g} pF): {worst['value_ff']:.4f} fF vs direct {worst['direct_ff']:.4f} fF, "
+            f"{worst['error_pct']:+.2f} % ({worst['ratio']:.2f} of the bound)")
+    verdict = {
+        "cell": cell.name, "corner": corner.name, "passed": not failed, "items": len(items),
+        "failed": len(failed), "worst": text, "bound": {"rel": rel, "abs_ff": abs_ff},
+        "worst_by_pin": {
+            pin: max((item for item in items if item["pin"] == pin), key=lambda item: item["ratio"])
+            for pin in cell.inputs
+        },
+    }
+    out = Path(build) / "checks" / "unseen" / corner.name
+    write_json(out / f"{cell.name}.json", verdict)
+    with open(out / f"{cell.name}.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(items[0]))
+        writer.writeheader()
+        writer.writerows(items)
+    state = "passed" if not failed else f"MISSED ({len(failed)} of {len(items)} items)"
+    log(f"unseen {cell.name} at {corner.name}: {state}; worst {text}")
+    return verdict

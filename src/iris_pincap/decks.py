@@ -1,0 +1,448 @@
+"""Deck templates, points and their readings."""
+
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cells import EDGES, Function, settle_factors
+from .kit import KitError
+
+DECKS = Path("decks")
+LEAD_NS = 0.1
+STEP_NS = 0.025
+SETTLED = 0.001
+LOGIC = 0.1
+ROLLOFF = 1e12
+
+
+class DeckError(Exception):
+    """A deck whose run or readings can't be used."""
+
+
+@dataclass
+class Deck:
+    """A rendered deck and what it must print."""
+
+    label: str
+    text: str
+    expected: list
+    netlist: Path
+    section: str
+    plans: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient: a pin driven up and down in one side state."""
+
+    pin: str
+    state: object
+    slew: float
+    load: float
+
+    @property
+    def key(self):
+        return (self.pin, self.state.label, self.slew, self.load)
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Delay and slew thresholds of the header, as shares of vdd."""
+
+    delay_in: float
+    delay_out: float
+    slew_low: float
+    slew_high: float
+
+    @classmethod
+    def from_header(cls, header):
+        def share(name):
+            return float(header[name]) / 100.0
+
+        rise = (share("input_threshold_pct_rise"), share("output_threshold_pct_rise"),
+                share("slew_lower_threshold_pct_rise"), share("slew_upper_threshold_pct_rise"))
+        fall = (share("input_threshold_pct_fall"), share("output_threshold_pct_fall"),
+                share("slew_lower_threshold_pct_fall"), share("slew_upper_threshold_pct_fall"))
+        # Refuse unequal rise and fall thresholds: the ramp and the measures use one set.
+        if rise != fall:
+            raise KitError("the header's rise and fall thresholds differ; the decks use one set")
+        return cls(*rise)
+
+    def ramp(self, slew):
+        """Return the full 0-100 % ramp time of a slew."""
+        return slew / (self.slew_high - self.slew_low)
+
+
+@dataclass
+class Plan:
+    """Times, waveforms and expected outputs of one point."""
+
+    ramp: float
+    window: float
+    pre: float
+    start: dict
+    end: float
+    waves: dict
+    pull: tuple | None
+    expected: dict
+    events: dict
+
+
+def render(template, **fields):
+    """Fill a deck template from decks/."""
+    path = DECKS / template
+    if not path.is_file():
+        raise DeckError(f"deck template {path} is missing")
+    try:
+        return path.read_text().format(**fields)
+    except KeyError as missing:
+        raise DeckError(f"deck template {path} needs {missing}") from None
+
+
+def window_ns(cell, factor, slew_ramp, load):
+    """Return the length of one edge's window, by the formula of cells.toml."""
+    return slew_ramp + factor * (cell.settle_ns + 7.0 * cell.settle_kohm * load)
+
+
+def _wave(start_level, changes, vdd):
+    """Build PWL breakpoints from a start level and (time, level, ramp) changes."""
+    points = [(0.0, start_level * vdd)]
+    level = start_level
+    for time, new, ramp in changes:
+        if new == level:
+            continue
+        points.append((time, level * vdd))
+        points.append((time + ramp, new * vdd))
+        level = new
+    return points
+
+
+def plan(cell, point, factor, vdd, thresholds):
+    """Lay out the waveforms and windows of one point."""
+    ramp = thresholds.ramp(point.slew)
+    window = window_ns(cell, factor, ramp, point.load)
+    side = point.state.as_dict()
+    waves = {}
+    if cell.sequential:
+        # Load the stored state through D with SCE low, then set the side state.
+        phase = factor * cell.preamble_ns
+        preamble_ramp = thresholds.ramp(0.1)
+        load_at, clock_low_at, side_at = LEAD_NS, LEAD_NS + phase, LEAD_NS + 2 * phase
+        first = side_at + phase
+        stored = point.state.stored
+        for name in cell.inputs:
+            if name == cell.clock:
+                changes = [(load_at, 1, preamble_ramp)]
+                if point.pin == cell.clock or side.get(cell.clock) == 0:
+                    changes.append((clock_low_at, 0, preamble_ramp))
+                start_level = 0
+            else:
+                start_level = cell.load_levels.get(name, stored)
+                target = 0 if name == point.pin else side[name]
+                changes = [(side_at, target, preamble_ramp)]
+            waves[name] = (start_level, changes)
+        pre = phase / 2
+    else:
+        first = LEAD_NS
+        for name in cell.inputs:
+            if name != point.pin:
+                waves[name] = (side[name], [])
+        pre = first
+    second = first + window
+    end = second + window
+    base = waves.get(point.pin, (0, []))
+    waves[point.pin] = (base[0], base[1] + [(first, 1, ramp), (second, 0, ramp)])
+    pull = None
+    if cell.pull:
+        to = Function(cell.pull["to"])
+        if point.pin not in to.names():
+            pull = (cell.pull["pin"], cell.pull["kohm"], to(side))
+    expected = {}
+    events = {}
+    for edge in EDGES:
+        before, after = cell.window(point.state, point.pin, edge)
+        expected[edge] = (before, after)
+        events[edge] = cell.events(point.state, point.pin, edge)
+    return Plan(
+        ramp=ramp,
+        window=window,
+        pre=pre,
+        start={"rise": first, "fall": second},
+        end=end,
+        waves={name: _wave(level, changes, vdd) for name, (level, changes) in waves.items()},
+        pull=pull,
+        expected=expected,
+        events=events,
+    )
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def _seconds(ns):
+    return _number(ns * 1e-9)
+
+
+def source_name(pin):
+    return f"Vin_{pin}"
+
+
+def charge_node(pin):
+    return f"ncharge_{pin}"
+
+
+def render_point(index, cell, point, plan_, vdd, thresholds):
+    """Write the alter, tran, meas and echo lines of one point."""
+    lines = [f"* point {index}: {point.pin} state {point.state.label} slew {point.slew} ns load {point.load} pF"]
+    for name in cell.inputs:
+        values = " ".join(f"{_seconds(t)} {_number(v)}" for t, v in plan_.waves[name])
+        if len(plan_.waves[name]) == 1:
+            values += f" {_seconds(plan_.end * 10)} {_number(plan_.waves[name][0][1])}"
+        lines.append(f"alter @{source_name(name).lower()}[pwl] = [ {values} ]")
+    for output in cell.outputs:
+        lines.append(f"alter cload_{output.lower()} = {_number(point.load * 1e-12)}")
+    if cell.pull:
+        if plan_.pull:
+            _, kohm, level = plan_.pull
+            lines.append(f"alter rpull = {_number(kohm * 1e3)}")
+            lines.append(f"alter @vpull[pwl] = [ 0 {_number(level * vdd)} {_seconds(plan_.end * 10)} {_number(level * vdd)} ]")
+        else:
+            lines.append(f"alter rpull = {_number(ROLLOFF)}")
+    # Run a step past the last reading: a find at the very stop time fails.
+    lines.append(f"tran {_seconds(STEP_NS)} {_seconds(plan_.end + 2 * STEP_NS)} 0 {_seconds(STEP_NS)}")
+    prefix = f"p{index}_"
+    names = []
+
+    def find(name, node, time):
+        lines.append(f"meas tran {prefix}{name} find v({node}) at={_seconds(time)}")
+
+    def difference(name, node, start, stop):
+        find(name + "_a", node, start)
+        find(name + "_b", node, stop)
+        lines.append(f"let {prefix}{name} = {prefix}{name}_b - {prefix}{name}_a")
+        names.append(name)
+
+    charge = charge_node(point.pin)
+    first = plan_.start["rise"]
+    difference("q_pre", charge, first - plan_.pre, first)
+    for output in cell.outputs:
+        find(f"v_start_{output}", output, first)
+        names.append(f"v_start_{output}")
+    for edge in EDGES:
+        start = plan_.start[edge]
+        stop = start + plan_.window
+        tail = stop - plan_.window / 10
+        difference(f"q_{edge}", charge, start, stop)
+        difference(f"qe_{edge}", charge, start, start + plan_.ramp)
+        difference(f"qt_{edge}", charge, tail, stop)
+        difference(f"qs_{edge}", "nsupply", start, stop)
+        for output in cell.outputs:
+            find(f"v_{edge}_{output}", output, stop)
+            names.append(f"v_{edge}_{output}")
+            difference(f"vt_{edge}_{output}", output, tail, stop)
+        in_level = thresholds.delay_in * vdd
+        out_level = thresholds.delay_out * vdd
+        low, high = thresholds.slew_low * vdd, thresholds.slew_high * vdd
+        for output, event in plan_.events[edge].items():
+            if event not in ("rise", "fall"):
+                continue
+            delay = f"d_{edge}_{output}"
+            lines.append(
+                f"meas tran {prefix}{delay} trig v({point.pin}) val={_number(in_level)} {edge}=1 td={_seconds(start)}"
+                f" targ v({output}) val={_number(out_level)} {event}=1 td={_seconds(start)}"
+            )
+            names.append(delay)
+            slew = f"s_{edge}_{output}"
+            first_level, second_level = (low, high) if event == "rise" else (high, low)
+            lines.append(
+                f"meas tran {prefix}{slew} trig v({output}) val={_number(first_level)} {event}=1 td={_seconds(start)}"
+                f" targ v({output}) val={_number(second_level)} {event}=1 td={_seconds(start)}"
+            )
+            names.append(slew)
+    fields = " ".join(f"{name}=$&{prefix}{name}" for name in names)
+    lines.append(f'echo "point={index} {fields}"')
+    return "\n".join(lines), names
+
+
+def render_deck(cell, corner, models, included, netlist, variant, points, vdd, thresholds, factor, fixtures=""):
+    """Render one deck holding every point of a list; return its text, plans and expected names.
+
+    included is the netlist's path as the deck names it; netlist is where it is read now.
+    """
+    ports = _ports(netlist, cell.full_name)
+    sources = "\n".join(f"{source_name(name)} {name} 0 pwl(0 0 1 0)" for name in cell.inputs)
+    loads = "\n".join(f"Cload_{output} {output} 0 1f" for output in cell.outputs)
+    fixture_lines = [fixtures] if fixtures else []
+    if cell.pull:
+        fixture_lines.append(f"Rpull {cell.pull['pin']} npull {_number(ROLLOFF)}")
+        fixture_lines.append("Vpull npull 0 pwl(0 0 1 0)")
+    integrators = []
+    for name in sorted({point.pin for point in points}):
+        node = charge_node(name)
+        integrators += [f"F{node} 0 {node} {source_name(name)} 1", f"C{node} {node} 0 1"]
+    blocks = []
+    plans = []
+    expected = []
+    for index, point in enumerate(points):
+        plan_ = plan(cell, point, factor, vdd, thresholds)
+        block, names = render_point(index, cell, point, plan_, vdd, thresholds)
+        blocks.append(block)
+        plans.append(plan_)
+        expected.append(names)
+    text = render(
+        "arc.sp",
+        cell=cell.full_name,
+        pins=" ".join(sorted({point.pin for point in points})),
+        corner=corner.name,
+        variant=variant,
+        models=models,
+        section=corner.process,
+        netlist=included,
+        temp=_number(corner.temp),
+        vdd=_number(vdd),
+        sources=sources,
+        loads=loads,
+        fixtures="\n".join(fixture_lines),
+        ports=" ".join(ports),
+        subckt=cell.full_name,
+        integrators="\n".join(integrators),
+        initial=" ".join(f"v({charge_node(name)})=0" for name in sorted({point.pin for point in points})) + " v(nsupply)=0",
+        points="\n\n".join(blocks),
+    )
+    return text, plans, expected
+
+
+def _ports(netlist, name):
+    """Read the port order of a subcircuit."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise DeckError(f"netlist {path} is missing")
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            # Follow continuation lines.
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += [word for word in more[1:].split() if "=" not in word]
+            return ports
+    raise DeckError(f"{path} holds no subckt {name}")
+
+
+def _finite(values, name, where):
+    if name not in values:
+        raise DeckError(f"{where}: measure {name} is missing")
+    value = values[name]
+    if not math.isfinite(value):
+        raise DeckError(f"{where}: measure {name} is not finite")
+    return value
+
+
+def evaluate(cell, point, plan_, values, vdd, where):
+    """Turn one point's readings into a row per edge; fail where a node has not settled."""
+    rows = []
+    q_rise = _finite(values, "q_rise", where)
+    pre = _finite(values, "q_pre", where)
+    if abs(pre) > SETTLED * abs(q_rise):
+        raise DeckError(f"{where}: input still draws charge before the first edge ({pre:.3e} C)")
+    before_rise = plan_.expected["rise"][0]
+    for output in cell.outputs:
+        _check_level(cell, plan_, output, before_rise[output], _finite(values, f"v_start_{output}", where), None, vdd,
+                     f"{where} before the first edge")
+    for edge in EDGES:
+        charge = _finite(values, f"q_{edge}", where)
+        edge_charge = _finite(values, f"qe_{edge}", where)
+        tail = _finite(values, f"qt_{edge}", where)
+        supply = _finite(values, f"qs_{edge}", where)
+        if abs(tail) > SETTLED * abs(charge):
+            raise DeckError(f"{where} {edge}: input current has not settled "
+                            f"({abs(tail / charge) * 100:.3f} % of the charge in the last tenth)")
+        after = plan_.expected[edge][1]
+        for output in cell.outputs:
+            level = _finite(values, f"v_{edge}_{output}", where)
+            moved = _finite(values, f"vt_{edge}_{output}", where)
+            _check_level(cell, plan_, output, after[output], level, moved, vdd, f"{where} {edge}")
+        # Rising input: the source pushes charge in, so its current is negative.
+        sign = -1.0 if edge == "rise" else 1.0
+        row = {
+            "edge": edge,
+            "arc": bool(plan_.events[edge]),
+            "events": " ".join(f"{name}:{event}" for name, event in sorted(plan_.events[edge].items())),
+            "energy_charge_ff": sign * charge / vdd * 1e15,
+            "edge_charge_ff": sign * edge_charge / vdd * 1e15,
+            "supply_energy_fj": -supply * vdd * 1e15,
+            "window_ns": plan_.window,
+        }
+        for output, event in plan_.events[edge].items():
+            if event in ("rise", "fall"):
+                row[f"delay_ns_{output}"] = _finite(values, f"d_{edge}_{output}", where) * 1e9
+                row[f"slew_ns_{output}"] = _finite(values, f"s_{edge}_{output}", where) * 1e9
+        if row["energy_charge_ff"] <= 0:
+            raise DeckError(f"{where} {edge}: energy charge {row['energy_charge_ff']:.4g} fF has the wrong sign")
+        rows.append(row)
+    return rows
+
+
+def _check_level(cell, plan_, output, expected, level, moved, vdd, where):
+    """Check an output's level against the function, and that it has stopped moving."""
+    if moved is not None and abs(moved) > SETTLED * vdd:
+        raise DeckError(f"{where}: output {output} still moves ({moved * 1e3:.3f} mV in the last tenth)")
+    pulled = plan_.pull is not None and plan_.pull[0] == output
+    if expected == "z":
+        if pulled and abs(level - plan_.pull[2] * vdd) > LOGIC * vdd:
+            raise DeckError(f"{where}: output {output} off, {level:.4f} V, not at its pull level")
+        return
+    target = expected * vdd
+    bound = LOGIC if pulled else SETTLED
+    if abs(level - target) > bound * vdd:
+        raise DeckError(f"{where}: output {output} at {level:.4f} V, expected {target:.4f} V within {bound * 100:g} % of vdd")
+
+
+def grid(summary, cell):
+    """Return the kit's slew and load index points of a cell's first output."""
+    pin = summary["cells"][cell.name]["pins"][cell.outputs[0]]
+    if "slew_index" not in pin or "load_index" not in pin:
+        raise DeckError(f"kit gives no index for {cell.name} {cell.outputs[0]}")
+    return list(pin["slew_index"]), list(pin["load_index"])
+
+
+def reference(slews, loads):
+    """Return the reference point: the middle slew and the geometric mean of the first two loads."""
+    return slews[len(slews) // 2], math.sqrt(loads[0] * loads[1])
+
+
+def netlist_path(variant, cell, build="build"):
+    return Path(build) / "netlists" / variant / f"{cell.name}.spice"
+
+
+def make_deck(kit, cell, corner, summary, variant, points, label, build="build", netlist=None):
+    """Render one deck for a list of points."""
+    header = summary["header"]
+    thresholds = Thresholds.from_header(header)
+    factor = settle_factors()[corner.name]
+    path = Path(netlist) if netlist else netlist_path(variant, cell, build)
+    # Name the netlist from the worker folders, so that the cache holds in any clone.
+    included = os.path.relpath(path, Path(build) / "run" / "w0")
+    text, plans, expected = render_deck(
+        cell, corner, str(kit.models), included, path, variant, points, corner.vdd, thresholds, factor,
+    )
+    return Deck(label=label, text=text, expected=expected, netlist=path, section=corner.process, plans=plans)
+
+
+def rows_of(deck, cell, corner, variant, points, results):
+    """Evaluate a deck's readings into CSV rows."""
+    rows = []
+    for index, (point, plan_, values) in enumerate(zip(points, deck.plans, results)):
+        where = f"{deck.label} point {index} ({point.pin} {point.state.label}, {point.slew} ns, {point.load} pF)"
+        for row in evaluate(cell, point, plan_, values, corner.vdd, where):
+            row.update(
+                corner=corner.name, cell=cell.name, variant=variant, pin=point.pin,
+                state=point.state.label, slew_ns=point.slew, load_pf=point.load,
+            )
+            row["late_charge_ff"] = row["energy_charge_ff"] - row["edge_charge_ff"]
+            rows.append(row)
+    return rows

@@ -1,0 +1,139 @@
+"""Pin models and Liberty figures from measured rows."""
+
+import json
+import math
+import os
+import statistics
+from pathlib import Path
+
+import pandas
+
+from .cells import EDGES
+from .decks import DeckError, grid, reference
+from .table import Table
+
+WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
+
+
+def _tables(rows, slews, loads):
+    """Build the energy and edge tables of one pin, edge and state."""
+    used_loads = sorted(set(rows["load_pf"]))
+    used_slews = sorted(set(rows["slew_ns"]))
+    if used_slews != sorted(slews):
+        raise DeckError(f"rows cover slews {used_slews}, not the grid {slews}")
+    tables = {}
+    for window, column in WINDOWS.items():
+        values = []
+        for slew in used_slews:
+            line = []
+            for load in used_loads:
+                found = rows[(rows["slew_ns"] == slew) & (rows["load_pf"] == load)][column]
+                if len(found) != 1:
+                    raise DeckError(f"{len(found)} rows at slew {slew} ns, load {load} pF")
+                line.append(float(found.iloc[0]))
+            values.append(line)
+        tables[window] = Table(used_slews, used_loads, values)
+    return tables
+
+
+def figures_of(values, arcs):
+    """Return Liberty figures of one pin from per-state values at the reference point.
+
+    values[edge][state] is the energy-charge capacitance in fF; arcs[edge] names the
+    arc states. Scalars are the mean over arcs (over all states where the edge has
+    none); ranges are the least and greatest over all states.
+    """
+    figures = {}
+    for edge in EDGES:
+        by_state = values[edge]
+        if not by_state:
+            raise DeckError(f"no state measured on the {edge} edge")
+        basis = [state for state in by_state if state in arcs[edge]] or list(by_state)
+        least = min(by_state, key=by_state.get)
+        greatest = max(by_state, key=by_state.get)
+        figures[edge] = statistics.fmean(by_state[state] for state in basis)
+        figures[f"{edge}_basis"] = "arcs" if arcs[edge] else "all states"
+        figures[f"{edge}_range"] = [by_state[least], by_state[greatest]]
+        figures[f"{edge}_range_states"] = [least, greatest]
+    return figures
+
+
+def fit_cell(cell, corner, summary, csv_path, build="build"):
+    """Build the model of one cell at one corner and write it as JSON."""
+    rows = pandas.read_csv(csv_path, dtype={"state": str})
+    slews, loads = grid(summary, cell)
+    ref_slew, ref_load = reference(slews, loads)
+    model = {
+        "cell": cell.name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "slews": slews,
+        "loads": loads,
+        "reference": {"slew": ref_slew, "load": ref_load},
+        "pins": {},
+        "states": {},
+        "figures": {},
+    }
+    for variant in sorted(set(rows["variant"])):
+        part = rows[rows["variant"] == variant]
+        variant_values = {}
+        variant_figures = {}
+        for pin in cell.inputs:
+            pin_rows = part[part["pin"] == pin]
+            if pin_rows.empty:
+                raise DeckError(f"{cell.name} {pin} has no {variant} rows at {corner.name}")
+            values = {edge: {} for edge in EDGES}
+            arcs = {edge: set() for edge in EDGES}
+            states = {}
+            for state in cell.states(pin):
+                state_rows = pin_rows[pin_rows["state"] == state.label]
+                if state_rows.empty:
+                    raise DeckError(f"{cell.name} {pin} state {state.label} has no {variant} rows")
+                entry = {"arc": {}, "tables": {}}
+                for edge in EDGES:
+                    edge_rows = state_rows[state_rows["edge"] == edge]
+                    arc = bool(cell.is_arc(state, pin, edge))
+                    entry["arc"][edge] = arc
+                    if arc:
+                        arcs[edge].add(state.label)
+                    if variant == "full":
+                        tables = _tables(edge_rows, slews, loads)
+                        entry["tables"][edge] = {window: table.as_dict() for window, table in tables.items()}
+                        values[edge][state.label] = tables["energy"](ref_slew, ref_load)
+                    else:
+                        at_reference = edge_rows[
+                            (edge_rows["slew_ns"] == ref_slew) & (abs(edge_rows["load_pf"] - ref_load) <= 1e-12)
+                        ]
+                        if len(at_reference) != 1:
+                            raise DeckError(f"{cell.name} {pin} {state.label} {edge}: no {variant} row at the reference point")
+                        values[edge][state.label] = float(at_reference["energy_charge_ff"].iloc[0])
+                states[state.label] = entry
+            if variant == "full":
+                model["pins"][pin] = {"states": states}
+            variant_values[pin] = values
+            variant_figures[pin] = figures_of(values, arcs)
+        model["states"][variant] = variant_values
+        model["figures"][variant] = variant_figures
+    if "full" not in model["figures"]:
+        raise DeckError(f"{cell.name} at {corner.name} has no full-netlist rows")
+    out = Path(build) / "model" / corner.name / f"{cell.name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(model, indent=1))
+    temporary.replace(out)
+    return out
+
+
+def read_model(path):
+    """Read a model file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DeckError(f"model {path} is missing")
+    return json.loads(path.read_text())
+
+
+def check_finite(figures):
+    for pin, entry in figures.items():
+        for edge in EDGES:
+            if not math.isfinite(entry[edge]):
+                raise DeckError(f"{pin} {edge} figure is not finite")

@@ -1,0 +1,321 @@
+"""Liberty writer and merge."""
+
+import math
+import numbers
+import os
+import re
+from itertools import zip_longest
+from pathlib import Path
+
+from .kit import HEADER_SIMPLE, PREFIX
+
+LIBRARY_PREFIX = "iris_pincap__"
+INDENT = "  "
+FARADS = {"ff": 1e-15, "pf": 1e-12}
+CONDITIONS = ("process", "temperature", "voltage", "tree_type")
+PG_ATTRIBUTES = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
+EDGES = ("rise", "fall")
+
+# Allow a mean to pass its range by rounding only.
+RANGE_SLACK = 1e-9
+
+
+class LibertyError(Exception):
+    """A summary, figure or Liberty file that can't be written or merged."""
+
+
+def number(value):
+    """Format a number with ten significant digits."""
+    return format(float(value), ".10g")
+
+
+def text(value):
+    """Format a header value, quoting all but numbers."""
+    value = str(value)
+    try:
+        float(value)
+    except ValueError:
+        return f'"{value}"'
+    return value
+
+
+def load_factor(header):
+    """Return the capacitive_load_unit value of one femtofarad."""
+    unit = header.get("capacitive_load_unit")
+    if unit is None:
+        raise LibertyError("summary header lacks capacitive_load_unit")
+    scale, name = unit
+    if name.lower() not in FARADS:
+        raise LibertyError(f"capacitive_load_unit {name} is not one of {', '.join(FARADS)}")
+    if not (math.isfinite(scale) and scale > 0):
+        raise LibertyError(f"capacitive_load_unit scale {scale} is not a positive number")
+    return FARADS["ff"] / (scale * FARADS[name.lower()])
+
+
+def header_lines(summary, corner):
+    """Write the library line and the header of a corner from the kit summary."""
+    header = summary.get("header") or {}
+    for name in HEADER_SIMPLE + ("capacitive_load_unit", "voltage_map", "operating_conditions"):
+        if header.get(name) in (None, "", []):
+            raise LibertyError(f"summary header lacks {name}")
+    conditions = header["operating_conditions"]
+    for name in ("name",) + CONDITIONS:
+        if conditions.get(name) in (None, ""):
+            raise LibertyError(f"summary header operating_conditions lacks {name}")
+
+    # Check the summary belongs to the corner
+    if conditions["name"] != corner.tag:
+        raise LibertyError(f"summary is for {conditions['name']}, not corner {corner.name} ({corner.tag})")
+    if header["default_operating_conditions"] != conditions["name"]:
+        raise LibertyError(
+            f"default_operating_conditions {header['default_operating_conditions']} "
+            f"is not the operating_conditions {conditions['name']}"
+        )
+    load_factor(header)
+
+    # Write units, thresholds and nominal values
+    lines = [f'library ("{LIBRARY_PREFIX}{corner.name}") {{']
+    for name in HEADER_SIMPLE:
+        if name != "default_operating_conditions":
+            lines.append(f"{INDENT}{name} : {text(header[name])};")
+    scale, unit = header["capacitive_load_unit"]
+    lines.append(f'{INDENT}capacitive_load_unit ({number(scale)}, "{unit}");')
+
+    # Write supplies and operating conditions
+    for supply, volts in header["voltage_map"]:
+        lines.append(f'{INDENT}voltage_map ("{supply}", {number(volts)});')
+    lines.append(f'{INDENT}operating_conditions ("{conditions["name"]}") {{')
+    for name in CONDITIONS:
+        lines.append(f"{INDENT * 2}{name} : {text(conditions[name])};")
+    lines.append(f"{INDENT}}}")
+
+    # Name the default condition
+    lines.append(f"{INDENT}default_operating_conditions : {text(header['default_operating_conditions'])};")
+    return lines
+
+
+def _finite_positive(cell, pin, label, value):
+    """Return a figure as a float, failing unless finite and positive."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LibertyError(f"cell {cell} pin {pin}: {label} {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise LibertyError(f"cell {cell} pin {pin}: {label} {value} is not finite and positive")
+    return value
+
+
+def pin_figures(cell, pin, figures):
+    """Check one input pin's figures in fF and return them as floats."""
+    if not isinstance(figures, dict):
+        raise LibertyError(f"cell {cell} pin {pin}: figures are not a mapping")
+    checked = {}
+    for edge in EDGES:
+        for key in (edge, f"{edge}_range"):
+            if key not in figures:
+                raise LibertyError(f"cell {cell} pin {pin}: figures lack {key}")
+        value = _finite_positive(cell, pin, edge, figures[edge])
+        bounds = figures[f"{edge}_range"]
+        if not isinstance(bounds, (list, tuple)) or len(bounds) != 2:
+            raise LibertyError(f"cell {cell} pin {pin}: {edge}_range is not a pair (min, max)")
+        least = _finite_positive(cell, pin, f"{edge}_range min", bounds[0])
+        greatest = _finite_positive(cell, pin, f"{edge}_range max", bounds[1])
+        if least > greatest:
+            raise LibertyError(f"cell {cell} pin {pin}: {edge}_range min {least} exceeds max {greatest}")
+
+        # Fail on a mean outside its range, as the arcs are a subset of the side states.
+        slack = RANGE_SLACK * greatest
+        if not least - slack <= value <= greatest + slack:
+            raise LibertyError(
+                f"cell {cell} pin {pin}: {edge} {value} lies outside {edge}_range [{least}, {greatest}]"
+            )
+        checked[edge] = value
+        checked[f"{edge}_range"] = (least, greatest)
+    return checked
+
+
+def _pin_lines(name, direction, kit_pin, figures, factor):
+    """Write one signal pin group."""
+    inner = INDENT * 3
+    lines = [f'{INDENT * 2}pin ("{name}") {{', f"{inner}direction : {direction};"]
+    if kit_pin.get("clock") == "true":
+        lines.append(f"{inner}clock : true;")
+    for attribute in ("function", "three_state"):
+        if attribute in kit_pin:
+            lines.append(f'{inner}{attribute} : "{kit_pin[attribute]}";')
+    for attribute in ("related_power_pin", "related_ground_pin"):
+        if attribute in kit_pin:
+            lines.append(f'{inner}{attribute} : "{kit_pin[attribute]}";')
+    if figures is not None:
+        rise = figures["rise"] * factor
+        fall = figures["fall"] * factor
+        lines.append(f"{inner}capacitance : {number((rise + fall) / 2)};")
+        lines.append(f"{inner}rise_capacitance : {number(rise)};")
+        lines.append(f"{inner}fall_capacitance : {number(fall)};")
+        for edge in EDGES:
+            least, greatest = (bound * factor for bound in figures[f"{edge}_range"])
+            lines.append(f"{inner}{edge}_capacitance_range ({number(least)}, {number(greatest)});")
+    lines.append(f"{INDENT * 2}}}")
+    return lines
+
+
+def cell_lines(summary, cell, figures, lef):
+    """Write one cell group from the kit summary, the kit LEF and the figures."""
+    if cell not in summary.get("cells", {}):
+        raise LibertyError(f"cell {cell} is not in the kit summary")
+    if cell not in lef:
+        raise LibertyError(f"cell {cell} is not in the LEF")
+    kit_cell = summary["cells"][cell]
+    layout = lef[cell]
+    factor = load_factor(summary["header"])
+
+    # Split the LEF pins into signal and supply pins
+    signals = {n: p for n, p in layout["pins"].items() if p["use"] not in ("power", "ground")}
+    supplies = [n for n, p in layout["pins"].items() if p["use"] in ("power", "ground")]
+    for name in signals:
+        if name not in kit_cell["pins"]:
+            raise LibertyError(f"cell {cell} pin {name} is in the LEF but not in the kit Liberty")
+    for name in kit_cell["pins"]:
+        if name not in signals:
+            raise LibertyError(f"cell {cell} pin {name} is in the kit Liberty but not a LEF signal pin")
+    if sorted(supplies) != sorted(kit_cell["pg_pins"]):
+        raise LibertyError(
+            f"cell {cell} supply pins differ: LEF {', '.join(sorted(supplies))}, "
+            f"kit Liberty {', '.join(sorted(kit_cell['pg_pins']))}"
+        )
+
+    # Check the figures against the input pins
+    figures = figures or {}
+    checked = {}
+    for name, pin in signals.items():
+        if pin["direction"] != kit_cell["pins"][name]["direction"]:
+            raise LibertyError(
+                f"cell {cell} pin {name} is {pin['direction']} in the LEF "
+                f"but {kit_cell['pins'][name]['direction']} in the kit Liberty"
+            )
+        if pin["direction"] == "input":
+            if name not in figures:
+                raise LibertyError(f"cell {cell} pin {name} has no figures")
+            checked[name] = pin_figures(cell, name, figures[name])
+    for name in figures:
+        if name not in signals:
+            raise LibertyError(f"cell {cell} has no signal pin {name} for its figures")
+        if name not in checked:
+            raise LibertyError(f"cell {cell} pin {name} is an {signals[name]['direction']}; only inputs take figures")
+
+    # Write area, flop and supply pins
+    lines = [f'{INDENT}cell ("{PREFIX}{cell}") {{', f"{INDENT * 2}area : {number(layout['area'])};"]
+    flop = kit_cell.get("ff")
+    if flop:
+        states = ", ".join(f'"{state}"' for state in flop["state"])
+        lines.append(f"{INDENT * 2}ff ({states}) {{")
+        lines.append(f'{INDENT * 3}clocked_on : "{flop["clocked_on"]}";')
+        lines.append(f'{INDENT * 3}next_state : "{flop["next_state"]}";')
+        lines.append(f"{INDENT * 2}}}")
+    for name in sorted(kit_cell["pg_pins"]):
+        lines.append(f'{INDENT * 2}pg_pin ("{name}") {{')
+        for attribute in PG_ATTRIBUTES:
+            if attribute in kit_cell["pg_pins"][name]:
+                lines.append(f'{INDENT * 3}{attribute} : "{kit_cell["pg_pins"][name][attribute]}";')
+        lines.append(f"{INDENT * 2}}}")
+
+    # Write signal pins in LEF order
+    for name, pin in signals.items():
+        lines += _pin_lines(name, pin["direction"], kit_cell["pins"][name], checked.get(name), factor)
+    lines.append(f"{INDENT}}}")
+    return lines
+
+
+def write_cell(summary, corner, cell, figures, lef):
+    """Return a Liberty library of one corner holding one cell.
+
+    summary is kit.kit_library's result for the corner, corner a kit.Corner,
+    cell a short cell name such as mux2i_1, figures each input pin's
+    capacitance in fF and lef the result of lef.read_lef.
+    """
+    lines = header_lines(summary, corner) + cell_lines(summary, cell, figures, lef) + ["}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_cell_file(path, text):
+    """Write a file atomically through a temporary file and a rename."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        with open(temporary, "w") as handle:
+            handle.write(text)
+            handle.flush()
+            os.fsync(handle.fileno())
+        os.replace(temporary, path)
+    finally:
+        if temporary.exists():
+            temporary.unlink()
+
+
+def _braces(line):
+    """Count the braces a line opens, less those it closes, outside quotes."""
+    outside = re.sub(r'"[^"]*"', "", line)
+    return outside.count("{") - outside.count("}")
+
+
+def split_library(path):
+    """Split a written library into its header lines and its cell blocks."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} is missing")
+    lines = path.read_text().splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or not lines[0].startswith("library (") or lines[-1] != "}":
+        raise LibertyError(f"{path} is not a library written by iris_pincap")
+    header = []
+    cells = []
+    block = None
+    depth = 0
+    for line in lines[:-1]:
+        if depth == 1 and block is None and line.strip().startswith("cell ("):
+            found = re.match(r'\s*cell \("([^"]+)"\)', line)
+            if not found:
+                raise LibertyError(f"{path}: malformed cell line {line.strip()}")
+            block = (found.group(1), [])
+            cells.append(block)
+        depth += _braces(line)
+        if block is None:
+            header.append(line)
+        else:
+            block[1].append(line)
+            if depth == 1:
+                block = None
+    if depth != 1 or block is not None:
+        raise LibertyError(f"{path}: braces do not balance")
+    return header, cells
+
+
+def merge(cell_files, out_path):
+    """Merge per-cell files of one corner into one library, cells in the given order."""
+    if not cell_files:
+        raise LibertyError("no cell files to merge")
+    header = None
+    first = None
+    names = set()
+    blocks = []
+    for path in cell_files:
+        file_header, cells = split_library(path)
+
+        # Refuse a header unlike the first file's
+        if header is None:
+            header, first = file_header, path
+        elif file_header != header:
+            ours, theirs = next(
+                pair for pair in zip_longest(header, file_header, fillvalue="(end)") if pair[0] != pair[1]
+            )
+            raise LibertyError(f"{path}: header differs from {first}: {theirs.strip()!r} against {ours.strip()!r}")
+
+        # Refuse a cell met twice
+        for name, block in cells:
+            if name in names:
+                raise LibertyError(f"{path}: cell {name} is already in the merge")
+            names.add(name)
+            blocks += block
+    write_cell_file(out_path, "\n".join(header + blocks + ["}"]) + "\n")
+    return Path(out_path)

@@ -1,0 +1,81 @@
+"""Energy-method measurement of input pins."""
+
+import csv
+import os
+from pathlib import Path
+
+from . import runner
+from .decks import Point, grid, make_deck, reference, rows_of
+
+VARIANTS = ("full", "plain", "device")
+COLUMNS = [
+    "corner", "cell", "variant", "pin", "state", "slew_ns", "load_pf", "edge", "arc", "events",
+    "energy_charge_ff", "edge_charge_ff", "late_charge_ff", "supply_energy_fj", "window_ns",
+]
+
+
+
+
+def fitting_points(cell, pin, slews, loads):
+    """List the fitting set of a pin: arc states on the grid, other states on the slews at the first load."""
+    points = []
+    for state in cell.states(pin):
+        arc = cell.is_arc(state, pin, "rise") or cell.is_arc(state, pin, "fall")
+        for slew in slews:
+            for load in (loads if arc else loads[:1]):
+                points.append(Point(pin, state, slew, load))
+    return points
+
+
+def reference_points(cell, pin, slews, loads):
+    """List one point a side state at the reference point."""
+    slew, load = reference(slews, loads)
+    return [Point(pin, state, slew, load) for state in cell.states(pin)]
+
+
+
+
+
+def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build="build", log=print):
+    """Measure every pin of a cell: the fitting set on the full netlist, the reference point on the others."""
+    slews, loads = grid(summary, cell)
+    jobs_list = []
+    for variant in variants:
+        for pin in cell.inputs:
+            if variant == "full":
+                points = fitting_points(cell, pin, slews, loads)
+            else:
+                points = reference_points(cell, pin, slews, loads)
+            label = f"{cell.name}/{pin}/{corner.name}/{variant}"
+            deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
+            jobs_list.append((deck, variant, points))
+    total = sum(len(points) for _, _, points in jobs_list)
+    log(f"measure {cell.name} at {corner.name}: {len(jobs_list)} decks, {total} points")
+    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
+    rows = []
+    for (deck, variant, points), readings in zip(jobs_list, results):
+        rows += rows_of(deck, cell, corner, variant, points, readings)
+    out = Path(build) / "measure" / corner.name / f"{cell.name}.csv"
+    write_rows(out, rows)
+    log(f"wrote {out} ({len(rows)} rows)")
+    return out
+
+
+def write_rows(path, rows):
+    """Write measurement rows, with a column for each delay and slew found."""
+    extra = sorted({key for row in rows for key in row} - set(COLUMNS))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    with open(temporary, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS + extra)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (_format(value)) for key, value in row.items()})
+    temporary.replace(path)
+
+
+def _format(value):
+    if isinstance(value, float):
+        return f"{value:.7g}"
+    return value

@@ -1,0 +1,339 @@
+"""Liberty writer and merge tests."""
+
+import copy
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from iris_pincap import kit
+from iris_pincap.lef import LefError, read_lef
+from iris_pincap.liberty import LibertyError, load_factor, merge, write_cell, write_cell_file
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1"]
+
+
+def figure(rise, fall, below, above):
+    """Make one pin's test figures in fF, ranges spread around the means."""
+    return {
+        "rise": rise,
+        "fall": fall,
+        "rise_range": [rise - below, rise + above],
+        "fall_range": [fall - below, fall + above],
+    }
+
+
+# Made-up test values in fF, not measurements.
+TEST_FIGURES = {
+    "clkbuf_8": {"A": {"rise": 4.31, "fall": 4.28, "rise_range": [4.1, 4.4], "fall_range": [4.0, 4.35]}},
+    "mux2i_1": {"A0": figure(2.5, 2.25, 0.5, 0.5), "A1": figure(2.75, 2.5, 0.25, 0.5), "S": figure(5.0, 4.5, 0.5, 1.0)},
+    "ebufn_2": {"A": figure(2.0, 1.75, 0.25, 0.25), "TE_B": figure(4.5, 4.0, 0.5, 0.5)},
+    "a2bb2o_4": {
+        "A1_N": figure(5.25, 4.75, 0.5, 0.25),
+        "A2_N": figure(4.75, 4.25, 0.25, 0.25),
+        "B1": figure(5.0, 4.5, 0.5, 0.5),
+        "B2": figure(4.5, 4.25, 0.25, 0.5),
+    },
+    "fa_1": {"A": figure(7.0, 6.5, 1.0, 0.5), "B": figure(6.25, 6.0, 0.5, 0.5), "CIN": figure(4.5, 4.5, 0.25, 0.25)},
+    "sdfxtp_1": {
+        "CLK": figure(1.875, 1.75, 0.125, 0.125),
+        "D": figure(1.75, 1.625, 0.125, 0.25),
+        "SCD": figure(1.875, 1.75, 0.25, 0.125),
+        "SCE": figure(3.5, 3.25, 0.25, 0.25),
+    },
+}
+
+
+def value(attribute):
+    """Return a parsed Liberty value as plain text or number."""
+    return getattr(attribute, "value", attribute)
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return kit.corner("tt", spec=ROOT / "signoff/pincap.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def summary(corner):
+    print("\nreading the kit Liberty summary at tt (about 15 s unless cached)", flush=True)
+    return kit.kit_library(kit.open_kit(), corner, CELLS, build=ROOT / "build")
+
+
+@pytest.fixture(scope="module")
+def layout():
+    print("\nreading the kit LEF", flush=True)
+    return read_lef(kit.open_kit().lef, CELLS)
+
+
+@pytest.fixture(scope="module")
+def cell_files(tmp_path_factory, summary, corner, layout):
+    folder = tmp_path_factory.mktemp("liberty")
+    files = []
+    for cell in CELLS:
+        print(f"writing {cell} at tt", flush=True)
+        path = folder / f"{cell}.lib"
+        write_cell_file(path, write_cell(summary, corner, cell, TEST_FIGURES[cell], layout))
+        files.append(path)
+    return files
+
+
+@pytest.fixture(scope="module")
+def merged(cell_files):
+    path = cell_files[0].parent / "merged" / "iris_pincap__tt.lib"
+    print(f"merging {len(cell_files)} cells", flush=True)
+    merge(cell_files, path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def library(merged):
+    print("reading the merged library back with liberty-parser", flush=True)
+    return parse_liberty(merged.read_text())
+
+
+def write_mux(summary, corner, layout, figures):
+    """Write mux2i_1 with changed figures."""
+    return write_cell(summary, corner, "mux2i_1", figures, layout)
+
+
+def test_lef_area_matches_kit(summary, layout):
+    for cell in CELLS:
+        print(f"{cell}: LEF area {layout[cell]['area']:.6f} um^2, kit {summary['cells'][cell]['area']:.6f} um^2")
+        assert math.isclose(layout[cell]["area"], summary["cells"][cell]["area"], rel_tol=0, abs_tol=1e-6)
+
+
+def test_lef_missing_cell_fails():
+    print("reading a cell the LEF lacks")
+    with pytest.raises(LefError, match="no_such_cell_1"):
+        read_lef(kit.open_kit().lef, ["clkbuf_8", "no_such_cell_1"])
+
+
+def test_header_equals_kit(library, summary):
+    header = summary["header"]
+    for name in kit.HEADER_SIMPLE:
+        written = value(library[name])
+        print(f"{name}: written {written}, kit {header[name]}")
+        try:
+            assert float(written) == float(header[name])
+        except ValueError:
+            assert str(written) == header[name]
+    unit = library["capacitive_load_unit"]
+    assert [float(unit[0]), value(unit[1])] == header["capacitive_load_unit"]
+    assert [[value(n), float(v)] for n, v in library.get_attributes("voltage_map")] == header["voltage_map"]
+    conditions = library.get_group("operating_conditions")
+    assert value(conditions.args[0]) == header["operating_conditions"]["name"]
+    for name in ("process", "temperature", "voltage"):
+        assert float(conditions[name]) == float(header["operating_conditions"][name])
+    assert value(conditions["tree_type"]) == header["operating_conditions"]["tree_type"]
+    assert value(library.args[0]) == "iris_pincap__tt"
+
+
+def test_capacitance_is_mean(library):
+    for cell in CELLS:
+        for pin in TEST_FIGURES[cell]:
+            group = library.get_group("cell", kit.PREFIX + cell).get_group("pin", pin)
+            rise, fall, mean = group["rise_capacitance"], group["fall_capacitance"], group["capacitance"]
+            print(f"{cell}/{pin}: rise {rise} fall {fall} capacitance {mean}")
+            assert math.isclose(mean, (rise + fall) / 2, rel_tol=1e-9)
+
+
+def test_femtofarad_to_picofarad(cell_files):
+    print("clkbuf_8/A rise 4.31 fF must read 0.00431 pf")
+    text = cell_files[0].read_text()
+    assert "rise_capacitance : 0.00431;" in text
+    assert "fall_capacitance : 0.00428;" in text
+    assert "capacitance : 0.004295;" in text
+    assert "rise_capacitance_range (0.0041, 0.0044);" in text
+    assert load_factor({"capacitive_load_unit": [1.0, "pf"]}) == pytest.approx(0.001, rel=1e-12)
+    assert load_factor({"capacitive_load_unit": [1.0, "ff"]}) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_ranges_min_then_max(library):
+    for cell in CELLS:
+        for pin, figures in TEST_FIGURES[cell].items():
+            group = library.get_group("cell", kit.PREFIX + cell).get_group("pin", pin)
+            for edge in ("rise", "fall"):
+                written = [float(x) for x in group[f"{edge}_capacitance_range"]]
+                expected = [x * 0.001 for x in figures[f"{edge}_range"]]
+                print(f"{cell}/{pin} {edge}_capacitance_range {written}")
+                assert written == pytest.approx(expected, rel=1e-9)
+                assert written[0] <= float(group[f"{edge}_capacitance"]) <= written[1]
+
+
+def test_swapped_range_fails(summary, corner, layout):
+    print("writing mux2i_1 with A0 rise_range given as (4.4, 4.1)")
+    figures = copy.deepcopy(TEST_FIGURES["mux2i_1"])
+    figures["A0"] = {"rise": 4.31, "fall": 4.28, "rise_range": [4.4, 4.1], "fall_range": [4.0, 4.35]}
+    with pytest.raises(LibertyError, match="pin A0: rise_range min 4.4 exceeds max 4.1"):
+        write_mux(summary, corner, layout, figures)
+
+
+def test_mean_outside_range_fails(summary, corner, layout):
+    print("writing mux2i_1 with S fall above its range")
+    figures = copy.deepcopy(TEST_FIGURES["mux2i_1"])
+    figures["S"]["fall"] = 9.0
+    with pytest.raises(LibertyError, match="pin S: fall 9.0 lies outside"):
+        write_mux(summary, corner, layout, figures)
+
+
+def test_missing_pin_fails(summary, corner, layout):
+    print("writing mux2i_1 without figures for S")
+    figures = copy.deepcopy(TEST_FIGURES["mux2i_1"])
+    del figures["S"]
+    with pytest.raises(LibertyError, match="pin S has no figures"):
+        write_mux(summary, corner, layout, figures)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0, -2.5, "2.5", None])
+def test_bad_figure_fails(summary, corner, layout, bad):
+    print(f"writing mux2i_1 with A1 fall {bad!r}")
+    figures = copy.deepcopy(TEST_FIGURES["mux2i_1"])
+    figures["A1"]["fall"] = bad
+    with pytest.raises(LibertyError, match="pin A1: fall"):
+        write_mux(summary, corner, layout, figures)
+
+
+def test_nan_in_range_fails(summary, corner, layout):
+    print("writing mux2i_1 with a NaN in A1 rise_range")
+    figures = copy.deepcopy(TEST_FIGURES["mux2i_1"])
+    figures["A1"]["rise_range"] = [2.5, math.nan]
+    with pytest.raises(LibertyError, match="pin A1: rise_range max nan"):
+        write_mux(summary, corner, layout, figures)
+
+
+def test_output_figures_refused(summary, corner, layout, library):
+    print("writing ebufn_2 with figures for the output Z")
+    figures = copy.deepcopy(TEST_FIGURES["ebufn_2"])
+    figures["Z"] = figure(2.75, 2.75, 0.25, 0.25)
+    with pytest.raises(LibertyError, match="pin Z is an output"):
+        write_cell(summary, corner, "ebufn_2", figures, layout)
+    output = library.get_group("cell", kit.PREFIX + "ebufn_2").get_group("pin", "Z")
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert output[name] is None
+
+
+@pytest.mark.parametrize(
+    "name", ["nom_voltage", "slew_derate_from_library", "time_unit", "capacitive_load_unit", "voltage_map"]
+)
+def test_missing_header_attribute_fails(summary, corner, layout, name):
+    print(f"writing mux2i_1 from a summary without {name}")
+    broken = copy.deepcopy(summary)
+    del broken["header"][name]
+    with pytest.raises(LibertyError, match=f"summary header lacks {name}"):
+        write_mux(broken, corner, layout, TEST_FIGURES["mux2i_1"])
+
+
+def test_wrong_corner_fails(summary, layout):
+    print("writing the tt summary as corner ss")
+    other = kit.corner("ss", spec=ROOT / "signoff/pincap.limits.toml")
+    with pytest.raises(LibertyError, match="not corner ss"):
+        write_mux(summary, other, layout, TEST_FIGURES["mux2i_1"])
+
+
+def test_merge_two_cells(cell_files, tmp_path):
+    path = tmp_path / "two.lib"
+    print(f"merging {cell_files[2].name} and {cell_files[1].name}")
+    merge([cell_files[2], cell_files[1]], path)
+    text = path.read_text()
+    assert text.count("library (") == 1
+    assert text.count("capacitive_load_unit") == 1
+    assert text.count("operating_conditions (") == 1
+    first = text.index('cell ("sky130_fd_sc_hd__ebufn_2")')
+    second = text.index('cell ("sky130_fd_sc_hd__mux2i_1")')
+    assert first < second
+    parsed = parse_liberty(text)
+    assert [value(c.args[0]) for c in parsed.get_groups("cell")] == [
+        "sky130_fd_sc_hd__ebufn_2",
+        "sky130_fd_sc_hd__mux2i_1",
+    ]
+    assert [p.name for p in tmp_path.iterdir()] == ["two.lib"]
+
+
+def test_merge_refuses_mismatched_header(summary, corner, layout, cell_files, tmp_path):
+    print("merging a cell written with a changed slew_derate_from_library")
+    changed = copy.deepcopy(summary)
+    changed["header"]["slew_derate_from_library"] = "0.5"
+    odd = tmp_path / "odd.lib"
+    write_cell_file(odd, write_mux(changed, corner, layout, TEST_FIGURES["mux2i_1"]))
+    out = tmp_path / "refused.lib"
+    with pytest.raises(LibertyError, match="header differs"):
+        merge([cell_files[0], odd], out)
+    assert not out.exists()
+
+
+def test_merge_refuses_a_cell_twice(cell_files, tmp_path):
+    print("merging clkbuf_8 twice")
+    with pytest.raises(LibertyError, match="already in the merge"):
+        merge([cell_files[0], cell_files[0]], tmp_path / "twice.lib")
+
+
+def test_read_back_values(library, summary, layout):
+    cells = library.get_groups("cell")
+    assert [value(c.args[0]) for c in cells] == [kit.PREFIX + cell for cell in CELLS]
+    for cell in CELLS:
+        print(f"reading back {cell}")
+        group = library.get_group("cell", kit.PREFIX + cell)
+        kit_cell = summary["cells"][cell]
+        assert float(group["area"]) == pytest.approx(layout[cell]["area"], rel=1e-9)
+        assert sorted(value(g.args[0]) for g in group.get_groups("pg_pin")) == sorted(kit_cell["pg_pins"])
+        for pg_pin in group.get_groups("pg_pin"):
+            expected = kit_cell["pg_pins"][value(pg_pin.args[0])]
+            assert {a.name: value(a.value) for a in pg_pin.attributes} == expected
+        flop = group.get_groups("ff")
+        if kit_cell["ff"]:
+            assert [value(a) for a in flop[0].args] == kit_cell["ff"]["state"]
+            assert value(flop[0]["clocked_on"]) == kit_cell["ff"]["clocked_on"]
+            assert value(flop[0]["next_state"]) == kit_cell["ff"]["next_state"]
+        else:
+            assert flop == []
+        assert sorted(value(p.args[0]) for p in group.get_groups("pin")) == sorted(kit_cell["pins"])
+        for pin in group.get_groups("pin"):
+            name = value(pin.args[0])
+            kit_pin = kit_cell["pins"][name]
+            assert value(pin["direction"]) == layout[cell]["pins"][name]["direction"]
+            for attribute in ("function", "three_state", "related_power_pin", "related_ground_pin"):
+                assert value(pin[attribute]) == kit_pin.get(attribute)
+            assert (value(pin["clock"]) == "true") == (kit_pin.get("clock") == "true")
+            if name in TEST_FIGURES[cell]:
+                figures = TEST_FIGURES[cell][name]
+                assert float(pin["rise_capacitance"]) == pytest.approx(figures["rise"] * 0.001, rel=1e-9)
+                assert float(pin["fall_capacitance"]) == pytest.approx(figures["fall"] * 0.001, rel=1e-9)
+
+
+def run_tool(command):
+    """Run a tool that must be installed, returning its exit code and output lines."""
+    if shutil.which(command[0]) is None:
+        pytest.fail(f"{command[0]} is not on PATH; the check can't run")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    lines = (result.stdout + result.stderr).splitlines()
+    for line in lines:
+        print(f"  {command[0]}: {line}")
+    return result.returncode, lines
+
+
+def test_opensta_reads_merged(merged, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {merged}\n"
+        "foreach cell [get_lib_cells iris_pincap__tt/*] { puts \"loaded [get_name $cell]\" }\n"
+    )
+    print("reading the merged library with OpenSTA")
+    code, lines = run_tool(["sta", "-no_init", "-exit", str(script)])
+    assert code == 0
+    assert not [line for line in lines if "Warning" in line or "Error" in line]
+    assert sorted(line.split()[1] for line in lines if line.startswith("loaded ")) == sorted(
+        kit.PREFIX + cell for cell in CELLS
+    )
+
+
+def test_yosys_reads_merged(merged):
+    print("reading the merged library with Yosys")
+    code, lines = run_tool(["yosys", "-p", f"read_liberty -lib {merged}"])
+    assert code == 0
+    assert not [line for line in lines if "error" in line.lower() or "warning" in line.lower()]
+    assert f"Imported {len(CELLS)} cell types from liberty file." in lines
