@@ -4,6 +4,9 @@
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}
+* Integrate with gear: the trapezoidal rule rings by about a millivolt on a
+* lightly loaded output and trips the 0.1 % settle check.
+.options method=gear
 
 * supplies
 Vvpwr VPWR 0 {vdd}

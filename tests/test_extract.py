@@ -165,7 +165,7 @@ def test_clkbuf_8_pin_a(extracted, say):
 def test_ports_follow_kit_order(extracted, build, sky130):
     # Reverse a real Magic header and put it back in the kit's order
     cell = "fa_1"
-    path = build / "netlists" / "full" / f"{cell}.spice"
+    path = build / "netlists" / "full" / f"{PREFIX}{cell}.spice"
     text = path.read_text()
     ports = extracted[cell]["plain"].ports
     header = f".subckt {PREFIX}{cell} " + " ".join(reversed(ports)) + "\n"
@@ -399,7 +399,7 @@ def test_spice_numbers(sky130):
 
 
 def test_garbled_netlists(tmp_path, extracted, build):
-    good = (build / "netlists" / "full" / "clkbuf_8.spice").read_text()
+    good = (build / "netlists" / "full" / f"{PREFIX}clkbuf_8.spice").read_text()
     cases = {
         "truncated": (good[: good.index(".ends")], "no .ends"),
         "cut mid-line": (good[: good.index(" w=1 ")], "no .ends"),

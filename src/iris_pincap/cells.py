@@ -48,32 +48,33 @@ class Function:
         self._position += 1
         return token
 
+    # Bind as Liberty does: ! and ' first, then ^, then & (or juxtaposition), then |.
     def _or(self):
-        terms = [self._xor()]
+        terms = [self._and()]
         while self._peek() in (("op", "|"), ("op", "+")):
             self._take()
-            terms.append(self._xor())
+            terms.append(self._and())
         return ("or", terms) if len(terms) > 1 else terms[0]
 
-    def _xor(self):
-        terms = [self._and()]
-        while self._peek() == ("op", "^"):
-            self._take()
-            terms.append(self._and())
-        return ("xor", terms) if len(terms) > 1 else terms[0]
-
     def _and(self):
-        terms = [self._not()]
+        terms = [self._xor()]
         while True:
             kind, value = self._peek()
             if (kind, value) in (("op", "&"), ("op", "*")):
                 self._take()
-                terms.append(self._not())
+                terms.append(self._xor())
             elif kind in ("name", "const") or (kind, value) in (("op", "("), ("op", "!")):
-                terms.append(self._not())
+                terms.append(self._xor())
             else:
                 break
         return ("and", terms) if len(terms) > 1 else terms[0]
+
+    def _xor(self):
+        terms = [self._not()]
+        while self._peek() == ("op", "^"):
+            self._take()
+            terms.append(self._not())
+        return ("xor", terms) if len(terms) > 1 else terms[0]
 
     def _not(self):
         if self._peek() == ("op", "!"):

@@ -11,6 +11,7 @@ from .cells import cell_names, load_cells
 from .decks import DeckError
 from .lef import LefError
 from .liberty import LibertyError
+from .netlist import ExtractionError, NetlistError
 from .table import TableError
 
 # Errors of the user's input exit 2; a run or check that fails exits 1.
@@ -119,6 +120,13 @@ def command_merge(args):
         _log(f"left out {name} at {corner.name}: {worst}")
 
 
+def command_report(args):
+    from . import report
+
+    kits.corner(args.corner)
+    report.run(args.corner, args.cells or cell_names(), build=args.build)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="pincap", description="Pin capacitance of interface cells, by the energy method.")
     parser.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default sky130A)")
@@ -151,6 +159,11 @@ def build_parser():
     merge.add_argument("cells", nargs="*")
     merge.set_defaults(run=command_merge)
 
+    report = commands.add_parser("report", help="write the unseen-point and pin reports of a corner")
+    report.add_argument("corner")
+    report.add_argument("cells", nargs="*")
+    report.set_defaults(run=command_report)
+
     from .checks import commands as check_commands
 
     check_commands.add(commands)
@@ -166,7 +179,7 @@ def main(argv=None):
     except kits.KitError as error:
         print(f"pincap: {error}", file=sys.stderr)
         return BAD_INPUT
-    except (DeckError, LibertyError, LefError, TableError) as error:
+    except (DeckError, LibertyError, LefError, TableError, NetlistError, ExtractionError) as error:
         print(f"pincap: {error}", file=sys.stderr)
         return FAILED
     _log(f"pincap {args.command} done in {time.monotonic() - started:.1f} s")

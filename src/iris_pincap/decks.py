@@ -416,7 +416,7 @@ def reference(slews, loads):
 
 
 def netlist_path(variant, cell, build="build"):
-    return Path(build) / "netlists" / variant / f"{cell.name}.spice"
+    return Path(build) / "netlists" / variant / f"{cell.full_name}.spice"
 
 
 def make_deck(kit, cell, corner, summary, variant, points, label, build="build", netlist=None):

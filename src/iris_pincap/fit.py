@@ -16,11 +16,13 @@ WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
 
 
 def _tables(rows, slews, loads):
-    """Build the energy and edge tables of one pin, edge and state."""
+    """Build the energy and edge tables of one pin, edge and state on the loads it must cover."""
     used_loads = sorted(set(rows["load_pf"]))
     used_slews = sorted(set(rows["slew_ns"]))
     if used_slews != sorted(slews):
         raise DeckError(f"rows cover slews {used_slews}, not the grid {slews}")
+    if used_loads != sorted(loads):
+        raise DeckError(f"rows cover loads {used_loads}, not {sorted(loads)}")
     tables = {}
     for window, column in WINDOWS.items():
         values = []
@@ -97,12 +99,15 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
                     if arc:
                         arcs[edge].add(state.label)
                     if variant == "full":
-                        tables = _tables(edge_rows, slews, loads)
+                        # Expect the whole grid of an arc state and the first load of any other.
+                        either = cell.is_arc(state, pin, "rise") or cell.is_arc(state, pin, "fall")
+                        tables = _tables(edge_rows, slews, loads if either else loads[:1])
                         entry["tables"][edge] = {window: table.as_dict() for window, table in tables.items()}
                         values[edge][state.label] = tables["energy"](ref_slew, ref_load)
                     else:
                         at_reference = edge_rows[
-                            (edge_rows["slew_ns"] == ref_slew) & (abs(edge_rows["load_pf"] - ref_load) <= 1e-12)
+                            (abs(edge_rows["slew_ns"] / ref_slew - 1) <= 1e-6)
+                            & (abs(edge_rows["load_pf"] / ref_load - 1) <= 1e-6)
                         ]
                         if len(at_reference) != 1:
                             raise DeckError(f"{cell.name} {pin} {state.label} {edge}: no {variant} row at the reference point")

@@ -151,26 +151,36 @@ _MODEL_HASHES = {}
 def _model_files(models, section):
     key = (models, section)
     if key not in _MODEL_FILES:
-        top = Path(models)
-        lines = top.read_text().splitlines()
-        inside = False
-        files = [top]
-        for line in lines:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".lib" and len(words) == 2:
-                inside = words[1] == section
-                continue
-            if words[0].lower() == ".endl":
-                inside = False
-                continue
-            if inside and words[0].lower() == ".include":
-                files.append(top.parent / words[1].strip("\"'"))
+        files = []
+        _walk(Path(models), section, files, ())
         if len(files) == 1:
-            raise KitError(f"model section '{section}' is not in {top}")
+            raise KitError(f"model section '{section}' is not in {models}")
         _MODEL_FILES[key] = files
     return _MODEL_FILES[key]
+
+
+def _walk(path, section, files, stack):
+    """Collect a model file and every file it includes, within one .lib section if given."""
+    if (path, section) in stack:
+        raise KitError(f"{path} includes itself")
+    if not path.is_file():
+        raise KitError(f"model file {path} is missing")
+    if path not in files:
+        files.append(path)
+    inside = section is None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and section is not None:
+            inside = words[1] == section
+        elif keyword == ".endl" and section is not None:
+            inside = False
+        elif inside and keyword == ".include" and len(words) >= 2:
+            _walk(path.parent / words[1].strip("\"'"), None, files, stack + ((path, section),))
+        elif inside and keyword == ".lib" and len(words) >= 3:
+            _walk(path.parent / words[1].strip("\"'"), words[2], files, stack + ((path, section),))
 
 
 def _models_hash(models, section):

@@ -74,7 +74,11 @@ def header_lines(summary, corner):
     load_factor(header)
 
     # Write units, thresholds and nominal values
-    lines = [f'library ("{LIBRARY_PREFIX}{corner.name}") {{']
+    lines = [
+        "/* Written by iris-pincap (pincap lib, merged by pincap merge). Every capacitance",
+        "   comes from the project's own ngspice runs. Do not edit. */",
+        f'library ("{LIBRARY_PREFIX}{corner.name}") {{',
+    ]
     for name in HEADER_SIMPLE:
         if name != "default_operating_conditions":
             lines.append(f"{INDENT}{name} : {text(header[name])};")
@@ -258,6 +262,11 @@ def _braces(line):
     return outside.count("{") - outside.count("}")
 
 
+def _comment(line):
+    """Tell whether a line belongs to a comment block of the writer."""
+    return line.startswith("/*") or line.startswith("   ") or line.rstrip().endswith("*/")
+
+
 def split_library(path):
     """Split a written library into its header lines and its cell blocks."""
     path = Path(path)
@@ -266,13 +275,15 @@ def split_library(path):
     lines = path.read_text().splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
-    if not lines or not lines[0].startswith("library (") or lines[-1] != "}":
+    # Keep the comment block above the library line with the header.
+    start = next((number for number, line in enumerate(lines) if line.startswith("library (")), None)
+    if start is None or lines[-1] != "}" or not all(_comment(line) for line in lines[:start]):
         raise LibertyError(f"{path} is not a library written by iris_pincap")
-    header = []
+    header = lines[:start]
     cells = []
     block = None
     depth = 0
-    for line in lines[:-1]:
+    for line in lines[start:-1]:
         if depth == 1 and block is None and line.strip().startswith("cell ("):
             found = re.match(r'\s*cell \("([^"]+)"\)', line)
             if not found:

@@ -77,5 +77,5 @@ def write_rows(path, rows):
 
 def _format(value):
     if isinstance(value, float):
-        return f"{value:.7g}"
+        return f"{value:.10g}"
     return value

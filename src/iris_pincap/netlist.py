@@ -578,7 +578,27 @@ def extract(kit, cell, variants=VARIANTS, build="build"):
     # Write the netlists
     written = {}
     for variant in variants:
-        path = Path(build) / "netlists" / variant / f"{cell}.spice"
-        _write(path, texts[variant])
+        path = netlist_file(variant, cell, build)
+        text = texts[variant] if variant == "plain" else sort_capacitors(texts[variant])
+        _write(path, text)
         written[variant] = path
     return written
+
+
+def netlist_file(variant, cell, build="build"):
+    """Return where a cell's netlist of one variant is written, named by the kit's cell name."""
+    return Path(build) / "netlists" / variant / f"{PREFIX}{cell}.spice"
+
+
+def sort_capacitors(text):
+    """Sort and renumber capacitor lines.
+
+    Magic writes them in a different order from run to run; sort them so that
+    the same layout gives the same bytes and the run cache holds.
+    """
+    lines = text.splitlines()
+    places = [number for number, line in enumerate(lines) if line[:1] in ("C", "c")]
+    capacitors = sorted(tuple(lines[number].split()[1:]) for number in places)
+    for order, (number, fields) in enumerate(zip(places, capacitors)):
+        lines[number] = " ".join((f"C{order}",) + fields)
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")

@@ -20,7 +20,7 @@ NGSPICE = "ngspice"
 # Fail a run that hangs; counts, not this guard, bound the work of a deck.
 HUNG_SECONDS = 1800
 _POINT = re.compile(r"^point=(\d+)((?:\s+\S+=\S*)*)\s*$")
-_ERROR = re.compile(r"(^|\s)(error|fatal)\b|failed!|singular matrix|timestep too small", re.IGNORECASE)
+_ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|singular matrix|timestep too small", re.IGNORECASE)
 _VERSION = {}
 
 

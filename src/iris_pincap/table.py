@@ -21,6 +21,8 @@ def _axis(values, name):
 
 def _bracket(axis, value, name):
     """Return the index of the interval that holds a value."""
+    if not math.isfinite(value):
+        raise TableError(f"{name} {value} is not a number")
     if len(axis) == 1:
         return 0
     # Allow a rounding error at the ends, never an extrapolation.

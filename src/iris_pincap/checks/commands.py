@@ -11,6 +11,14 @@ def _unseen(args):
     unseen.run(kit, corner, args.cell, build=args.build, jobs=args.jobs)
 
 
+def _method(args):
+    from . import hand
+
+    kit = kits.open_kit(args.kit)
+    corner = kits.corner(args.corner)
+    hand.run(kit, corner, build=args.build, jobs=args.jobs)
+
+
 def add(commands):
     """Add the check subcommands."""
     check = commands.add_parser("check", help="run one of the project's own checks")
@@ -20,4 +28,8 @@ def add(commands):
     unseen.add_argument("cell")
     unseen.add_argument("corner")
     unseen.set_defaults(run=_unseen)
+
+    method = kinds.add_parser("method", help="the method's own decks against hand values: capacitor, RC, gate")
+    method.add_argument("corner")
+    method.set_defaults(run=_method)
     return kinds

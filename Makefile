@@ -1,0 +1,90 @@
+# iris-pincap: pin capacitance of a macro's interface cells
+#
+#   make          characterise the cells and corners built so far, write and check their Liberty
+#   make test     the project's tests (no full characterisation)
+#   make ci       the CI sample from a cold cache, with every own check
+#   make signoff  sign-off of the whole library (signoff run signoff/pincap.toml)
+
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+PINCAP := $(BIN)/pincap
+BUILD ?= build
+JOBS ?= $(shell nproc)
+
+# Cells and corners built so far; ci/sample.toml names the CI sample.
+CELLS ?= clkbuf_8 mux2i_1
+CORNERS ?= tt
+# The kit-median check runs its own decks on every interface cell at every corner.
+CHECK_CORNERS ?= tt ss ff
+
+RUN := $(PINCAP) --build $(BUILD) -j $(JOBS)
+
+.PHONY: all venv netlists characterise lib checks method kit-median report samples test ci signoff clean
+
+all: lib checks report
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@echo "== installing into $(VENV)"
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -e .
+	touch $@
+
+netlists: venv
+	@echo "== extracting netlists"
+	$(RUN) extract
+
+# Measure, fit, write and check each cell at each corner, then merge the cells that passed.
+characterise: netlists
+	@for corner in $(CORNERS); do \
+	  for cell in $(CELLS); do \
+	    echo "== $$cell at $$corner"; \
+	    $(RUN) measure $$cell $$corner || exit 1; \
+	    $(RUN) fit $$cell $$corner || exit 1; \
+	    $(RUN) lib $$cell $$corner || exit 1; \
+	    $(RUN) check unseen $$cell $$corner || exit 1; \
+	  done; \
+	done
+
+lib: characterise
+	@for corner in $(CORNERS); do \
+	  echo "== merging $$corner"; \
+	  $(RUN) merge $$corner $(CELLS) || exit 1; \
+	done
+
+method: venv
+	@echo "== method checks"
+	$(RUN) check method tt
+
+kit-median: lib
+	@echo "== kit comparison"
+	$(RUN) check kit-median --written $(CORNERS) --own $(CHECK_CORNERS)
+
+checks: method kit-median
+
+report: lib
+	@echo "== reports"
+	@for corner in $(CORNERS); do $(RUN) report $$corner $(CELLS) || exit 1; done
+
+# Copy the merged libraries to the committed samples.
+samples: lib
+	@for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/iris_pincap__$$corner.lib lib/; done
+
+test: venv
+	@echo "== tests"
+	$(BIN)/python -m pytest -ra tests
+
+SAMPLE = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("ci/sample.toml", "rb"))["$(1)"]))')
+
+ci: venv
+	@echo "== CI sample from a cold cache"
+	rm -rf $(BUILD)/cache
+	$(MAKE) all CELLS="$(call SAMPLE,cells)" CORNERS="$(call SAMPLE,corners)"
+
+signoff: venv
+	signoff run signoff/pincap.toml
+
+clean:
+	rm -rf $(BUILD)

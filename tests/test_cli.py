@@ -1,0 +1,141 @@
+"""Command line and reading check tests."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from iris_pincap import decks
+from iris_pincap.decks import DeckError, Point, Thresholds
+
+pytestmark = pytest.mark.usefixtures("at_root")
+
+PINCAP = Path(sys.executable).parent / "pincap"
+VDD = 1.8
+# A test charge of 4 fF at 1.8 V, in coulombs.
+CHARGE = 4e-15 * VDD
+
+
+def pincap(*words, cwd):
+    """Run the installed console script and return its exit code and output."""
+    assert PINCAP.is_file(), f"{PINCAP} is missing; install the package into the venv"
+    done = subprocess.run([str(PINCAP), *words], cwd=cwd, capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+# Bad input on the command line
+
+
+def test_unknown_kit(at_root, tmp_path, say):
+    code, output = pincap("--kit", "nokit", "--build", str(tmp_path), "measure", "clkbuf_8", "tt", cwd=at_root)
+    assert code == 2, output
+    assert "unknown kit 'nokit'; known: sky130A" in output
+    say(f"--kit nokit: exit {code}, {output.strip()}")
+
+
+def test_unknown_corner(at_root, tmp_path, say):
+    code, output = pincap("--build", str(tmp_path), "measure", "clkbuf_8", "nocorner", cwd=at_root)
+    assert code == 2, output
+    assert "unknown corner 'nocorner'" in output
+    say(f"corner nocorner: exit {code}, {output.strip()}")
+
+
+def test_unknown_cell(at_root, summary, kit_build, say):
+    # Reuse the session's build folder, which holds the kit summary, so that the kit Liberty is not parsed again.
+    code, output = pincap("--build", str(kit_build), "measure", "nocell", "tt", cwd=at_root)
+    assert code == 2, output
+    assert "cell 'nocell'" in output
+    say(f"cell nocell: exit {code}, {output.strip()}")
+
+
+# Readings of one point
+
+
+@pytest.fixture(scope="module")
+def clkbuf(kit_cells, summary):
+    cell = kit_cells["clkbuf_8"]
+    thresholds = Thresholds.from_header(summary["header"])
+    point = Point("A", cell.states("A")[0], 0.122474, 0.001)
+    return cell, point, decks.plan(cell, point, 1.0, VDD, thresholds)
+
+
+def readings(**changes):
+    """Return test readings of a clkbuf_8 point that settles, with some changed."""
+    values = {
+        "q_pre": 0.0,
+        "v_start_X": 0.0,
+        "q_rise": -CHARGE,
+        "qe_rise": -0.8 * CHARGE,
+        "qt_rise": 0.0,
+        "qs_rise": -3e-14,
+        "v_rise_X": VDD,
+        "vt_rise_X": 0.0,
+        "d_rise_X": 8e-11,
+        "s_rise_X": 3e-11,
+        "q_fall": CHARGE,
+        "qe_fall": 0.8 * CHARGE,
+        "qt_fall": 0.0,
+        "qs_fall": -3e-14,
+        "v_fall_X": 0.0,
+        "vt_fall_X": 0.0,
+        "d_fall_X": 9e-11,
+        "s_fall_X": 3e-11,
+    }
+    values.update(changes)
+    return values
+
+
+def evaluate(clkbuf, values):
+    cell, point, plan = clkbuf
+    return decks.evaluate(cell, point, plan, values, VDD, "test point")
+
+
+def test_settled_readings_pass(clkbuf, say):
+    rows = evaluate(clkbuf, readings())
+    assert [row["edge"] for row in rows] == ["rise", "fall"]
+    for row in rows:
+        assert row["energy_charge_ff"] == pytest.approx(4.0)
+        assert row["edge_charge_ff"] == pytest.approx(3.2)
+    say("settled readings give 4 fF on both edges")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_tail(clkbuf, edge, say):
+    charge = -CHARGE if edge == "rise" else CHARGE
+    under = evaluate(clkbuf, readings(**{f"qt_{edge}": 0.999e-3 * charge}))
+    assert len(under) == 2
+    with pytest.raises(DeckError, match="has not settled") as error:
+        evaluate(clkbuf, readings(**{f"qt_{edge}": 1.001e-3 * charge}))
+    say(f"{edge} tail of 0.0999 % of the charge passes, 0.1001 % fails: {error.value}")
+
+
+@pytest.mark.parametrize("name, rail", [("v_rise_X", VDD), ("v_fall_X", 0.0), ("v_start_X", 0.0)])
+def test_output_off_its_rail(clkbuf, name, rail, say):
+    toward_middle = 1 if rail == 0.0 else -1
+    near = evaluate(clkbuf, readings(**{name: rail + toward_middle * 0.0005 * VDD}))
+    assert len(near) == 2
+    with pytest.raises(DeckError, match="output X at") as error:
+        evaluate(clkbuf, readings(**{name: rail + toward_middle * 0.002 * VDD}))
+    say(f"{name} 0.05 % of vdd off its rail passes, 0.2 % fails: {error.value}")
+
+
+@pytest.mark.parametrize("name, level", [("v_rise_X", 0.0), ("v_fall_X", VDD), ("v_start_X", VDD)])
+def test_wrong_logic_level(clkbuf, name, level, say):
+    with pytest.raises(DeckError, match="output X at") as error:
+        evaluate(clkbuf, readings(**{name: level}))
+    say(f"{name} at {level} V fails: {error.value}")
+
+
+def test_moving_output_fails(clkbuf, say):
+    with pytest.raises(DeckError, match="still moves") as error:
+        evaluate(clkbuf, readings(vt_rise_X=0.002 * VDD))
+    say(f"output moving 0.2 % of vdd in the last tenth fails: {error.value}")
+
+
+def test_missing_reading_fails(clkbuf, say):
+    values = readings()
+    del values["qt_fall"]
+    with pytest.raises(DeckError, match="qt_fall") as error:
+        evaluate(clkbuf, values)
+    say(f"a missing reading fails: {error.value}")

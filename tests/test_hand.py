@@ -1,0 +1,249 @@
+"""Method check tests."""
+
+import math
+import os
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+from scipy.constants import epsilon_0
+
+from iris_pincap import kit as kits
+from iris_pincap.cells import cell_names
+from iris_pincap.checks import hand
+from iris_pincap.checks.common import CheckError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "hand"
+BUILD = "build/hand"
+CARD_FILES = ("card.lib.spice", "card_fet.spice", "inverter.spice")
+
+
+@pytest.fixture(scope="module")
+def say(pytestconfig):
+    """Print a progress line past pytest's output capture."""
+    capture = pytestconfig.pluginmanager.getplugin("capturemanager")
+
+    def report(text):
+        with capture.global_and_fixture_disabled():
+            print(f"  {text}", flush=True)
+
+    return report
+
+
+@pytest.fixture(scope="module")
+def root():
+    """Run from the work tree, where the package finds cells.toml, decks/ and signoff/."""
+    before = Path.cwd()
+    os.chdir(ROOT)
+    yield ROOT
+    os.chdir(before)
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return kits.open_kit()
+
+
+@pytest.fixture(scope="module")
+def corner(root):
+    return kits.corner("tt")
+
+
+@pytest.fixture(scope="module")
+def hand_summary(sky130, corner, say):
+    """Read the kit summary kept in the hand build folder, parsing the kit Liberty the first time."""
+    started = time.monotonic()
+    found = kits.kit_library(sky130, corner, cell_names(), build=BUILD)
+    say(f"kit summary at tt in {time.monotonic() - started:.1f} s")
+    return found
+
+
+def copy_card(folder, changes=()):
+    """Copy the test card into a folder, replacing text as (file, old, new) asks."""
+    for name in CARD_FILES:
+        shutil.copyfile(CASES / name, folder / name)
+    for name, old, new in changes:
+        path = folder / name
+        text = path.read_text()
+        assert old in text, f"{old!r} is not in {name}"
+        path.write_text(text.replace(old, new))
+    return folder / "card.lib.spice", folder / "inverter.spice"
+
+
+# Hand formula
+
+
+def test_edge_charge_formula(say):
+    # Check the reference point: T = 0.2041 ns, tau = 0.1 ns
+    assert hand.time_constant_ns() == pytest.approx(0.1, rel=1e-12)
+    value = hand.edge_charge_ff(10.0, 0.1, 0.2041)
+    say(f"edge charge of 10 fF behind 10 kOhm over a 0.2041 ns ramp: {value:.4f} fF")
+    assert abs(value - 5.74) <= 0.01
+
+    # Check the limits: a slow ramp moves the whole charge, a fast one almost none
+    assert hand.edge_charge_ff(10.0, 0.1, 100.0) == pytest.approx(9.99, rel=1e-6)
+    assert hand.edge_charge_ff(10.0, 0.1, 1e-4) == pytest.approx(10.0 * 1e-4 / 0.2, rel=1e-3)
+
+
+# Bounds
+
+
+@pytest.mark.parametrize("measured, passed", [(10.06, False), (9.94, False), (10.04, True), (9.96, True)])
+def test_relative_bound(measured, passed, say):
+    error, share, held = hand.relative(measured, 10.0, hand.METHOD_REL)
+    say(f"{measured} fF against 10 fF: {100 * error / 10:+.2f} %, {share:.2f} of the bound")
+    assert held is passed
+    assert (share <= 1.0) is passed
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.6, False), (1 / 1.6, False), (1.4, True), (1 / 1.4, True)])
+def test_factor_bound(ratio, passed, say):
+    measured, hand_value = 4.0 * ratio, 4.0
+    found, share, held = hand.within_factor(measured, hand_value, hand.GATE_FACTOR)
+    say(f"ratio {ratio:.3f} against a factor of {hand.GATE_FACTOR}: {share:.2f} of the bound")
+    assert found == pytest.approx(ratio)
+    assert held is passed
+
+    # Swap measured and hand: the share of the bound stays
+    _, swapped, held_swapped = hand.within_factor(hand_value, measured, hand.GATE_FACTOR)
+    assert swapped == pytest.approx(share)
+    assert held_swapped is passed
+
+
+def test_worst_in_either_order(say):
+    good = hand.relative_item("capacitor", "good", 10.04, 10.0, hand.METHOD_REL)
+    bad = hand.relative_item("capacitor", "bad", 10.06, 10.0, hand.METHOD_REL)
+    assert hand.worst([good, bad]) is bad
+    assert hand.worst([bad, good]) is bad
+    low = hand.factor_item("gate", "low", 4.0 / 1.6, 4.0, hand.GATE_FACTOR)
+    high = hand.factor_item("gate", "high", 4.0 * 1.4, 4.0, hand.GATE_FACTOR)
+    assert hand.worst([low, high]) is low
+    assert hand.worst([high, low]) is low
+    say("worst picks the failing figure in either order")
+    with pytest.raises(CheckError, match="no figure"):
+        hand.worst([])
+
+
+BAD_PAIRS = [(0.0, 4.0), (4.0, 0.0), (-1.0, 4.0), (math.nan, 4.0), (4.0, math.inf)]
+
+
+@pytest.mark.parametrize("measured, hand_value", BAD_PAIRS)
+def test_factor_refuses_bad_numbers(measured, hand_value):
+    with pytest.raises(CheckError, match="can't take the ratio"):
+        hand.within_factor(measured, hand_value, hand.GATE_FACTOR)
+
+
+def test_relative_refuses_bad_numbers():
+    with pytest.raises(CheckError):
+        hand.relative(math.nan, 10.0, hand.METHOD_REL)
+    with pytest.raises(CheckError, match="can't bound"):
+        hand.relative(1.0, 0.0, hand.METHOD_REL)
+
+
+# Model card
+
+
+def test_card_hand_value(tmp_path, say):
+    models, netlist = copy_card(tmp_path)
+    found = hand.gate_hand(models, "tt", netlist, "A", log=lambda text: None)
+    say(f"test card: {found['hand_ff']:.4f} fF over {len(found['devices'])} transistors")
+
+    # Work out each device by hand from the test card
+    narrow = 3.9 * epsilon_0 / 4e-9 * 0.42e-6 * 0.15e-6 + (2e-10 + 2e-10) * 0.42e-6
+    wide = 3.9 * epsilon_0 / 8e-9 * 2e-6 * 0.15e-6 + (1e-10 + 1e-10) * 2e-6
+    assert [device["bin"] for device in found["devices"]] == ["test_model.2", "test_model.1"]
+    assert found["hand_ff"] == pytest.approx((narrow + wide) * 1e15, rel=1e-9)
+
+    # Name the file and line of each value
+    toxe = found["devices"][0]["card"]["toxe"]
+    assert toxe["where"].endswith("card_fet.spice:18")
+    cgso = found["devices"][0]["card"]["cgso"]
+    assert cgso["where"].endswith("card_fet.spice:20")
+    assert {source["name"] for source in cgso["parameters"]} == {"tox_ratio", "tox", "tox_nom", "corner_factor"}
+
+
+GARBLED = {
+    "no toxe": ([("card_fet.spice", "+ epsrox = 3.9 toxe = 4e-9", "+ epsrox = 3.9")], "gives no toxe"),
+    "undefined parameter": ([("card_fet.spice", "cgso = {2e-10/tox_ratio}", "cgso = {2e-10/tox_ration}")],
+                            "parameter tox_ration is not defined"),
+    "unreadable expression": ([("card_fet.spice", "cgdo = {2e-10/tox_ratio}", "cgdo = {2e-10/*tox_ratio}")],
+                              "can't read the expression"),
+    "unbalanced brace": ([("card_fet.spice", "{tox_nom*corner_factor}", "{tox_nom*corner_factor")],
+                         "unbalanced bracket"),
+    "no bin holds": ([("card_fet.spice", "wmin = 4.2E-7", "wmin = 5E-7")], "no bin of test_model holds"),
+    "two bins hold": ([("card_fet.spice", "wmin = 1E-6 wmax = 1E-4", "wmin = 4E-7 wmax = 1E-4")], "2 bins"),
+    "bin without limits": ([("card_fet.spice", "lmin = 1.5E-7 lmax = 1E-6 wmin = 4.2E-7", "wmin = 4.2E-7")],
+                           "lacks lmin, lmax"),
+    "no section": ([("card.lib.spice", ".lib tt", ".lib ss"), ("card.lib.spice", ".endl tt", ".endl ss")],
+                   "model section 'tt' is not in"),
+    "missing include": ([("card.lib.spice", "card_fet.spice", "card_fets.spice")], "card_fets.spice is missing"),
+    "no scale": ([("card_fet.spice", ".option scale=1.0u", "")], "sets no scale option"),
+    "parameter loop": ([("card_fet.spice", "tox_nom = 4e-09", "tox_nom = {tox}")], "defined through itself"),
+    "fingered device": ([("inverter.spice", "w=2 l=0.15", "w=2 l=0.15 nf=2")], "has nf 2"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_card_fails(case, tmp_path, say):
+    changes, message = GARBLED[case]
+    models, netlist = copy_card(tmp_path, changes)
+    with pytest.raises(CheckError, match=message) as raised:
+        hand.gate_hand(models, "tt", netlist, "A", log=lambda text: None)
+    say(f"{case}: {raised.value}")
+
+
+def test_kit_card_sources(sky130, corner, say):
+    card = hand.ModelCard(sky130.models, corner.process)
+    found = card.device("sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15})
+    say(f"nfet W 0.42 L 0.15 falls in {found['bin']} at {found['bin_where']}")
+
+    # Check that each named line holds the value's own text
+    root = os.environ["PDK_ROOT"]
+    for name in hand.CARD_VALUES:
+        value = found["card"][name]
+        path, line = value["where"].rsplit(":", 1)
+        text = Path(path.replace("$PDK_ROOT", root)).read_text().splitlines()[int(line) - 1]
+        assert f"{name} = {value['text']}" in text
+        assert value["value"] > 0
+        say(f"  {name} {value['value']:.6g} from {value['where']}")
+
+
+# Missing netlists
+
+
+def test_missing_netlist_fails(tmp_path, say):
+    models, _ = copy_card(tmp_path)
+    with pytest.raises(CheckError, match="is missing") as raised:
+        hand.gate_hand(models, "tt", tmp_path / "none.spice", "A", log=lambda text: None)
+    say(f"missing netlist: {raised.value}")
+
+
+def test_missing_device_netlist_fails(sky130, corner, hand_summary, tmp_path, say):
+    with pytest.raises(CheckError, match="extract clkbuf_8") as raised:
+        hand.gate_check(sky130, corner, hand_summary, build=tmp_path, log=lambda text: None)
+    say(f"missing device netlist: {raised.value}")
+
+
+def test_pin_without_gate_fails(tmp_path):
+    models, netlist = copy_card(tmp_path)
+    with pytest.raises(CheckError, match="no transistor has its gate on Y"):
+        hand.gate_hand(models, "tt", netlist, "Y", log=lambda text: None)
+
+
+# Ideal capacitor through the decks
+
+
+def test_ideal_capacitor_reads_10ff(sky130, corner, hand_summary, say):
+    check = hand.capacitor_check(sky130, corner, hand_summary, build=BUILD)
+    started = time.monotonic()
+    # Skip the run cache so that ngspice really runs.
+    [(rows, items)] = hand.measure([check], sky130, corner, jobs=1, build=BUILD, use_cache=False, log=say)
+    say(f"ideal capacitor deck, {len(check.points)} points, in {time.monotonic() - started:.1f} s")
+    for item in items:
+        say(f"  {item['figure']}: {item['measured_ff']:.4f} fF, {item['error']}")
+    assert len(items) == 12
+    assert {item["edge"] for item in items} == {"rise", "fall"}
+    assert {item["window"] for item in items} == {"energy", "edge"}
+    assert all(item["passed"] for item in items), hand.worst(items)

@@ -1,0 +1,227 @@
+"""ngspice runner and cache tests."""
+
+import time
+
+import pytest
+
+from iris_pincap import netlist, runner
+from iris_pincap.decks import Deck, DeckError, Point, grid, make_deck, rows_of
+
+pytestmark = pytest.mark.usefixtures("at_root")
+
+RC = """* test resistor and capacitor
+.subckt rc in out
+R1 in out {ohms}
+C1 out 0 1p
+.ends
+"""
+
+# Each body runs after a 5 ns transient of a 1 kOhm, 1 pF stage driven by a 1 ns ramp.
+GOOD = """meas tran vout find v(out) at=4n
+echo "point=0 vout=$&vout"
+"""
+BODIES = {
+    # Print vout only, while the deck also expects vother.
+    "missing measure": (GOOD, ["vout", "vother"], "lacks vother"),
+    # Read past the stop time, so that ngspice reports the measure failed.
+    "failed measure": ("meas tran vout find v(out) at=40n\necho \"point=0 vout=$&vout\"\n", ["vout"], "failed"),
+    # Print ln 0, which ngspice gives as -INF without an error.
+    "non-finite value": (
+        "meas tran vout find v(out) at=4n\nlet vzero = vout - vout\nlet vlog = ln(vzero)\necho \"point=0 vout=$&vlog\"\n",
+        ["vout"],
+        "not finite",
+    ),
+    # Copy a node that does not exist, which draws an error line but no failed measure. Keep the
+    # word error out of the label, because ngspice echoes the title line and the runner would match it.
+    "unknown node": (GOOD + "let vbad = v(nonode)\n", ["vout"], "RHS"),
+}
+
+
+def rc_deck(label, body, expected, rc_file, include=None):
+    """Write a deck of the test stage around a control body."""
+    text = "\n".join([
+        f"* {label}",
+        f'.include "{include or rc_file}"',
+        "V1 in 0 pwl(0 0 1n 1)",
+        "X1 in out rc",
+        ".control",
+        "tran 10p 5n",
+        body.rstrip(),
+        ".endc",
+        ".end",
+        "",
+    ])
+    return Deck(label=label, text=text, expected=[expected], netlist=rc_file, section="tt", plans=[])
+
+
+@pytest.fixture
+def rc_file(tmp_path):
+    path = tmp_path / "rc.spice"
+    path.write_text(RC.format(ohms="1k"))
+    return path
+
+
+class Log:
+    """Collect the runner's log lines."""
+
+    def __init__(self):
+        self.lines = []
+
+    def __call__(self, message):
+        self.lines.append(message.strip())
+
+    def took(self, word):
+        return [line for line in self.lines if line.startswith(word)]
+
+
+def cached_files(build):
+    return sorted((build / "cache").rglob("*.json")) if (build / "cache").exists() else []
+
+
+# Failing decks
+
+
+@pytest.mark.parametrize("case", list(BODIES))
+def test_bad_deck_fails_and_is_not_cached(case, sky130, rc_file, tmp_path, say):
+    body, expected, message = BODIES[case]
+    deck = rc_deck(case, body, expected, rc_file)
+    with pytest.raises(DeckError, match=message) as error:
+        runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    assert cached_files(tmp_path) == []
+    say(f"deck fails, nothing cached: {error.value}")
+
+
+def test_nonzero_exit_fails_and_is_not_cached(sky130, rc_file, tmp_path, say):
+    deck = rc_deck("non-zero exit", GOOD, ["vout"], rc_file, include=tmp_path / "absent.spice")
+    with pytest.raises(DeckError, match="exit") as error:
+        runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    assert cached_files(tmp_path) == []
+    say(f"deck fails, nothing cached: {error.value}")
+
+
+# Cache
+
+
+def test_identical_deck_is_a_hit(sky130, rc_file, tmp_path, monkeypatch, say):
+    log = Log()
+    deck = rc_deck("good", GOOD, ["vout"], rc_file)
+    first = runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=log)
+    assert first[0][0]["vout"] == pytest.approx(0.9685, abs=1e-3)
+    assert len(log.took("ran")) == 1 and len(cached_files(tmp_path)) == 1
+    say(f"first run: vout {first[0][0]['vout']} V, one cache entry")
+
+    # Hide ngspice, so that any run would fail.
+    monkeypatch.setattr(runner, "NGSPICE", "ngspice-hidden-by-test")
+    started = time.monotonic()
+    again = runner.run_decks([rc_deck("good", GOOD, ["vout"], rc_file)], sky130, jobs=1, build=tmp_path, log=log)
+    took = time.monotonic() - started
+    assert again == first
+    assert log.took("cached") == ["cached  good"]
+    say(f"identical deck: cache hit in {took * 1e3:.0f} ms with ngspice hidden")
+
+
+def test_changed_netlist_is_a_miss(sky130, rc_file, tmp_path, say):
+    log = Log()
+    deck = rc_deck("good", GOOD, ["vout"], rc_file)
+    first = runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=log)
+
+    # Change the resistor only, keeping the deck text the same.
+    rc_file.write_text(RC.format(ohms="2k"))
+    second = runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=log)
+    assert len(log.took("ran")) == 2 and not log.took("cached")
+    assert second[0][0]["vout"] < first[0][0]["vout"]
+    assert len(cached_files(tmp_path)) == 2
+    say(f"changed netlist: ran again, vout {first[0][0]['vout']} V then {second[0][0]['vout']} V")
+
+
+# Point lines
+
+
+@pytest.mark.parametrize(
+    "text, what",
+    [
+        ("point=0 vout=abc", "a word for a value"),
+        ("point=0 vout=", "an empty value"),
+        ("point=0 vout=1.2e", "a cut-off exponent"),
+        ("point=0 vout=1=2", "two equals signs"),
+        ("point=0 vout=nan", "nan"),
+        ("point=0 vout=1 junk", "a stray word"),
+        ("point=x vout=1", "a word for the index"),
+        ("point=0 vother=1", "another measure"),
+        ("", "no line"),
+    ],
+)
+def test_garbled_point_line_fails(text, what, say):
+    with pytest.raises(DeckError) as error:
+        runner.parse_output(text + "\n", [["vout"]], what)
+    say(f"fails: {error.value}")
+
+
+def test_good_point_lines_parse(say):
+    text = "noise\npoint=1 a=2.5e-15 b=-3\n  point=0 a=1 b=0.5  \n"
+    assert runner.parse_output(text, [["a", "b"], ["a"]], "good") == [{"a": 1.0, "b": 0.5}, {"a": 2.5e-15, "b": -3.0}]
+    say("point lines in any order, with spaces around, parse")
+
+
+# Timing with the kit models
+
+
+@pytest.fixture(scope="module")
+def kit_runs(tmp_path_factory):
+    return tmp_path_factory.mktemp("kit-runs")
+
+
+@pytest.fixture(scope="module")
+def timed(sky130, tt, summary, kit_cells, kit_runs, say):
+    """Run one-point decks of two points, then one deck of both, one at a time."""
+    cell = kit_cells["clkbuf_8"]
+    started = time.monotonic()
+    path = netlist.extract(sky130, "clkbuf_8", ("full",), build=kit_runs)["full"]
+    say(f"extracted clkbuf_8 with Magic in {time.monotonic() - started:.1f} s")
+    slews, loads = grid(summary, cell)
+    state = cell.states("A")[0]
+    points = [Point("A", state, slews[0], loads[0]), Point("A", state, slews[1], loads[0])]
+    jobs = {"first point": points[:1], "second point": points[1:], "both points": points}
+    times, decks, results = {}, {}, {}
+    for label, chosen in jobs.items():
+        deck = make_deck(sky130, cell, tt, summary, "full", chosen, label, build=kit_runs, netlist=path)
+        started = time.monotonic()
+        results[label] = runner.run_decks([deck], sky130, jobs=1, build=kit_runs, use_cache=False, log=Log())[0]
+        times[label] = time.monotonic() - started
+        decks[label] = deck
+        say(f"{label}: {len(chosen)} point deck ran in {times[label]:.1f} s")
+    return {"cell": cell, "points": jobs, "times": times, "decks": decks, "results": results}
+
+
+def test_two_points_cost_less_than_two_decks(timed, say):
+    times = timed["times"]
+    # Compare with the mean of the two one-point decks, because other work on the machine moves single times.
+    one = (times["first point"] + times["second point"]) / 2
+    say(f"one point {times['first point']:.1f} s and {times['second point']:.1f} s, both points {times['both points']:.1f} s")
+    assert times["both points"] < 1.5 * one
+    say(f"the two-point deck takes {times['both points'] / one:.2f} times a one-point deck")
+
+
+def test_full_decks_evaluate(timed, tt, say):
+    cell = timed["cell"]
+    for label, deck in timed["decks"].items():
+        rows = rows_of(deck, cell, tt, "full", timed["points"][label], timed["results"][label])
+        assert len(rows) == 2 * len(timed["points"][label])
+        for row in rows:
+            assert 1.0 < row["energy_charge_ff"] < 20.0, row
+        say(f"{label}: " + ", ".join(f"{row['edge']} {row['energy_charge_ff']:.3f} fF" for row in rows))
+
+
+def test_plain_deck_evaluates(sky130, tt, summary, kit_cells, kit_runs, say):
+    cell = kit_cells["clkbuf_8"]
+    path = kit_runs / "plain" / "clkbuf_8.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.kit_subckt_text(sky130, "clkbuf_8"))
+    slews, loads = grid(summary, cell)
+    points = [Point("A", cell.states("A")[0], slews[1], loads[0])]
+    deck = make_deck(sky130, cell, tt, summary, "plain", points, "plain point", build=kit_runs, netlist=path)
+    results = runner.run_decks([deck], sky130, jobs=1, build=kit_runs, use_cache=False, log=Log())[0]
+    say(f"plain clkbuf_8 at {slews[1]} ns, {loads[0]} pF: X moves {results[0]['vt_rise_X'] * 1e3:.3f} mV "
+        f"in the last tenth after the rise, {results[0]['vt_fall_X'] * 1e3:.3f} mV after the fall")
+    rows = rows_of(deck, cell, tt, "plain", points, results)
+    say("plain point: " + ", ".join(f"{row['edge']} {row['energy_charge_ff']:.3f} fF" for row in rows))

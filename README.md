@@ -1,0 +1,118 @@
+# iris-pincap
+
+iris-pincap measures the input pin capacitance of a macro's interface cells
+(sky130_fd_sc_hd clkbuf_8, mux2i_1, ebufn_2, a2bb2o_4, fa_1 and sdfxtp_1) with
+ngspice on sky130A, and writes it as Liberty that OpenSTA and Yosys read. You hand
+that Liberty to the integrators of your macro, whose timing depends on it.
+
+## The design
+
+Each cell is extracted twice from the kit's layout with Magic. The full pass keeps
+the wiring capacitance, the device pass drops it. The kit's own SPICE subcircuit is
+the third, plain netlist. ngspice then drives each input pin with a linear ramp,
+first up and then down, with the other inputs held at one side state, and integrates
+the charge the pin's source delivers. This is the energy method of *On the Design of
+Ultra-High Density 14nm FinFET based Transistor-Level Monolithic 3D ICs*, section III.
+
+| figure | definition | where it goes |
+|---|---|---|
+| energy charge C | charge from the start of the edge until every node has settled, over vdd | every capacitance of the Liberty |
+| edge charge C_e | charge while the input ramp moves, over vdd | `reports/pins-CORNER.md`, a table over slew |
+| late charge | C minus C_e | the measurement rows |
+
+Every side state of a pin is measured. An arc is a side state in which the pin's edge
+moves an output. Arc states run on the kit's 7 x 7 slew and load grid, other states on
+the 7 slews at the first load. The model of a pin, edge and state is the table of C
+and C_e over that grid, read bilinearly in log slew and load. The reference point is
+the middle slew and the geometric mean of the first two loads.
+
+| Liberty attribute | value at the reference point |
+|---|---|
+| `rise_capacitance`, `fall_capacitance` | mean of C over the edge's arc states, or over all states where the edge has no arc |
+| `capacitance` | mean of rise and fall |
+| `rise_capacitance_range`, `fall_capacitance_range` | least and greatest C over all side states of the edge |
+
+The ranges run over every side state, arcs or not, because OpenSTA times early paths
+with the range minimum. A net that drives mux2i_1 A0 while S is 1 sees 1.62 fF, not
+the 2.44 fF of the arc states. `doc/liberty.md` describes the written file.
+
+## Set-up
+
+You need the tools of the machine on your PATH: ngspice 45, Magic 8.3, OpenSTA
+(`sta`), Yosys, Python 3.11, GNU Make, and the sky130A kit under `$PDK_ROOT`. The
+project also needs `signoff`, the sign-off command of the machine. Only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands
+in `signoff/pending`.
+
+Two commands set up and run the project on a fresh machine.
+
+| command | what it does |
+|---|---|
+| `make` | installs the pinned Python packages into `.venv`, extracts the netlists, characterises the cells and corners built so far, writes and checks their Liberty, and writes the reports |
+| `make test` | runs the tests, without a full characterisation |
+
+The Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas,
+matplotlib, liberty-parser, pytest). Each is served by PyPI as named.
+
+## Normal operation
+
+`make` runs the `pincap` command step by step. You can run the steps yourself.
+
+| command | writes |
+|---|---|
+| `pincap extract [CELL...]` | `build/netlists/{full,device,plain}/sky130_fd_sc_hd__CELL.spice` |
+| `pincap measure CELL CORNER` | `build/measure/CORNER/CELL.csv`, a row for each point and edge |
+| `pincap fit CELL CORNER` | `build/model/CORNER/CELL.json`, tables and figures |
+| `pincap lib CELL CORNER` | `build/lib/cells/CORNER/CELL.lib` |
+| `pincap check unseen CELL CORNER` | `build/checks/unseen/CORNER/CELL.json`, the cell's verdict |
+| `pincap merge CORNER` | `build/lib/CORNER/iris_pincap__CORNER.lib`, the cells that passed |
+| `pincap check method CORNER` | method checks against hand values |
+| `pincap check kit-median ...` | comparison with the kit's Liberty, `reports/kit-*` |
+| `pincap report CORNER` | `reports/unseen-CORNER.md`, `reports/pins-CORNER.md` |
+
+Add `-j N` for N ngspice workers (default: the cores) and `--build DIR` for another
+build folder. Each worker runs in its own folder under `build/run/`, one thread a run.
+Finished decks are cached under `build/cache/` by the hash of the deck, the ngspice
+version, the model files and the netlist.
+
+| make target | what it does |
+|---|---|
+| `make ci` | the CI sample of `ci/sample.toml` from a cold cache, with every own check |
+| `make samples` | copies the merged libraries to `lib/`, the committed samples |
+| `make signoff` | `signoff run signoff/pincap.toml` on the whole library |
+
+CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
+`signoff run signoff/ci.toml`, prints each step's time against the specification's
+60 minutes, and prints `signoff/pending`.
+
+## Checks
+
+The limits are the specification's, in `spec/accuracy.toml` and
+`signoff/*.limits.toml`. Both are locked copies.
+
+| check | compares | bound |
+|---|---|---|
+| unseen points | each pin's model, every state and edge, and its written figures, against direct runs at points off the grid | 5 % or 0.1 fF |
+| kit median | written figures, and the check's own reference-point runs of all six cells at tt, ss and ff, against the kit's Liberty | median 10 % full, 25 % plain |
+| method | an ideal 10 fF capacitor, and 10 fF behind 10 kOhm, against hand values | 0.5 % |
+| gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card | factor 1.5 |
+| sign-off | `signoff run`: logic, Liberty, capacitance by charge over swing | the locked limits |
+
+A cell whose model misses the unseen-point bound is left out of the merged library
+and stands in `signoff/pending` with its measured error until it passes.
+
+## Known limits
+
+At the fastest slews a pin presents less than C while its net moves. The edge charge
+of clkbuf_8 A at 0.01 ns is about 16 % under C (`reports/pins-tt.md`), so hold analysis
+on very sharp nets sees a slightly heavy load. The edge charge tables give the figure
+for each pin.
+
+## Bad input
+
+| input | result |
+|---|---|
+| `--kit nokit` | exit 2, `unknown kit 'nokit'; known: sky130A` |
+| a cell not in cells.toml or the kit, a pin not in the cell, an unknown corner | exit 2, naming it |
+| an ngspice error, a failed or missing measure, a value that is not finite, a point that has not settled | the deck fails, nothing is cached, the build stops (exit 1) |
+| a kit Liberty header without a needed attribute | fails naming it |
