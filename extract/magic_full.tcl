@@ -7,65 +7,11 @@
 #   IRIS_TECH     the technology file that Magic must have loaded
 #   IRIS_NETLIST  the SPICE file to write
 
-# Stop with a message and a non-zero exit
-proc fail {message} {
-    puts stderr "magic_full: $message"
-    exit 1
-}
+set pass magic_full
+source [file join [file dirname [file normalize [info script]]] magic_common.tcl]
 
-# Read the parameters
-foreach name {IRIS_LAYOUT IRIS_TECH IRIS_NETLIST} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set layout $::env(IRIS_LAYOUT)
-set netlist $::env(IRIS_NETLIST)
-if {![file isfile $layout]} {
-    fail "layout $layout is missing"
-}
-
-# Check the technology file
-set loaded [file normalize [tech filename]]
-if {$loaded ne [file normalize $::env(IRIS_TECH)]} {
-    fail "Magic loaded $loaded, expected $::env(IRIS_TECH)"
-}
-puts "technology file $loaded"
-
-# Load the layout
-if {[catch {load $layout} message]} {
-    fail "cannot load $layout: $message"
-}
-set cell [file rootname [file tail $layout]]
-if {[cellname list self] ne $cell} {
-    fail "loaded cell [cellname list self], expected $cell"
-}
-# Refuse an empty cell
-# Magic creates an empty cell, bounded by 0 0 1 1, when it can't read the file.
-select top cell
-if {[select bbox] eq "0 0 1 1"} {
-    fail "layout $layout is empty or could not be read"
-}
-
-# Extract devices and capacitance
-extract path [pwd]
-extract style ngspice()
-extract do capacitance
-extract do coupling
-extract no resistance
-extract no length
-if {[catch {extract all} message]} {
-    fail "extract failed: $message"
-}
-
-# Write the netlist
-ext2spice lvs
-ext2spice cthresh 0
-if {[catch {ext2spice -o $netlist} message]} {
-    fail "ext2spice failed: $message"
-}
-if {![file isfile $netlist]} {
-    fail "ext2spice wrote no $netlist"
-}
-puts "netlist $netlist"
+read_parameters {IRIS_LAYOUT IRIS_TECH IRIS_NETLIST}
+check_tech $::env(IRIS_TECH)
+load_layout $::env(IRIS_LAYOUT)
+extract_netlist $::env(IRIS_NETLIST)
 quit -noprompt

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from iris_pincap import kit as kit_module
 from iris_pincap import netlist
 from iris_pincap.kit import PREFIX, KitError
 
@@ -23,24 +22,6 @@ DEFAULT_PLANE_POSITIONS = {
     "defaultoverlap": (2, 4),
     "defaultsideoverlap": (2, 4),
 }
-
-
-@pytest.fixture(scope="module")
-def say(pytestconfig):
-    """Print a progress line past pytest's output capture."""
-    # Suspend capture the way pytest's own live logging does, so that lines show during the run.
-    capture = pytestconfig.pluginmanager.getplugin("capturemanager")
-
-    def report(text):
-        with capture.global_and_fixture_disabled():
-            print(f"  {text}", flush=True)
-
-    return report
-
-
-@pytest.fixture(scope="module")
-def sky130():
-    return kit_module.open_kit()
 
 
 @pytest.fixture(scope="module")

@@ -9,55 +9,12 @@ from pathlib import Path
 import pytest
 from scipy.constants import epsilon_0
 
-from iris_pincap import kit as kits
-from iris_pincap.cells import cell_names
 from iris_pincap.checks import hand
 from iris_pincap.checks.common import CheckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "hand"
-BUILD = "build/hand"
 CARD_FILES = ("card.lib.spice", "card_fet.spice", "inverter.spice")
-
-
-@pytest.fixture(scope="module")
-def say(pytestconfig):
-    """Print a progress line past pytest's output capture."""
-    capture = pytestconfig.pluginmanager.getplugin("capturemanager")
-
-    def report(text):
-        with capture.global_and_fixture_disabled():
-            print(f"  {text}", flush=True)
-
-    return report
-
-
-@pytest.fixture(scope="module")
-def root():
-    """Run from the work tree, where the package finds cells.toml, decks/ and signoff/."""
-    before = Path.cwd()
-    os.chdir(ROOT)
-    yield ROOT
-    os.chdir(before)
-
-
-@pytest.fixture(scope="module")
-def sky130():
-    return kits.open_kit()
-
-
-@pytest.fixture(scope="module")
-def corner(root):
-    return kits.corner("tt")
-
-
-@pytest.fixture(scope="module")
-def hand_summary(sky130, corner, say):
-    """Read the kit summary kept in the hand build folder, parsing the kit Liberty the first time."""
-    started = time.monotonic()
-    found = kits.kit_library(sky130, corner, cell_names(), build=BUILD)
-    say(f"kit summary at tt in {time.monotonic() - started:.1f} s")
-    return found
 
 
 def copy_card(folder, changes=()):
@@ -194,8 +151,8 @@ def test_garbled_card_fails(case, tmp_path, say):
     say(f"{case}: {raised.value}")
 
 
-def test_kit_card_sources(sky130, corner, say):
-    card = hand.ModelCard(sky130.models, corner.process)
+def test_kit_card_sources(sky130, tt, say):
+    card = hand.ModelCard(sky130.models, tt.process)
     found = card.device("sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15})
     say(f"nfet W 0.42 L 0.15 falls in {found['bin']} at {found['bin_where']}")
 
@@ -220,9 +177,9 @@ def test_missing_netlist_fails(tmp_path, say):
     say(f"missing netlist: {raised.value}")
 
 
-def test_missing_device_netlist_fails(sky130, corner, hand_summary, tmp_path, say):
+def test_missing_device_netlist_fails(sky130, tt, summary, tmp_path, at_root, say):
     with pytest.raises(CheckError, match="extract clkbuf_8") as raised:
-        hand.gate_check(sky130, corner, hand_summary, build=tmp_path, log=lambda text: None)
+        hand.gate_check(sky130, tt, summary, build=tmp_path, log=lambda text: None)
     say(f"missing device netlist: {raised.value}")
 
 
@@ -235,11 +192,11 @@ def test_pin_without_gate_fails(tmp_path):
 # Ideal capacitor through the decks
 
 
-def test_ideal_capacitor_reads_10ff(sky130, corner, hand_summary, say):
-    check = hand.capacitor_check(sky130, corner, hand_summary, build=BUILD)
+def test_ideal_capacitor_reads_10ff(sky130, tt, summary, tmp_path, at_root, say):
+    check = hand.capacitor_check(sky130, tt, summary, build=tmp_path)
     started = time.monotonic()
     # Skip the run cache so that ngspice really runs.
-    [(rows, items)] = hand.measure([check], sky130, corner, jobs=1, build=BUILD, use_cache=False, log=say)
+    [(rows, items)] = hand.measure([check], sky130, tt, jobs=1, build=tmp_path, use_cache=False, log=say)
     say(f"ideal capacitor deck, {len(check.points)} points, in {time.monotonic() - started:.1f} s")
     for item in items:
         say(f"  {item['figure']}: {item['measured_ff']:.4f} fF, {item['error']}")

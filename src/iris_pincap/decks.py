@@ -10,7 +10,7 @@ from .kit import KitError
 
 DECKS = Path("decks")
 LEAD_NS = 0.1
-STEP_NS = 0.025
+STEP_NS = 0.01
 SETTLED = 0.001
 LOGIC = 0.1
 ROLLOFF = 1e12

@@ -99,9 +99,7 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
                     if arc:
                         arcs[edge].add(state.label)
                     if variant == "full":
-                        # Expect the whole grid of an arc state and the first load of any other.
-                        either = cell.is_arc(state, pin, "rise") or cell.is_arc(state, pin, "fall")
-                        tables = _tables(edge_rows, slews, loads if either else loads[:1])
+                        tables = _tables(edge_rows, slews, loads)
                         entry["tables"][edge] = {window: table.as_dict() for window, table in tables.items()}
                         values[edge][state.label] = tables["energy"](ref_slew, ref_load)
                     else:

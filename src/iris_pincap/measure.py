@@ -17,14 +17,13 @@ COLUMNS = [
 
 
 def fitting_points(cell, pin, slews, loads):
-    """List the fitting set of a pin: arc states on the grid, other states on the slews at the first load."""
-    points = []
-    for state in cell.states(pin):
-        arc = cell.is_arc(state, pin, "rise") or cell.is_arc(state, pin, "fall")
-        for slew in slews:
-            for load in (loads if arc else loads[:1]):
-                points.append(Point(pin, state, slew, load))
-    return points
+    """List the fitting set of a pin: every side state on the whole slew x load grid.
+
+    States without an arc run on the whole grid too: an output that does not
+    switch still glitches while the input moves, and the edge charge of mux2i_1 A1
+    (A0 = 0, S = 0, fall, 0.01 ns) rises 7 % from the first load to the last.
+    """
+    return [Point(pin, state, slew, load) for state in cell.states(pin) for slew in slews for load in loads]
 
 
 def reference_points(cell, pin, slews, loads):

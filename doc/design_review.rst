@@ -1,0 +1,191 @@
+Design review findings
+======================
+
+This table keeps each finding of the review of the plan, with its failing case,
+its severity, the fix the plan took (or the reason for none) and the test or run
+that covers it. A finding whose part is not built yet names the step of the order
+of work that will cover it. The second review's cases (S1 to S3) and the findings
+of this project's own runs (P1) follow the review's table.
+
+Tests are named as ``FILE::TEST`` under ``tests/``. A run is a ``make`` target or a
+``pincap`` command.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - sdfxtp_1 D, SCD, SCE, CLK falling and ebufn_2 TE_B have no toggling state, so a mean over arcs is a mean over nothing.
+     - high
+     - An arc is a state whose edge causes an output event (toggle, enable or disable). An edge with no arc takes the mean over all its states.
+     - ``test_cells.py::test_kit_scan_flop`` and ``test_kit_ebufn`` (arcs of each pin kind), ``test_fit.py::test_no_arc_uses_all_states``. The written figures of a flop come with step 3 (sdfxtp_1).
+   * - R2
+     - ebufn_2 Z carries its own capacitance, and OpenSTA adds it to the net again.
+     - high
+     - Simulate each load index point less the written Z capacitance.
+     - Not built yet. Step 5 (timing arcs), with the path check of step 7.
+   * - R3
+     - The kit's tech file writes its capacitance rules as ``default...`` forms, so a device pass that removes rules by the plan's names removes nothing.
+     - high
+     - Select rules by the layers they name, under every capacitance keyword. Compare full minus device of one li wire with the tech values.
+     - ``test_extract.py::test_tech_copy_rules`` (315 removed, 24 kept, the rest byte-equal), ``test_tech_copy_planes``, ``test_classifier_explicit_forms``, ``test_li_wire_hand_check`` (2.0386 fF from the tech lines against 2.0386 fF extracted), ``test_full_and_device_passes_agree``.
+   * - R4
+     - Layer data read in the wrong unit passes every boundary-net check, and settled rise equal to settled fall holds whatever the scale.
+     - medium
+     - Hand checks. An ideal 10 fF capacitor through the same decks, and a gate-capacitance hand check of one pin. One net's R and C from the tech lines.
+     - ``pincap check method tt`` (``reports/method-tt.md``), ``test_hand.py::test_ideal_capacitor_reads_10ff``, ``test_edge_charge_formula``, ``test_card_hand_value``. The net R and C hand check comes with step 6.
+   * - R5
+     - A CI sample with some cells at one corner fails signoff's liberty check at the others, and a library short of one pin disagrees with the other views.
+     - high
+     - Leave out only whole cells at a corner, list them as ``NAME:liberty:CELL/CORNER/present``, and build each library's STA design from the cells it holds.
+     - ``pincap merge`` leaves out a cell that missed its unseen points, ``signoff/pending`` lists each cell and corner not built. The STA design comes with step 7.
+   * - R6
+     - The pi model's SPEF puts the far capacitor first, and a net with no resistance divides by zero.
+     - medium
+     - Write near, R, far, and a lumped capacitor where y2 = y3 = 0.
+     - Not built yet. Step 6 (boundary nets).
+   * - R7
+     - A SPEF cut after one net's ``*END`` reads silently in OpenSTA.
+     - medium
+     - The reader needs a section for every net and each net's ``*CAP`` to add up, and no unannotated net after ``read_spef``.
+     - Not built yet. Step 6 (boundary nets).
+   * - R8
+     - The first CI sample needs about 60 minutes of ngspice on 2 cores.
+     - high
+     - A smaller CI sample, plain and device netlists at the reference point only, CI step times printed against 60 minutes.
+     - ``ci/sample.toml`` and the step times ``.ci/run`` prints. The three-corner sample comes with step 2.
+   * - R9
+     - Each planted fault rebuilds the whole sample in signoff's copy.
+     - high
+     - Narrow each fault's build to one cell, pin and corner.
+     - Not built yet. Step 2 (the first planted faults).
+   * - R10
+     - A 7 slew x 3 load fitting set interpolates mux2i_1 cell_fall 14 % wrong.
+     - high
+     - Arc states run the NLDM grid, which is also their capacitance fitting set.
+     - ``test_measure.py::test_every_state_runs_on_the_whole_grid``. The arcs check comes with step 5.
+   * - R11
+     - Issue 2 as first planned does not fit its time.
+     - medium
+     - Split into two issues.
+     - The issue list.
+   * - R12
+     - reset in an alterparam loop reloads the models at every point.
+     - none
+     - Not accepted. The decks change sources and loads with ``alter`` and need no ``reset`` at all.
+     - ``test_runner.py::test_two_points_cost_less_than_two_decks`` (a two-point deck under 1.5 times a one-point deck).
+   * - R13
+     - With the edge charge as the Liberty's definition, the plain kit median misses 25 % at ss.
+     - high
+     - Write every NLDM capacitance from the energy charge. Report the edge charge beside it.
+     - ``pincap check kit-median`` on the written library and on its own reference-point decks of all six cells at tt, ss and ff, full and plain (``reports/kit-median-*.md``).
+   * - R14
+     - ``capacitance`` from one window and rise and fall from another gates a figure OpenSTA never uses.
+     - high
+     - One window for every figure. ``capacitance`` is the mean of rise and fall.
+     - ``test_liberty.py::test_capacitance_is_mean``, and the kit median on all three attributes.
+   * - R15
+     - A Miller fault planted by swapping the arc's transient kills its delay measure, and a crash is no catch.
+     - high
+     - Held-output runs are decks of their own. The fault swaps the arc's result set in ``fit``.
+     - Not built yet. Step 4 (Miller part).
+   * - R16
+     - Z tables simulated at index less C_Z read about 30 % slow in signoff's arcs check.
+     - high
+     - Keep R2. A 'tool:' row names the offset and the project's direct run stands in.
+     - Not built yet. Step 5 (timing arcs).
+   * - R17
+     - A range checked only for containment passes when wrong but wide.
+     - medium
+     - Compare each range end two-sided with a direct run.
+     - ``pincap check unseen``, which compares each range end with the least and greatest direct run over every side state (see S1).
+   * - R18
+     - The ideal-capacitor check reads the same in both windows, so a window error passes it.
+     - medium
+     - Add 10 fF behind 10 kOhm. The hand values are 5.74 fF (edge) and 10.00 fF (energy) at the tt reference slew.
+     - ``pincap check method tt``, ``test_hand.py::test_edge_charge_formula``. ``test_second_run.py::test_edge_charge_matches_by_edge`` compares each edge with a second simulation, where rise and fall differ by 8 %.
+
+Bad input touched here
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - result
+     - test
+   * - ``--kit nokit``
+     - exit 2, ``unknown kit 'nokit'; known: sky130A``
+     - ``test_cli.py``
+   * - a cell not in the kit, a pin not in the cell
+     - exit 2 naming it
+     - ``test_cli.py``, ``test_extract.py::test_unknown_cell``, ``test_cells.py::test_not_an_input_fails``
+   * - an ngspice error, a failed measure, a value that is not finite
+     - the deck fails and nothing is cached
+     - ``test_runner.py::test_bad_deck_fails_and_is_not_cached``
+   * - a Magic run whose device count differs between passes
+     - fails, writing nothing
+     - ``test_extract.py::test_device_count_mismatch_writes_nothing``
+   * - a kit Liberty header without a needed attribute
+     - fails naming it
+     - ``test_liberty.py::test_missing_header_attribute_fails``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - id
+     - case
+     - outcome
+     - what the project does
+     - test or run that covers it
+   * - S1
+     - The ranges ran over arc states only. A net that drives mux2i_1 A0 while S is 1 sees a lighter pin than any arc, so early paths saw too heavy a load.
+     - held, fixed
+     - Both range ends run over every side state of the edge. The scalars stay the mean over arcs. The unseen check compares each range end with the least and greatest direct run over every state. At tt the A0 rise range is 1.644 to 2.443 fF, its minimum set by A1=1 S=1, a state with no arc (``reports/pins-tt.md``).
+     - ``test_fit.py::test_range_and_scalar``, ``pincap check unseen``
+   * - S2
+     - Every written figure comes from the energy charge, whose rise and fall are equal on a closed cycle, so the rise and fall swap fault can't be planted, and its pending row would block the release that it waits for.
+     - held, not built yet
+     - The CCS receiver capacitance, measured by edge, moves into this release, before its sign-off. The swap is planted there and caught against direct runs. Until then both stand in ``signoff/pending`` (``iris:ccs``, ``iris:fault:rise_fall_swapped``) with the largest measured rise and fall difference of a written figure.
+     - Not built yet
+   * - S3
+     - Internal power written from the supply energy counts the load's energy twice, and no check reads it.
+     - held, not built yet
+     - internal_power leaves out C_L vdd^2 on an output rise. One full cycle of OpenSTA internal and switching energy is compared with ngspice's supply energy, and one leakage state is checked on its own. The rule stands in ``signoff/pending`` (``iris:internal_power``) until the arcs are built.
+     - Not built yet (step 5)
+
+Findings of this project's runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - id
+     - case
+     - fix
+     - test or run that covers it
+   * - P1
+     - The plan ran states without an arc at the first load only, as their output does not switch. Their output still glitches while the input moves, so their edge charge depends on the load. A probe of mux2i_1 A1 (A0 = 0, S = 0, fall, 0.01 ns) read 1.745 fF at the first load and 1.868 fF at the last, a 0.12 fF miss of the first-load model.
+     - Every state runs on the whole grid.
+     - ``test_measure.py::test_every_state_runs_on_the_whole_grid``, ``pincap check unseen``
+   * - P2
+     - With S = 1, the node between mux2i_1 A0's nfet and the off select nfet floats, and A0 keeps drawing charge while it creeps. A 1 ns settling time left 0.15 % of the charge in the last tenth of the window at 1.5 ns slew.
+     - mux2i_1 settles for 3 ns (cells.toml). The settle check stays at 0.1 %.
+     - The settle check of every measured point
+   * - P3
+     - The trapezoidal rule rang by about 1 mV on a lightly loaded output and tripped the 0.1 % settle check on the plain clkbuf_8 netlist.
+     - The decks integrate with gear, at a 10 ps step, which holds the RC edge charge within 0.1 % of its hand value.
+     - ``test_runner.py::test_plain_deck_evaluates``, ``pincap check method tt``

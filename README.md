@@ -21,10 +21,11 @@ Ultra-High Density 14nm FinFET based Transistor-Level Monolithic 3D ICs*, sectio
 | late charge | C minus C_e | the measurement rows |
 
 Every side state of a pin is measured. An arc is a side state in which the pin's edge
-moves an output. Arc states run on the kit's 7 x 7 slew and load grid, other states on
-the 7 slews at the first load. The model of a pin, edge and state is the table of C
-and C_e over that grid, read bilinearly in log slew and load. The reference point is
-the middle slew and the geometric mean of the first two loads.
+moves an output. Every state runs on the kit's 7 x 7 slew and load grid, arcs or not,
+because an output that does not switch still glitches while the input moves and so
+changes the edge charge with its load. The model of a pin, edge and state is the table
+of C and C_e over that grid, read bilinearly in log slew and load. The reference point
+is the middle slew and the geometric mean of the first two loads.
 
 | Liberty attribute | value at the reference point |
 |---|---|
