@@ -60,7 +60,8 @@ method: venv
 
 kit-median: lib
 	@echo "== kit comparison"
-	$(RUN) check kit-median --written $(CORNERS) --own $(CHECK_CORNERS)
+	$(RUN) check kit-median --gates written $(CORNERS)
+	$(RUN) check kit-median --gates own $(CHECK_CORNERS)
 
 checks: method kit-median
 

@@ -139,3 +139,50 @@ def test_missing_reading_fails(clkbuf, say):
     with pytest.raises(DeckError, match="qt_fall") as error:
         evaluate(clkbuf, values)
     say(f"a missing reading fails: {error.value}")
+
+
+# Three-state output of ebufn_2
+
+
+def ebufn(kit_cells, summary, pin, label):
+    cell = kit_cells["ebufn_2"]
+    slews, loads = decks.grid(summary, cell)
+    state = next(state for state in cell.states(pin) if state.label == label)
+    point = decks.Point(pin, state, slews[3], loads[0])
+    plan = decks.plan(cell, point, 1.0, VDD, decks.Thresholds.from_header(summary["header"]))
+    return cell, point, plan
+
+
+def ebufn_readings(**changes):
+    """Return test readings of an ebufn_2 point, Z named explicitly."""
+    values = {
+        "q_pre": 0.0, "q_rise": -CHARGE, "qe_rise": -0.8 * CHARGE, "qt_rise": 0.0, "qs_rise": 0.0,
+        "q_fall": CHARGE, "qe_fall": 0.8 * CHARGE, "qt_fall": 0.0, "qs_fall": 0.0,
+    }
+    values.update(changes)
+    return values
+
+
+def test_floating_output_may_drift(kit_cells, summary, say):
+    # Measure A with the driver off: Z has no pull and floats, so leakage moves it.
+    cell, point, plan = ebufn(kit_cells, summary, "A", "TE_B=1")
+    assert plan.pull is None
+    values = ebufn_readings(v_start_Z=0.9, v_rise_Z=0.91, vt_rise_Z=0.004, v_fall_Z=0.9, vt_fall_Z=-0.004)
+    rows = decks.evaluate(cell, point, plan, values, VDD, "floating Z")
+    assert len(rows) == 2 and not any(row["arc"] for row in rows)
+    say("A with TE_B=1: Z floats, moves 4 mV, and the point passes on the input's own settling")
+
+
+def test_pulled_output_follows_its_pull(kit_cells, summary, say):
+    # Measure TE_B with A = 1: Z is driven high, then off and pulled to 0, then driven high again.
+    cell, point, plan = ebufn(kit_cells, summary, "TE_B", "A=1")
+    assert plan.pull["levels"] == {"start": 1, "rise": 0, "fall": 1}
+    assert plan.events == {"rise": {"Z": "disable"}, "fall": {"Z": "enable"}}
+    good = dict(v_start_Z=VDD, v_rise_Z=0.0005 * VDD, vt_rise_Z=0.0, v_fall_Z=VDD, vt_fall_Z=0.0)
+    assert len(decks.evaluate(cell, point, plan, ebufn_readings(**good), VDD, "pulled Z")) == 2
+    with pytest.raises(DeckError, match="pull level") as error:
+        decks.evaluate(cell, point, plan, ebufn_readings(**(good | {"v_rise_Z": 0.002 * VDD})), VDD, "pulled Z")
+    say(f"TE_B with A=1: Z 0.05 % of vdd off its pull level passes, 0.2 % fails: {error.value}")
+    with pytest.raises(DeckError, match="still moves"):
+        decks.evaluate(cell, point, plan, ebufn_readings(**(good | {"vt_rise_Z": 0.002 * VDD})), VDD, "pulled Z")
+    say("a pulled Z still moving 0.2 % of vdd in the last tenth fails")

@@ -291,6 +291,10 @@ def load_cells(summary, path=CELLS):
             load_levels=dict(entry.get("load_levels", {})),
             pull=entry.get("pull"),
         )
+        if cell.pull is not None:
+            missing = {"pin", "kohm", "to", "pins"} - set(cell.pull)
+            if missing:
+                raise KitError(f"{name} pull lacks {', '.join(sorted(missing))}")
         for output in cell.outputs:
             function = pins[output].get("function")
             if function is None:

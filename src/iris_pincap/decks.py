@@ -12,7 +12,6 @@ DECKS = Path("decks")
 LEAD_NS = 0.1
 STEP_NS = 0.01
 SETTLED = 0.001
-LOGIC = 0.1
 ROLLOFF = 1e12
 
 
@@ -142,7 +141,6 @@ def plan(cell, point, factor, vdd, thresholds):
                 target = 0 if name == point.pin else side[name]
                 changes = [(side_at, target, preamble_ramp)]
             waves[name] = (start_level, changes)
-        pre = phase / 2
     else:
         first = LEAD_NS
         for name in cell.inputs:
@@ -151,13 +149,24 @@ def plan(cell, point, factor, vdd, thresholds):
         pre = first
     second = first + window
     end = second + window
+    if cell.sequential:
+        # Read the charge before the edge over the span of the tail check: floating
+        # nodes of the scan mux still drain slowly at the end of the preamble.
+        pre = window / 10
     base = waves.get(point.pin, (0, []))
     waves[point.pin] = (base[0], base[1] + [(first, 1, ramp), (second, 0, ramp)])
     pull = None
-    if cell.pull:
+    if cell.pull and point.pin in cell.pull["pins"]:
+        # Move the pull source with the pin, to the level its function gives.
         to = Function(cell.pull["to"])
-        if point.pin not in to.names():
-            pull = (cell.pull["pin"], cell.pull["kohm"], to(side))
+        levels = {
+            "start": to(side | {point.pin: 0}),
+            "rise": to(side | {point.pin: 1}),
+            "fall": to(side | {point.pin: 0}),
+        }
+        changes = [(first, levels["rise"], ramp), (second, levels["fall"], ramp)]
+        pull = {"pin": cell.pull["pin"], "kohm": cell.pull["kohm"], "levels": levels,
+                "wave": _wave(levels["start"], changes, vdd)}
     expected = {}
     events = {}
     for edge in EDGES:
@@ -205,9 +214,11 @@ def render_point(index, cell, point, plan_, vdd, thresholds):
         lines.append(f"alter cload_{output.lower()} = {_number(point.load * 1e-12)}")
     if cell.pull:
         if plan_.pull:
-            _, kohm, level = plan_.pull
-            lines.append(f"alter rpull = {_number(kohm * 1e3)}")
-            lines.append(f"alter @vpull[pwl] = [ 0 {_number(level * vdd)} {_seconds(plan_.end * 10)} {_number(level * vdd)} ]")
+            values = " ".join(f"{_seconds(t)} {_number(v)}" for t, v in plan_.pull["wave"])
+            if len(plan_.pull["wave"]) == 1:
+                values += f" {_seconds(plan_.end * 10)} {_number(plan_.pull['wave'][0][1])}"
+            lines.append(f"alter rpull = {_number(plan_.pull['kohm'] * 1e3)}")
+            lines.append(f"alter @vpull[pwl] = [ {values} ]")
         else:
             lines.append(f"alter rpull = {_number(ROLLOFF)}")
     # Run a step past the last reading: a find at the very stop time fails.
@@ -351,8 +362,8 @@ def evaluate(cell, point, plan_, values, vdd, where):
         raise DeckError(f"{where}: input still draws charge before the first edge ({pre:.3e} C)")
     before_rise = plan_.expected["rise"][0]
     for output in cell.outputs:
-        _check_level(cell, plan_, output, before_rise[output], _finite(values, f"v_start_{output}", where), None, vdd,
-                     f"{where} before the first edge")
+        _check_level(plan_, output, before_rise[output], _finite(values, f"v_start_{output}", where), None, vdd,
+                     "start", f"{where} before the first edge")
     for edge in EDGES:
         charge = _finite(values, f"q_{edge}", where)
         edge_charge = _finite(values, f"qe_{edge}", where)
@@ -365,7 +376,7 @@ def evaluate(cell, point, plan_, values, vdd, where):
         for output in cell.outputs:
             level = _finite(values, f"v_{edge}_{output}", where)
             moved = _finite(values, f"vt_{edge}_{output}", where)
-            _check_level(cell, plan_, output, after[output], level, moved, vdd, f"{where} {edge}")
+            _check_level(plan_, output, after[output], level, moved, vdd, edge, f"{where} {edge}")
         # Rising input: the source pushes charge in, so its current is negative.
         sign = -1.0 if edge == "rise" else 1.0
         row = {
@@ -387,19 +398,22 @@ def evaluate(cell, point, plan_, values, vdd, where):
     return rows
 
 
-def _check_level(cell, plan_, output, expected, level, moved, vdd, where):
-    """Check an output's level against the function, and that it has stopped moving."""
+def _check_level(plan_, output, expected, level, moved, vdd, phase, where):
+    """Check an output's level against the function, and that it has stopped moving.
+
+    An output that is off and not pulled floats: leakage moves it for as long as
+    you wait, so only a pulled one is checked.
+    """
+    pulled = plan_.pull is not None and plan_.pull["pin"] == output
+    if expected == "z" and not pulled:
+        return
     if moved is not None and abs(moved) > SETTLED * vdd:
         raise DeckError(f"{where}: output {output} still moves ({moved * 1e3:.3f} mV in the last tenth)")
-    pulled = plan_.pull is not None and plan_.pull[0] == output
-    if expected == "z":
-        if pulled and abs(level - plan_.pull[2] * vdd) > LOGIC * vdd:
-            raise DeckError(f"{where}: output {output} off, {level:.4f} V, not at its pull level")
-        return
-    target = expected * vdd
-    bound = LOGIC if pulled else SETTLED
-    if abs(level - target) > bound * vdd:
-        raise DeckError(f"{where}: output {output} at {level:.4f} V, expected {target:.4f} V within {bound * 100:g} % of vdd")
+    target = (plan_.pull["levels"][phase] if expected == "z" else expected) * vdd
+    if abs(level - target) > SETTLED * vdd:
+        state = "off, at its pull level" if expected == "z" else "driven"
+        raise DeckError(f"{where}: output {output} at {level:.4f} V, expected {target:.4f} V ({state}) "
+                        f"within {SETTLED * 100:g} % of vdd")
 
 
 def grid(summary, cell):

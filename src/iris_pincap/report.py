@@ -1,30 +1,14 @@
 """Short committed reports."""
 
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 from .cells import EDGES
 from .decks import DeckError
+from .provenance import made_by
 from .table import Table
 
 REPORTS = Path("reports")
-
-
-def provenance():
-    """Name the command line and the commit that made a report."""
-    command = "pincap " + " ".join(sys.argv[1:]) if sys.argv and sys.argv[0].endswith("pincap") else " ".join(sys.argv)
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown (not a git checkout)", ""
-    if dirty:
-        commit += " with uncommitted changes"
-    return f"Made by `{command}` at commit {commit}."
 
 
 def _read(path):
@@ -63,7 +47,7 @@ def unseen_report(corner, cells, build="build", out=REPORTS):
             )
     bound = verdict["bound"]
     lines += ["", f"Bound: {bound['rel'] * 100:g} % or {bound['abs_ff']:g} fF, whichever is larger.", "",
-              provenance()]
+              made_by()]
     _write(Path(out) / f"unseen-{corner}.md", lines)
 
 
@@ -119,7 +103,7 @@ def pins_report(corner, cells, build="build", out=REPORTS):
                         values.append(sum(readings) / len(readings))
                     lines.append(f"| {pin} | {edge} | {name} | " + " | ".join(f"{value:.3f}" for value in values) + " |")
         lines.append("")
-    lines.append(provenance())
+    lines.append(made_by())
     _write(Path(out) / f"pins-{corner}.md", lines)
 
 

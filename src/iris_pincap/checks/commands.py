@@ -19,6 +19,13 @@ def _method(args):
     hand.run(kit, corner, build=args.build, jobs=args.jobs)
 
 
+def _kit_median(args):
+    from . import kit_median
+
+    kit = kits.open_kit(args.kit)
+    kit_median.run(kit, args.corners, tuple(args.gates.split(",")), build=args.build, jobs=args.jobs)
+
+
 def add(commands):
     """Add the check subcommands."""
     check = commands.add_parser("check", help="run one of the project's own checks")
@@ -28,6 +35,11 @@ def add(commands):
     unseen.add_argument("cell")
     unseen.add_argument("corner")
     unseen.set_defaults(run=_unseen)
+
+    median = kinds.add_parser("kit-median", help="pin capacitance against the kit Liberty, as a median")
+    median.add_argument("corners", nargs="*")
+    median.add_argument("--gates", default="written,own", help="written, own or both (default both)")
+    median.set_defaults(run=_kit_median)
 
     method = kinds.add_parser("method", help="the method's own decks against hand values: capacitor, RC, gate")
     method.add_argument("corner")

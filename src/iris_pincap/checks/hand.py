@@ -1,14 +1,10 @@
 """Method checks against hand values."""
 
-import argparse
 import ast
 import math
 import os
 import re
-import shlex
 import statistics
-import subprocess
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,8 +13,9 @@ from scipy.constants import epsilon_0
 from .. import kit as kits
 from .. import runner
 from ..cells import Cell, Function, cell_names, load_cells
-from ..decks import DeckError, Point, Thresholds, grid, make_deck, netlist_path, reference, rows_of
+from ..decks import Point, Thresholds, grid, make_deck, netlist_path, reference, rows_of
 from ..netlist import NetlistError, read_subckt
+from ..provenance import command_line, commit
 from .common import CheckError, compare, write_json
 
 # Method circuits
@@ -642,22 +639,6 @@ def measure(checks, kit, corner, jobs=None, build="build", use_cache=True, log=p
 # Results
 
 
-def commit():
-    """Name the work tree's commit, marking uncommitted changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise CheckError(f"can't read the commit: {error}") from None
-    text = head.stdout.strip()
-    return text + " with uncommitted changes" if status.stdout.strip() else text
-
-
-def default_command():
-    """Name the command line that runs this process."""
-    return shlex.join([Path(sys.argv[0]).name, *sys.argv[1:]])
-
-
 def write_report(path, corner, results, command, revision):
     """Write the markdown table of the method figures."""
     lines = [
@@ -734,7 +715,7 @@ def run(kit, corner, build="build", jobs=None, log=print, report=None, command=N
         log(f"{check.title} at {corner.name}: {state}; worst {top['figure']}: hand {top['hand_ff']:.4f} fF, "
             f"measured {top['measured_ff']:.4f} fF, {top['error']} against {top['bound']}")
     report = Path(report) if report else REPORTS / f"method-{corner.name}.md"
-    write_report(report, corner, results, command or default_command(), revision)
+    write_report(report, corner, results, command or command_line(), revision)
     log(f"wrote {report} and {folder}")
     missed = [name for name, result in results.items() if not result["passed"]]
     if missed:
@@ -742,28 +723,3 @@ def run(kit, corner, build="build", jobs=None, log=print, report=None, command=N
                          + "; ".join(f"{name} {results[name]['worst']['figure']} {results[name]['worst']['error']}"
                                      for name in missed))
     return results
-
-
-def main(argv=None):
-    """Run the method checks from the command line."""
-    parser = argparse.ArgumentParser(prog="python -m iris_pincap.checks.hand",
-                                     description="The method's own decks against hand values.")
-    parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("-j", "--jobs", type=int, default=None)
-    parser.add_argument("corner")
-    args = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "iris_pincap.checks.hand", *(sys.argv[1:] if argv is None else argv)])
-    try:
-        run(kits.open_kit(args.kit), kits.corner(args.corner), build=args.build, jobs=args.jobs, command=command)
-    except kits.KitError as error:
-        print(f"hand: {error}", file=sys.stderr)
-        return 2
-    except DeckError as error:
-        print(f"hand: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
