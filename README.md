@@ -34,8 +34,9 @@ is the middle slew and the geometric mean of the first two loads.
 | `rise_capacitance_range`, `fall_capacitance_range` | least and greatest C over all side states of the edge |
 
 The ranges run over every side state, arcs or not, because OpenSTA times early paths
-with the range minimum. A net that drives mux2i_1 A0 while S is 1 sees 1.62 fF, not
-the 2.44 fF of the arc states. `doc/liberty.md` describes the written file.
+with the range minimum. At tt a net that drives mux2i_1 A0 while S is 1 sees 1.62 to
+1.64 fF, not the 2.44 fF of the arc states (`reports/pins-tt.md`, made by `make`).
+`doc/liberty.md` describes the written file.
 
 ## Set-up
 
@@ -104,10 +105,15 @@ and stands in `signoff/pending` with its measured error until it passes.
 
 ## Known limits
 
-At the fastest slews a pin presents less than C while its net moves. The edge charge
-of clkbuf_8 A at 0.01 ns is about 16 % under C (`reports/pins-tt.md`), so hold analysis
-on very sharp nets sees a slightly heavy load. The edge charge tables give the figure
-for each pin.
+At the fastest slews a pin presents less than C while its net moves. At tt the edge
+charge of clkbuf_8 A at 0.01 ns is 16 % (rise) and 19 % (fall) under C
+(`reports/pins-tt.md`), so hold analysis on very sharp nets sees a slightly heavy load.
+The edge charge tables give the figure for each pin.
+
+The written full-netlist kit median at tt is 9.56 % against the specification's 10 %
+(`reports/kit-median-tt.md`). The kit's rise capacitance lies 5 to 13 % above its fall,
+while the energy charge is equal for both edges, so the fall figures carry most of
+the error.
 
 ## Bad input
 
