@@ -112,28 +112,15 @@ def write_without(tmp_path, keep):
     return path, len(rows) - int(keep(rows).sum())
 
 
-def test_missing_row_fails(kit_cells, tt, summary, tmp_path, say):
-    path, dropped = write_without(
-        tmp_path, lambda rows: ~((rows["edge"] == "fall") & (rows["slew_ns"] == 0.282311) & (rows["load_pf"] == 0.0213205))
-    )
-    assert dropped == 1
+# Drop one fall row, the largest load at every slew of the rise edge (an arc), or the slowest slew of the rise edge.
+@pytest.mark.parametrize("label, drop, count", [
+    ("one fall row", lambda rows: (rows["edge"] == "fall") & (rows["slew_ns"] == 0.282311) & (rows["load_pf"] == 0.0213205), 1),
+    ("the 0.909128 pF rise rows", lambda rows: (rows["edge"] == "rise") & (rows["load_pf"] == 0.909128), 7),
+    ("the 1.5 ns rise rows", lambda rows: (rows["edge"] == "rise") & (rows["slew_ns"] == 1.5), 7),
+])
+def test_missing_rows_fail(kit_cells, tt, summary, tmp_path, label, drop, count, say):
+    path, dropped = write_without(tmp_path, lambda rows: ~drop(rows))
+    assert dropped == count
     with pytest.raises(DeckError) as error:
         fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
-    say(f"one fall row missing fails: {error.value}")
-
-
-def test_missing_load_of_an_arc_fails(kit_cells, tt, summary, tmp_path, say):
-    # Drop the largest load at every slew of the rise edge, which is an arc.
-    path, dropped = write_without(tmp_path, lambda rows: ~((rows["edge"] == "rise") & (rows["load_pf"] == 0.909128)))
-    assert dropped == 7
-    with pytest.raises(DeckError) as error:
-        fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
-    say(f"the 0.909128 pF rise rows missing fail: {error.value}")
-
-
-def test_missing_slew_fails(kit_cells, tt, summary, tmp_path, say):
-    path, dropped = write_without(tmp_path, lambda rows: ~((rows["edge"] == "rise") & (rows["slew_ns"] == 1.5)))
-    assert dropped == 7
-    with pytest.raises(DeckError) as error:
-        fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
-    say(f"the 1.5 ns rise rows missing fail: {error.value}")
+    say(f"{label} missing fail: {error.value}")

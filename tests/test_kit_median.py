@@ -40,18 +40,6 @@ WRITTEN = """library ("iris_pincap__tt") {
 """
 
 
-@pytest.fixture(scope="module")
-def say(pytestconfig):
-    """Print a progress line past pytest's output capture."""
-    capture = pytestconfig.pluginmanager.getplugin("capturemanager")
-
-    def report(text):
-        with capture.global_and_fixture_disabled():
-            print(f"  {text}", flush=True)
-
-    return report
-
-
 def row(pin, state, edge, arc, value):
     """Make one reference-point row of the own decks."""
     return {"pin": pin, "state": state, "edge": edge, "arc": arc, "energy_charge_ff": value}
