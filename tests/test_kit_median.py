@@ -65,6 +65,13 @@ def test_error_sign(say):
     say("ours above the kit gives a positive error, below a negative one")
 
 
+def test_largest_error_in_either_order(say):
+    items = [{"pin": "A", "error": 0.12}, {"pin": "B", "error": -0.15}, {"pin": "C", "error": 0.05}]
+    for order in (items, list(reversed(items))):
+        assert kit_median.largest(order)["pin"] == "B"
+    say("the largest error is picked by magnitude, -15 % over +12 %, in both orders")
+
+
 def test_bound_edges(say):
     def items(error_pct):
         ours = {"A": {name: 2.0 * (1 + error_pct / 100) for name in kit_median.ATTRIBUTES}}

@@ -89,6 +89,11 @@ def median_pct(items):
     return 100.0 * statistics.median(abs(item["error"]) for item in items)
 
 
+def largest(items):
+    """Return the item of the largest error by magnitude, either sign."""
+    return max(items, key=lambda item: abs(item["error"]))
+
+
 def judge(items, bound_pct):
     """Judge one set of items against a median bound in percent; over the bound fails."""
     median = median_pct(items)
@@ -459,7 +464,7 @@ def _gate_lines(result):
             f"Median of abs(error) {_median_text(entry)} % over {entry['pins']} pins, bound {entry['bound_pct']:g} %.",
         ]
         if entry["items"]:
-            worst = max(entry["items"], key=lambda item: abs(item["error"]))
+            worst = largest(entry["items"])
             lines.append(f"The largest error is {worst['cell']} {worst['pin']} {worst['attribute']}, "
                          f"{_pct(100.0 * worst['error'])} %.")
         lines += [

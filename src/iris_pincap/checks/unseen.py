@@ -42,6 +42,35 @@ def model_value(model, pin, state, edge, window, slew, load):
     return Table.from_dict(data)(slew, load)
 
 
+def written_against_direct(written, edge, direct, arcs):
+    """Pair each written figure of one pin and edge with the direct runs it stands for.
+
+    written holds the pin's figures in fF, direct the energy charge of each side
+    state at the reference point. The scalar stands for the mean over the arc
+    states (over all states where the edge has none); each range end for the least
+    or greatest direct run over every state. Return (kind, state, written, direct).
+    """
+    basis = [state for state in arcs if state in direct] or list(direct)
+    if not basis:
+        raise CheckError(f"no direct run on the {edge} edge")
+    mean = statistics.fmean(direct[state] for state in basis)
+    least = min(direct, key=direct.get)
+    greatest = max(direct, key=direct.get)
+    low, high = written[f"{edge}_capacitance_range"]
+    return [
+        (f"written {edge}_capacitance", "mean", written[f"{edge}_capacitance"], mean),
+        (f"written {edge}_capacitance_range min", least, low, direct[least]),
+        (f"written {edge}_capacitance_range max", greatest, high, direct[greatest]),
+    ]
+
+
+def worst_item(items):
+    """Return the item furthest past, or nearest to, its bound."""
+    if not items:
+        raise CheckError("no item to judge")
+    return max(items, key=lambda item: item["ratio"])
+
+
 def run(kit, corner, cell_name, build="build", jobs=None, log=print):
     """Run the unseen-point check of one cell at one corner and write its verdict."""
     bounds = limits("pin_capacitance")
@@ -97,19 +126,11 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print):
         for edge in EDGES:
             direct = {row["state"]: row["energy_charge_ff"] for row in at_reference if row["edge"] == edge}
             arcs = [state.label for state in cell.states(pin) if cell.is_arc(state, pin, edge)]
-            basis = arcs or list(direct)
-            mean = statistics.fmean(direct[state] for state in basis)
-            judge(f"written {edge}_capacitance", pin, edge, "mean", ref_slew, ref_load,
-                  written[pin][f"{edge}_capacitance"], mean)
-            least = min(direct, key=direct.get)
-            greatest = max(direct, key=direct.get)
-            low, high = written[pin][f"{edge}_capacitance_range"]
-            judge(f"written {edge}_capacitance_range min", pin, edge, least, ref_slew, ref_load, low, direct[least])
-            judge(f"written {edge}_capacitance_range max", pin, edge, greatest, ref_slew, ref_load, high,
-                  direct[greatest])
+            for kind, state, value, reading in written_against_direct(written[pin], edge, direct, arcs):
+                judge(kind, pin, edge, state, ref_slew, ref_load, value, reading)
 
     # Write the verdict
-    worst = max(items, key=lambda item: item["ratio"])
+    worst = worst_item(items)
     failed = [item for item in items if not item["passed"]]
     text = (f"{worst['kind']} {worst['pin']} {worst['edge']} {worst['state']} at ({worst['slew_ns']:g} ns, "
             f"{worst['load_pf']:g} pF): {worst['value_ff']:.4f} fF vs direct {worst['direct_ff']:.4f} fF, "
@@ -118,8 +139,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print):
         "cell": cell.name, "corner": corner.name, "passed": not failed, "items": len(items),
         "failed": len(failed), "worst": text, "bound": {"rel": rel, "abs_ff": abs_ff},
         "worst_by_pin": {
-            pin: max((item for item in items if item["pin"] == pin), key=lambda item: item["ratio"])
-            for pin in cell.inputs
+            pin: worst_item([item for item in items if item["pin"] == pin]) for pin in cell.inputs
         },
     }
     out = Path(build) / "checks" / "unseen" / corner.name

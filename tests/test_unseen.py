@@ -1,0 +1,83 @@
+"""Unseen-point check tests."""
+
+import pytest
+
+from iris_pincap.cells import Cell
+from iris_pincap.checks import unseen
+from iris_pincap.checks.common import CheckError, compare
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.1]
+WRITTEN = {
+    "rise_capacitance": 2.40, "fall_capacitance": 2.30,
+    "rise_capacitance_range": [1.60, 2.50], "fall_capacitance_range": [1.55, 2.45],
+}
+# Direct runs of three states: two arcs and one lighter state with no arc.
+DIRECT = {"S=0 A1=0": 2.35, "S=0 A1=1": 2.45, "S=1 A1=0": 1.62}
+ARCS = ["S=0 A1=0", "S=0 A1=1"]
+
+
+def cell_with(unseen_points):
+    return Cell(name="test_cell", inputs=["A"], outputs=["X"], settle_ns=1.0, settle_kohm=1.0, unseen=unseen_points)
+
+
+def test_bound_just_past_each_limit(say):
+    # Check the relative part (5 % of 4 fF = 0.2 fF) and the absolute floor (0.1 fF).
+    assert compare(4.0 * 1.0499, 4.0, 0.05, 0.1)[2]
+    assert not compare(4.0 * 1.0501, 4.0, 0.05, 0.1)[2]
+    assert compare(1.0 + 0.0999, 1.0, 0.05, 0.1)[2]
+    assert not compare(1.0 + 0.1001, 1.0, 0.05, 0.1)[2]
+    assert not compare(1.0 - 0.1001, 1.0, 0.05, 0.1)[2]
+    say("4.998 fF against 4 fF passes and 4.2004 fF fails; 0.0999 fF off 1 fF passes and 0.1001 fF fails")
+
+
+def test_written_figures_against_direct_runs(say):
+    pairs = {kind: (state, value, reading) for kind, state, value, reading in
+             unseen.written_against_direct(WRITTEN, "rise", DIRECT, ARCS)}
+    assert pairs["written rise_capacitance"] == ("mean", 2.40, pytest.approx(2.40))
+    assert pairs["written rise_capacitance_range min"] == ("S=1 A1=0", 1.60, 1.62)
+    assert pairs["written rise_capacitance_range max"] == ("S=0 A1=1", 2.50, 2.45)
+    say("rise: the scalar stands for the mean of the two arcs, the range ends for the lightest and heaviest state")
+
+
+def test_direct_runs_in_either_order(say):
+    reversed_direct = dict(reversed(list(DIRECT.items())))
+    for direct in (DIRECT, reversed_direct):
+        found = {kind: state for kind, state, _, _ in unseen.written_against_direct(WRITTEN, "fall", direct, ARCS)}
+        assert found["written fall_capacitance_range min"] == "S=1 A1=0"
+        assert found["written fall_capacitance_range max"] == "S=0 A1=1"
+    say("the least and greatest direct runs are found whatever the order of the states")
+
+
+def test_no_arc_uses_every_state(say):
+    pairs = {kind: reading for kind, _, _, reading in unseen.written_against_direct(WRITTEN, "rise", DIRECT, [])}
+    assert pairs["written rise_capacitance"] == pytest.approx(sum(DIRECT.values()) / 3)
+    say("an edge with no arc compares its scalar with the mean over every state")
+
+
+def test_worst_item_in_either_order(say):
+    items = [{"ratio": 0.4, "name": "a"}, {"ratio": 1.3, "name": "b"}, {"ratio": 0.9, "name": "c"}]
+    for order in (items, list(reversed(items))):
+        assert unseen.worst_item(order)["name"] == "b"
+    with pytest.raises(CheckError):
+        unseen.worst_item([])
+    say("the worst item is the one furthest past its bound, in both orders")
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(0.1, 0.05), (0.5, 0.05)], "on the grid"),
+    ([(0.05, 0.01), (0.5, 0.05)], "on the grid"),
+    ([(0.05, 0.2), (0.5, 0.05)], "outside the grid"),
+    ([(0.05, 0.005), (0.05, 0.05)], "last slew interval"),
+    ([(0.05, 0.005), (0.5, 0.005)], "last load interval"),
+    ([], "lists no unseen points"),
+])
+def test_bad_unseen_lists_fail(points, message, say):
+    with pytest.raises(CheckError, match=message):
+        unseen.check_points(cell_with(points), SLEWS, LOADS)
+    say(f"unseen points {points}: fails, {message}")
+
+
+def test_good_unseen_list(say):
+    unseen.check_points(cell_with([(0.05, 0.005), (0.5, 0.05)]), SLEWS, LOADS)
+    say("points off the grid in both axes, one in each last interval, pass")
