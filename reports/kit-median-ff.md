@@ -21,7 +21,7 @@ You make a gate's part again with the command it names.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 5ebaf40.
+Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 3c8b5dd.
 The decks of all corners of that run took 4 s.
 
 ### Own decks, full netlists

@@ -22,7 +22,7 @@ You make a gate's part again with the command it names.
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written tt` at commit 5ebaf40.
+Made by `pincap --build build -j 8 check kit-median --gates written tt` at commit 3c8b5dd.
 
 ### Written library, full netlists
 
@@ -66,7 +66,7 @@ The largest error is mux2i_1 S rise_capacitance, -18.15 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 5ebaf40.
+Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 3c8b5dd.
 The decks of all corners of that run took 4 s.
 
 ### Own decks, full netlists

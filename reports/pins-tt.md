@@ -45,4 +45,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | S | fall | C | 4.836 | 4.840 | 4.844 | 4.846 | 4.848 | 4.848 | 4.847 |
 | S | fall | C_e | 4.085 | 4.159 | 4.277 | 4.490 | 4.768 | 4.834 | 4.840 |
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1` at commit 5ebaf40.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1` at commit 3c8b5dd.
