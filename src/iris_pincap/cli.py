@@ -23,7 +23,7 @@ def _log(message):
     print(message, flush=True)
 
 
-def _context(args, names=None):
+def _context(args):
     kit = kits.open_kit(args.kit)
     corner = kits.corner(args.corner) if getattr(args, "corner", None) else None
     return kit, corner

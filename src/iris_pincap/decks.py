@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .cells import EDGES, Function, settle_factors
 from .kit import KitError
+from .netlist import netlist_file
 
 DECKS = Path("decks")
 LEAD_NS = 0.1
@@ -202,23 +203,25 @@ def charge_node(pin):
     return f"ncharge_{pin}"
 
 
+def _pwl(wave, end):
+    """Write PWL breakpoints; hold a lone level past the end, as PWL needs two points."""
+    values = " ".join(f"{_seconds(t)} {_number(v)}" for t, v in wave)
+    if len(wave) == 1:
+        values += f" {_seconds(end * 10)} {_number(wave[0][1])}"
+    return values
+
+
 def render_point(index, cell, point, plan_, vdd, thresholds):
     """Write the alter, tran, meas and echo lines of one point."""
     lines = [f"* point {index}: {point.pin} state {point.state.label} slew {point.slew} ns load {point.load} pF"]
     for name in cell.inputs:
-        values = " ".join(f"{_seconds(t)} {_number(v)}" for t, v in plan_.waves[name])
-        if len(plan_.waves[name]) == 1:
-            values += f" {_seconds(plan_.end * 10)} {_number(plan_.waves[name][0][1])}"
-        lines.append(f"alter @{source_name(name).lower()}[pwl] = [ {values} ]")
+        lines.append(f"alter @{source_name(name).lower()}[pwl] = [ {_pwl(plan_.waves[name], plan_.end)} ]")
     for output in cell.outputs:
         lines.append(f"alter cload_{output.lower()} = {_number(point.load * 1e-12)}")
     if cell.pull:
         if plan_.pull:
-            values = " ".join(f"{_seconds(t)} {_number(v)}" for t, v in plan_.pull["wave"])
-            if len(plan_.pull["wave"]) == 1:
-                values += f" {_seconds(plan_.end * 10)} {_number(plan_.pull['wave'][0][1])}"
             lines.append(f"alter rpull = {_number(plan_.pull['kohm'] * 1e3)}")
-            lines.append(f"alter @vpull[pwl] = [ {values} ]")
+            lines.append(f"alter @vpull[pwl] = [ {_pwl(plan_.pull['wave'], plan_.end)} ]")
         else:
             lines.append(f"alter rpull = {_number(ROLLOFF)}")
     # Run a step past the last reading: a find at the very stop time fails.
@@ -430,7 +433,7 @@ def reference(slews, loads):
 
 
 def netlist_path(variant, cell, build="build"):
-    return Path(build) / "netlists" / variant / f"{cell.full_name}.spice"
+    return netlist_file(variant, cell.name, build)
 
 
 def make_deck(kit, cell, corner, summary, variant, points, label, build="build", netlist=None):
