@@ -14,7 +14,7 @@ JOBS ?= $(shell nproc)
 
 # Cells and corners built so far; ci/sample.toml names the CI sample.
 CELLS ?= clkbuf_8 mux2i_1
-CORNERS ?= tt
+CORNERS ?= tt ss ff
 # The kit-median check runs its own decks on every interface cell at every corner.
 CHECK_CORNERS ?= tt ss ff
 
@@ -37,6 +37,7 @@ netlists: venv
 	$(RUN) extract
 
 # Measure, fit, write and check each cell at each corner, then merge the cells that passed.
+# A miss of the split check stops the build; a miss of the unseen check leaves the cell out at merge.
 characterise: netlists
 	@for corner in $(CORNERS); do \
 	  for cell in $(CELLS); do \
@@ -45,6 +46,7 @@ characterise: netlists
 	    $(RUN) fit $$cell $$corner || exit 1; \
 	    $(RUN) lib $$cell $$corner || exit 1; \
 	    $(RUN) check unseen $$cell $$corner || exit 1; \
+	    $(RUN) check split $$cell $$corner || exit 1; \
 	  done; \
 	done
 
@@ -54,9 +56,11 @@ lib: characterise
 	  $(RUN) merge $$corner $(CELLS) || exit 1; \
 	done
 
-method: venv
-	@echo "== method checks"
-	$(RUN) check method tt
+method: netlists
+	@for corner in $(CORNERS); do \
+	  echo "== method checks at $$corner"; \
+	  $(RUN) check method $$corner || exit 1; \
+	done
 
 kit-median: lib
 	@echo "== kit comparison"

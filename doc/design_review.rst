@@ -61,17 +61,17 @@ Review of the plan
      - The first CI sample needs about 60 minutes of ngspice on 2 cores.
      - high
      - A smaller CI sample, plain and device netlists at the reference point only, CI step times printed against 60 minutes.
-     - ``ci/sample.toml`` and the step times ``.ci/run`` prints. The three-corner sample comes with step 2.
+     - ``ci/sample.toml`` (clkbuf_8 and mux2i_1 at tt, ss and ff, plain and device netlists at the reference point only) and the step times ``.ci/run`` prints against 60 minutes, on a clean clone with all cores and with two (``taskset -c 0,1``). ebufn_2 joins the sample with step 4.
    * - R9
      - Each planted fault rebuilds the whole sample in signoff's copy.
      - high
      - Narrow each fault's build to one cell, pin and corner.
-     - Not built yet. Step 2 (the first planted faults).
+     - The ``[[fault]]`` entries of ``signoff/ci.toml``. Each builds one cell at one corner and checks one pin from the copy's run cache (``ff_as_pf``, ``split_exchanged``, ``range_swapped``). ``signoff run signoff/ci.toml --only faults`` took 17 s for all three, clean and planted runs included.
    * - R10
      - A 7 slew x 3 load fitting set interpolates mux2i_1 cell_fall 14 % wrong.
      - high
      - Arc states run the NLDM grid, which is also their capacitance fitting set.
-     - ``test_measure.py::test_every_state_runs_on_the_whole_grid``. The arcs check comes with step 5.
+     - ``test_measure.py::test_every_state_runs_on_the_whole_grid``, and ``make`` at tt, ss and ff, whose grid is each corner's kit index. The arcs check of written timing tables comes with step 5.
    * - R11
      - Issue 2 as first planned does not fit its time.
      - medium
@@ -86,7 +86,7 @@ Review of the plan
      - With the edge charge as the Liberty's definition, the plain kit median misses 25 % at ss.
      - high
      - Write every NLDM capacitance from the energy charge. Report the edge charge beside it.
-     - ``pincap check kit-median`` on the written library and on its own reference-point decks of all six cells at tt, ss and ff, full and plain (``reports/kit-median-*.md``).
+     - ``pincap check kit-median`` on the written library and on its own reference-point decks of all six cells at tt, ss and ff, full and plain (``reports/kit-median-*.md``, histograms ``reports/kit-error-*.png``).
    * - R14
      - ``capacitance`` from one window and rise and fall from another gates a figure OpenSTA never uses.
      - high
@@ -107,6 +107,11 @@ Review of the plan
      - medium
      - Compare each range end two-sided with a direct run.
      - ``pincap check unseen``, which compares each range end with the least and greatest direct run over every side state (see S1).
+   * - R19
+     - The written-library median over the cells built so far is not the specification's figure. With clkbuf_8 and mux2i_1 alone it read 10.85 % at ff on the full netlists, against 7.05 % over all 17 pins.
+     - high
+     - Take the median over the fixed population of the 17 input pins of the six cells at every corner. The written gate takes a cell from the written library where it is built and from the check's own reference-point decks where it is not, and says which in the report. No bound changes.
+     - ``test_kit_median.py::test_population_size``, ``test_library_cells_from_library``, ``test_lacking_cells_from_own_decks``, ``test_cell_medians_by_hand``, and ``pincap check kit-median --gates written`` at tt, ss and ff in ``make`` and ``make ci``.
    * - R18
      - The ideal-capacitor check reads the same in both windows, so a window error passes it.
      - medium
@@ -189,3 +194,11 @@ Findings of this project's runs
      - The trapezoidal rule rang by about 1 mV on a lightly loaded output and tripped the 0.1 % settle check on the plain clkbuf_8 netlist.
      - The decks integrate with gear, at a 10 ps step, which holds the RC edge charge within 0.1 % of its hand value.
      - ``test_runner.py::test_plain_deck_evaluates``, ``pincap check method tt``
+   * - P4
+     - At ss (100 C) and the 5 ns slew, the floating node of mux2i_1 creeps for longer. A0 rising (A1=0 S=1) left 0.132 % of its charge in the last tenth of a window with 3 ns of settling, and the build stopped.
+     - mux2i_1 settles for 6 ns (cells.toml), which leaves 0.082 % there. The settle check stays at 0.1 %.
+     - The settle check of every measured point, ``make`` at ss
+   * - P5
+     - The kit's ss index runs to 5 ns and to larger loads than tt and ff, so the unseen points of tt lie outside the ss grid, and one list for every corner can't hold a point in each last interval.
+     - Each cell lists unseen points for each corner (cells.toml), checked against that corner's kit grid.
+     - ``test_unseen.py::test_each_corner_list_fits_its_kit_grid``, ``test_corner_without_unseen_list_fails``

@@ -186,3 +186,13 @@ def test_pulled_output_follows_its_pull(kit_cells, summary, say):
     with pytest.raises(DeckError, match="still moves"):
         decks.evaluate(cell, point, plan, ebufn_readings(**(good | {"vt_rise_Z": 0.002 * VDD})), VDD, "pulled Z")
     say("a pulled Z still moving 0.2 % of vdd in the last tenth fails")
+
+
+def test_unseen_unknown_cell_and_pin(at_root, summary, kit_build, say):
+    code, output = pincap("--build", str(kit_build), "check", "unseen", "nocell", "tt", cwd=at_root)
+    assert code == 2, output
+    assert "cell 'nocell'" in output
+    code, output = pincap("--build", str(kit_build), "check", "unseen", "clkbuf_8", "tt", "--pin", "B", cwd=at_root)
+    assert code == 2, output
+    assert "pin 'B' is not an input of clkbuf_8" in output
+    say(f"check unseen nocell and clkbuf_8 --pin B: exit 2, {output.strip()}")

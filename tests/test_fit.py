@@ -8,7 +8,7 @@ import pandas
 import pytest
 
 from iris_pincap.decks import DeckError
-from iris_pincap.fit import figures_of, fit_cell
+from iris_pincap.fit import figures_of, fit_cell, split_of
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -64,7 +64,72 @@ def test_no_state_fails(say):
     say("an edge with no measured state fails")
 
 
+# Device / interconnect split
+
+
+def test_split_by_hand(say):
+    # Split the mux2i A0 figures above against device means of 1.25 / 0.75 fF on the arcs.
+    full = {"A0": figures_of({"rise": RISE, "fall": FALL}, {"rise": ARCS, "fall": ARCS})}
+    device_values = {"A0": {
+        "rise": {"A1=0 S=0": 1.0, "A1=1 S=0": 1.5, "A1=0 S=1": 0.5, "A1=1 S=1": 2.0},
+        "fall": {"A1=0 S=0": 0.5, "A1=1 S=0": 1.0, "A1=0 S=1": 0.25, "A1=1 S=1": 1.75},
+    }}
+    device = {"A0": figures_of(device_values["A0"], {"rise": ARCS, "fall": ARCS})}
+    split = split_of(full, device, device_values)["A0"]
+    assert split["rise"]["full"] == pytest.approx(2.25)
+    assert split["rise"]["device"] == pytest.approx(1.25)
+    assert split["rise"]["interconnect"] == pytest.approx(1.0)
+    assert split["fall"]["full"] == pytest.approx(2.0)
+    assert split["fall"]["device"] == pytest.approx(0.75)
+    assert split["fall"]["interconnect"] == pytest.approx(1.25)
+    assert split["rise"]["basis"] == "arcs"
+    assert split["fall"]["device_states"] == device_values["A0"]["fall"]
+    say("A0 rise 2.25 fF splits into 1.25 fF device and 1.0 fF interconnect, fall 2.0 into 0.75 and 1.25")
+
+
+def test_exchanged_inputs_change_the_split(say):
+    # Feed the interconnect figures in place of the device ones: both parts move past 0.1 fF.
+    full = {"A": {"rise": 4.5, "fall": 4.0, "rise_basis": "arcs", "fall_basis": "arcs"}}
+    device = {"A": {"rise": 3.0, "fall": 2.75}}
+    values = {"A": {"rise": {"-": 3.0}, "fall": {"-": 2.75}}}
+    given = split_of(full, device, values)["A"]
+    exchanged_device = {"A": {edge: given[edge]["interconnect"] for edge in ("rise", "fall")}}
+    exchanged = split_of(full, exchanged_device, values)["A"]
+    for edge in ("rise", "fall"):
+        assert abs(exchanged[edge]["device"] - given[edge]["device"]) > 0.1
+        assert abs(exchanged[edge]["interconnect"] - given[edge]["interconnect"]) > 0.1
+        assert exchanged[edge]["device"] == pytest.approx(given[edge]["interconnect"])
+        say(f"{edge}: device {given[edge]['device']} and interconnect {given[edge]['interconnect']} fF, "
+            f"exchanged {exchanged[edge]['device']} and {exchanged[edge]['interconnect']} fF")
+
+
+def test_split_without_device_figures_fails(say):
+    full = {"A": {"rise": 4.5, "fall": 4.0, "rise_basis": "arcs", "fall_basis": "arcs"}}
+    with pytest.raises(DeckError, match="A has no device-netlist figures"):
+        split_of(full, {}, {})
+    say("a pin without device figures fails the split")
+
+
 # Fit of clkbuf_8 on the test rows
+
+# Made-up device-netlist figures of clkbuf_8 A at the reference point, in fF.
+DEVICE = {"rise": 2.25, "fall": 2.125}
+
+
+def rows_with_device(tmp_path, keep=None):
+    """Write the test rows, less any dropped, with made-up device rows at the reference point."""
+    rows = pandas.read_csv(ROWS, dtype={"state": str})
+    if keep is not None:
+        rows = rows[keep(rows)]
+    device = pandas.DataFrame([
+        {"corner": "tt", "cell": "clkbuf_8", "variant": "device", "pin": "A", "state": "-", "slew_ns": 0.122474,
+         "load_pf": math.sqrt(0.0005 * 0.00174681), "edge": edge, "arc": True, "events": f"X:{edge}",
+         "energy_charge_ff": value, "edge_charge_ff": value - 0.25, "source": "made-up test value"}
+        for edge, value in DEVICE.items()
+    ])
+    path = tmp_path / "rows.csv"
+    pandas.concat([rows, device]).to_csv(path, index=False)
+    return path
 
 
 def reference_by_hand():
@@ -94,7 +159,7 @@ def test_rows_hold_the_hand_values(say):
 
 def test_fit_reference_figure(kit_cells, tt, summary, tmp_path, say):
     cell = kit_cells["clkbuf_8"]
-    out = fit_cell(cell, tt, summary, ROWS, build=tmp_path)
+    out = fit_cell(cell, tt, summary, rows_with_device(tmp_path), build=tmp_path)
     model = json.loads(Path(out).read_text())
     expected = reference_by_hand()
     assert model["reference"]["slew"] == 0.122474
@@ -104,12 +169,24 @@ def test_fit_reference_figure(kit_cells, tt, summary, tmp_path, say):
         assert model["states"]["full"]["A"][edge]["-"] == pytest.approx(expected[edge], rel=1e-9)
         say(f"clkbuf_8 A {edge}: figure {figure:.6f} fF, by hand {expected[edge]:.6f} fF")
 
+        # Check the split of the same figure
+        split = model["split"]["A"][edge]
+        assert split["full"] == pytest.approx(expected[edge], rel=1e-9)
+        assert split["device"] == DEVICE[edge]
+        assert split["interconnect"] == pytest.approx(expected[edge] - DEVICE[edge], rel=1e-9)
+        assert split["device_states"] == {"-": DEVICE[edge]}
+        say(f"clkbuf_8 A {edge}: device {split['device']} fF, interconnect {split['interconnect']:.6f} fF")
+
+
+def test_fit_without_device_rows_fails(kit_cells, tt, summary, tmp_path, say):
+    with pytest.raises(DeckError, match="no device-netlist rows") as error:
+        fit_cell(kit_cells["clkbuf_8"], tt, summary, ROWS, build=tmp_path)
+    say(f"full rows alone fail: {error.value}")
+
 
 def write_without(tmp_path, keep):
     rows = pandas.read_csv(ROWS, dtype={"state": str})
-    path = tmp_path / "rows.csv"
-    rows[keep(rows)].to_csv(path, index=False)
-    return path, len(rows) - int(keep(rows).sum())
+    return rows_with_device(tmp_path, keep), len(rows) - int(keep(rows).sum())
 
 
 # Drop one fall row, the largest load at every slew of the rise edge (an arc), or the slowest slew of the rise edge.

@@ -1,14 +1,18 @@
 """Kit median check tests."""
 
 import json
+import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from iris_pincap.checks import kit_median
 from iris_pincap.checks.common import CheckError
+from iris_pincap.decks import DeckError
 
 ROOT = Path(__file__).resolve().parents[1]
+INPUTS = {entry["name"]: entry["inputs"] for entry in tomllib.loads((ROOT / "cells.toml").read_text())["cell"]}
 
 # Made-up figures in fF, not measurements.
 KIT = {
@@ -49,7 +53,7 @@ def row(pin, state, edge, arc, value):
 
 
 def test_median_by_hand(say):
-    items = kit_median.compare("test_1", OURS, KIT)
+    items = kit_median.compare("test_1", OURS, KIT, kit_median.OWN)
     assert len(items) == 6
     # Errors: A +10, -5, +3 and B +20, 0, -10 %; sorted magnitudes 0 3 5 10 10 20.
     assert kit_median.median_pct(items) == pytest.approx(7.5)
@@ -59,7 +63,8 @@ def test_median_by_hand(say):
 def test_error_sign(say):
     assert kit_median.relative_error(2.2, 2.0) == pytest.approx(0.1)
     assert kit_median.relative_error(1.8, 2.0) == pytest.approx(-0.1)
-    items = {(item["pin"], item["attribute"]): item["error"] for item in kit_median.compare("test_1", OURS, KIT)}
+    found = kit_median.compare("test_1", OURS, KIT, kit_median.OWN)
+    items = {(item["pin"], item["attribute"]): item["error"] for item in found}
     assert items[("B", "capacitance")] > 0
     assert items[("B", "fall_capacitance")] < 0
     say("ours above the kit gives a positive error, below a negative one")
@@ -75,7 +80,7 @@ def test_largest_error_in_either_order(say):
 def test_bound_edges(say):
     def items(error_pct):
         ours = {"A": {name: 2.0 * (1 + error_pct / 100) for name in kit_median.ATTRIBUTES}}
-        return kit_median.compare("test_1", ours, {"A": KIT["A"]})
+        return kit_median.compare("test_1", ours, {"A": KIT["A"]}, kit_median.OWN)
 
     over = kit_median.judge(items(10.001), 10.0)
     under = kit_median.judge(items(9.999), 10.0)
@@ -86,7 +91,7 @@ def test_bound_edges(say):
 
 def test_failed_median_raises(say):
     ours = {"A": {name: 2.5 for name in kit_median.ATTRIBUTES}}
-    entry = kit_median.judge(kit_median.compare("test_1", ours, {"A": KIT["A"]}), 10.0)
+    entry = kit_median.judge(kit_median.compare("test_1", ours, {"A": KIT["A"]}, kit_median.OWN), 10.0)
     result = {"gate": "own", "corner": "tt", "variants": {"full": entry}, "failures": []}
     with pytest.raises(CheckError, match="own tt full median 25.00 %"):
         kit_median.fail_on([{"tt": result}])
@@ -128,9 +133,9 @@ def test_pin_with_no_arcs(say):
 
 def test_missing_kit_pin(say):
     with pytest.raises(CheckError, match="the kit Liberty has no input pin C"):
-        kit_median.compare("test_1", OURS | {"C": OURS["A"]}, KIT)
+        kit_median.compare("test_1", OURS | {"C": OURS["A"]}, KIT, kit_median.OWN)
     with pytest.raises(CheckError, match="no figures of ours for kit input pins B"):
-        kit_median.compare("test_1", {"A": OURS["A"]}, KIT)
+        kit_median.compare("test_1", {"A": OURS["A"]}, KIT, kit_median.OWN)
     summary = {
         "header": {"capacitive_load_unit": [1.0, "pf"]},
         "cells": {"test_1": {"pins": {"A": {"direction": "input", "capacitance": 0.002,
@@ -198,21 +203,307 @@ def test_model_without_plain(tmp_path, say):
     say("plain figures come from the model, capacitance the mean of rise and fall")
 
 
+
+
+# The population of the written gate
+
+# Made-up figures in fF for every pin of cells.toml: the kit 2.0, the written
+# library 2.2 (+10 %), the model files 1.6 (-20 %), and the own decks 2.6 (+30 %)
+# on the full netlists and 1.2 (-40 %) on the plain ones.
+KIT_FF = 2.0
+LIBRARY_FF = 2.2
+MODEL_FF = 1.6
+OWN_FF = {"full": 2.6, "plain": 1.2}
+PINS = sum(len(inputs) for inputs in INPUTS.values())
+
+
+def kit_summary(drop=None):
+    """Make a kit summary of every cell of cells.toml, in pF."""
+    cells = {}
+    for name, inputs in INPUTS.items():
+        if name == drop:
+            continue
+        pins = {pin: {"direction": "input"} | {attribute: KIT_FF / 1000 for attribute in kit_median.ATTRIBUTES}
+                for pin in inputs}
+        pins["Y"] = {"direction": "output"}
+        cells[name] = {"pins": pins}
+    return {"header": {"capacitive_load_unit": [1.0, "pf"]}, "cells": cells}
+
+
+def library_text(names):
+    """Make a merged library of the named cells, every input at LIBRARY_FF."""
+    value = LIBRARY_FF / 1000
+    cells = []
+    for name in names:
+        pins = "".join(
+            f'    pin ("{pin}") {{\n      direction : input;\n      capacitance : {value};\n'
+            f"      rise_capacitance : {value};\n      fall_capacitance : {value};\n"
+            f"      rise_capacitance_range ({value}, {value});\n      fall_capacitance_range ({value}, {value});\n"
+            "    }\n"
+            for pin in INPUTS.get(name, ["A"])
+        )
+        cells.append(f'  cell ("sky130_fd_sc_hd__{name}") {{\n{pins}  }}\n')
+    return 'library ("iris_pincap__tt") {\n  capacitive_load_unit (1, "pf");\n' + "".join(cells) + "}\n"
+
+
+def make_build(tmp_path, names, models=None, text=None):
+    """Write a merged library at tt and the model files of its cells."""
+    build = tmp_path / "build"
+    path = kit_median.merged_path(build, "tt")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(library_text(names) if text is None else text)
+    for name in names if models is None else models:
+        model = kit_median.model_path(build, "tt", name)
+        model.parent.mkdir(parents=True, exist_ok=True)
+        plain = {pin: {"rise": MODEL_FF, "fall": MODEL_FF} for pin in INPUTS[name]}
+        model.write_text(json.dumps({"figures": {"plain": plain}}))
+    return build
+
+
+class FakeDecks:
+    """Stand in for the own decks' rendering, runs and evaluation, and record what they were asked."""
+
+    def __init__(self):
+        self.summary = kit_summary()
+        self.rendered = []
+        self.runs = 0
+        self.error = None
+        self.failing = set()
+
+    def own_decks(self, kit, corner, summary, cells, build="build"):
+        jobs = []
+        for cell in cells:
+            for variant in kit_median.VARIANTS:
+                self.rendered.append(cell.name)
+                deck = SimpleNamespace(label=f"kit-median/{cell.name}/{corner.name}/{variant}", cell=cell,
+                                       variant=variant)
+                jobs.append((cell, variant, deck, []))
+        return jobs
+
+    def run_decks(self, decks, kit, jobs=None, build="build", log=None):
+        self.runs += 1
+        if self.error:
+            raise DeckError(self.error)
+        return [[row(pin, "-", edge, True, OWN_FF[deck.variant]) for pin in deck.cell.inputs
+                 for edge in ("rise", "fall")] for deck in decks]
+
+    def own_rows(self, cell, corner, deck, points, readings):
+        failures = [{"cell": cell.name, "pin": pin, "state": "A=0", "reason": "input current has not settled",
+                     "error": f"{deck.label}: input current has not settled"}
+                    for name, pin, variant in sorted(self.failing) if name == cell.name and variant == deck.variant]
+        return readings, failures
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    """Run the gates on made-up kit figures and own decks, from the work tree."""
+    monkeypatch.chdir(ROOT)
+    decks = FakeDecks()
+    monkeypatch.setattr(kit_median.kits, "kit_library", lambda kit, corner, cells, build="build": decks.summary)
+    monkeypatch.setattr(kit_median, "load_cells",
+                        lambda summary: {name: SimpleNamespace(name=name, inputs=inputs)
+                                         for name, inputs in INPUTS.items()})
+    monkeypatch.setattr(kit_median, "own_decks", decks.own_decks)
+    monkeypatch.setattr(kit_median.runner, "run_decks", decks.run_decks)
+    monkeypatch.setattr(kit_median, "own_rows", decks.own_rows)
+    return decks
+
+
+def quiet(text):
+    pass
+
+
+def written(build):
+    return kit_median.run_written(None, ["tt"], build=build, log=quiet, command="pincap check kit-median")["tt"]
+
+
+def ours(result, variant, cell_name):
+    """Return the set of our figures, to 1e-6 fF, and sources of one cell's items."""
+    return {(round(item["ours_ff"], 6), item["source"]) for item in result["variants"][variant]["items"]
+            if item["cell"] == cell_name}
+
+
+def test_population_size(fake, tmp_path, say):
+    held_cases = [["clkbuf_8"], ["clkbuf_8", "mux2i_1"], ["fa_1", "sdfxtp_1"], list(INPUTS)]
+    for number, held in enumerate(held_cases):
+        result = written(make_build(tmp_path / str(number), held))
+        assert result["population"] == PINS == 17
+        for variant in kit_median.VARIANTS:
+            assert result["variants"][variant]["pins"] == 17
+            assert len(result["variants"][variant]["items"]) == 51
+        say(f"written gate with {len(held)} cells in the library: 17 pins, 51 figures on each netlist")
+    own = kit_median.run_own(None, ["tt"], build=tmp_path / "own", log=quiet, command="pincap")["tt"]
+    assert [own["variants"][variant]["pins"] for variant in kit_median.VARIANTS] == [17, 17]
+    say("own-decks gate: the same 17 pins")
+
+
+def test_library_cells_from_library(fake, tmp_path, say):
+    result = written(make_build(tmp_path, ["clkbuf_8", "mux2i_1"]))
+    assert ours(result, "full", "clkbuf_8") == {(LIBRARY_FF, "written")}
+    assert ours(result, "plain", "mux2i_1") == {(MODEL_FF, "written")}
+    assert ours(result, "full", "ebufn_2") == {(OWN_FF["full"], "own decks")}
+    assert ours(result, "plain", "sdfxtp_1") == {(OWN_FF["plain"], "own decks")}
+    assert sorted(set(fake.rendered)) == ["a2bb2o_4", "ebufn_2", "fa_1", "sdfxtp_1"]
+    assert result["sources"] == {"clkbuf_8": "written", "mux2i_1": "written", "ebufn_2": "own decks",
+                                 "a2bb2o_4": "own decks", "fa_1": "own decks", "sdfxtp_1": "own decks"}
+    # 4 pins at +10 % and 13 at +30 %; 4 pins at -20 % and 13 at -40 %.
+    assert result["variants"]["full"]["median_pct"] == pytest.approx(30.0)
+    assert result["variants"]["plain"]["median_pct"] == pytest.approx(40.0)
+    say("clkbuf_8 and mux2i_1 come from the library and model files, only the other four cells' decks run")
+
+
+def test_lacking_cells_from_own_decks(fake, tmp_path, say):
+    result = written(make_build(tmp_path, ["ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1"]))
+    assert ours(result, "full", "clkbuf_8") == {(OWN_FF["full"], "own decks")}
+    assert ours(result, "plain", "mux2i_1") == {(OWN_FF["plain"], "own decks")}
+    assert ours(result, "full", "fa_1") == {(LIBRARY_FF, "written")}
+    assert ours(result, "plain", "ebufn_2") == {(MODEL_FF, "written")}
+    assert sorted(set(fake.rendered)) == ["clkbuf_8", "mux2i_1"]
+    # 4 pins at +30 % and 13 at +10 %.
+    assert result["variants"]["full"]["median_pct"] == pytest.approx(10.0)
+    say("the other way round: clkbuf_8 and mux2i_1 come from the own decks, the four others from the library")
+
+
+def test_every_cell_written(fake, tmp_path, say):
+    result = written(make_build(tmp_path, list(INPUTS)))
+    assert fake.runs == 0 and fake.rendered == []
+    assert set(result["sources"].values()) == {"written"}
+    assert result["variants"]["full"]["median_pct"] == pytest.approx(10.0)
+    assert result["variants"]["plain"]["median_pct"] == pytest.approx(20.0)
+    say("a library of every cell runs no deck, medians 10 % full and 20 % plain")
+
+
+def test_cell_medians_by_hand(fake, tmp_path, say):
+    items = [{"cell": "a", "pin": "A", "error": error} for error in (0.10, -0.30, 0.20)]
+    items += [{"cell": "b", "pin": pin, "error": error} for pin, error in (("A", 0.05), ("B", -0.01), ("B", 0.03),
+                                                                           ("C", -0.50))]
+    sources = {"a": "written", "b": "own decks", "c": "own decks"}
+    for order in (items, list(reversed(items))):
+        found = {entry["cell"]: entry for entry in kit_median.cell_medians(order, sources)}
+        # a: 10 20 30, median 20 %. b: 1 3 5 50, median 4 %. c: no figures.
+        assert found["a"]["median_pct"] == pytest.approx(20.0) and found["a"]["pins"] == 1
+        assert found["b"]["median_pct"] == pytest.approx(4.0) and found["b"]["pins"] == 3
+        assert found["c"]["median_pct"] is None and found["c"]["pins"] == 0
+        assert [entry["source"] for entry in found.values()] == ["written", "own decks", "own decks"]
+    say("per-cell medians 20 % and 4 % as by hand, in both orders, a cell without figures has none")
+    result = written(make_build(tmp_path, ["clkbuf_8", "mux2i_1"]))
+    cells = {entry["cell"]: entry for entry in result["variants"]["full"]["cells"]}
+    assert list(cells) == list(INPUTS)
+    assert cells["mux2i_1"]["median_pct"] == pytest.approx(10.0) and cells["mux2i_1"]["pins"] == 3
+    assert cells["sdfxtp_1"]["median_pct"] == pytest.approx(30.0) and cells["sdfxtp_1"]["pins"] == 4
+    say("the written gate reports each cell of cells.toml with its median and source")
+
+
+# Inputs that fail the written gate
+
+
+def test_missing_model_fails(fake, tmp_path, say):
+    build = make_build(tmp_path, ["clkbuf_8", "mux2i_1"], models=["clkbuf_8"])
+    with pytest.raises(CheckError, match=r"model .*mux2i_1\.json is missing"):
+        written(build)
+    assert fake.runs == 0
+    say("a missing model file fails the written gate, naming it, before any deck runs")
+
+
+def test_cell_outside_cells_toml_fails(fake, tmp_path, say):
+    with pytest.raises(CheckError, match="holds inv_1, which cells.toml does not name"):
+        written(make_build(tmp_path / "unknown", ["clkbuf_8", "inv_1"], models=["clkbuf_8"]))
+    with pytest.raises(CheckError, match="holds clkbuf_8 more than once"):
+        written(make_build(tmp_path / "twice", ["clkbuf_8", "clkbuf_8"]))
+    assert fake.runs == 0
+    say("a library holding inv_1, or clkbuf_8 twice, fails the written gate")
+
+
+def test_kit_summary_without_cell_fails(fake, tmp_path, say):
+    fake.summary = kit_summary(drop="fa_1")
+    with pytest.raises(CheckError, match="the kit summary has no cell fa_1"):
+        written(make_build(tmp_path, ["clkbuf_8"]))
+    say("a cell of cells.toml missing from the kit summary fails, naming it")
+
+
+def test_garbled_library_fails_gate(fake, tmp_path, say):
+    text = library_text(["clkbuf_8"]).replace("direction : input;", "direction : input; ]]", 1)
+    with pytest.raises(CheckError, match="can't read written Liberty"):
+        written(make_build(tmp_path, ["clkbuf_8"], text=text))
+    say("a garbled merged library fails the written gate")
+
+
+def test_failed_deck_fails_gate(fake, tmp_path, say):
+    fake.error = "kit-median/ebufn_2/tt/full: ngspice exit 1"
+    with pytest.raises(CheckError, match="kit median, written.*kit-median/ebufn_2/tt/full: ngspice exit 1"):
+        written(make_build(tmp_path, ["clkbuf_8"]))
+    say("a deck that fails fails the written gate, naming the deck")
+
+
+def test_failed_point_fails_gate(fake, tmp_path, say):
+    fake.failing = {("ebufn_2", "TE_B", "full")}
+    result = written(make_build(tmp_path, ["clkbuf_8", "mux2i_1"]))
+    assert not result["passed"]
+    assert [(failure["cell"], failure["pin"], failure["variant"]) for failure in result["failures"]] == \
+        [("ebufn_2", "TE_B", "full")]
+    assert result["variants"]["full"]["pins"] == 16 and result["variants"]["plain"]["pins"] == 17
+    text = kit_median.report_text("tt", {"written": result})
+    assert "| Written library | full | 16 of 17 | 30.00 | 10 | FAIL, 1 points failed |" in text
+    assert "| ebufn_2 | TE_B | full | A=0 | input current has not settled |" in text
+    with pytest.raises(CheckError, match="written tt: 1 points failed"):
+        kit_median.fail_on([{"tt": result}])
+    say("a failed point of the own decks fails the written gate and is listed")
+
+
 # Reports
 
 
-def test_report(tmp_path, say):
-    entry = kit_median.judge(kit_median.compare("test_1", OURS, KIT), 10.0)
-    result = {
-        "gate": "own", "corner": "tt", "command": "pincap check kit-median tt", "commit": "abc1234",
-        "seconds": 12.0, "failures": [], "passed": True,
-        "variants": {"full": entry, "plain": kit_median.judge(kit_median.compare("test_1", OURS, KIT), 25.0)},
-    }
-    text = kit_median.report_text("tt", {"own": result})
-    assert "| Own decks | full | 2 | 7.50 | 10 | pass |" in text
-    assert "| test_1 | B | capacitance | 4.8000 | 4.0000 | +20.00 |" in text
-    assert "pincap check kit-median tt" in text and "abc1234" in text
+def test_report(fake, tmp_path, say):
+    build = make_build(tmp_path, ["clkbuf_8", "mux2i_1"])
+    results = {"written": written(build),
+               "own": kit_median.run_own(None, ["tt"], build=build, log=quiet, command="pincap own")["tt"]}
+    text = kit_median.report_text("tt", results)
+    assert "| Written library | full | 17 of 17 | 30.00 | 10 | FAIL |" in text
+    assert "| Own decks | plain | 17 of 17 | 40.00 | 25 | FAIL |" in text
+    assert ("The written-library gate took clkbuf_8 and mux2i_1 from the written library and ebufn_2, "
+            "a2bb2o_4, fa_1 and sdfxtp_1 from its own decks.") in text
+    assert "| clkbuf_8 | A | capacitance | written | 2.2000 | 2.0000 | +10.00 |" in text
+    assert "| ebufn_2 | TE_B | fall_capacitance | own decks | 2.6000 | 2.0000 | +30.00 |" in text
+    assert "| mux2i_1 | written | 3 | 20.00 |" in text
+    assert "| fa_1 | own decks | 3 | 40.00 |" in text
+    assert "pincap check kit-median" in text and "pincap own" in text
+    say("the report marks each figure's source, says which cells came from where, and tables each cell")
+
+    # Draw both panels, or the own decks alone
+    both = kit_median.plot("tt", results, tmp_path / "both.png")
+    alone = kit_median.plot("tt", {"own": results["own"]}, tmp_path / "alone.png")
+    assert both.stat().st_size > alone.stat().st_size > 0
+    say("the histogram draws a panel a gate, or the own decks alone")
+
+    # Write the reports from the stored verdicts
+    reports = tmp_path / "reports"
+    paths = kit_median.write_reports(["tt"], build=build, reports=reports, log=quiet)
+    assert sorted(path.name for path in paths) == ["kit-error-tt.png", "kit-median-tt.md"]
+    say("write_reports writes the table and histogram into the folder it is given")
+
+
+def test_report_without_written_gate(fake, tmp_path, say):
+    own = kit_median.run_own(None, ["tt"], build=tmp_path, log=quiet, command="pincap own")["tt"]
+    text = kit_median.report_text("tt", {"own": own})
+    assert "| Written library | - | - | - | - | not run |" in text
     assert "The written-library gate has not run" in text
-    picture = kit_median.plot("tt", result, tmp_path / "kit-error-tt.png")
-    assert picture.stat().st_size > 0
-    say("the report tables each pin and the verdict, and the histogram is drawn")
+    assert "from the written library" not in text
+    say("a corner without the written gate says so")
+
+
+def test_stale_verdict_fails(tmp_path, say):
+    path = kit_median.verdict_path(tmp_path, "tt", "written")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"gate": "written", "corner": "tt", "variants": {}, "failures": []}))
+    with pytest.raises(CheckError, match="lacks population, sources"):
+        kit_median.write_reports(["tt"], build=tmp_path, reports=tmp_path / "reports", log=quiet)
+    say("a stored verdict of an earlier version of the check fails instead of being reported")
+
+
+def test_reports_option(say):
+    from iris_pincap.cli import build_parser
+
+    parser = build_parser()
+    assert parser.parse_args(["check", "kit-median", "tt"]).reports == "reports"
+    assert parser.parse_args(["check", "kit-median", "--reports", "scratch", "tt"]).reports == "scratch"
+    say("check kit-median writes to reports/ unless --reports names another folder")

@@ -18,7 +18,8 @@ ARCS = ["S=0 A1=0", "S=0 A1=1"]
 
 
 def cell_with(unseen_points):
-    return Cell(name="test_cell", inputs=["A"], outputs=["X"], settle_ns=1.0, settle_kohm=1.0, unseen=unseen_points)
+    return Cell(name="test_cell", inputs=["A"], outputs=["X"], settle_ns=1.0, settle_kohm=1.0,
+                unseen={"tt": unseen_points})
 
 
 def test_bound_just_past_each_limit(say):
@@ -65,19 +66,50 @@ def test_worst_item_in_either_order(say):
 
 
 @pytest.mark.parametrize("points, message", [
-    ([(0.1, 0.05), (0.5, 0.05)], "on the grid"),
-    ([(0.05, 0.01), (0.5, 0.05)], "on the grid"),
-    ([(0.05, 0.2), (0.5, 0.05)], "outside the grid"),
+    ([(0.1, 0.05), (0.5, 0.05)], "on the tt grid"),
+    ([(0.05, 0.01), (0.5, 0.05)], "on the tt grid"),
+    ([(0.05, 0.2), (0.5, 0.05)], "outside the tt grid"),
     ([(0.05, 0.005), (0.05, 0.05)], "last slew interval"),
     ([(0.05, 0.005), (0.5, 0.005)], "last load interval"),
-    ([], "lists no unseen points"),
+    ([], "lists no unseen points for corner tt"),
 ])
 def test_bad_unseen_lists_fail(points, message, say):
     with pytest.raises(CheckError, match=message):
-        unseen.check_points(cell_with(points), SLEWS, LOADS)
+        unseen.check_points(cell_with(points), "tt", SLEWS, LOADS)
     say(f"unseen points {points}: fails, {message}")
 
 
 def test_good_unseen_list(say):
-    unseen.check_points(cell_with([(0.05, 0.005), (0.5, 0.05)]), SLEWS, LOADS)
+    assert unseen.check_points(cell_with([(0.05, 0.005), (0.5, 0.05)]), "tt", SLEWS, LOADS) == [(0.05, 0.005),
+                                                                                              (0.5, 0.05)]
     say("points off the grid in both axes, one in each last interval, pass")
+
+
+def test_corner_without_unseen_list_fails(say):
+    with pytest.raises(CheckError, match="no unseen points for corner ss"):
+        unseen.check_points(cell_with([(0.05, 0.005), (0.5, 0.05)]), "ss", SLEWS, LOADS)
+    say("a corner with no unseen list of its own fails")
+
+
+def test_each_corner_list_fits_its_kit_grid(sky130, kit_build, at_root, say):
+    from iris_pincap import kit as kits
+    from iris_pincap.cells import cell_names, load_cells
+    from iris_pincap.decks import grid
+
+    # Read each corner's kit grid and check every cell's list against it
+    for corner_name in ("tt", "ss", "ff"):
+        corner = kits.corner(corner_name)
+        corner_summary = kits.kit_library(sky130, corner, cell_names(), build=kit_build)
+        for cell in load_cells(corner_summary).values():
+            slews, loads = grid(corner_summary, cell)
+            unseen.check_points(cell, corner_name, slews, loads)
+        say(f"every cell's unseen list of {corner_name} lies off the kit's {corner_name} grid")
+
+
+def test_miss_line_names_item_value_and_bound(say):
+    item = {"kind": "written rise_capacitance", "pin": "A", "edge": "rise", "state": "mean", "slew_ns": 0.122474,
+            "load_pf": 0.000934, "value_ff": 4248.3, "direct_ff": 4.2483, "error_pct": 99900.0, "bound_ff": 0.2124}
+    line = unseen.miss_text("clkbuf_8", item)
+    assert line.startswith("written rise_capacitance clkbuf_8 A rise mean at (0.122474 ns, 0.000934 pF)")
+    assert "4248.3000 fF vs direct 4.2483 fF" in line and "bound 0.2124 fF" in line
+    say(f"MISS {line}")

@@ -171,7 +171,7 @@ class Cell:
     outputs: list
     settle_ns: float
     settle_kohm: float
-    unseen: list
+    unseen: dict
     functions: dict = field(default_factory=dict)
     three_state: dict = field(default_factory=dict)
     clock: str | None = None
@@ -187,6 +187,12 @@ class Cell:
     @property
     def sequential(self):
         return self.next_state is not None
+
+    def unseen_points(self, corner_name):
+        """Return the unseen points of one corner as (slew ns, load pF) pairs."""
+        if corner_name not in self.unseen:
+            raise KitError(f"{self.name} lists no unseen points for corner {corner_name} in cells.toml")
+        return list(self.unseen[corner_name])
 
     def check_pin(self, pin):
         """Fail on a pin that is not an input of the cell."""
@@ -285,7 +291,7 @@ def load_cells(summary, path=CELLS):
             outputs=list(entry["outputs"]),
             settle_ns=float(entry["settle_ns"]),
             settle_kohm=float(entry["settle_kohm"]),
-            unseen=[tuple(point) for point in entry.get("unseen", [])],
+            unseen=_unseen(name, entry.get("unseen", {})),
             clock=entry.get("clock"),
             preamble_ns=float(entry.get("preamble_ns", 0.0)),
             load_levels=dict(entry.get("load_levels", {})),
@@ -311,6 +317,18 @@ def load_cells(summary, path=CELLS):
             cell.next_state = Function(ff["next_state"])
         cells[name] = cell
     return cells
+
+
+def _unseen(name, table):
+    """Read a cell's unseen points, a list of (slew, load) pairs for each corner."""
+    if not isinstance(table, dict):
+        raise KitError(f"{name} unseen must be a table of corners, each a list of [slew, load] pairs")
+    found = {}
+    for corner_name, points in table.items():
+        if not isinstance(points, list) or any(not isinstance(point, list) or len(point) != 2 for point in points):
+            raise KitError(f"{name} unseen {corner_name} is not a list of [slew, load] pairs")
+        found[corner_name] = [(float(slew), float(load)) for slew, load in points]
+    return found
 
 
 def settle_factors(path=CELLS):

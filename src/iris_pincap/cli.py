@@ -124,7 +124,7 @@ def command_report(args):
     from . import report
 
     kits.corner(args.corner)
-    report.run(args.corner, args.cells or cell_names(), build=args.build)
+    report.run(args.corner, args.cells or cell_names(), build=args.build, out=args.reports)
 
 
 def build_parser():
@@ -159,9 +159,10 @@ def build_parser():
     merge.add_argument("cells", nargs="*")
     merge.set_defaults(run=command_merge)
 
-    report = commands.add_parser("report", help="write the unseen-point and pin reports of a corner")
+    report = commands.add_parser("report", help="write the unseen-point, pin and split reports of a corner")
     report.add_argument("corner")
     report.add_argument("cells", nargs="*")
+    report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     report.set_defaults(run=command_report)
 
     from .checks import commands as check_commands

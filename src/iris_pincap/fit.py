@@ -60,6 +60,32 @@ def figures_of(values, arcs):
     return figures
 
 
+def split_of(full_figures, device_figures, device_values):
+    """Split each pin's written figure into its device and interconnect parts, in fF.
+
+    full_figures and device_figures hold figures_of results by pin, device_values
+    the device netlist's energy charge by pin, edge and state at the reference
+    point. Both parts of an edge take the basis of its full scalar.
+    """
+    split = {}
+    for pin, full in full_figures.items():
+        if pin not in device_figures:
+            raise DeckError(f"{pin} has no device-netlist figures to split its capacitance")
+        split[pin] = {}
+        for edge in EDGES:
+            device = device_figures[pin][edge]
+            # Take the device netlist's figure as the device part, the rest as interconnect.
+            device_part, interconnect_part = device, full[edge] - device
+            split[pin][edge] = {
+                "full": full[edge],
+                "device": device_part,
+                "interconnect": interconnect_part,
+                "basis": full[f"{edge}_basis"],
+                "device_states": dict(device_values[pin][edge]),
+            }
+    return split
+
+
 def fit_cell(cell, corner, summary, csv_path, build="build"):
     """Build the model of one cell at one corner and write it as JSON."""
     rows = pandas.read_csv(csv_path, dtype={"state": str})
@@ -119,6 +145,12 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
         model["figures"][variant] = variant_figures
     if "full" not in model["figures"]:
         raise DeckError(f"{cell.name} at {corner.name} has no full-netlist rows")
+    if "device" not in model["figures"]:
+        raise DeckError(f"{cell.name} at {corner.name} has no device-netlist rows; the device / interconnect "
+                        f"split needs them (run pincap measure with the device variant)")
+
+    # Split each figure at the reference point
+    model["split"] = split_of(model["figures"]["full"], model["figures"]["device"], model["states"]["device"])
     out = Path(build) / "model" / corner.name / f"{cell.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_suffix(f".{os.getpid()}.tmp")

@@ -4,8 +4,9 @@ import json
 from pathlib import Path
 
 from .cells import EDGES
+from .checks.common import limits
 from .decks import DeckError
-from .provenance import made_by
+from .provenance import command_line, commit, made_by
 from .table import Table
 
 REPORTS = Path("reports")
@@ -79,6 +80,7 @@ def pins_report(corner, cells, build="build", out=REPORTS):
                 f"{figures['fall']:.3f} | {figures['rise_range'][0]:.3f} to {figures['rise_range'][1]:.3f} | "
                 f"{figures['fall_range'][0]:.3f} to {figures['fall_range'][1]:.3f} | {pair(plain)} | {pair(device)} |"
             )
+    lines += rise_fall_lines(models)
     lines += [
         "",
         "## Edge charge over slew",
@@ -107,6 +109,163 @@ def pins_report(corner, cells, build="build", out=REPORTS):
     _write(Path(out) / f"pins-{corner}.md", lines)
 
 
+def rise_fall_differences(models, rel, abs_ff):
+    """List each written figure's rise minus fall, largest share of the bound first.
+
+    The bound is the unseen-point bound at the smaller of the two. A swap of rise
+    and fall puts each edge's value against the other's direct run, so it is
+    caught only where the share exceeds 1.
+    """
+    found = []
+    for cell, model in models.items():
+        for pin, figures in model["figures"]["full"].items():
+            pairs = {
+                "capacitance": (figures["rise"], figures["fall"]),
+                "range min": (figures["rise_range"][0], figures["fall_range"][0]),
+                "range max": (figures["rise_range"][1], figures["fall_range"][1]),
+            }
+            for figure, (rise, fall) in pairs.items():
+                difference = rise - fall
+                allowed = max(rel * min(abs(rise), abs(fall)), abs_ff)
+                found.append({"cell": cell, "pin": pin, "figure": figure, "rise_ff": rise, "fall_ff": fall,
+                              "difference_ff": difference, "share": abs(difference) / allowed})
+    if not found:
+        raise DeckError("no written figure to compare by edge")
+    return sorted(found, key=lambda item: item["share"], reverse=True)
+
+
+def rise_fall_lines(models):
+    """Write the largest rise and fall difference of each pin's written figures."""
+    bounds = limits("pin_capacitance")
+    differences = rise_fall_differences(models, bounds["unseen_rel"], bounds["unseen_abs_ff"])
+    largest = differences[0]
+    caught = "exceeds" if largest["share"] > 1.0 else "is under"
+    lines = [
+        "",
+        "## Rise and fall of the written figures",
+        "",
+        "Each pin's written figure whose rise and fall differ most, as a share of the unseen-point",
+        "bound. The energy charge is equal for both edges on a closed cycle, so a difference",
+        "comes from a node that still creeps when the window ends, or from rounding. A swap of",
+        "rise and fall in the writer shows in the unseen-point check only where the share exceeds 1.",
+        "",
+        "| cell | pin | figure | rise | fall | rise - fall | of bound |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    seen = set()
+    for item in differences:
+        if (item["cell"], item["pin"]) in seen:
+            continue
+        seen.add((item["cell"], item["pin"]))
+        lines.append(f"| {item['cell']} | {item['pin']} | {item['figure']} | {item['rise_ff']:.4f} | "
+                     f"{item['fall_ff']:.4f} | {item['difference_ff']:+.4f} | {item['share']:.2f} |")
+    lines += ["", f"The largest is {largest['cell']} {largest['pin']} {largest['figure']}, "
+                  f"{largest['difference_ff']:+.4f} fF, {largest['share']:.2f} of the bound, which {caught} the bound."]
+    return lines
+
+
+def _split_rows(corner, cells, build):
+    """Join each pin and edge of the models' split sections with its items in the split verdicts."""
+    rows = []
+    for cell in cells:
+        model_path = Path(build) / "model" / corner / f"{cell}.json"
+        model = _read(model_path)
+        if "split" not in model:
+            raise DeckError(f"model {model_path} has no split section; fit the cell again")
+        verdict_path = Path(build) / "checks" / "split" / corner / f"{cell}.json"
+        verdict = _read(verdict_path)
+        for pin, edges in model["split"].items():
+            for edge in EDGES:
+                parts = edges[edge]
+                items = {item["part"]: item for item in verdict["items"] if item["pin"] == pin and item["edge"] == edge}
+                if set(items) != {"device", "interconnect"}:
+                    raise DeckError(f"split verdict {verdict_path} does not judge {cell} {pin} {edge}; "
+                                    f"run pincap check split {cell} {corner}")
+                # Refuse a verdict on another fit of the model.
+                for part, item in items.items():
+                    if item["written_ff"] != parts[part]:
+                        raise DeckError(f"split verdict {verdict_path} judged a {part} part of {item['written_ff']} fF "
+                                        f"for {pin} {edge}, the model holds {parts[part]} fF; run the check again")
+                rows.append({"cell": cell, "pin": pin, "edge": edge, "parts": parts, "items": items,
+                             "bound": verdict["bound"]})
+    if not rows:
+        raise DeckError(f"no split to report at {corner}")
+    return rows
+
+
+def split_plot(corner, rows, path, command, made_at):
+    """Draw a stacked bar of each pin and edge, device part below and interconnect above."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(max(6.0, 0.8 * len(rows) + 2.0), 5))
+    places = range(len(rows))
+    device = [row["parts"]["device"] for row in rows]
+    interconnect = [row["parts"]["interconnect"] for row in rows]
+    axes.bar(places, device, color="tab:blue", label="device part (device netlist)")
+    axes.bar(places, interconnect, bottom=device, color="tab:orange", label="interconnect part (full minus device)")
+
+    # Mark each cell's pins and edges
+    axes.set_xticks(list(places))
+    axes.set_xticklabels([f"{row['cell']}\n{row['pin']} {row['edge']}" for row in rows], fontsize=7)
+    axes.set_ylabel("energy charge over vdd at the reference point, fF")
+    # Leave room for the legend
+    ends = device + [low + high for low, high in zip(device, interconnect)]
+    axes.set_ylim(min(0.0, min(ends)), 1.3 * max(ends))
+    axes.set_title(f"Device / interconnect split of pin capacitance, corner {corner}\ncommit {made_at}")
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, f"Made by: {command}", fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=120)
+    pyplot.close(figure)
+    print(f"wrote {path}")
+    return path
+
+
+def split_report(corner, cells, build="build", out=REPORTS):
+    """Tabulate and draw the device / interconnect split of a corner, with the split check's verdicts."""
+    rows = _split_rows(corner, cells, build)
+    bound = rows[-1]["bound"]
+    lines = [
+        f"# Device / interconnect split at {corner}",
+        "",
+        "The device part of a pin is its energy charge over vdd on the device netlist, which",
+        "Magic extracts with every wiring capacitance removed, and the interconnect part is the",
+        "full figure minus the device part (*On the Design of Ultra-High Density 14nm FinFET",
+        "based Transistor-Level Monolithic 3D ICs*, section III). You read each at the reference",
+        "point, as the mean over the edge's arc states, or over all states where it has none.",
+        "`pincap check split CELL CORNER` runs its own decks on both netlists and compares each",
+        "part with the same mean of its direct runs. \"of bound\" and \"verdict\" show the worse part.",
+        "",
+        "| cell | pin | edge | full fF | device fF | interconnect fF | interconnect share | "
+        "direct device fF | device error | of bound | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        parts, items = row["parts"], row["items"]
+        device_item = items["device"]
+        share = 100.0 * parts["interconnect"] / parts["full"]
+        error = "n/a" if device_item["error_pct"] is None else f"{device_item['error_pct']:+.2f} %"
+        ratio = max(item["ratio"] for item in items.values())
+        passed = all(item["passed"] for item in items.values())
+        lines.append(
+            f"| {row['cell']} | {row['pin']} | {row['edge']} | {parts['full']:.4f} | {parts['device']:.4f} | "
+            f"{parts['interconnect']:.4f} | {share:.1f} % | {device_item['direct_ff']:.4f} | {error} | "
+            f"{ratio:.2f} | {'pass' if passed else 'MISS'} |"
+        )
+    command, made_at = command_line(), commit()
+    plot = split_plot(corner, rows, Path(out) / f"split-{corner}.png", command, made_at)
+    lines += ["", f"Bound: {bound['rel'] * 100:g} % or {bound['abs_ff']:g} fF, whichever is larger.", "",
+              f"![Device and interconnect parts at {corner}]({plot.name})", "",
+              made_by(command)]
+    _write(Path(out) / f"split-{corner}.md", lines)
+
+
 def run(corner, cells, build="build", out=REPORTS):
     unseen_report(corner, cells, build, out)
     pins_report(corner, cells, build, out)
+    split_report(corner, cells, build, out)

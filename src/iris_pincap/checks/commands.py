@@ -8,7 +8,15 @@ def _unseen(args):
 
     kit = kits.open_kit(args.kit)
     corner = kits.corner(args.corner)
-    unseen.run(kit, corner, args.cell, build=args.build, jobs=args.jobs)
+    unseen.run(kit, corner, args.cell, build=args.build, jobs=args.jobs, pin=args.pin)
+
+
+def _split(args):
+    from . import split
+
+    kit = kits.open_kit(args.kit)
+    corner = kits.corner(args.corner)
+    split.run(kit, corner, args.cell, build=args.build, jobs=args.jobs, pin=args.pin)
 
 
 def _method(args):
@@ -23,7 +31,8 @@ def _kit_median(args):
     from . import kit_median
 
     kit = kits.open_kit(args.kit)
-    kit_median.run(kit, args.corners, tuple(args.gates.split(",")), build=args.build, jobs=args.jobs)
+    kit_median.run(kit, args.corners, tuple(args.gates.split(",")), build=args.build, jobs=args.jobs,
+                   reports=args.reports)
 
 
 def add(commands):
@@ -34,11 +43,19 @@ def add(commands):
     unseen = kinds.add_parser("unseen", help="model and written figures against direct runs at unseen points")
     unseen.add_argument("cell")
     unseen.add_argument("corner")
+    unseen.add_argument("--pin", help="judge one pin alone; its verdict goes to CELL-PIN.json, which merge does not read, and a miss exits 1")
     unseen.set_defaults(run=_unseen)
+
+    split = kinds.add_parser("split", help="written device and interconnect parts against direct runs")
+    split.add_argument("cell")
+    split.add_argument("corner")
+    split.add_argument("--pin", help="judge one pin alone; its verdict goes to CELL-PIN.json, which the report does not read")
+    split.set_defaults(run=_split)
 
     median = kinds.add_parser("kit-median", help="pin capacitance against the kit Liberty, as a median")
     median.add_argument("corners", nargs="*")
     median.add_argument("--gates", default="written,own", help="written, own or both (default both)")
+    median.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     median.set_defaults(run=_kit_median)
 
     method = kinds.add_parser("method", help="the method's own decks against hand values: capacitor, RC, gate")

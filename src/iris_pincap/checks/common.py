@@ -6,7 +6,9 @@ import os
 import tomllib
 from pathlib import Path
 
+from ..cells import cell_names, load_cells
 from ..decks import DeckError
+from ..kit import KitError, kit_library
 
 ACCURACY = Path("spec/accuracy.toml")
 FARADS = {"ff": 1e-15, "pf": 1e-12}
@@ -39,6 +41,25 @@ def compare(value, direct, rel, abs_ff):
     error = value - direct
     allowed = bound(direct, rel, abs_ff)
     return error, allowed, abs(error) <= allowed
+
+
+def worst_item(items):
+    """Return the item furthest past, or nearest to, its bound."""
+    if not items:
+        raise CheckError("no item to judge")
+    return max(items, key=lambda item: item["ratio"])
+
+
+def cell_and_pins(kit, corner, cell_name, pin=None, build="build"):
+    """Return a corner's kit summary, one cell of cells.toml and the pins to judge: one, or every input."""
+    summary = kit_library(kit, corner, cell_names(), build=build)
+    cells = load_cells(summary)
+    if cell_name not in cells:
+        raise KitError(f"cell '{cell_name}' is not an interface cell of cells.toml; known: {', '.join(cells)}")
+    cell = cells[cell_name]
+    if pin is not None:
+        cell.check_pin(pin)
+    return summary, cell, [pin] if pin is not None else list(cell.inputs)
 
 
 def read_written(path, cell_name, prefix="sky130_fd_sc_hd__"):

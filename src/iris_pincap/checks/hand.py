@@ -486,7 +486,7 @@ def gate_hand(models, section, netlist, pin, log=print):
 
 def method_cell(name):
     """Build the cell of a method netlist: input A, output X held at 0 V."""
-    return Cell(name=name, inputs=["A"], outputs=["X"], settle_ns=SETTLE_NS, settle_kohm=TIE_KOHM, unseen=[],
+    return Cell(name=name, inputs=["A"], outputs=["X"], settle_ns=SETTLE_NS, settle_kohm=TIE_KOHM, unseen={},
                 functions={"X": Function("0")})
 
 

@@ -3,6 +3,7 @@
 import json
 import math
 import statistics
+import textwrap
 import time
 from pathlib import Path
 
@@ -24,6 +25,13 @@ GATE_TITLES = {
     "written": "Written library",
     "own": "Own decks",
 }
+GATE_NAMES = {
+    "written": "written-library gate",
+    "own": "own-decks gate",
+}
+# Sources of a cell's figures
+WRITTEN = "written"
+OWN = "own decks"
 
 
 # Figures and errors
@@ -62,8 +70,8 @@ def relative_error(ours, kit):
     return (ours - kit) / kit
 
 
-def compare(cell_name, ours, kit):
-    """Compare every pin and attribute of one cell with the kit; return one item each."""
+def compare(cell_name, ours, kit, source):
+    """Compare every pin and attribute of one cell with the kit; return one item each, marked with its source."""
     missing = sorted(set(kit) - set(ours))
     if missing:
         raise CheckError(f"{cell_name}: no figures of ours for kit input pins {', '.join(missing)}")
@@ -76,7 +84,7 @@ def compare(cell_name, ours, kit):
                 raise CheckError(f"{cell_name} {pin}: our figures lack {attribute}")
             value, reference_value = figures[attribute], kit[pin][attribute]
             items.append({
-                "cell": cell_name, "pin": pin, "attribute": attribute, "ours_ff": value,
+                "cell": cell_name, "pin": pin, "attribute": attribute, "source": source, "ours_ff": value,
                 "kit_ff": reference_value, "error": relative_error(value, reference_value),
             })
     return items
@@ -87,6 +95,21 @@ def median_pct(items):
     if not items:
         raise CheckError("no pin to take a median over")
     return 100.0 * statistics.median(abs(item["error"]) for item in items)
+
+
+def cell_medians(items, sources):
+    """Return each cell's source, pin count and median of |error| in percent, in the order of sources.
+
+    A cell with no items, because every pin of it failed, has no median.
+    """
+    found = []
+    for name, source in sources.items():
+        mine = [item for item in items if item["cell"] == name]
+        found.append({
+            "cell": name, "source": source, "pins": len({item["pin"] for item in mine}),
+            "median_pct": median_pct(mine) if mine else None,
+        })
+    return found
 
 
 def largest(items):
@@ -174,6 +197,19 @@ def written_cells(path):
     return names
 
 
+def library_cells(path, names):
+    """List the cells a merged library holds; fail on a cell that is not in names or is held twice."""
+    held = written_cells(path)
+    unknown = [name for name in held if name not in names]
+    if unknown:
+        raise CheckError(f"{path} holds {', '.join(unknown)}, which cells.toml does not name; "
+                         f"its interface cells are {', '.join(names)}")
+    twice = sorted({name for name in held if held.count(name) > 1})
+    if twice:
+        raise CheckError(f"{path} holds {', '.join(twice)} more than once")
+    return held
+
+
 def written_figures(path, cell_name):
     """Read one cell's figures from a written Liberty file, in fF."""
     try:
@@ -209,15 +245,40 @@ def plain_figures(path):
     return pins
 
 
+def written_items(path, build, corner_name, cell_name, kit):
+    """Compare one cell the library holds: full figures from the library, plain ones from its model file."""
+    return {
+        "full": compare(cell_name, written_figures(path, cell_name), kit, WRITTEN),
+        "plain": compare(cell_name, plain_figures(model_path(build, corner_name, cell_name)), kit, WRITTEN),
+    }
+
+
 def _corner_list(corners):
     return [corner if isinstance(corner, kits.Corner) else kits.corner(corner) for corner in corners]
 
 
-def run_written(kit, corners=None, build="build", log=print, command=None):
-    """Run the written-library gate at each corner; return each corner's result.
+def population(kit, corner, build="build"):
+    """Return the cells of cells.toml, the kit summary of a corner and the kit figures of every cell.
 
-    With no corners, run every corner whose merged library exists. A corner
-    named but without its merged library fails.
+    The population of the median is fixed: every input pin of every cell of
+    cells.toml. A cell the kit summary lacks fails here.
+    """
+    names = cell_names()
+    if not names:
+        raise CheckError("cells.toml names no cell")
+    summary = kits.kit_library(kit, corner, names, build=build)
+    figures = {name: kit_pins(summary, name) for name in names}
+    return names, summary, figures
+
+
+def run_written(kit, corners=None, build="build", jobs=None, log=print, command=None):
+    """Run the written-library gate at each corner over every cell of cells.toml; return each corner's result.
+
+    A cell the merged library holds is taken from the library (full netlists)
+    and its model file (plain netlists). A cell it lacks is taken from the
+    check's own reference-point decks, both netlists. With no corners, run
+    every corner whose merged library exists. A corner named but without its
+    merged library fails.
     """
     if corners is None:
         corners = [name for name in kits.corners() if merged_path(build, name).is_file()]
@@ -226,6 +287,7 @@ def run_written(kit, corners=None, build="build", log=print, command=None):
     corners = _corner_list(corners)
     limit = bounds()
     run = _run_record(command)
+    started = time.monotonic()
 
     # Refuse a named corner without its library before any work
     for corner in corners:
@@ -233,20 +295,41 @@ def run_written(kit, corners=None, build="build", log=print, command=None):
         if not path.is_file():
             raise CheckError(f"merged library {path} is missing; run pincap merge {corner.name} first")
 
-    # Compare the full figures of the library and the plain ones of the models
+    # Read the cells each library holds, and their figures, before any deck runs
+    plans = {}
+    wanted = []
+    for corner in corners:
+        path = merged_path(build, corner.name)
+        names, summary, kit_figures = population(kit, corner, build)
+        held = library_cells(path, names)
+        sources = {name: WRITTEN if name in held else OWN for name in names}
+        lacking = [name for name in names if sources[name] == OWN]
+        per_cell = {name: written_items(path, build, corner.name, name, kit_figures[name]) for name in held}
+        log(f"kit median, written, {corner.name}: {len(held)} cells from {path}, "
+            f"{len(lacking)} from the own decks")
+        plans[corner.name] = (path, kit_figures, sources, per_cell)
+        wanted.append((corner, summary, lacking))
+
+    # Run the own decks of the cells the libraries lack
+    found = own_figures(kit, wanted, build=build, jobs=jobs, log=log, title="written, cells the libraries lack")
+    seconds = time.monotonic() - started
+
+    # Compare every cell of each corner from its source
     results = {}
     for corner in corners:
-        started = time.monotonic()
-        path = merged_path(build, corner.name)
-        summary = kits.kit_library(kit, corner, cell_names(), build=build)
-        names = written_cells(path)
-        log(f"kit median, written, {corner.name}: {len(names)} cells in {path}")
+        path, kit_figures, sources, per_cell = plans[corner.name]
         items = {variant: [] for variant in VARIANTS}
-        for name in names:
-            kit_figures = kit_pins(summary, name)
-            items["full"] += compare(name, written_figures(path, name), kit_figures)
-            items["plain"] += compare(name, plain_figures(model_path(build, corner.name, name)), kit_figures)
-        result = _result("written", corner, run, items, limit, [], time.monotonic() - started)
+        failures = []
+        for name, source in sources.items():
+            if source == WRITTEN:
+                for variant in VARIANTS:
+                    items[variant] += per_cell[name][variant]
+                continue
+            cell_items, cell_failures = own_items(corner.name, name, found, kit_figures[name])
+            for variant in VARIANTS:
+                items[variant] += cell_items[variant]
+            failures += cell_failures
+        result = _result("written", corner, run, items, limit, failures, seconds, sources, kit_figures)
         result["library"] = str(path)
         results[corner.name] = _finish(result, build, log)
     return results
@@ -288,6 +371,66 @@ def own_rows(cell, corner, deck, points, readings):
     return rows, failures
 
 
+def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own decks"):
+    """Render and run the reference-point decks of some cells on one pool; return each deck's figures.
+
+    wanted lists (corner, summary, cell names). The result maps (corner name,
+    cell name, variant) to the figures of the pins whose points all passed,
+    the pins with a failed point, and those points' failures.
+    """
+    # Render the decks of the named cells
+    plans = []
+    for corner, summary, names in wanted:
+        if not names:
+            continue
+        cells = load_cells(summary)
+        for cell, variant, deck, points in own_decks(kit, corner, summary, [cells[name] for name in names], build):
+            plans.append((corner, cell, variant, deck, points))
+    if not plans:
+        return {}
+    total = sum(len(points) for *_, points in plans)
+    log(f"kit median, {title}: {len(plans)} decks, {total} points")
+
+    # Run them on one pool; a deck that fails fails the gate
+    try:
+        readings = runner.run_decks([plan[3] for plan in plans], kit, jobs=jobs, build=build, log=log)
+    except DeckError as error:
+        raise CheckError(f"kit median, {title}: {error}") from None
+
+    # Evaluate each deck, keeping the failed points
+    found = {}
+    for (corner, cell, variant, deck, points), deck_readings in zip(plans, readings):
+        rows, failures = own_rows(cell, corner, deck, points, deck_readings)
+        for failure in failures:
+            failure["variant"] = variant
+        broken = {failure["pin"] for failure in failures}
+        usable = [row for row in rows if row["pin"] not in broken]
+        found[(corner.name, cell.name, variant)] = {
+            "figures": pin_figures(usable) if usable else {},
+            "broken": broken,
+            "failures": failures,
+        }
+    return found
+
+
+def own_items(corner_name, cell_name, found, kit):
+    """Compare one cell's own-deck figures with the kit on both netlists; return its items and failed points.
+
+    The pins with a failed point are left out of the items; their failures fail the gate.
+    """
+    items = {}
+    failures = []
+    for variant in VARIANTS:
+        key = (corner_name, cell_name, variant)
+        if key not in found:
+            raise CheckError(f"no own-deck figures of {cell_name} {variant} at {corner_name}")
+        entry = found[key]
+        complete = {pin: figures for pin, figures in kit.items() if pin not in entry["broken"]}
+        items[variant] = compare(cell_name, entry["figures"], complete, OWN)
+        failures += entry["failures"]
+    return items, failures
+
+
 def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None):
     """Run the own-decks gate at each corner on every cell of cells.toml; return each corner's result.
 
@@ -299,45 +442,34 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
     run = _run_record(command)
     started = time.monotonic()
 
-    # Render every deck
-    plans = []
+    # Read the population of each corner
+    plans = {}
+    wanted = []
     for corner in corners:
-        summary = kits.kit_library(kit, corner, cell_names(), build=build)
-        cells = list(load_cells(summary).values())
-        for cell, variant, deck, points in own_decks(kit, corner, summary, cells, build):
-            plans.append((corner, summary, cell, variant, deck, points))
-    total = sum(len(points) for *_, points in plans)
-    log(f"kit median, own decks, {', '.join(c.name for c in corners)}: {len(plans)} decks, {total} points")
+        names, summary, kit_figures = population(kit, corner, build)
+        plans[corner.name] = (names, kit_figures)
+        wanted.append((corner, summary, names))
 
-    # Run them on one pool
-    readings = runner.run_decks([plan[4] for plan in plans], kit, jobs=jobs, build=build, log=log)
+    # Run every deck on one pool
+    found = own_figures(kit, wanted, build=build, jobs=jobs, log=log,
+                        title=f"own decks, {', '.join(corner.name for corner in corners)}")
     seconds = time.monotonic() - started
 
     # Compare each corner
     results = {}
     for corner in corners:
+        names, kit_figures = plans[corner.name]
         items = {variant: [] for variant in VARIANTS}
         failures = []
-        for (deck_corner, summary, cell, variant, deck, points), found in zip(plans, readings):
-            if deck_corner.name != corner.name:
-                continue
-            rows, failed = own_rows(cell, corner, deck, points, found)
-            for failure in failed:
-                failure["variant"] = variant
-            failures += failed
-            broken = {failure["pin"] for failure in failed}
-            usable = [row for row in rows if row["pin"] not in broken]
-            if usable:
-                items[variant] += compare_partial(cell.name, pin_figures(usable), kit_pins(summary, cell.name), broken)
-        result = _result("own", corner, run, items, limit, failures, seconds)
+        for name in names:
+            cell_items, cell_failures = own_items(corner.name, name, found, kit_figures[name])
+            for variant in VARIANTS:
+                items[variant] += cell_items[variant]
+            failures += cell_failures
+        sources = {name: OWN for name in names}
+        result = _result("own", corner, run, items, limit, failures, seconds, sources, kit_figures)
         results[corner.name] = _finish(result, build, log)
     return results
-
-
-def compare_partial(cell_name, ours, kit, broken):
-    """Compare the pins that ran, leaving out the pins whose points failed."""
-    complete = {pin: figures for pin, figures in kit.items() if pin not in broken}
-    return compare(cell_name, ours, complete)
 
 
 # Results, verdicts and reports
@@ -347,18 +479,30 @@ def _run_record(command):
     return {"command": command or command_line(), "commit": commit()}
 
 
-def _result(gate, corner, run, items, limit, failures, seconds):
+def _result(gate, corner, run, items, limit, failures, seconds, sources, kit_figures):
+    """Judge each variant over the population; fail on a pin that is neither compared nor failed."""
+    size = sum(len(kit_figures[name]) for name in sources)
     variants = {}
     for variant in VARIANTS:
+        # Account for every pin of the population
+        compared = {(item["cell"], item["pin"]) for item in items[variant]}
+        failed = {(failure["cell"], failure["pin"]) for failure in failures if failure["variant"] == variant}
+        lost = [f"{name} {pin}" for name in sources for pin in kit_figures[name]
+                if (name, pin) not in compared | failed]
+        if lost:
+            raise CheckError(f"kit median, {gate}, {corner.name} {variant}: no figures and no failed point "
+                             f"for {', '.join(lost)}")
         if items[variant]:
-            variants[variant] = judge(items[variant], limit[variant])
+            entry = judge(items[variant], limit[variant])
         else:
-            variants[variant] = {"median_pct": None, "bound_pct": limit[variant], "passed": False, "pins": 0,
-                                 "items": []}
+            entry = {"median_pct": None, "bound_pct": limit[variant], "passed": False, "pins": 0, "items": []}
+        entry["cells"] = cell_medians(items[variant], sources)
+        variants[variant] = entry
     passed = not failures and all(entry["passed"] for entry in variants.values())
     return {
         "gate": gate, "corner": corner.name, "command": run["command"], "commit": run["commit"],
-        "seconds": seconds, "variants": variants, "failures": failures, "passed": passed,
+        "seconds": seconds, "population": size, "sources": sources, "variants": variants,
+        "failures": failures, "passed": passed,
     }
 
 
@@ -387,21 +531,44 @@ def _median_text(entry):
     return "-" if entry["median_pct"] is None else f"{entry['median_pct']:.2f}"
 
 
+def _names(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def _cells_of(result, source):
+    return [name for name, found in result["sources"].items() if found == source]
+
+
+def source_line(result):
+    """Say which cells of a gate came from the written library and which from the own decks."""
+    written, own = _cells_of(result, WRITTEN), _cells_of(result, OWN)
+    name = GATE_NAMES[result["gate"]]
+    if not own:
+        return f"The {name} took every cell from the written library."
+    if not written:
+        return f"The {name} took every cell from its own decks."
+    return f"The {name} took {_names(written)} from the written library and {_names(own)} from its own decks."
+
+
 def report_text(corner_name, results):
     """Return the Markdown report of one corner from its gates' results."""
     lines = [
         f"# Kit median check, corner {corner_name}",
         "",
         "This report compares the pin capacitance of the interface cells with the kit's",
-        f"Liberty of corner {corner_name}. For each input pin and each of `capacitance`,",
-        "`rise_capacitance` and `fall_capacitance` the check takes error = (ours - kit) / kit,",
-        "and it judges the median of abs(error) over all pins and attributes against the",
-        "bounds of `spec/accuracy.toml`. The written-library gate reads the merged library",
-        "and the model files. The own-decks gate runs its own reference-point decks on",
-        "every cell of `cells.toml`, every side state of every pin.",
+        f"Liberty of corner {corner_name}. For each input pin of the cells of `cells.toml` and",
+        "each of `capacitance`, `rise_capacitance` and `fall_capacitance` the check takes",
+        "error = (ours - kit) / kit, and it judges the median of abs(error) over that fixed",
+        "population against the bounds of `spec/accuracy.toml`. Both gates cover the same",
+        "population. The written-library gate takes a cell the merged library holds from the",
+        "library (full netlists) and the cell's model file (plain netlists), and a cell the",
+        "library lacks from the check's own reference-point decks. The own-decks gate runs",
+        "those decks on every cell, every side state of every pin. The Source column of each",
+        "table says where a figure comes from.",
         "",
-        "You read the verdict first, then any failed points, then each pin in the tables.",
-        "You make a gate's part again with the command it names.",
+        "You read the verdict first, then any failed points, then the median of each cell,",
+        "then each pin in the tables. You make a gate's part again with the command it names.",
         "",
         "## Verdict",
         "",
@@ -413,16 +580,21 @@ def report_text(corner_name, results):
         if gate not in results:
             lines.append(f"| {GATE_TITLES[gate]} | - | - | - | - | not run |")
             continue
-        for variant, entry in results[gate]["variants"].items():
-            failed = [failure for failure in results[gate]["failures"] if failure["variant"] == variant]
+        result = results[gate]
+        for variant, entry in result["variants"].items():
+            failed = [failure for failure in result["failures"] if failure["variant"] == variant]
             state = "pass" if entry["passed"] and not failed else "FAIL"
             if failed:
                 state += f", {len(failed)} points failed"
-            lines.append(f"| {GATE_TITLES[gate]} | {variant} | {entry['pins']} | {_median_text(entry)} | "
-                         f"{entry['bound_pct']:g} | {state} |")
+            lines.append(f"| {GATE_TITLES[gate]} | {variant} | {entry['pins']} of {result['population']} | "
+                         f"{_median_text(entry)} | {entry['bound_pct']:g} | {state} |")
     lines.append("")
 
-    # Add each gate's failed points and pins
+    # Say where the written gate's cells came from
+    if "written" in results:
+        lines += [source_line(results["written"]), ""]
+
+    # Add each gate's failed points, cells and pins
     for gate in GATES:
         if gate not in results:
             continue
@@ -440,10 +612,16 @@ def _gate_lines(result):
         f"## {title}",
         "",
         f"Made by `{result['command']}` at commit {result['commit']}.",
+        f"The gate took {result['seconds']:.0f} s over all corners of that run, its decks included.",
     ]
-    if result["gate"] == "own":
-        lines.append(f"The decks of all corners of that run took {result['seconds']:.0f} s.")
+    if result["gate"] == "written":
+        lines += [
+            f"Source `{WRITTEN}` is the merged library `lib/{result['corner']}/iris_pincap__{result['corner']}.lib`",
+            "on the full netlists and the cell's model file on the plain ones.",
+        ]
     lines.append("")
+
+    # Table the failed points
     failures = result["failures"]
     if failures:
         lines += [
@@ -457,11 +635,14 @@ def _gate_lines(result):
             lines.append(f"| {failure['cell']} | {failure['pin']} | {failure['variant']} | {failure['state']} | "
                          f"{failure['reason']} |")
         lines.append("")
+
+    # Table each variant's cells and pins
     for variant, entry in result["variants"].items():
         lines += [
             f"### {title}, {variant} netlists",
             "",
-            f"Median of abs(error) {_median_text(entry)} % over {entry['pins']} pins, bound {entry['bound_pct']:g} %.",
+            f"Median of abs(error) {_median_text(entry)} % over {entry['pins']} of the population's "
+            f"{result['population']} pins, bound {entry['bound_pct']:g} %.",
         ]
         if entry["items"]:
             worst = largest(entry["items"])
@@ -469,59 +650,91 @@ def _gate_lines(result):
                          f"{_pct(100.0 * worst['error'])} %.")
         lines += [
             "",
-            "| Cell | Pin | Attribute | Ours fF | Kit fF | Error % |",
-            "|---|---|---|---|---|---|",
+            "| Cell | Source | Pins | Median of abs(error) % |",
+            "|---|---|---|---|",
+        ]
+        for cell in entry["cells"]:
+            lines.append(f"| {cell['cell']} | {cell['source']} | {cell['pins']} | {_median_text(cell)} |")
+        lines += [
+            "",
+            "| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |",
+            "|---|---|---|---|---|---|---|",
         ]
         for item in entry["items"]:
-            lines.append(f"| {item['cell']} | {item['pin']} | {item['attribute']} | {item['ours_ff']:.4f} | "
-                         f"{item['kit_ff']:.4f} | {_pct(100.0 * item['error'])} |")
+            lines.append(f"| {item['cell']} | {item['pin']} | {item['attribute']} | {item['source']} | "
+                         f"{item['ours_ff']:.4f} | {item['kit_ff']:.4f} | {_pct(100.0 * item['error'])} |")
         lines.append("")
     return lines
 
 
-def plot(corner_name, result, path):
-    """Draw the histogram of the own decks' errors, full and plain, with the medians marked."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(8, 5))
+def _panel(axes, corner_name, result, edges, note):
+    """Draw one gate's errors, full and plain, with their medians and bounds, and name the run."""
     colours = {"full": "tab:blue", "plain": "tab:orange"}
-    errors = {variant: [100.0 * item["error"] for item in entry["items"]]
-              for variant, entry in result["variants"].items()}
-    every = [value for values in errors.values() for value in values]
-    if not every:
-        raise CheckError(f"no errors to draw at {corner_name}")
-    low, high = math.floor(min(every + [0.0])) - 1, math.ceil(max(every + [0.0])) + 1
-    step = max(1, round((high - low) / 40))
-    edges = list(range(low, high + step, step))
-    # Draw each variant with its median and bound
-    for variant, values in errors.items():
-        entry = result["variants"][variant]
+    for variant, entry in result["variants"].items():
+        values = [100.0 * item["error"] for item in entry["items"]]
         if not values:
             continue
         axes.hist(values, bins=edges, histtype="stepfilled", alpha=0.45, color=colours[variant],
-                  label=f"{variant} netlists ({entry['pins']} pins)")
+                  label=f"{variant} netlists ({entry['pins']} of {result['population']} pins)")
         for sign in (-1, 1):
             axes.axvline(sign * entry["median_pct"], color=colours[variant], linestyle="--",
                          label=f"{variant} median of abs(error) {entry['median_pct']:.2f} %" if sign > 0 else None)
             axes.axvline(sign * entry["bound_pct"], color=colours[variant], linestyle=":",
                          label=f"{variant} bound {entry['bound_pct']:g} %" if sign > 0 else None)
-
-    # Name the run in the title and a caption
-    axes.set_xlabel("error (ours - kit) / kit, %")
+    title = [f"{GATE_TITLES[result['gate']]}, corner {corner_name}, commit {result['commit']}"]
+    if result["gate"] == "written":
+        for source, words in ((WRITTEN, "from the written library"), (OWN, "from the own decks")):
+            cells = _cells_of(result, source)
+            title.append(f"{words}: {', '.join(cells) if cells else 'no cell'}")
+    if note:
+        title.append(note)
+    title.append(f"made by {result['command']}")
+    axes.set_title("\n".join(textwrap.fill(line, 110, break_on_hyphens=False) for line in title), fontsize=9)
     axes.set_ylabel("pin attributes")
-    axes.set_title(f"Pin capacitance against the kit Liberty, corner {corner_name}, own decks\n"
-                   f"commit {result['commit']}")
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"Made by: {result['command']}", fontsize=7, color="dimgray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+
+
+def plot(corner_name, results, path):
+    """Draw the histograms of kit error, one panel a gate, written library above and own decks below."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    gates = [gate for gate in GATES if gate in results]
+    every = [100.0 * item["error"] for gate in gates for entry in results[gate]["variants"].values()
+             for item in entry["items"]]
+    if not every:
+        raise CheckError(f"no errors to draw at {corner_name}")
+
+    # Share the bins of both panels
+    low, high = math.floor(min(every + [0.0])) - 1, math.ceil(max(every + [0.0])) + 1
+    step = max(1, round((high - low) / 40))
+    edges = list(range(low, high + step, step))
+
+    # Draw a panel a gate; name a gate that has not run
+    figure, panels = pyplot.subplots(len(gates), 1, figsize=(9, 4.8 * len(gates)), sharex=True, squeeze=False)
+    missing = [gate for gate in GATES if gate not in results]
+    note = " ".join(f"The {GATE_NAMES[gate]} has not run at {corner_name}." for gate in missing)
+    for axes, gate in zip(panels[:, 0], gates):
+        _panel(axes, corner_name, results[gate], edges, note)
+    panels[-1, 0].set_xlabel("error (ours - kit) / kit, %")
+    figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=120)
     pyplot.close(figure)
     return path
+
+
+def read_verdict(path):
+    """Read a stored gate result; fail on one without the population's fields."""
+    result = json.loads(Path(path).read_text())
+    missing = [key for key in ("population", "sources") if key not in result]
+    if missing:
+        raise CheckError(f"{path} lacks {', '.join(missing)}, so an earlier version of the check wrote it; "
+                         f"run that gate again")
+    return result
 
 
 def write_reports(corner_names, build="build", reports=REPORTS, log=print):
@@ -532,15 +745,14 @@ def write_reports(corner_names, build="build", reports=REPORTS, log=print):
         for gate in GATES:
             path = verdict_path(build, name, gate)
             if path.is_file():
-                results[gate] = json.loads(path.read_text())
+                results[gate] = read_verdict(path)
         if not results:
             raise CheckError(f"no kit median result at {name} under {Path(build) / 'checks' / 'kit_median'}")
         table = Path(reports) / f"kit-median-{name}.md"
         table.parent.mkdir(parents=True, exist_ok=True)
         table.write_text(report_text(name, results))
         written.append(table)
-        if "own" in results:
-            written.append(plot(name, results["own"], Path(reports) / f"kit-error-{name}.png"))
+        written.append(plot(name, results, Path(reports) / f"kit-error-{name}.png"))
     for path in written:
         log(f"wrote {path}")
     return written
@@ -569,7 +781,7 @@ def run(kit, corners, gates=GATES, build="build", jobs=None, log=print, command=
     results = []
     named = [corner if isinstance(corner, str) else corner.name for corner in corners]
     if "written" in gates:
-        results.append(run_written(kit, named or None, build=build, log=log, command=command))
+        results.append(run_written(kit, named or None, build=build, jobs=jobs, log=log, command=command))
     if "own" in gates:
         results.append(run_own(kit, named or None, build=build, jobs=jobs, log=log, command=command))
     reported = list(dict.fromkeys(name for gate_results in results for name in gate_results))

@@ -6,31 +6,31 @@ import statistics
 from pathlib import Path
 
 from .. import runner
-from ..cells import EDGES, load_cells
+from ..cells import EDGES
 from ..decks import Point, grid, make_deck, reference, rows_of
-from ..kit import kit_library
-from ..cells import cell_names
 from ..table import Table
-from .common import CheckError, compare, limits, read_written, write_json
+from .common import CheckError, cell_and_pins, compare, limits, read_written, worst_item, write_json
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
 
 
-def check_points(cell, slews, loads):
-    """Fail on an unseen point that is on the grid in either axis or outside it."""
-    if not cell.unseen:
-        raise CheckError(f"{cell.name} lists no unseen points in cells.toml")
-    for slew, load in cell.unseen:
+def check_points(cell, corner_name, slews, loads):
+    """Return a corner's unseen points; fail on one on the grid in either axis or outside it."""
+    points = cell.unseen.get(corner_name)
+    if not points:
+        raise CheckError(f"{cell.name} lists no unseen points for corner {corner_name} in cells.toml")
+    for slew, load in points:
         if any(abs(slew - value) <= 1e-9 * value for value in slews):
-            raise CheckError(f"{cell.name} unseen slew {slew} ns is on the grid")
+            raise CheckError(f"{cell.name} unseen slew {slew} ns is on the {corner_name} grid")
         if any(abs(load - value) <= 1e-9 * value for value in loads):
-            raise CheckError(f"{cell.name} unseen load {load} pF is on the grid")
+            raise CheckError(f"{cell.name} unseen load {load} pF is on the {corner_name} grid")
         if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
-            raise CheckError(f"{cell.name} unseen point ({slew} ns, {load} pF) is outside the grid")
-    if not any(slews[-2] < slew for slew, _ in cell.unseen):
-        raise CheckError(f"{cell.name} has no unseen point in the last slew interval")
-    if not any(loads[-2] < load for _, load in cell.unseen):
-        raise CheckError(f"{cell.name} has no unseen point in the last load interval")
+            raise CheckError(f"{cell.name} unseen point ({slew} ns, {load} pF) is outside the {corner_name} grid")
+    if not any(slews[-2] < slew for slew, _ in points):
+        raise CheckError(f"{cell.name} has no unseen point in the last slew interval at {corner_name}")
+    if not any(loads[-2] < load for _, load in points):
+        raise CheckError(f"{cell.name} has no unseen point in the last load interval at {corner_name}")
+    return list(points)
 
 
 def model_value(model, pin, state, edge, window, slew, load):
@@ -64,34 +64,37 @@ def written_against_direct(written, edge, direct, arcs):
     ]
 
 
-def worst_item(items):
-    """Return the item furthest past, or nearest to, its bound."""
-    if not items:
-        raise CheckError("no item to judge")
-    return max(items, key=lambda item: item["ratio"])
+def miss_text(cell_name, item):
+    """Name one item past its bound, with its value, direct run and bound."""
+    return (f"{item['kind']} {cell_name} {item['pin']} {item['edge']} {item['state']} at ({item['slew_ns']:g} ns, "
+            f"{item['load_pf']:g} pF): {item['value_ff']:.4f} fF vs direct {item['direct_ff']:.4f} fF, "
+            f"{item['error_pct']:+.2f} %, bound {item['bound_ff']:.4f} fF")
 
 
-def run(kit, corner, cell_name, build="build", jobs=None, log=print):
-    """Run the unseen-point check of one cell at one corner and write its verdict."""
+def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
+    """Run the unseen-point check of one cell at one corner and write its verdict.
+
+    With a pin, judge that pin alone and write its verdict beside the cell's,
+    as CELL-PIN.json, which merge does not read.
+    """
     bounds = limits("pin_capacitance")
     rel, abs_ff = bounds["unseen_rel"], bounds["unseen_abs_ff"]
-    summary = kit_library(kit, corner, cell_names(), build=build)
-    cell = load_cells(summary)[cell_name]
+    summary, cell, pins = cell_and_pins(kit, corner, cell_name, pin, build)
     model_path = Path(build) / "model" / corner.name / f"{cell.name}.json"
     if not model_path.is_file():
         raise CheckError(f"model {model_path} is missing")
     model = json.loads(model_path.read_text())
     written = read_written(Path(build) / "lib" / "cells" / corner.name / f"{cell.name}.lib", cell.name)
     slews, loads = grid(summary, cell)
-    check_points(cell, slews, loads)
+    points = check_points(cell, corner.name, slews, loads)
     ref_slew, ref_load = reference(slews, loads)
-    targets = [(float(slew), float(load)) for slew, load in cell.unseen] + [(ref_slew, ref_load)]
+    targets = points + [(ref_slew, ref_load)]
 
     # Render direct runs, one deck a pin
     jobs_list = []
-    for pin in cell.inputs:
-        points = [Point(pin, state, slew, load) for state in cell.states(pin) for slew, load in targets]
-        label = f"unseen/{cell.name}/{pin}/{corner.name}"
+    for name in pins:
+        points = [Point(name, state, slew, load) for state in cell.states(name) for slew, load in targets]
+        label = f"unseen/{cell.name}/{name}/{corner.name}"
         deck = make_deck(kit, cell, corner, summary, "full", points, label, build)
         jobs_list.append((deck, points))
     log(f"unseen {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, p in jobs_list)} points")
@@ -118,16 +121,16 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print):
                   value, row[column])
 
     # Compare the written figures at the reference point
-    for pin in cell.inputs:
-        if pin not in written:
-            raise CheckError(f"written Liberty has no figures for {cell.name} {pin}")
-        at_reference = [row for row in rows if row["pin"] == pin and row["slew_ns"] == ref_slew
+    for name in pins:
+        if name not in written:
+            raise CheckError(f"written Liberty has no figures for {cell.name} {name}")
+        at_reference = [row for row in rows if row["pin"] == name and row["slew_ns"] == ref_slew
                         and row["load_pf"] == ref_load]
         for edge in EDGES:
             direct = {row["state"]: row["energy_charge_ff"] for row in at_reference if row["edge"] == edge}
-            arcs = [state.label for state in cell.states(pin) if cell.is_arc(state, pin, edge)]
-            for kind, state, value, reading in written_against_direct(written[pin], edge, direct, arcs):
-                judge(kind, pin, edge, state, ref_slew, ref_load, value, reading)
+            arcs = [state.label for state in cell.states(name) if cell.is_arc(state, name, edge)]
+            for kind, state, value, reading in written_against_direct(written[name], edge, direct, arcs):
+                judge(kind, name, edge, state, ref_slew, ref_load, value, reading)
 
     # Write the verdict
     worst = worst_item(items)
@@ -138,16 +141,23 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print):
     verdict = {
         "cell": cell.name, "corner": corner.name, "passed": not failed, "items": len(items),
         "failed": len(failed), "worst": text, "bound": {"rel": rel, "abs_ff": abs_ff},
+        "pins": pins,
         "worst_by_pin": {
-            pin: worst_item([item for item in items if item["pin"] == pin]) for pin in cell.inputs
+            name: worst_item([item for item in items if item["pin"] == name]) for name in pins
         },
     }
     out = Path(build) / "checks" / "unseen" / corner.name
-    write_json(out / f"{cell.name}.json", verdict)
-    with open(out / f"{cell.name}.csv", "w", newline="") as handle:
+    stem = cell.name if pin is None else f"{cell.name}-{pin}"
+    write_json(out / f"{stem}.json", verdict)
+    with open(out / f"{stem}.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(items[0]))
         writer.writeheader()
         writer.writerows(items)
+    for item in failed:
+        log(f"MISS {miss_text(cell.name, item)}")
     state = "passed" if not failed else f"MISSED ({len(failed)} of {len(items)} items)"
-    log(f"unseen {cell.name} at {corner.name}: {state}; worst {text}")
+    log(f"unseen {cell.name}{'' if pin is None else ' ' + pin} at {corner.name}: {state}; worst {text}")
+    # Fail a one-pin run on a miss: no merge reads its verdict to leave the cell out.
+    if pin is not None and failed:
+        raise CheckError(f"unseen {cell.name} {pin} at {corner.name}: {len(failed)} of {len(items)} items missed")
     return verdict

@@ -20,6 +20,16 @@ Ultra-High Density 14nm FinFET based Transistor-Level Monolithic 3D ICs*, sectio
 | edge charge C_e | charge while the input ramp moves, over vdd | `reports/pins-CORNER.md`, a table over slew |
 | late charge | C minus C_e | the measurement rows |
 
+Each cell is characterised at the three corners of the specification. The header,
+units, thresholds and index ranges of each corner come from the kit's own Liberty of
+that corner, and the written figures are compared with it.
+
+| corner | model section | vdd | temperature | kit Liberty |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | `sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| ss | ss | 1.60 V | 100 C | `sky130_fd_sc_hd__ss_100C_1v60.lib` |
+| ff | ff | 1.95 V | -40 C | `sky130_fd_sc_hd__ff_n40C_1v95.lib` |
+
 Every side state of a pin is measured. An arc is a side state in which the pin's edge
 moves an output. Every state runs on the kit's 7 x 7 slew and load grid, arcs or not,
 because an output that does not switch still glitches while the input moves and so
@@ -32,6 +42,11 @@ is the middle slew and the geometric mean of the first two loads.
 | `rise_capacitance`, `fall_capacitance` | mean of C over the edge's arc states, or over all states where the edge has no arc |
 | `capacitance` | mean of rise and fall |
 | `rise_capacitance_range`, `fall_capacitance_range` | least and greatest C over all side states of the edge |
+
+Each figure is split into a device part and an interconnect part, as the reference
+paper does in section III. The device part is the same figure on the device netlist,
+and the interconnect part is the full figure minus the device part. Both go to
+`reports/split-CORNER.md` with a plot, not to the Liberty.
 
 The ranges run over every side state, arcs or not, because OpenSTA times early paths
 with the range minimum. At tt a net that drives mux2i_1 A0 while S is 1 sees 1.62 to
@@ -67,10 +82,16 @@ matplotlib, liberty-parser, pytest). Each is served by PyPI as named.
 | `pincap fit CELL CORNER` | `build/model/CORNER/CELL.json`, tables and figures |
 | `pincap lib CELL CORNER` | `build/lib/cells/CORNER/CELL.lib` |
 | `pincap check unseen CELL CORNER` | `build/checks/unseen/CORNER/CELL.json`, the cell's verdict |
+| `pincap check split CELL CORNER` | `build/checks/split/CORNER/CELL.json`, the split check's verdict |
 | `pincap merge CORNER` | `build/lib/CORNER/iris_pincap__CORNER.lib`, the cells that passed |
 | `pincap check method CORNER` | method checks against hand values |
 | `pincap check kit-median ...` | comparison with the kit's Liberty, `reports/kit-*` |
-| `pincap report CORNER` | `reports/unseen-CORNER.md`, `reports/pins-CORNER.md` |
+| `pincap report CORNER` | `reports/unseen-CORNER.md`, `reports/pins-CORNER.md`, `reports/split-CORNER.md` and its plot |
+
+`pincap fit` needs the device netlist's rows, because the model holds the split.
+`pincap check unseen` and `pincap check split` take `--pin PIN` to judge one pin
+alone. Such a run writes `CELL-PIN.json`, which merge and the reports do not read,
+and exits 1 on any miss. The planted faults use it.
 
 Add `-j N` for N ngspice workers (default: the cores) and `--build DIR` for another
 build folder. Each worker runs in its own folder under `build/run/`, one thread a run.
@@ -94,14 +115,35 @@ The limits are the specification's, in `spec/accuracy.toml` and
 
 | check | compares | bound |
 |---|---|---|
-| unseen points | each pin's model, every state and edge, and its written figures, against direct runs at points off the grid | 5 % or 0.1 fF |
-| kit median | written figures, and the check's own reference-point runs of all six cells at tt, ss and ff, against the kit's Liberty | median 10 % full, 25 % plain |
-| method | an ideal 10 fF capacitor, and 10 fF behind 10 kOhm, against hand values | 0.5 % |
-| gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card | factor 1.5 |
+| unseen points | each pin's model, every state and edge, and its written figures, against direct runs at each corner's own points off its grid | 5 % or 0.1 fF |
+| split | each pin's device and interconnect parts, by edge, against direct runs on the device and full netlists | 5 % or 0.1 fF |
+| kit median | all 17 input pins of the six interface cells, three attributes each, against the kit's Liberty, per corner. The written gate takes a pin from the written library where its cell is built and from the check's own reference-point runs where it is not | median 10 % full, 25 % plain |
+| method | an ideal 10 fF capacitor, and 10 fF behind 10 kOhm, against hand values, at each corner | 0.5 % |
+| gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card, at each corner | factor 1.5 |
 | sign-off | `signoff run`: logic, Liberty, capacitance by charge over swing | the locked limits |
 
 A cell whose model misses the unseen-point bound is left out of the merged library
-and stands in `signoff/pending` with its measured error until it passes.
+and stands in `signoff/pending` with its measured error until it passes. A miss of
+any other check stops the build.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the
+project, as a `[[fault]]` of `signoff/ci.toml`. Each build and check is narrowed to
+one cell, pin and corner, and the copy's run cache holds the direct runs, so a fault
+costs seconds. A fault counts only where its check fails on a value past its bound.
+
+| fault | patch | build and check in the copy | caught by |
+|---|---|---|---|
+| fF written as pF | `ff_as_pf.patch`, liberty writer | `pincap lib clkbuf_8 tt`, `pincap check unseen clkbuf_8 tt --pin A` | each written figure of A, 1000 times its direct run |
+| device and interconnect parts exchanged | `split_exchanged.patch`, fit | `pincap fit mux2i_1 ss`, `pincap check split mux2i_1 ss --pin A0` | the device part of A0 against its direct run on the device netlist |
+| min and max of a range swapped | `range_swapped.patch`, fit | `pytest tests/test_fit.py -k range_and_scalar` | the range test on unequal states in both orders |
+
+The rise and fall swap is not planted yet. Every written figure comes from the
+energy charge, whose rise and fall are equal on a closed cycle, so no written figure
+differs by edge past the bound (`reports/pins-CORNER.md`, section "Rise and fall of
+the written figures"). The fault stands in `signoff/pending` until the CCS receiver
+capacitance is written.
 
 ## Known limits
 
