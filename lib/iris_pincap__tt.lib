@@ -100,31 +100,31 @@ library ("iris_pincap__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002442471411;
-      rise_capacitance : 0.002442518883;
-      fall_capacitance : 0.002442423939;
-      rise_capacitance_range (0.001643583333, 0.002442520006);
-      fall_capacitance_range (0.001624002248, 0.00244246339);
+      capacitance : 0.002442488078;
+      rise_capacitance : 0.002442524438;
+      fall_capacitance : 0.002442451717;
+      rise_capacitance_range (0.001643583333, 0.00244252887);
+      fall_capacitance_range (0.001624002248, 0.002442474501);
     }
     pin ("A1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002660947752;
-      rise_capacitance : 0.002661404962;
-      fall_capacitance : 0.002660490543;
-      rise_capacitance_range (0.001766972222, 0.002679894349);
-      fall_capacitance_range (0.001750026686, 0.002679828807);
+      capacitance : 0.002661788319;
+      rise_capacitance : 0.002662196083;
+      fall_capacitance : 0.002661380556;
+      rise_capacitance_range (0.001766972222, 0.002681476591);
+      fall_capacitance_range (0.001750026686, 0.002681414387);
     }
     pin ("S") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.004853374968;
-      rise_capacitance : 0.004860521099;
-      fall_capacitance : 0.004846228838;
-      rise_capacitance_range (0.004761912235, 0.004959129962);
-      fall_capacitance_range (0.004758236673, 0.004934221003);
+      capacitance : 0.004854848041;
+      rise_capacitance : 0.004861447222;
+      fall_capacitance : 0.004848248861;
+      rise_capacitance_range (0.004761908895, 0.004960985549);
+      fall_capacitance_range (0.004758127778, 0.004938369943);
     }
     pin ("Y") {
       direction : output;

@@ -147,15 +147,27 @@ capacitance is written.
 
 ## Known limits
 
-At the fastest slews a pin presents less than C while its net moves. At tt the edge
-charge of clkbuf_8 A at 0.01 ns is 16 % (rise) and 19 % (fall) under C
-(`reports/pins-tt.md`), so hold analysis on very sharp nets sees a slightly heavy load.
-The edge charge tables give the figure for each pin.
+At the fastest slews a pin presents less than C while its net moves. At 0.01 ns the
+edge charge of clkbuf_8 A is 16 % (rise) and 19 % (fall) under C at tt, 16 % and 20 %
+at ss, and 15 % and 18 % at ff (`reports/pins-CORNER.md`), so hold analysis on very
+sharp nets sees a slightly heavy load. The edge charge tables give the figure for
+each pin.
 
-The written full-netlist kit median at tt is 9.56 % against the specification's 10 %
-(`reports/kit-median-tt.md`). The kit's rise capacitance lies 5 to 13 % above its fall,
-while the energy charge is equal for both edges, so the fall figures carry most of
-the error.
+The kit's rise capacitance lies 0.6 to 17.4 % above its fall over the 17 pins and
+three corners, while the energy charge is equal for both edges, so the fall figures
+carry most of the error against the kit.
+The kit medians over the specification's 17 pins, with clkbuf_8 and mux2i_1 taken
+from the written libraries, are these (`reports/kit-median-CORNER.md`, made by `make`).
+
+| corner | full netlists | plain netlists | largest single error, full |
+|---|---|---|---|
+| tt | 8.18 % | 21.13 % | mux2i_1 A1 fall, +23.5 % |
+| ss | 6.43 % | 22.26 % | sdfxtp_1 CLK fall, +25.0 % |
+| ff | 7.05 % | 19.80 % | mux2i_1 A1 fall, +25.0 % |
+
+The kit's SPICE has no wiring. At tt fa_1 CIN reads 4.87 fF rise on the full netlist
+and 2.59 fF on the plain one, against the kit's 4.58 fF, so the plain figure is 44 %
+under the kit. The specification's 25 % for plain netlists holds as a median only.
 
 ## Bad input
 

@@ -1,188 +1,310 @@
 # Kit median check, corner tt
 
 This report compares the pin capacitance of the interface cells with the kit's
-Liberty of corner tt. For each input pin and each of `capacitance`,
-`rise_capacitance` and `fall_capacitance` the check takes error = (ours - kit) / kit,
-and it judges the median of abs(error) over all pins and attributes against the
-bounds of `spec/accuracy.toml`. The written-library gate reads the merged library
-and the model files. The own-decks gate runs its own reference-point decks on
-every cell of `cells.toml`, every side state of every pin.
+Liberty of corner tt. For each input pin of the cells of `cells.toml` and
+each of `capacitance`, `rise_capacitance` and `fall_capacitance` the check takes
+error = (ours - kit) / kit, and it judges the median of abs(error) over that fixed
+population against the bounds of `spec/accuracy.toml`. Both gates cover the same
+population. The written-library gate takes a cell the merged library holds from the
+library (full netlists) and the cell's model file (plain netlists), and a cell the
+library lacks from the check's own reference-point decks. The own-decks gate runs
+those decks on every cell, every side state of every pin. The Source column of each
+table says where a figure comes from.
 
-You read the verdict first, then any failed points, then each pin in the tables.
-You make a gate's part again with the command it names.
+You read the verdict first, then any failed points, then the median of each cell,
+then each pin in the tables. You make a gate's part again with the command it names.
 
 ## Verdict
 
 | Gate | Netlists | Pins | Median of abs(error) % | Bound % | Result |
 |---|---|---|---|---|---|
-| Written library | full | 4 | 9.56 | 10 | pass |
-| Written library | plain | 4 | 11.69 | 25 | pass |
-| Own decks | full | 17 | 8.18 | 10 | pass |
-| Own decks | plain | 17 | 21.13 | 25 | pass |
+| Written library | full | 17 of 17 | 8.18 | 10 | pass |
+| Written library | plain | 17 of 17 | 21.13 | 25 | pass |
+| Own decks | full | 17 of 17 | 8.18 | 10 | pass |
+| Own decks | plain | 17 of 17 | 21.13 | 25 | pass |
+
+The written-library gate took clkbuf_8 and mux2i_1 from the written library and ebufn_2, a2bb2o_4, fa_1 and sdfxtp_1 from its own decks.
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written tt` at commit 3c8b5dd.
+Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 68c99dc.
+The gate took 4 s over all corners of that run, its decks included.
+Source `written` is the merged library `lib/tt/iris_pincap__tt.lib`
+on the full netlists and the cell's model file on the plain ones.
 
 ### Written library, full netlists
 
-Median of abs(error) 9.56 % over 4 pins, bound 10 %.
-The largest error is mux2i_1 A1 fall_capacitance, +23.46 %.
+Median of abs(error) 8.18 % over 17 of the population's 17 pins, bound 10 %.
+The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 
-| Cell | Pin | Attribute | Ours fF | Kit fF | Error % |
-|---|---|---|---|---|---|
-| clkbuf_8 | A | capacitance | 4.2483 | 3.9170 | +8.46 |
-| clkbuf_8 | A | rise_capacitance | 4.2483 | 4.1570 | +2.20 |
-| clkbuf_8 | A | fall_capacitance | 4.2483 | 3.6770 | +15.54 |
-| mux2i_1 | A0 | capacitance | 2.4425 | 2.2070 | +10.67 |
-| mux2i_1 | A0 | rise_capacitance | 2.4425 | 2.3150 | +5.51 |
-| mux2i_1 | A0 | fall_capacitance | 2.4424 | 2.0990 | +16.36 |
-| mux2i_1 | A1 | capacitance | 2.6609 | 2.2600 | +17.74 |
-| mux2i_1 | A1 | rise_capacitance | 2.6614 | 2.3640 | +12.58 |
-| mux2i_1 | A1 | fall_capacitance | 2.6605 | 2.1550 | +23.46 |
-| mux2i_1 | S | capacitance | 4.8534 | 4.6530 | +4.31 |
-| mux2i_1 | S | rise_capacitance | 4.8605 | 4.8290 | +0.65 |
-| mux2i_1 | S | fall_capacitance | 4.8462 | 4.4760 | +8.27 |
+| Cell | Source | Pins | Median of abs(error) % |
+|---|---|---|---|
+| clkbuf_8 | written | 1 | 8.46 |
+| mux2i_1 | written | 3 | 10.67 |
+| ebufn_2 | own decks | 2 | 8.08 |
+| a2bb2o_4 | own decks | 4 | 6.04 |
+| fa_1 | own decks | 3 | 8.18 |
+| sdfxtp_1 | own decks | 4 | 8.74 |
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| clkbuf_8 | A | capacitance | written | 4.2483 | 3.9170 | +8.46 |
+| clkbuf_8 | A | rise_capacitance | written | 4.2483 | 4.1570 | +2.20 |
+| clkbuf_8 | A | fall_capacitance | written | 4.2483 | 3.6770 | +15.54 |
+| mux2i_1 | A0 | capacitance | written | 2.4425 | 2.2070 | +10.67 |
+| mux2i_1 | A0 | rise_capacitance | written | 2.4425 | 2.3150 | +5.51 |
+| mux2i_1 | A0 | fall_capacitance | written | 2.4425 | 2.0990 | +16.36 |
+| mux2i_1 | A1 | capacitance | written | 2.6618 | 2.2600 | +17.78 |
+| mux2i_1 | A1 | rise_capacitance | written | 2.6622 | 2.3640 | +12.61 |
+| mux2i_1 | A1 | fall_capacitance | written | 2.6614 | 2.1550 | +23.50 |
+| mux2i_1 | S | capacitance | written | 4.8548 | 4.6530 | +4.34 |
+| mux2i_1 | S | rise_capacitance | written | 4.8614 | 4.8290 | +0.67 |
+| mux2i_1 | S | fall_capacitance | written | 4.8482 | 4.4760 | +8.32 |
+| ebufn_2 | A | capacitance | own decks | 2.0047 | 1.8180 | +10.27 |
+| ebufn_2 | A | rise_capacitance | own decks | 2.0047 | 1.8930 | +5.90 |
+| ebufn_2 | A | fall_capacitance | own decks | 2.0047 | 1.7440 | +14.95 |
+| ebufn_2 | TE_B | capacitance | own decks | 4.2203 | 4.0830 | +3.36 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2203 | 4.4100 | -4.30 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2203 | 3.7550 | +12.39 |
+| a2bb2o_4 | A1_N | capacitance | own decks | 5.0896 | 4.9000 | +3.87 |
+| a2bb2o_4 | A1_N | rise_capacitance | own decks | 5.0896 | 5.1410 | -1.00 |
+| a2bb2o_4 | A1_N | fall_capacitance | own decks | 5.0895 | 4.6580 | +9.26 |
+| a2bb2o_4 | A2_N | capacitance | own decks | 4.7415 | 4.4270 | +7.10 |
+| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.7416 | 4.7100 | +0.67 |
+| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.7415 | 4.1430 | +14.45 |
+| a2bb2o_4 | B1 | capacitance | own decks | 5.0478 | 4.7680 | +5.87 |
+| a2bb2o_4 | B1 | rise_capacitance | own decks | 5.0693 | 5.0020 | +1.35 |
+| a2bb2o_4 | B1 | fall_capacitance | own decks | 5.0262 | 4.5350 | +10.83 |
+| a2bb2o_4 | B2 | capacitance | own decks | 4.6310 | 4.3600 | +6.22 |
+| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.6310 | 4.5390 | +2.03 |
+| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.6310 | 4.1820 | +10.74 |
+| fa_1 | A | capacitance | own decks | 7.3516 | 6.7290 | +9.25 |
+| fa_1 | A | rise_capacitance | own decks | 7.3682 | 6.8960 | +6.85 |
+| fa_1 | A | fall_capacitance | own decks | 7.3351 | 6.5610 | +11.80 |
+| fa_1 | B | capacitance | own decks | 6.3821 | 6.0260 | +5.91 |
+| fa_1 | B | rise_capacitance | own decks | 6.3830 | 6.1810 | +3.27 |
+| fa_1 | B | fall_capacitance | own decks | 6.3811 | 5.8720 | +8.67 |
+| fa_1 | CIN | capacitance | own decks | 4.8929 | 4.5230 | +8.18 |
+| fa_1 | CIN | rise_capacitance | own decks | 4.8740 | 4.5830 | +6.35 |
+| fa_1 | CIN | fall_capacitance | own decks | 4.9118 | 4.4630 | +10.06 |
+| sdfxtp_1 | CLK | capacitance | own decks | 2.0373 | 1.7760 | +14.71 |
+| sdfxtp_1 | CLK | rise_capacitance | own decks | 2.0373 | 1.8580 | +9.65 |
+| sdfxtp_1 | CLK | fall_capacitance | own decks | 2.0373 | 1.6930 | +20.34 |
+| sdfxtp_1 | D | capacitance | own decks | 1.5644 | 1.6960 | -7.76 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.5571 | 1.7760 | -12.33 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.5718 | 1.6160 | -2.74 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.8133 | 1.8110 | +0.13 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8152 | 1.8990 | -4.41 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8114 | 1.7220 | +5.19 |
+| sdfxtp_1 | SCE | capacitance | own decks | 3.8747 | 3.3870 | +14.40 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.8633 | 3.5830 | +7.82 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8861 | 3.1920 | +21.74 |
 
 ### Written library, plain netlists
 
-Median of abs(error) 11.69 % over 4 pins, bound 25 %.
-The largest error is mux2i_1 S rise_capacitance, -18.15 %.
+Median of abs(error) 21.13 % over 17 of the population's 17 pins, bound 25 %.
+The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 
-| Cell | Pin | Attribute | Ours fF | Kit fF | Error % |
-|---|---|---|---|---|---|
-| clkbuf_8 | A | capacitance | 3.4173 | 3.9170 | -12.76 |
-| clkbuf_8 | A | rise_capacitance | 3.4174 | 4.1570 | -17.79 |
-| clkbuf_8 | A | fall_capacitance | 3.4173 | 3.6770 | -7.06 |
-| mux2i_1 | A0 | capacitance | 2.0564 | 2.2070 | -6.83 |
-| mux2i_1 | A0 | rise_capacitance | 2.0564 | 2.3150 | -11.17 |
-| mux2i_1 | A0 | fall_capacitance | 2.0563 | 2.0990 | -2.03 |
-| mux2i_1 | A1 | capacitance | 2.0564 | 2.2600 | -9.01 |
-| mux2i_1 | A1 | rise_capacitance | 2.0564 | 2.3640 | -13.01 |
-| mux2i_1 | A1 | fall_capacitance | 2.0564 | 2.1550 | -4.58 |
-| mux2i_1 | S | capacitance | 3.9413 | 4.6530 | -15.30 |
-| mux2i_1 | S | rise_capacitance | 3.9527 | 4.8290 | -18.15 |
-| mux2i_1 | S | fall_capacitance | 3.9299 | 4.4760 | -12.20 |
+| Cell | Source | Pins | Median of abs(error) % |
+|---|---|---|---|
+| clkbuf_8 | written | 1 | 12.76 |
+| mux2i_1 | written | 3 | 11.17 |
+| ebufn_2 | own decks | 2 | 25.06 |
+| a2bb2o_4 | own decks | 4 | 12.81 |
+| fa_1 | own decks | 3 | 41.37 |
+| sdfxtp_1 | own decks | 4 | 30.69 |
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| clkbuf_8 | A | capacitance | written | 3.4173 | 3.9170 | -12.76 |
+| clkbuf_8 | A | rise_capacitance | written | 3.4174 | 4.1570 | -17.79 |
+| clkbuf_8 | A | fall_capacitance | written | 3.4173 | 3.6770 | -7.06 |
+| mux2i_1 | A0 | capacitance | written | 2.0564 | 2.2070 | -6.82 |
+| mux2i_1 | A0 | rise_capacitance | written | 2.0564 | 2.3150 | -11.17 |
+| mux2i_1 | A0 | fall_capacitance | written | 2.0564 | 2.0990 | -2.03 |
+| mux2i_1 | A1 | capacitance | written | 2.0564 | 2.2600 | -9.01 |
+| mux2i_1 | A1 | rise_capacitance | written | 2.0564 | 2.3640 | -13.01 |
+| mux2i_1 | A1 | fall_capacitance | written | 2.0564 | 2.1550 | -4.58 |
+| mux2i_1 | S | capacitance | written | 3.9428 | 4.6530 | -15.26 |
+| mux2i_1 | S | rise_capacitance | written | 3.9537 | 4.8290 | -18.13 |
+| mux2i_1 | S | fall_capacitance | written | 3.9320 | 4.4760 | -12.15 |
+| ebufn_2 | A | capacitance | own decks | 1.3312 | 1.8180 | -26.78 |
+| ebufn_2 | A | rise_capacitance | own decks | 1.3312 | 1.8930 | -29.68 |
+| ebufn_2 | A | fall_capacitance | own decks | 1.3312 | 1.7440 | -23.67 |
+| ebufn_2 | TE_B | capacitance | own decks | 3.2437 | 4.0830 | -20.56 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2437 | 4.4100 | -26.45 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2437 | 3.7550 | -13.62 |
+| a2bb2o_4 | A1_N | capacitance | own decks | 4.0549 | 4.9000 | -17.25 |
+| a2bb2o_4 | A1_N | rise_capacitance | own decks | 4.0549 | 5.1410 | -21.13 |
+| a2bb2o_4 | A1_N | fall_capacitance | own decks | 4.0548 | 4.6580 | -12.95 |
+| a2bb2o_4 | A2_N | capacitance | own decks | 4.1128 | 4.4270 | -7.10 |
+| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.1128 | 4.7100 | -12.68 |
+| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.1128 | 4.1430 | -0.73 |
+| a2bb2o_4 | B1 | capacitance | own decks | 3.9655 | 4.7680 | -16.83 |
+| a2bb2o_4 | B1 | rise_capacitance | own decks | 3.9842 | 5.0020 | -20.35 |
+| a2bb2o_4 | B1 | fall_capacitance | own decks | 3.9469 | 4.5350 | -12.97 |
+| a2bb2o_4 | B2 | capacitance | own decks | 4.0536 | 4.3600 | -7.03 |
+| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.0537 | 4.5390 | -10.69 |
+| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.0536 | 4.1820 | -3.07 |
+| fa_1 | A | capacitance | own decks | 3.8881 | 6.7290 | -42.22 |
+| fa_1 | A | rise_capacitance | own decks | 3.9054 | 6.8960 | -43.37 |
+| fa_1 | A | fall_capacitance | own decks | 3.8708 | 6.5610 | -41.00 |
+| fa_1 | B | capacitance | own decks | 3.6123 | 6.0260 | -40.05 |
+| fa_1 | B | rise_capacitance | own decks | 3.6272 | 6.1810 | -41.32 |
+| fa_1 | B | fall_capacitance | own decks | 3.5974 | 5.8720 | -38.74 |
+| fa_1 | CIN | capacitance | own decks | 2.6014 | 4.5230 | -42.48 |
+| fa_1 | CIN | rise_capacitance | own decks | 2.5864 | 4.5830 | -43.57 |
+| fa_1 | CIN | fall_capacitance | own decks | 2.6165 | 4.4630 | -41.37 |
+| sdfxtp_1 | CLK | capacitance | own decks | 1.3312 | 1.7760 | -25.05 |
+| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3312 | 1.8580 | -28.35 |
+| sdfxtp_1 | CLK | fall_capacitance | own decks | 1.3312 | 1.6930 | -21.37 |
+| sdfxtp_1 | D | capacitance | own decks | 1.0959 | 1.6960 | -35.38 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.0891 | 1.7760 | -38.68 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.1027 | 1.6160 | -31.76 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.2144 | 1.8110 | -32.95 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2168 | 1.8990 | -35.93 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2120 | 1.7220 | -29.62 |
+| sdfxtp_1 | SCE | capacitance | own decks | 2.3862 | 3.3870 | -29.55 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3760 | 3.5830 | -33.69 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3963 | 3.1920 | -24.93 |
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 3c8b5dd.
-The decks of all corners of that run took 4 s.
+Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 68c99dc.
+The gate took 3 s over all corners of that run, its decks included.
 
 ### Own decks, full netlists
 
-Median of abs(error) 8.18 % over 17 pins, bound 10 %.
-The largest error is mux2i_1 A1 fall_capacitance, +23.46 %.
+Median of abs(error) 8.18 % over 17 of the population's 17 pins, bound 10 %.
+The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 
-| Cell | Pin | Attribute | Ours fF | Kit fF | Error % |
-|---|---|---|---|---|---|
-| clkbuf_8 | A | capacitance | 4.2483 | 3.9170 | +8.46 |
-| clkbuf_8 | A | rise_capacitance | 4.2483 | 4.1570 | +2.20 |
-| clkbuf_8 | A | fall_capacitance | 4.2483 | 3.6770 | +15.54 |
-| mux2i_1 | A0 | capacitance | 2.4425 | 2.2070 | +10.67 |
-| mux2i_1 | A0 | rise_capacitance | 2.4425 | 2.3150 | +5.51 |
-| mux2i_1 | A0 | fall_capacitance | 2.4424 | 2.0990 | +16.36 |
-| mux2i_1 | A1 | capacitance | 2.6609 | 2.2600 | +17.74 |
-| mux2i_1 | A1 | rise_capacitance | 2.6614 | 2.3640 | +12.58 |
-| mux2i_1 | A1 | fall_capacitance | 2.6605 | 2.1550 | +23.46 |
-| mux2i_1 | S | capacitance | 4.8534 | 4.6530 | +4.31 |
-| mux2i_1 | S | rise_capacitance | 4.8605 | 4.8290 | +0.65 |
-| mux2i_1 | S | fall_capacitance | 4.8462 | 4.4760 | +8.27 |
-| ebufn_2 | A | capacitance | 2.0047 | 1.8180 | +10.27 |
-| ebufn_2 | A | rise_capacitance | 2.0047 | 1.8930 | +5.90 |
-| ebufn_2 | A | fall_capacitance | 2.0047 | 1.7440 | +14.95 |
-| ebufn_2 | TE_B | capacitance | 4.2203 | 4.0830 | +3.36 |
-| ebufn_2 | TE_B | rise_capacitance | 4.2203 | 4.4100 | -4.30 |
-| ebufn_2 | TE_B | fall_capacitance | 4.2203 | 3.7550 | +12.39 |
-| a2bb2o_4 | A1_N | capacitance | 5.0896 | 4.9000 | +3.87 |
-| a2bb2o_4 | A1_N | rise_capacitance | 5.0896 | 5.1410 | -1.00 |
-| a2bb2o_4 | A1_N | fall_capacitance | 5.0895 | 4.6580 | +9.26 |
-| a2bb2o_4 | A2_N | capacitance | 4.7415 | 4.4270 | +7.10 |
-| a2bb2o_4 | A2_N | rise_capacitance | 4.7416 | 4.7100 | +0.67 |
-| a2bb2o_4 | A2_N | fall_capacitance | 4.7415 | 4.1430 | +14.45 |
-| a2bb2o_4 | B1 | capacitance | 5.0478 | 4.7680 | +5.87 |
-| a2bb2o_4 | B1 | rise_capacitance | 5.0693 | 5.0020 | +1.35 |
-| a2bb2o_4 | B1 | fall_capacitance | 5.0262 | 4.5350 | +10.83 |
-| a2bb2o_4 | B2 | capacitance | 4.6310 | 4.3600 | +6.22 |
-| a2bb2o_4 | B2 | rise_capacitance | 4.6310 | 4.5390 | +2.03 |
-| a2bb2o_4 | B2 | fall_capacitance | 4.6310 | 4.1820 | +10.74 |
-| fa_1 | A | capacitance | 7.3516 | 6.7290 | +9.25 |
-| fa_1 | A | rise_capacitance | 7.3682 | 6.8960 | +6.85 |
-| fa_1 | A | fall_capacitance | 7.3351 | 6.5610 | +11.80 |
-| fa_1 | B | capacitance | 6.3821 | 6.0260 | +5.91 |
-| fa_1 | B | rise_capacitance | 6.3830 | 6.1810 | +3.27 |
-| fa_1 | B | fall_capacitance | 6.3811 | 5.8720 | +8.67 |
-| fa_1 | CIN | capacitance | 4.8929 | 4.5230 | +8.18 |
-| fa_1 | CIN | rise_capacitance | 4.8740 | 4.5830 | +6.35 |
-| fa_1 | CIN | fall_capacitance | 4.9118 | 4.4630 | +10.06 |
-| sdfxtp_1 | CLK | capacitance | 2.0373 | 1.7760 | +14.71 |
-| sdfxtp_1 | CLK | rise_capacitance | 2.0373 | 1.8580 | +9.65 |
-| sdfxtp_1 | CLK | fall_capacitance | 2.0373 | 1.6930 | +20.34 |
-| sdfxtp_1 | D | capacitance | 1.5644 | 1.6960 | -7.76 |
-| sdfxtp_1 | D | rise_capacitance | 1.5571 | 1.7760 | -12.33 |
-| sdfxtp_1 | D | fall_capacitance | 1.5718 | 1.6160 | -2.74 |
-| sdfxtp_1 | SCD | capacitance | 1.8133 | 1.8110 | +0.13 |
-| sdfxtp_1 | SCD | rise_capacitance | 1.8152 | 1.8990 | -4.41 |
-| sdfxtp_1 | SCD | fall_capacitance | 1.8114 | 1.7220 | +5.19 |
-| sdfxtp_1 | SCE | capacitance | 3.8747 | 3.3870 | +14.40 |
-| sdfxtp_1 | SCE | rise_capacitance | 3.8633 | 3.5830 | +7.82 |
-| sdfxtp_1 | SCE | fall_capacitance | 3.8861 | 3.1920 | +21.74 |
+| Cell | Source | Pins | Median of abs(error) % |
+|---|---|---|---|
+| clkbuf_8 | own decks | 1 | 8.46 |
+| mux2i_1 | own decks | 3 | 10.67 |
+| ebufn_2 | own decks | 2 | 8.08 |
+| a2bb2o_4 | own decks | 4 | 6.04 |
+| fa_1 | own decks | 3 | 8.18 |
+| sdfxtp_1 | own decks | 4 | 8.74 |
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| clkbuf_8 | A | capacitance | own decks | 4.2483 | 3.9170 | +8.46 |
+| clkbuf_8 | A | rise_capacitance | own decks | 4.2483 | 4.1570 | +2.20 |
+| clkbuf_8 | A | fall_capacitance | own decks | 4.2483 | 3.6770 | +15.54 |
+| mux2i_1 | A0 | capacitance | own decks | 2.4425 | 2.2070 | +10.67 |
+| mux2i_1 | A0 | rise_capacitance | own decks | 2.4425 | 2.3150 | +5.51 |
+| mux2i_1 | A0 | fall_capacitance | own decks | 2.4424 | 2.0990 | +16.36 |
+| mux2i_1 | A1 | capacitance | own decks | 2.6618 | 2.2600 | +17.78 |
+| mux2i_1 | A1 | rise_capacitance | own decks | 2.6622 | 2.3640 | +12.61 |
+| mux2i_1 | A1 | fall_capacitance | own decks | 2.6613 | 2.1550 | +23.50 |
+| mux2i_1 | S | capacitance | own decks | 4.8549 | 4.6530 | +4.34 |
+| mux2i_1 | S | rise_capacitance | own decks | 4.8614 | 4.8290 | +0.67 |
+| mux2i_1 | S | fall_capacitance | own decks | 4.8483 | 4.4760 | +8.32 |
+| ebufn_2 | A | capacitance | own decks | 2.0047 | 1.8180 | +10.27 |
+| ebufn_2 | A | rise_capacitance | own decks | 2.0047 | 1.8930 | +5.90 |
+| ebufn_2 | A | fall_capacitance | own decks | 2.0047 | 1.7440 | +14.95 |
+| ebufn_2 | TE_B | capacitance | own decks | 4.2203 | 4.0830 | +3.36 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2203 | 4.4100 | -4.30 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2203 | 3.7550 | +12.39 |
+| a2bb2o_4 | A1_N | capacitance | own decks | 5.0896 | 4.9000 | +3.87 |
+| a2bb2o_4 | A1_N | rise_capacitance | own decks | 5.0896 | 5.1410 | -1.00 |
+| a2bb2o_4 | A1_N | fall_capacitance | own decks | 5.0895 | 4.6580 | +9.26 |
+| a2bb2o_4 | A2_N | capacitance | own decks | 4.7415 | 4.4270 | +7.10 |
+| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.7416 | 4.7100 | +0.67 |
+| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.7415 | 4.1430 | +14.45 |
+| a2bb2o_4 | B1 | capacitance | own decks | 5.0478 | 4.7680 | +5.87 |
+| a2bb2o_4 | B1 | rise_capacitance | own decks | 5.0693 | 5.0020 | +1.35 |
+| a2bb2o_4 | B1 | fall_capacitance | own decks | 5.0262 | 4.5350 | +10.83 |
+| a2bb2o_4 | B2 | capacitance | own decks | 4.6310 | 4.3600 | +6.22 |
+| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.6310 | 4.5390 | +2.03 |
+| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.6310 | 4.1820 | +10.74 |
+| fa_1 | A | capacitance | own decks | 7.3516 | 6.7290 | +9.25 |
+| fa_1 | A | rise_capacitance | own decks | 7.3682 | 6.8960 | +6.85 |
+| fa_1 | A | fall_capacitance | own decks | 7.3351 | 6.5610 | +11.80 |
+| fa_1 | B | capacitance | own decks | 6.3821 | 6.0260 | +5.91 |
+| fa_1 | B | rise_capacitance | own decks | 6.3830 | 6.1810 | +3.27 |
+| fa_1 | B | fall_capacitance | own decks | 6.3811 | 5.8720 | +8.67 |
+| fa_1 | CIN | capacitance | own decks | 4.8929 | 4.5230 | +8.18 |
+| fa_1 | CIN | rise_capacitance | own decks | 4.8740 | 4.5830 | +6.35 |
+| fa_1 | CIN | fall_capacitance | own decks | 4.9118 | 4.4630 | +10.06 |
+| sdfxtp_1 | CLK | capacitance | own decks | 2.0373 | 1.7760 | +14.71 |
+| sdfxtp_1 | CLK | rise_capacitance | own decks | 2.0373 | 1.8580 | +9.65 |
+| sdfxtp_1 | CLK | fall_capacitance | own decks | 2.0373 | 1.6930 | +20.34 |
+| sdfxtp_1 | D | capacitance | own decks | 1.5644 | 1.6960 | -7.76 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.5571 | 1.7760 | -12.33 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.5718 | 1.6160 | -2.74 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.8133 | 1.8110 | +0.13 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8152 | 1.8990 | -4.41 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8114 | 1.7220 | +5.19 |
+| sdfxtp_1 | SCE | capacitance | own decks | 3.8747 | 3.3870 | +14.40 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.8633 | 3.5830 | +7.82 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8861 | 3.1920 | +21.74 |
 
 ### Own decks, plain netlists
 
-Median of abs(error) 21.13 % over 17 pins, bound 25 %.
+Median of abs(error) 21.13 % over 17 of the population's 17 pins, bound 25 %.
 The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 
-| Cell | Pin | Attribute | Ours fF | Kit fF | Error % |
-|---|---|---|---|---|---|
-| clkbuf_8 | A | capacitance | 3.4173 | 3.9170 | -12.76 |
-| clkbuf_8 | A | rise_capacitance | 3.4174 | 4.1570 | -17.79 |
-| clkbuf_8 | A | fall_capacitance | 3.4173 | 3.6770 | -7.06 |
-| mux2i_1 | A0 | capacitance | 2.0564 | 2.2070 | -6.83 |
-| mux2i_1 | A0 | rise_capacitance | 2.0564 | 2.3150 | -11.17 |
-| mux2i_1 | A0 | fall_capacitance | 2.0563 | 2.0990 | -2.03 |
-| mux2i_1 | A1 | capacitance | 2.0564 | 2.2600 | -9.01 |
-| mux2i_1 | A1 | rise_capacitance | 2.0564 | 2.3640 | -13.01 |
-| mux2i_1 | A1 | fall_capacitance | 2.0564 | 2.1550 | -4.58 |
-| mux2i_1 | S | capacitance | 3.9413 | 4.6530 | -15.30 |
-| mux2i_1 | S | rise_capacitance | 3.9527 | 4.8290 | -18.15 |
-| mux2i_1 | S | fall_capacitance | 3.9299 | 4.4760 | -12.20 |
-| ebufn_2 | A | capacitance | 1.3312 | 1.8180 | -26.78 |
-| ebufn_2 | A | rise_capacitance | 1.3312 | 1.8930 | -29.68 |
-| ebufn_2 | A | fall_capacitance | 1.3312 | 1.7440 | -23.67 |
-| ebufn_2 | TE_B | capacitance | 3.2437 | 4.0830 | -20.56 |
-| ebufn_2 | TE_B | rise_capacitance | 3.2437 | 4.4100 | -26.45 |
-| ebufn_2 | TE_B | fall_capacitance | 3.2437 | 3.7550 | -13.62 |
-| a2bb2o_4 | A1_N | capacitance | 4.0549 | 4.9000 | -17.25 |
-| a2bb2o_4 | A1_N | rise_capacitance | 4.0549 | 5.1410 | -21.13 |
-| a2bb2o_4 | A1_N | fall_capacitance | 4.0548 | 4.6580 | -12.95 |
-| a2bb2o_4 | A2_N | capacitance | 4.1128 | 4.4270 | -7.10 |
-| a2bb2o_4 | A2_N | rise_capacitance | 4.1128 | 4.7100 | -12.68 |
-| a2bb2o_4 | A2_N | fall_capacitance | 4.1128 | 4.1430 | -0.73 |
-| a2bb2o_4 | B1 | capacitance | 3.9655 | 4.7680 | -16.83 |
-| a2bb2o_4 | B1 | rise_capacitance | 3.9842 | 5.0020 | -20.35 |
-| a2bb2o_4 | B1 | fall_capacitance | 3.9469 | 4.5350 | -12.97 |
-| a2bb2o_4 | B2 | capacitance | 4.0536 | 4.3600 | -7.03 |
-| a2bb2o_4 | B2 | rise_capacitance | 4.0537 | 4.5390 | -10.69 |
-| a2bb2o_4 | B2 | fall_capacitance | 4.0536 | 4.1820 | -3.07 |
-| fa_1 | A | capacitance | 3.8881 | 6.7290 | -42.22 |
-| fa_1 | A | rise_capacitance | 3.9054 | 6.8960 | -43.37 |
-| fa_1 | A | fall_capacitance | 3.8708 | 6.5610 | -41.00 |
-| fa_1 | B | capacitance | 3.6123 | 6.0260 | -40.05 |
-| fa_1 | B | rise_capacitance | 3.6272 | 6.1810 | -41.32 |
-| fa_1 | B | fall_capacitance | 3.5974 | 5.8720 | -38.74 |
-| fa_1 | CIN | capacitance | 2.6014 | 4.5230 | -42.48 |
-| fa_1 | CIN | rise_capacitance | 2.5864 | 4.5830 | -43.57 |
-| fa_1 | CIN | fall_capacitance | 2.6165 | 4.4630 | -41.37 |
-| sdfxtp_1 | CLK | capacitance | 1.3312 | 1.7760 | -25.05 |
-| sdfxtp_1 | CLK | rise_capacitance | 1.3312 | 1.8580 | -28.35 |
-| sdfxtp_1 | CLK | fall_capacitance | 1.3312 | 1.6930 | -21.37 |
-| sdfxtp_1 | D | capacitance | 1.0959 | 1.6960 | -35.38 |
-| sdfxtp_1 | D | rise_capacitance | 1.0891 | 1.7760 | -38.68 |
-| sdfxtp_1 | D | fall_capacitance | 1.1027 | 1.6160 | -31.76 |
-| sdfxtp_1 | SCD | capacitance | 1.2144 | 1.8110 | -32.95 |
-| sdfxtp_1 | SCD | rise_capacitance | 1.2168 | 1.8990 | -35.93 |
-| sdfxtp_1 | SCD | fall_capacitance | 1.2120 | 1.7220 | -29.62 |
-| sdfxtp_1 | SCE | capacitance | 2.3862 | 3.3870 | -29.55 |
-| sdfxtp_1 | SCE | rise_capacitance | 2.3760 | 3.5830 | -33.69 |
-| sdfxtp_1 | SCE | fall_capacitance | 2.3963 | 3.1920 | -24.93 |
+| Cell | Source | Pins | Median of abs(error) % |
+|---|---|---|---|
+| clkbuf_8 | own decks | 1 | 12.76 |
+| mux2i_1 | own decks | 3 | 11.17 |
+| ebufn_2 | own decks | 2 | 25.06 |
+| a2bb2o_4 | own decks | 4 | 12.81 |
+| fa_1 | own decks | 3 | 41.37 |
+| sdfxtp_1 | own decks | 4 | 30.69 |
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| clkbuf_8 | A | capacitance | own decks | 3.4173 | 3.9170 | -12.76 |
+| clkbuf_8 | A | rise_capacitance | own decks | 3.4174 | 4.1570 | -17.79 |
+| clkbuf_8 | A | fall_capacitance | own decks | 3.4173 | 3.6770 | -7.06 |
+| mux2i_1 | A0 | capacitance | own decks | 2.0564 | 2.2070 | -6.82 |
+| mux2i_1 | A0 | rise_capacitance | own decks | 2.0564 | 2.3150 | -11.17 |
+| mux2i_1 | A0 | fall_capacitance | own decks | 2.0564 | 2.0990 | -2.03 |
+| mux2i_1 | A1 | capacitance | own decks | 2.0564 | 2.2600 | -9.01 |
+| mux2i_1 | A1 | rise_capacitance | own decks | 2.0564 | 2.3640 | -13.01 |
+| mux2i_1 | A1 | fall_capacitance | own decks | 2.0564 | 2.1550 | -4.58 |
+| mux2i_1 | S | capacitance | own decks | 3.9428 | 4.6530 | -15.26 |
+| mux2i_1 | S | rise_capacitance | own decks | 3.9537 | 4.8290 | -18.13 |
+| mux2i_1 | S | fall_capacitance | own decks | 3.9320 | 4.4760 | -12.15 |
+| ebufn_2 | A | capacitance | own decks | 1.3312 | 1.8180 | -26.78 |
+| ebufn_2 | A | rise_capacitance | own decks | 1.3312 | 1.8930 | -29.68 |
+| ebufn_2 | A | fall_capacitance | own decks | 1.3312 | 1.7440 | -23.67 |
+| ebufn_2 | TE_B | capacitance | own decks | 3.2437 | 4.0830 | -20.56 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2437 | 4.4100 | -26.45 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2437 | 3.7550 | -13.62 |
+| a2bb2o_4 | A1_N | capacitance | own decks | 4.0549 | 4.9000 | -17.25 |
+| a2bb2o_4 | A1_N | rise_capacitance | own decks | 4.0549 | 5.1410 | -21.13 |
+| a2bb2o_4 | A1_N | fall_capacitance | own decks | 4.0548 | 4.6580 | -12.95 |
+| a2bb2o_4 | A2_N | capacitance | own decks | 4.1128 | 4.4270 | -7.10 |
+| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.1128 | 4.7100 | -12.68 |
+| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.1128 | 4.1430 | -0.73 |
+| a2bb2o_4 | B1 | capacitance | own decks | 3.9655 | 4.7680 | -16.83 |
+| a2bb2o_4 | B1 | rise_capacitance | own decks | 3.9842 | 5.0020 | -20.35 |
+| a2bb2o_4 | B1 | fall_capacitance | own decks | 3.9469 | 4.5350 | -12.97 |
+| a2bb2o_4 | B2 | capacitance | own decks | 4.0536 | 4.3600 | -7.03 |
+| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.0537 | 4.5390 | -10.69 |
+| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.0536 | 4.1820 | -3.07 |
+| fa_1 | A | capacitance | own decks | 3.8881 | 6.7290 | -42.22 |
+| fa_1 | A | rise_capacitance | own decks | 3.9054 | 6.8960 | -43.37 |
+| fa_1 | A | fall_capacitance | own decks | 3.8708 | 6.5610 | -41.00 |
+| fa_1 | B | capacitance | own decks | 3.6123 | 6.0260 | -40.05 |
+| fa_1 | B | rise_capacitance | own decks | 3.6272 | 6.1810 | -41.32 |
+| fa_1 | B | fall_capacitance | own decks | 3.5974 | 5.8720 | -38.74 |
+| fa_1 | CIN | capacitance | own decks | 2.6014 | 4.5230 | -42.48 |
+| fa_1 | CIN | rise_capacitance | own decks | 2.5864 | 4.5830 | -43.57 |
+| fa_1 | CIN | fall_capacitance | own decks | 2.6165 | 4.4630 | -41.37 |
+| sdfxtp_1 | CLK | capacitance | own decks | 1.3312 | 1.7760 | -25.05 |
+| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3312 | 1.8580 | -28.35 |
+| sdfxtp_1 | CLK | fall_capacitance | own decks | 1.3312 | 1.6930 | -21.37 |
+| sdfxtp_1 | D | capacitance | own decks | 1.0959 | 1.6960 | -35.38 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.0891 | 1.7760 | -38.68 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.1027 | 1.6160 | -31.76 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.2144 | 1.8110 | -32.95 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2168 | 1.8990 | -35.93 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2120 | 1.7220 | -29.62 |
+| sdfxtp_1 | SCE | capacitance | own decks | 2.3862 | 3.3870 | -29.55 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3760 | 3.5830 | -33.69 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3963 | 3.1920 | -24.93 |

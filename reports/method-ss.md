@@ -1,0 +1,43 @@
+# Method checks at ss
+
+Made by `pincap --build build -j 8 check method ss` at commit 68c99dc.
+
+Each figure compares the charge the project's own decks measure with a hand value. Capacitances are in fF.
+The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card.
+
+| Check | Figure | Hand | Measured | Error | Bound | Pass |
+| --- | --- | --- | --- | --- | --- | --- |
+| 10 fF capacitor | energy rise, slew 0.01 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | edge rise, slew 0.01 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | energy fall, slew 0.01 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | edge fall, slew 0.01 ns | 10.000 | 10.000 | -0.001 % | 0.5 % | yes |
+| 10 fF capacitor | energy rise, slew 0.223607 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | edge rise, slew 0.223607 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | energy fall, slew 0.223607 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | edge fall, slew 0.223607 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | energy rise, slew 5 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | edge rise, slew 5 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | energy fall, slew 5 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF capacitor | edge fall, slew 5 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF behind 10 kOhm | energy rise, ramp 0.3727 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF behind 10 kOhm | edge rise, ramp 0.3727 ns | 7.381 | 7.380 | -0.011 % | 0.5 % | yes |
+| 10 fF behind 10 kOhm | energy fall, ramp 0.3727 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
+| 10 fF behind 10 kOhm | edge fall, ramp 0.3727 ns | 7.381 | 7.380 | -0.011 % | 0.5 % | yes |
+| clkbuf_8 A gate | energy rise, mean of 1 arc state, device netlist | 4.124 | 3.723 | x0.903 | x1.5 either way | yes |
+| clkbuf_8 A gate | energy fall, mean of 1 arc state, device netlist | 4.124 | 3.723 | x0.903 | x1.5 either way | yes |
+
+Model-card values of the gate check, section `ss`:
+
+| Transistor | Model bin | W um | L um | toxe m | epsrox | cgso F/m | cgdo F/m | Gate fF |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| X0 | phighvt_model.32 | 1 | 0.15 | 4.23e-09 | 3.9 | 5.722e-11 | 5.722e-11 | 1.339 |
+| X3 | phighvt_model.32 | 1 | 0.15 | 4.23e-09 | 3.9 | 5.722e-11 | 5.722e-11 | 1.339 |
+| X8 | nshort_model.48 | 0.42 | 0.15 | 4.148e-09 | 3.9 | 2.362e-10 | 2.362e-10 | 0.723 |
+| X10 | nshort_model.48 | 0.42 | 0.15 | 4.148e-09 | 3.9 | 2.362e-10 | 2.362e-10 | 0.723 |
+
+The values come from these lines of the kit:
+
+- `phighvt_model.32` in `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`, toxe on line 25279, epsrox on line 25279, cgso on line 25354, cgdo on line 25354
+- `nshort_model.48` in `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`, toxe on line 15255, epsrox on line 15255, cgso on line 15331, cgdo on line 15331
+
+All figures pass.
