@@ -41,13 +41,14 @@ def test_written_figures_against_direct_runs(say):
     say("rise: the scalar stands for the mean of the two arcs, the range ends for the lightest and heaviest state")
 
 
-def test_direct_runs_in_either_order(say):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_direct_runs_in_either_order(edge, say):
     reversed_direct = dict(reversed(list(DIRECT.items())))
     for direct in (DIRECT, reversed_direct):
-        found = {kind: state for kind, state, _, _ in unseen.written_against_direct(WRITTEN, "fall", direct, ARCS)}
-        assert found["written fall_capacitance_range min"] == "S=1 A1=0"
-        assert found["written fall_capacitance_range max"] == "S=0 A1=1"
-    say("the least and greatest direct runs are found whatever the order of the states")
+        found = {kind: state for kind, state, _, _ in unseen.written_against_direct(WRITTEN, edge, direct, ARCS)}
+        assert found[f"written {edge}_capacitance_range min"] == "S=1 A1=0"
+        assert found[f"written {edge}_capacitance_range max"] == "S=0 A1=1"
+    say(f"{edge}: the least and greatest direct runs are found whatever the order of the states")
 
 
 def test_no_arc_uses_every_state(say):
