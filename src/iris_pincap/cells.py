@@ -188,12 +188,6 @@ class Cell:
     def sequential(self):
         return self.next_state is not None
 
-    def unseen_points(self, corner_name):
-        """Return the unseen points of one corner as (slew ns, load pF) pairs."""
-        if corner_name not in self.unseen:
-            raise KitError(f"{self.name} lists no unseen points for corner {corner_name} in cells.toml")
-        return list(self.unseen[corner_name])
-
     def check_pin(self, pin):
         """Fail on a pin that is not an input of the cell."""
         if pin not in self.inputs:

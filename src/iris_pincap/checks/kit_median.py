@@ -616,7 +616,7 @@ def _gate_lines(result):
     ]
     if result["gate"] == "written":
         lines += [
-            f"Source `{WRITTEN}` is the merged library `lib/{result['corner']}/iris_pincap__{result['corner']}.lib`",
+            f"Source `{WRITTEN}` is the merged library `{result['library']}`",
             "on the full netlists and the cell's model file on the plain ones.",
         ]
     lines.append("")

@@ -86,9 +86,8 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     model = json.loads(model_path.read_text())
     written = read_written(Path(build) / "lib" / "cells" / corner.name / f"{cell.name}.lib", cell.name)
     slews, loads = grid(summary, cell)
-    points = check_points(cell, corner.name, slews, loads)
     ref_slew, ref_load = reference(slews, loads)
-    targets = points + [(ref_slew, ref_load)]
+    targets = check_points(cell, corner.name, slews, loads) + [(ref_slew, ref_load)]
 
     # Render direct runs, one deck a pin
     jobs_list = []
