@@ -27,9 +27,9 @@ The written-library gate took clkbuf_8 and mux2i_1 from the written library and 
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 68c99dc.
-The gate took 4 s over all corners of that run, its decks included.
-Source `written` is the merged library `lib/tt/iris_pincap__tt.lib`
+Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 92dfd6e.
+The gate took 3 s over all corners of that run, its decks included.
+Source `written` is the merged library `build/lib/tt/iris_pincap__tt.lib`
 on the full netlists and the cell's model file on the plain ones.
 
 ### Written library, full netlists
@@ -170,7 +170,7 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 68c99dc.
+Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 92dfd6e.
 The gate took 3 s over all corners of that run, its decks included.
 
 ### Own decks, full netlists

@@ -1,6 +1,6 @@
 # Method checks at ss
 
-Made by `pincap --build build -j 8 check method ss` at commit 68c99dc.
+Made by `pincap --build build -j 8 check method ss` at commit 92dfd6e.
 
 Each figure compares the charge the project's own decks measure with a hand value. Capacitances are in fF.
 The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card.

@@ -61,4 +61,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | S | fall | C | 4.916 | 4.919 | 4.923 | 4.924 | 4.925 | 4.924 | 4.922 |
 | S | fall | C_e | 4.184 | 4.272 | 4.413 | 4.661 | 4.886 | 4.912 | 4.916 |
 
-Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1` at commit 68c99dc.
+Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1` at commit 92dfd6e.

@@ -61,4 +61,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | S | fall | C | 4.738 | 4.743 | 4.748 | 4.751 | 4.752 | 4.752 | 4.751 |
 | S | fall | C_e | 3.977 | 4.049 | 4.181 | 4.465 | 4.719 | 4.742 | 4.745 |
 
-Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1` at commit 68c99dc.
+Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1` at commit 92dfd6e.

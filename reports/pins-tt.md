@@ -61,4 +61,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | S | fall | C | 4.838 | 4.842 | 4.846 | 4.848 | 4.850 | 4.850 | 4.848 |
 | S | fall | C_e | 4.085 | 4.159 | 4.277 | 4.491 | 4.768 | 4.835 | 4.840 |
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1` at commit 68c99dc.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1` at commit 92dfd6e.

@@ -23,4 +23,4 @@ Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at ff](split-ff.png)
 
-Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1` at commit 68c99dc.
+Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1` at commit 92dfd6e.

@@ -14,4 +14,4 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1` at commit 68c99dc.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1` at commit 92dfd6e.
