@@ -13,7 +13,10 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 
 # Cells and corners built so far; ci/sample.toml names the CI sample.
-CELLS ?= clkbuf_8 mux2i_1
+CELLS ?= clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1
+# Cells measured, fitted and checked, but held out of the written library. ebufn_2
+# waits for its three-state output's own capacitance.
+HELD ?= ebufn_2
 CORNERS ?= tt ss ff
 # The kit-median check runs its own decks on every interface cell at every corner.
 CHECK_CORNERS ?= tt ss ff
@@ -40,7 +43,7 @@ netlists: venv
 # A miss of the split check stops the build; a miss of the unseen check leaves the cell out at merge.
 characterise: netlists
 	@for corner in $(CORNERS); do \
-	  for cell in $(CELLS); do \
+	  for cell in $(CELLS) $(HELD); do \
 	    echo "== $$cell at $$corner"; \
 	    $(RUN) measure $$cell $$corner || exit 1; \
 	    $(RUN) fit $$cell $$corner || exit 1; \
@@ -71,11 +74,13 @@ checks: method kit-median
 
 report: lib
 	@echo "== reports"
-	@for corner in $(CORNERS); do $(RUN) report $$corner $(CELLS) || exit 1; done
+	@for corner in $(CORNERS); do $(RUN) report $$corner $(CELLS) $(HELD) --held "$(HELD)" || exit 1; done
 
-# Copy the merged libraries to the committed samples.
+# Merge the CI sample's cells into the committed samples, which CI's sign-off compares with its own build.
 samples: lib
-	@for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/iris_pincap__$$corner.lib lib/; done
+	@for corner in $(call SAMPLE,corners); do \
+	  $(RUN) merge $$corner $(call SAMPLE,cells) --out lib/iris_pincap__$$corner.lib || exit 1; \
+	done
 
 test: venv
 	@echo "== tests"
@@ -86,10 +91,14 @@ SAMPLE = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open(
 ci: venv
 	@echo "== CI sample from a cold cache"
 	rm -rf $(BUILD)/cache
-	$(MAKE) all CELLS="$(call SAMPLE,cells)" CORNERS="$(call SAMPLE,corners)"
+	$(MAKE) all CELLS="$(call SAMPLE,cells)" HELD= CORNERS="$(call SAMPLE,corners)"
 
+# Sign off the whole library and record the verdict; the report fails on anything but PASS or OPEN.
 signoff: venv
-	signoff run signoff/pincap.toml
+	@echo "== sign-off of the whole library"
+	@mkdir -p $(BUILD); status=0; signoff run signoff/pincap.toml > $(BUILD)/signoff-full.txt 2>&1 || status=$$?; \
+	  cat $(BUILD)/signoff-full.txt; \
+	  $(PINCAP) signoff-report $(BUILD)/signoff-full.txt --status $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -26,7 +26,7 @@ Review of the plan
      - sdfxtp_1 D, SCD, SCE, CLK falling and ebufn_2 TE_B have no toggling state, so a mean over arcs is a mean over nothing.
      - high
      - An arc is a state whose edge causes an output event (toggle, enable or disable). An edge with no arc takes the mean over all its states.
-     - ``test_cells.py::test_kit_scan_flop`` and ``test_kit_ebufn`` (arcs of each pin kind), ``test_fit.py::test_no_arc_uses_all_states``. The written figures of a flop come with step 3 (sdfxtp_1).
+     - ``test_cells.py::test_kit_scan_flop`` and ``test_kit_ebufn`` (arcs of each pin kind), ``test_fit.py::test_no_arc_uses_all_states``, and ``test_no_arc.py::test_written_figure_is_the_stated_mean``, which fits and writes made-up rows of a flop data pin, the scan enable, the clock (rise over its 8 arcs, fall over all 16 states), ebufn_2 TE_B and a2bb2o_4 B1 and reads each written figure back against the mean of the states named by hand. ``make`` writes sdfxtp_1 at tt, ss and ff.
    * - R2
      - ebufn_2 Z carries its own capacitance, and OpenSTA adds it to the net again.
      - high

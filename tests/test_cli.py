@@ -196,3 +196,30 @@ def test_unseen_unknown_cell_and_pin(at_root, summary, kit_build, say):
     assert code == 2, output
     assert "pin 'B' is not an input of clkbuf_8" in output
     say(f"check unseen nocell and clkbuf_8 --pin B: exit 2, {output.strip()}")
+
+
+# Merge into a named file
+
+
+def test_merge_to_a_named_file(at_root, summary, kit_build, tmp_path, say):
+    # Write a cell library of clkbuf_8 from made-up figures and a passed verdict in a copy of the session's build.
+    from iris_pincap import kit as kits
+    from iris_pincap.lef import read_lef
+    from iris_pincap.liberty import write_cell, write_cell_file
+
+    build = tmp_path / "build"
+    subprocess.run(["cp", "-r", str(kit_build), str(build)], check=True)
+    figures = {"A": {"rise": 4.25, "fall": 4.25, "rise_range": [4.0, 4.5], "fall_range": [4.0, 4.5]}}
+    text = write_cell(summary, kits.corner("tt"), "clkbuf_8", figures, read_lef(kits.open_kit().lef, ["clkbuf_8"]))
+    write_cell_file(build / "lib" / "cells" / "tt" / "clkbuf_8.lib", text)
+    verdict = build / "checks" / "unseen" / "tt" / "clkbuf_8.json"
+    verdict.parent.mkdir(parents=True)
+    verdict.write_text('{"passed": true}')
+
+    # Merge to the named file and leave the build's merged library alone
+    out = tmp_path / "samples" / "iris_pincap__tt.lib"
+    code, output = pincap("--build", str(build), "merge", "tt", "clkbuf_8", "--out", str(out), cwd=at_root)
+    assert code == 0, output
+    assert 'cell ("sky130_fd_sc_hd__clkbuf_8")' in out.read_text()
+    assert not (build / "lib" / "tt" / "iris_pincap__tt.lib").exists()
+    say(f"merge --out wrote {out.name} and nothing under the build's lib/tt")

@@ -201,3 +201,17 @@ def test_missing_rows_fail(kit_cells, tt, summary, tmp_path, label, drop, count,
     with pytest.raises(DeckError) as error:
         fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
     say(f"{label} missing fail: {error.value}")
+
+
+def test_repeated_row_fails(kit_cells, tt, summary, tmp_path, say):
+    # Repeat the rise row at 0.282311 ns and 0.0213205 pF with another value.
+    path = rows_with_device(tmp_path)
+    rows = pandas.read_csv(path, dtype={"state": str})
+    twin = rows[(rows["variant"] == "full") & (rows["edge"] == "rise") & (rows["slew_ns"] == 0.282311)
+                & (rows["load_pf"] == 0.0213205)].copy()
+    assert len(twin) == 1
+    twin["energy_charge_ff"] += 0.5
+    pandas.concat([rows, twin]).to_csv(path, index=False)
+    with pytest.raises(DeckError, match="2 rows at slew 0.282311 ns, load 0.0213205 pF") as error:
+        fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
+    say(f"a repeated row fails: {error.value}")

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from iris_pincap.decks import grid, reference
-from iris_pincap.measure import fitting_points, reference_points
+from iris_pincap.measure import by_states, fitting_points, reference_points
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -34,3 +34,32 @@ def test_reference_point(kit_cells, summary, say):
     points = reference_points(cell, "A", slews, loads)
     assert [(point.slew, point.load) for point in points] == [(slew, load)]
     say(f"clkbuf_8 reference point: {slew} ns, {load:.6g} pF, off the load grid")
+
+
+def test_flop_decks_split_by_states(kit_cells, summary, say):
+    cell = kit_cells["sdfxtp_1"]
+    slews, loads = grid(summary, cell)
+    points = fitting_points(cell, "D", slews, loads)
+    groups = by_states(points)
+    per_state = len(slews) * len(loads)
+    assert [len(group) for group in groups] == [4 * per_state] * 4
+    assert [point for group in groups for point in group] == points
+    labels = [{point.state.label for point in group} for group in groups]
+    assert all(len(found) == 4 for found in labels) and not set.intersection(*labels)
+    say(f"sdfxtp_1 D: {len(points)} points in {len(groups)} decks of 4 states")
+
+
+@pytest.mark.parametrize("size, expected", [(3, [3, 1]), (4, [4]), (5, [4])])
+def test_split_just_under_and_past_the_size(kit_cells, summary, size, expected, say):
+    # Split mux2i_1 A0's four states in decks of 3, 4 and 5 states.
+    cell = kit_cells["mux2i_1"]
+    slews, loads = grid(summary, cell)
+    groups = by_states(fitting_points(cell, "A0", slews, loads), size)
+    assert [len({point.state for point in group}) for group in groups] == expected
+    say(f"4 states in decks of {size}: {expected}")
+
+
+def test_split_size_zero_fails(say):
+    with pytest.raises(ValueError):
+        by_states([], 0)
+    say("a deck of no states fails")

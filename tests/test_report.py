@@ -1,9 +1,11 @@
 """Report tests."""
 
+from pathlib import Path
+
 import pytest
 
 from iris_pincap.decks import DeckError
-from iris_pincap.report import rise_fall_differences, rise_fall_lines
+from iris_pincap.report import rise_fall_differences, rise_fall_lines, signoff_report
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -58,3 +60,34 @@ def test_no_figure_fails(say):
     with pytest.raises(DeckError):
         rise_fall_differences({"c": model({})}, 0.05, 0.1)
     say("a model with no written figure fails")
+
+
+# Sign-off record
+
+SIGNOFF_CASES = Path(__file__).parent / "cases" / "signoff"
+
+
+def test_signoff_report_of_an_open_verdict(tmp_path, say):
+    signoff_report(SIGNOFF_CASES / "open.txt", 0, out=tmp_path)
+    text = (tmp_path / "signoff-full.md").read_text()
+    assert "Verdict: **SIGNOFF OPEN pincap: all that failed is pending** (exit status 0)" in text
+    assert "| liberty | PASS | 41 of 41 items passed, 2 s |" in text
+    assert "| arcs | OPEN | 3 of 4 items passed, 3 s |" in text
+    assert "- arcs: fail sky130_fd_sc_hd__fa_1/tt/present: the library has no cell fa_1" in text
+    assert "Made by `signoff run signoff/pincap.toml` through `make signoff` at commit" in text
+    say("an OPEN log gives a report with three checks, their details and the verdict")
+
+
+def test_signoff_report_of_a_failed_verdict_fails(tmp_path, say):
+    with pytest.raises(DeckError, match="SIGNOFF FAIL") as error:
+        signoff_report(SIGNOFF_CASES / "fail.txt", 1, out=tmp_path)
+    assert "SIGNOFF FAIL" in (tmp_path / "signoff-full.md").read_text()
+    say(f"a FAIL log is recorded and fails: {error.value}")
+
+
+@pytest.mark.parametrize("name", ["cut.txt", "missing.txt"])
+def test_signoff_report_without_a_verdict_fails(tmp_path, name, say):
+    with pytest.raises(DeckError) as error:
+        signoff_report(SIGNOFF_CASES / name, 0, out=tmp_path)
+    assert not (tmp_path / "signoff-full.md").exists()
+    say(f"{name} fails and writes nothing: {error.value}")

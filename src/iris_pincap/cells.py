@@ -177,7 +177,7 @@ class Cell:
     clock: str | None = None
     next_state: Function | None = None
     preamble_ns: float = 0.0
-    load_levels: dict = field(default_factory=dict)
+    load_through: list = field(default_factory=list)
     pull: dict | None = None
 
     @property
@@ -263,6 +263,22 @@ class Cell:
     def is_arc(self, state, pin, edge):
         return bool(self.events(state, pin, edge))
 
+    def loading_levels(self, before, stored):
+        """Return the input levels that load a flop's stored state, moving no select input.
+
+        before holds the levels of the inputs other than the clock just before the
+        first edge. Keep them where they already capture the stored state, else set
+        the first input of load_through that carries it to the stored level.
+        """
+        if self.next_state(before) == stored:
+            return dict(before)
+        for name in self.load_through:
+            trial = dict(before) | {name: stored}
+            if self.next_state(trial) == stored:
+                return trial
+        raise KitError(f"{self.name}: no input of load_through ({', '.join(self.load_through)}) loads "
+                       f"{stored} with {' '.join(f'{name}={level}' for name, level in before.items())}")
+
 
 def load_cells(summary, path=CELLS):
     """Read cells.toml and join it with the kit Liberty's functions."""
@@ -288,7 +304,7 @@ def load_cells(summary, path=CELLS):
             unseen=_unseen(name, entry.get("unseen", {})),
             clock=entry.get("clock"),
             preamble_ns=float(entry.get("preamble_ns", 0.0)),
-            load_levels=dict(entry.get("load_levels", {})),
+            load_through=list(entry.get("load_through", [])),
             pull=entry.get("pull"),
         )
         if cell.pull is not None:
@@ -309,6 +325,8 @@ def load_cells(summary, path=CELLS):
             if ff["clocked_on"].strip("() ") != cell.clock:
                 raise KitError(f"{name} clocked on {ff['clocked_on']}, not {cell.clock}")
             cell.next_state = Function(ff["next_state"])
+            if not cell.load_through or any(name not in cell.inputs or name == cell.clock for name in cell.load_through):
+                raise KitError(f"{name} load_through must list data inputs of the cell")
         cells[name] = cell
     return cells
 

@@ -113,7 +113,7 @@ def command_merge(args):
             left_out.append((name, verdict.get("worst", "")))
     if not files:
         raise DeckError(f"no cell at {corner.name} has passed its unseen-point check")
-    out = Path(args.build) / "lib" / corner.name / f"iris_pincap__{corner.name}.lib"
+    out = Path(args.out) if args.out else Path(args.build) / "lib" / corner.name / f"iris_pincap__{corner.name}.lib"
     liberty.merge(files, out)
     _log(f"wrote {out} with {len(files)} cells")
     for name, worst in left_out:
@@ -124,7 +124,13 @@ def command_report(args):
     from . import report
 
     kits.corner(args.corner)
-    report.run(args.corner, args.cells or cell_names(), build=args.build, out=args.reports)
+    report.run(args.corner, args.cells or cell_names(), build=args.build, out=args.reports, held=args.held.split())
+
+
+def command_signoff_report(args):
+    from . import report
+
+    report.signoff_report(args.log, args.status, out=args.reports)
 
 
 def build_parser():
@@ -157,13 +163,21 @@ def build_parser():
     merge = commands.add_parser("merge", help="merge the cells that passed their checks into a corner library")
     merge.add_argument("corner")
     merge.add_argument("cells", nargs="*")
+    merge.add_argument("--out", help="merged library (default BUILD/lib/CORNER/iris_pincap__CORNER.lib)")
     merge.set_defaults(run=command_merge)
 
     report = commands.add_parser("report", help="write the unseen-point, pin and split reports of a corner")
     report.add_argument("corner")
     report.add_argument("cells", nargs="*")
     report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
+    report.add_argument("--held", default="", help="cells measured but held out of the written library, marked so")
     report.set_defaults(run=command_report)
+
+    signoff = commands.add_parser("signoff-report", help="record the whole library's sign-off in reports/signoff-full.md")
+    signoff.add_argument("log", help="what signoff run signoff/pincap.toml printed")
+    signoff.add_argument("--status", type=int, required=True, help="exit status of the sign-off run")
+    signoff.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
+    signoff.set_defaults(run=command_signoff_report)
 
     from .checks import commands as check_commands
 

@@ -125,23 +125,26 @@ def plan(cell, point, factor, vdd, thresholds):
     side = point.state.as_dict()
     waves = {}
     if cell.sequential:
-        # Load the stored state through D with SCE low, then set the side state.
+        # Load the stored state with the levels the inputs hold before the first edge,
+        # one data input moved if need be, then move that input to its side level.
+        # A select input never moves, as a branch it cuts off leaves a node that
+        # drains for tens of ns, and the pin draws charge while it does.
         phase = factor * cell.preamble_ns
         preamble_ramp = thresholds.ramp(0.1)
         load_at, clock_low_at, side_at = LEAD_NS, LEAD_NS + phase, LEAD_NS + 2 * phase
-        first = side_at + phase
-        stored = point.state.stored
+        # Start the span of the pre-edge check a whole phase after the side state
+        # is set, as that span grows with the load to a tenth of the window.
+        first = side_at + phase + window / 10
+        before = {name: 0 if name == point.pin else side[name] for name in cell.inputs if name != cell.clock}
+        loading = cell.loading_levels(before, point.state.stored)
         for name in cell.inputs:
             if name == cell.clock:
                 changes = [(load_at, 1, preamble_ramp)]
                 if point.pin == cell.clock or side.get(cell.clock) == 0:
                     changes.append((clock_low_at, 0, preamble_ramp))
-                start_level = 0
+                waves[name] = (0, changes)
             else:
-                start_level = cell.load_levels.get(name, stored)
-                target = 0 if name == point.pin else side[name]
-                changes = [(side_at, target, preamble_ramp)]
-            waves[name] = (start_level, changes)
+                waves[name] = (loading[name], [(side_at, before[name], preamble_ramp)])
     else:
         first = LEAD_NS
         for name in cell.inputs:

@@ -23,17 +23,19 @@ def _tables(rows, slews, loads):
         raise DeckError(f"rows cover slews {used_slews}, not the grid {slews}")
     if used_loads != sorted(loads):
         raise DeckError(f"rows cover loads {used_loads}, not {sorted(loads)}")
+    # Fail on a grid point met more than once
+    counts = rows.groupby(["slew_ns", "load_pf"]).size()
+    for (slew, load), count in counts.items():
+        if count != 1:
+            raise DeckError(f"{count} rows at slew {slew} ns, load {load} pF")
     tables = {}
     for window, column in WINDOWS.items():
-        values = []
-        for slew in used_slews:
-            line = []
-            for load in used_loads:
-                found = rows[(rows["slew_ns"] == slew) & (rows["load_pf"] == load)][column]
-                if len(found) != 1:
-                    raise DeckError(f"{len(found)} rows at slew {slew} ns, load {load} pF")
-                line.append(float(found.iloc[0]))
-            values.append(line)
+        pivot = rows.pivot(index="slew_ns", columns="load_pf", values=column)
+        pivot = pivot.reindex(index=used_slews, columns=used_loads)
+        if pivot.isna().to_numpy().any():
+            slew, load = next((s, l) for s in used_slews for l in used_loads if pandas.isna(pivot.at[s, l]))
+            raise DeckError(f"0 rows at slew {slew} ns, load {load} pF")
+        values = [[float(pivot.at[slew, load]) for load in used_loads] for slew in used_slews]
         tables[window] = Table(used_slews, used_loads, values)
     return tables
 

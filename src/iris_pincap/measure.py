@@ -13,7 +13,10 @@ COLUMNS = [
     "energy_charge_ff", "edge_charge_ff", "late_charge_ff", "supply_energy_fj", "window_ns",
 ]
 
-
+# Split a pin's fitting set into decks of at most this many side states, so that
+# a flop's 16 states spread over the workers. A deck of 4 states on the 7 x 7 grid
+# holds 196 points, and each deck loads the models once (about 7 s).
+STATES_PER_DECK = 4
 
 
 def fitting_points(cell, pin, slews, loads):
@@ -24,6 +27,21 @@ def fitting_points(cell, pin, slews, loads):
     (A0 = 0, S = 0, fall, 0.01 ns) rises 7 % from the first load to the last.
     """
     return [Point(pin, state, slew, load) for state in cell.states(pin) for slew in slews for load in loads]
+
+
+def by_states(points, size=STATES_PER_DECK):
+    """Split a list of points into runs of at most size side states, keeping their order."""
+    if size < 1:
+        raise ValueError(f"states per deck must be at least 1, not {size}")
+    groups = []
+    seen = []
+    for point in points:
+        if not seen or point.state != seen[-1]:
+            if len(seen) % size == 0:
+                groups.append([])
+            seen.append(point.state)
+        groups[-1].append(point)
+    return groups
 
 
 def reference_points(cell, pin, slews, loads):
@@ -42,12 +60,15 @@ def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build
     for variant in variants:
         for pin in cell.inputs:
             if variant == "full":
-                points = fitting_points(cell, pin, slews, loads)
+                groups = by_states(fitting_points(cell, pin, slews, loads))
             else:
-                points = reference_points(cell, pin, slews, loads)
-            label = f"{cell.name}/{pin}/{corner.name}/{variant}"
-            deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
-            jobs_list.append((deck, variant, points))
+                groups = [reference_points(cell, pin, slews, loads)]
+            for number, points in enumerate(groups, start=1):
+                label = f"{cell.name}/{pin}/{corner.name}/{variant}"
+                if len(groups) > 1:
+                    label += f"/part{number}of{len(groups)}"
+                deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
+                jobs_list.append((deck, variant, points))
     total = sum(len(points) for _, _, points in jobs_list)
     log(f"measure {cell.name} at {corner.name}: {len(jobs_list)} decks, {total} points")
     results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)

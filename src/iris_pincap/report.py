@@ -1,6 +1,7 @@
 """Short committed reports."""
 
 import json
+import re
 from pathlib import Path
 
 from .cells import EDGES
@@ -25,7 +26,18 @@ def _write(path, lines):
     print(f"wrote {path}")
 
 
-def unseen_report(corner, cells, build="build", out=REPORTS):
+def held_lines(held):
+    """Name the cells that are measured and checked but held out of the written library."""
+    if not held:
+        return []
+    return ["", f"Cells marked *held* are measured and checked but not in the written library: {', '.join(held)}."]
+
+
+def _label(cell, held):
+    return f"{cell} *held*" if cell in held else cell
+
+
+def unseen_report(corner, cells, build="build", out=REPORTS, held=()):
     """Tabulate the unseen-point verdicts of a corner."""
     lines = [
         f"# Unseen points at {corner}",
@@ -43,16 +55,17 @@ def unseen_report(corner, cells, build="build", out=REPORTS):
         for pin, item in verdict["worst_by_pin"].items():
             where = f"{item['kind']}, {item['edge']}, {item['state']}, {item['slew_ns']:g} ns, {item['load_pf']:g} pF"
             lines.append(
-                f"| {cell} | {pin} | {'pass' if verdict['passed'] else 'MISS'} | {where} | "
+                f"| {_label(cell, held)} | {pin} | {'pass' if verdict['passed'] else 'MISS'} | {where} | "
                 f"{item['value_ff']:.4f} | {item['direct_ff']:.4f} | {item['error_pct']:+.2f} % | {item['ratio']:.2f} |"
             )
     bound = verdict["bound"]
+    lines += held_lines(held)
     lines += ["", f"Bound: {bound['rel'] * 100:g} % or {bound['abs_ff']:g} fF, whichever is larger.", "",
               made_by()]
     _write(Path(out) / f"unseen-{corner}.md", lines)
 
 
-def pins_report(corner, cells, build="build", out=REPORTS):
+def pins_report(corner, cells, build="build", out=REPORTS, held=()):
     """Tabulate the written figures, the edge charge over slew and the other netlists' figures."""
     lines = [
         f"# Pin capacitance at {corner}",
@@ -76,10 +89,11 @@ def pins_report(corner, cells, build="build", out=REPORTS):
                 return f"{entry['rise']:.3f} / {entry['fall']:.3f}" if entry else "not run"
 
             lines.append(
-                f"| {cell} | {pin} | {(figures['rise'] + figures['fall']) / 2:.3f} | {figures['rise']:.3f} | "
+                f"| {_label(cell, held)} | {pin} | {(figures['rise'] + figures['fall']) / 2:.3f} | {figures['rise']:.3f} | "
                 f"{figures['fall']:.3f} | {figures['rise_range'][0]:.3f} to {figures['rise_range'][1]:.3f} | "
                 f"{figures['fall_range'][0]:.3f} to {figures['fall_range'][1]:.3f} | {pair(plain)} | {pair(device)} |"
             )
+    lines += held_lines(held)
     lines += rise_fall_lines(models)
     lines += [
         "",
@@ -226,7 +240,7 @@ def split_plot(corner, rows, path, command, made_at):
     return path
 
 
-def split_report(corner, cells, build="build", out=REPORTS):
+def split_report(corner, cells, build="build", out=REPORTS, held=()):
     """Tabulate and draw the device / interconnect split of a corner, with the split check's verdicts."""
     rows = _split_rows(corner, cells, build)
     bound = rows[-1]["bound"]
@@ -253,19 +267,75 @@ def split_report(corner, cells, build="build", out=REPORTS):
         ratio = max(item["ratio"] for item in items.values())
         passed = all(item["passed"] for item in items.values())
         lines.append(
-            f"| {row['cell']} | {row['pin']} | {row['edge']} | {parts['full']:.4f} | {parts['device']:.4f} | "
+            f"| {_label(row['cell'], held)} | {row['pin']} | {row['edge']} | {parts['full']:.4f} | {parts['device']:.4f} | "
             f"{parts['interconnect']:.4f} | {share:.1f} % | {device_item['direct_ff']:.4f} | {error} | "
             f"{ratio:.2f} | {'pass' if passed else 'MISS'} |"
         )
     command, made_at = command_line(), commit()
     plot = split_plot(corner, rows, Path(out) / f"split-{corner}.png", command, made_at)
+    lines += held_lines(held)
     lines += ["", f"Bound: {bound['rel'] * 100:g} % or {bound['abs_ff']:g} fF, whichever is larger.", "",
               f"![Device and interconnect parts at {corner}]({plot.name})", "",
               made_by(command)]
     _write(Path(out) / f"split-{corner}.md", lines)
 
 
-def run(corner, cells, build="build", out=REPORTS):
-    unseen_report(corner, cells, build, out)
-    pins_report(corner, cells, build, out)
-    split_report(corner, cells, build, out)
+CHECK_LINE = re.compile(r"^(PASS|FAIL|ERROR|OPEN|N/A|PARTIAL)\s+(\S+)\s+(.*)$")
+SIGNOFF_COMMAND = "signoff run signoff/pincap.toml"
+
+
+def signoff_lines(text, source):
+    """Split a signoff log into its check lines, their detail lines and the verdict line."""
+    lines = [line.rstrip() for line in text.splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise DeckError(f"{source} ends without a SIGNOFF verdict line; the sign-off did not finish")
+    checks = []
+    for line in lines[:-1]:
+        found = CHECK_LINE.match(line)
+        if found:
+            checks.append({"state": found.group(1), "check": found.group(2), "summary": found.group(3), "details": []})
+        elif line.startswith(" ") and checks:
+            checks[-1]["details"].append(line.strip())
+    if not checks:
+        raise DeckError(f"{source} holds no check line")
+    return checks, lines[-1]
+
+
+def signoff_report(log, status, out=REPORTS):
+    """Record the verdict of the whole library's sign-off, with its checks, command and commit."""
+    log = Path(log)
+    if not log.is_file():
+        raise DeckError(f"sign-off log {log} is missing")
+    checks, verdict = signoff_lines(log.read_text(), log)
+    lines = [
+        "# Sign-off of the whole library",
+        "",
+        "`make signoff` runs the machine's sign-off command on every cell that `make` writes, at",
+        "tt, ss and ff, and this report records what it printed. Only SIGNOFF PASS is signed off.",
+        "SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.",
+        "",
+        f"Verdict: **{verdict}** (exit status {status})",
+        "",
+        "| check | state | summary |",
+        "|---|---|---|",
+    ]
+    for check in checks:
+        summary = check["summary"].replace("|", "\\|")
+        lines.append(f"| {check['check']} | {check['state']} | {summary} |")
+    details = [(check["check"], line) for check in checks for line in check["details"]]
+    if details:
+        lines += ["", "## Details", "", "Each line as the command printed it under its check.", ""]
+        lines += [f"- {name}: {line}" for name, line in details]
+    lines += ["", f"Made by `{SIGNOFF_COMMAND}` through `make signoff` at commit {commit()}."]
+    _write(Path(out) / "signoff-full.md", lines)
+    if not verdict.startswith(("SIGNOFF PASS", "SIGNOFF OPEN")):
+        raise DeckError(f"sign-off of the whole library: {verdict}")
+
+
+def run(corner, cells, build="build", out=REPORTS, held=()):
+    unknown = sorted(set(held) - set(cells))
+    if unknown:
+        raise DeckError(f"held cells {', '.join(unknown)} are not among the cells of the report")
+    unseen_report(corner, cells, build, out, held)
+    pins_report(corner, cells, build, out, held)
+    split_report(corner, cells, build, out, held)

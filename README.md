@@ -73,6 +73,22 @@ matplotlib, liberty-parser, pytest). Each is served by PyPI as named.
 
 ## Normal operation
 
+`make` builds these cells at tt, ss and ff. The Makefile's variables choose what it
+builds.
+
+| variable | default | meaning |
+|---|---|---|
+| `CELLS` | `clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1` | cells measured, checked and written to the merged library |
+| `HELD` | `ebufn_2` | cells measured and checked like the others but held out of the written library. ebufn_2 waits for its three-state output's own capacitance |
+| `CORNERS` | `tt ss ff` | corners of the written libraries |
+| `CHECK_CORNERS` | `tt ss ff` | corners of the kit-median check's own decks |
+| `JOBS` | the cores | ngspice workers |
+| `BUILD` | `build` | build folder |
+
+The written library of each corner, `build/lib/CORNER/iris_pincap__CORNER.lib`, holds
+the five cells of `CELLS`. The committed samples in `lib/` hold the CI sample of
+`ci/sample.toml` (clkbuf_8 and mux2i_1), which CI builds again and compares.
+
 `make` runs the `pincap` command step by step. You can run the steps yourself.
 
 | command | writes |
@@ -87,8 +103,11 @@ matplotlib, liberty-parser, pytest). Each is served by PyPI as named.
 | `pincap check method CORNER` | method checks against hand values |
 | `pincap check kit-median ...` | comparison with the kit's Liberty, `reports/kit-*` |
 | `pincap report CORNER` | `reports/unseen-CORNER.md`, `reports/pins-CORNER.md`, `reports/split-CORNER.md` and its plot |
+| `pincap signoff-report LOG --status N` | `reports/signoff-full.md`, from what `signoff run signoff/pincap.toml` printed |
 
 `pincap fit` needs the device netlist's rows, because the model holds the split.
+`pincap merge` takes `--out FILE` to write the merged library elsewhere, as
+`make samples` does. `pincap report` takes `--held "CELL..."` to mark held cells.
 `pincap check unseen` and `pincap check split` take `--pin PIN` to judge one pin
 alone. Such a run writes `CELL-PIN.json`, which merge and the reports do not read,
 and exits 1 on any miss. The planted faults use it.
@@ -101,8 +120,8 @@ version, the model files and the netlist.
 | make target | what it does |
 |---|---|
 | `make ci` | the CI sample of `ci/sample.toml` from a cold cache, with every own check |
-| `make samples` | copies the merged libraries to `lib/`, the committed samples |
-| `make signoff` | `signoff run signoff/pincap.toml` on the whole library |
+| `make samples` | merges the CI sample's cells into `lib/`, the committed samples |
+| `make signoff` | `signoff run signoff/pincap.toml` on the whole library after `make`, recorded in `reports/signoff-full.md` with its verdict, command and commit |
 
 CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
 `signoff run signoff/ci.toml`, prints each step's time against the specification's
