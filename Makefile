@@ -20,9 +20,17 @@ CHECK_CORNERS ?= tt ss ff
 
 RUN := $(PINCAP) --build $(BUILD) -j $(JOBS)
 
-.PHONY: all venv netlists characterise lib checks method kit-median report samples test ci signoff clean
+# The klayout-pex peer runs in a Python 3.12 environment of its own, on the six interface cells.
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV := .venv-kpex
+KPEX_CELLS ?= clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1
+# Peers that make runs after the build; make ci leaves them out.
+PEERS ?= kpex
 
-all: lib checks report
+.PHONY: all venv netlists characterise lib checks method kit-median report samples test ci signoff clean
+.PHONY: kpex-venv kpex-netlists kpex-checks kpex
+
+all: lib checks report $(PEERS)
 
 venv: $(VENV)/installed
 
@@ -30,6 +38,15 @@ $(VENV)/installed: pyproject.toml
 	@echo "== installing into $(VENV)"
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet -e .
+	touch $@
+
+kpex-venv: $(KPEX_VENV)/installed
+
+$(KPEX_VENV)/installed: requirements-kpex.txt
+	@echo "== installing klayout-pex into $(KPEX_VENV)"
+	rm -rf $(KPEX_VENV)
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet -r requirements-kpex.txt
 	touch $@
 
 netlists: venv
@@ -73,11 +90,28 @@ report: lib
 	@echo "== reports"
 	@for corner in $(CORNERS); do $(RUN) report $$corner $(CELLS) || exit 1; done
 
+# Extract the kpex netlists, compare them with the full pass at each corner and write reports/kpex.md.
+kpex-netlists: netlists kpex-venv
+	@echo "== extracting kpex netlists"
+	$(RUN) kpex $(KPEX_CELLS)
+
+kpex-checks: kpex-netlists
+	@for corner in $(CORNERS); do \
+	  for cell in $(KPEX_CELLS); do \
+	    echo "== kpex $$cell at $$corner"; \
+	    $(RUN) check kpex $$cell $$corner || exit 1; \
+	  done; \
+	done
+
+kpex: kpex-checks
+	@echo "== kpex report"
+	$(RUN) report kpex $(KPEX_CELLS) --corners $(CORNERS)
+
 # Copy the merged libraries to the committed samples.
 samples: lib
 	@for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/iris_pincap__$$corner.lib lib/; done
 
-test: venv
+test: venv kpex-venv
 	@echo "== tests"
 	$(BIN)/python -m pytest -ra tests
 
@@ -86,7 +120,7 @@ SAMPLE = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open(
 ci: venv
 	@echo "== CI sample from a cold cache"
 	rm -rf $(BUILD)/cache
-	$(MAKE) all CELLS="$(call SAMPLE,cells)" CORNERS="$(call SAMPLE,corners)"
+	$(MAKE) all PEERS= CELLS="$(call SAMPLE,cells)" CORNERS="$(call SAMPLE,corners)"
 
 signoff: venv
 	signoff run signoff/pincap.toml

@@ -51,6 +51,14 @@ def command_extract(args):
         _log(f"extracted {name}: " + ", ".join(f"{variant} {path}" for variant, path in paths.items()))
 
 
+def command_kpex(args):
+    from . import kpex
+
+    kit = kits.open_kit(args.kit)
+    for name in args.cells or cell_names():
+        kpex.extract(kit, name, build=args.build, log=_log)
+
+
 def command_measure(args):
     from . import measure
 
@@ -123,6 +131,11 @@ def command_merge(args):
 def command_report(args):
     from . import report
 
+    if args.corner == "kpex":
+        for name in args.corners:
+            kits.corner(name)
+        report.kpex_report(args.corners, args.cells or cell_names(), build=args.build, out=args.reports)
+        return
     kits.corner(args.corner)
     report.run(args.corner, args.cells or cell_names(), build=args.build, out=args.reports)
 
@@ -137,6 +150,10 @@ def build_parser():
     extract = commands.add_parser("extract", help="extract full, device and plain netlists")
     extract.add_argument("cells", nargs="*")
     extract.set_defaults(run=command_extract)
+
+    peer = commands.add_parser("kpex", help="extract with klayout-pex's 2.5D engine and write the kpex netlists")
+    peer.add_argument("cells", nargs="*")
+    peer.set_defaults(run=command_kpex)
 
     measure = commands.add_parser("measure", help="measure every pin of a cell at a corner")
     measure.add_argument("cell")
@@ -160,8 +177,9 @@ def build_parser():
     merge.set_defaults(run=command_merge)
 
     report = commands.add_parser("report", help="write the unseen-point, pin and split reports of a corner")
-    report.add_argument("corner")
+    report.add_argument("corner", help="a corner, or kpex for the kpex report over --corners")
     report.add_argument("cells", nargs="*")
+    report.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"], help="corners of the kpex report (default tt ss ff)")
     report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     report.set_defaults(run=command_report)
 

@@ -269,3 +269,103 @@ def run(corner, cells, build="build", out=REPORTS):
     unseen_report(corner, cells, build, out)
     pins_report(corner, cells, build, out)
     split_report(corner, cells, build, out)
+
+
+def _kpex_verdicts(corners, cells, build):
+    """Read the kpex verdicts of each corner and cell; fail on a missing one or on net totals that differ by corner."""
+    verdicts = {}
+    for corner in corners:
+        for cell in cells:
+            path = Path(build) / "checks" / "kpex" / corner / f"{cell}.json"
+            if not path.is_file():
+                raise DeckError(f"{path} is missing; run pincap check kpex {cell} {corner}")
+            verdicts[corner, cell] = _read(path)
+    # Refuse verdicts of different netlists
+    for cell in cells:
+        first = verdicts[corners[0], cell]["nets"]
+        for corner in corners[1:]:
+            if verdicts[corner, cell]["nets"] != first:
+                raise DeckError(f"kpex verdicts of {cell} at {corners[0]} and {corner} hold different net totals; "
+                                f"run pincap check kpex on the same netlists")
+    return verdicts
+
+
+def _kpex_cells(value, digits=4):
+    return "not extracted" if value is None else f"{value:.{digits}f}"
+
+
+def _kpex_share(item):
+    return "n/a" if item["difference_pct"] is None else f"{item['difference_pct']:+.1f} %"
+
+
+def _kpex_sentence(item, what):
+    place = f"{item['cell']} {item['net']}" if "net" in item else f"{item['cell']} {item['pin']} {item['edge']}"
+    return (f"{what} is {place}, {item['full_ff']:.4f} fF in Magic's full pass against {item['kpex_ff']:.4f} fF "
+            f"from kpex, {item['difference_ff']:+.4f} fF ({_kpex_share(item)}).")
+
+
+def kpex_report(corners, cells, build="build", out=REPORTS):
+    """Tabulate the kpex verdicts: total capacitance per net, and pin capacitance per corner."""
+    from .checks.kpex import largest
+
+    verdicts = _kpex_verdicts(corners, cells, build)
+    versions = sorted({verdict["kpex_version"] for verdict in verdicts.values()})
+    lines = [
+        "# klayout-pex against Magic's full pass",
+        "",
+        "Each interface cell is extracted twice. Magic's full pass extracts the kit's .mag layout",
+        f"(`pincap extract`), and klayout-pex {', '.join(versions)} extracts the cell in the kit's GDS library",
+        "with its 2.5D engine in coupling-capacitance mode (`pincap kpex`, which runs `extract/kpex.sh`).",
+        "kpex's inner nets carry the full pass's names by the mapping rule of `pincap kpex`, and its",
+        "substrate sky130_gnd is the kit's VNB. `pincap check kpex CELL CORNER` compares the two.",
+        "The comparison is reported and not gated, because the specification gives it no bound.",
+        "A difference is kpex minus Magic, and its share is of Magic's figure.",
+        "",
+        "## Total capacitance per net",
+        "",
+        "The sum of the capacitors on each net, in fF. The supplies VGND, VNB, VPB and VPWR are marked",
+        "with (s), because the decks hold them at fixed levels. The totals do not depend on the corner.",
+        "",
+        "| cell | net | Magic full fF | kpex fF | difference fF | difference |",
+        "|---|---|---|---|---|---|",
+    ]
+    nets = []
+    for cell in cells:
+        for item in verdicts[corners[0], cell]["nets"]:
+            nets.append(item)
+            name = item["net"] + (" (s)" if item["supply"] else "")
+            difference = "n/a" if item["difference_ff"] is None else f"{item['difference_ff']:+.4f}"
+            lines.append(f"| {cell} | {name} | {_kpex_cells(item['full_ff'])} | {_kpex_cells(item['kpex_ff'])} | "
+                         f"{difference} | {_kpex_share(item)} |")
+    alone = [f"{item['cell']} {item['net']} (only in the {item['only_in']} netlist)" for item in nets if item["only_in"]]
+    lines += ["", _kpex_sentence(largest(nets), "The largest difference of a net"),
+              _kpex_sentence(largest([item for item in nets if not item["supply"]]),
+                             "The largest difference of a signal net"),
+              "Every net is in both netlists." if not alone else f"Nets in one netlist alone: {', '.join(alone)}."]
+    lines += [
+        "",
+        "## Pin capacitance at the reference point",
+        "",
+        "Energy charge over vdd at the reference point, in fF, run on each netlist in every side state.",
+        "The reference point is the middle slew of the cell's kit grid at that corner and the geometric",
+        "mean of its first two loads. The figure of an edge is the mean over its arc states, or over",
+        "all states where it has none, as the Liberty scalar is formed.",
+        "",
+        "| cell | pin | edge | corner | reference point | states | Magic full fF | kpex fF | difference fF | difference |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    by_corner = {corner: [] for corner in corners}
+    for cell in cells:
+        for corner in corners:
+            reference = verdicts[corner, cell]["reference"]
+            point = f"{reference['slew_ns']:g} ns, {reference['load_pf'] * 1e3:.4g} fF"
+            for item in verdicts[corner, cell]["pin_items"]:
+                by_corner[corner].append(item)
+                lines.append(f"| {cell} | {item['pin']} | {item['edge']} | {corner} | {point} | {item['basis']} | "
+                             f"{item['full_ff']:.4f} | {item['kpex_ff']:.4f} | {item['difference_ff']:+.4f} | "
+                             f"{_kpex_share(item)} |")
+    lines.append("")
+    for corner in corners:
+        lines.append(_kpex_sentence(largest(by_corner[corner]), f"At {corner} the largest difference"))
+    lines += ["", made_by()]
+    _write(Path(out) / "kpex.md", lines)

@@ -19,6 +19,14 @@ def _split(args):
     split.run(kit, corner, args.cell, build=args.build, jobs=args.jobs, pin=args.pin)
 
 
+def _kpex(args):
+    from . import kpex
+
+    kit = kits.open_kit(args.kit)
+    corner = kits.corner(args.corner)
+    kpex.run(kit, corner, args.cell, build=args.build, jobs=args.jobs)
+
+
 def _method(args):
     from . import hand
 
@@ -51,6 +59,11 @@ def add(commands):
     split.add_argument("corner")
     split.add_argument("--pin", help="judge one pin alone; its verdict goes to CELL-PIN.json, which the report does not read")
     split.set_defaults(run=_split)
+
+    peer = kinds.add_parser("kpex", help="kpex netlist against Magic's full pass: net totals and pin capacitance, reported")
+    peer.add_argument("cell")
+    peer.add_argument("corner")
+    peer.set_defaults(run=_kpex)
 
     median = kinds.add_parser("kit-median", help="pin capacitance against the kit Liberty, as a median")
     median.add_argument("corners", nargs="*")

@@ -41,12 +41,12 @@ def written_parts(split, pin, edge, where):
     return parts
 
 
-def direct_values(rows, states):
+def direct_values(rows, states, variants=VARIANTS):
     """Gather direct energy charges by variant, pin, edge and state; fail on a missing or repeated one.
 
     states[pin] lists the side states that each pin's direct runs must cover.
     """
-    values = {variant: {pin: {edge: {} for edge in EDGES} for pin in states} for variant in VARIANTS}
+    values = {variant: {pin: {edge: {} for edge in EDGES} for pin in states} for variant in variants}
     for row in rows:
         variant, pin, edge, state = row["variant"], row["pin"], row["edge"], row["state"]
         if variant not in values or pin not in states:
@@ -55,13 +55,19 @@ def direct_values(rows, states):
         if state in found:
             raise CheckError(f"two direct {variant} rows for {pin} {state} {edge}")
         found[state] = row["energy_charge_ff"]
-    for variant in VARIANTS:
+    for variant in variants:
         for pin, labels in states.items():
             for edge in EDGES:
                 missing = [label for label in labels if label not in values[variant][pin][edge]]
                 if missing:
                     raise CheckError(f"no direct {variant} run of {pin} {edge} in state {', '.join(missing)}")
     return values
+
+
+def scalar(runs, arc_states):
+    """Return the scalar of an edge and its states: the mean over the arc states, or over all states where there is none."""
+    basis = [state for state in runs if state in arc_states] or list(runs)
+    return statistics.fmean(runs[state] for state in basis), basis
 
 
 def judge(cell_name, split, direct, arcs, rel, abs_ff, where="model"):
@@ -76,8 +82,7 @@ def judge(cell_name, split, direct, arcs, rel, abs_ff, where="model"):
         for edge in EDGES:
             device_runs = direct["device"][pin][edge]
             full_runs = direct["full"][pin][edge]
-            basis = [state for state in device_runs if state in arcs[pin][edge]] or list(device_runs)
-            device = statistics.fmean(device_runs[state] for state in basis)
+            device, basis = scalar(device_runs, arcs[pin][edge])
             full = statistics.fmean(full_runs[state] for state in basis)
             reading = {"device": device, "interconnect": full - device}
             written = written_parts(split, pin, edge, where)
