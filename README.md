@@ -126,6 +126,87 @@ A cell whose model misses the unseen-point bound is left out of the merged libra
 and stands in `signoff/pending` with its measured error until it passes. A miss of
 any other check stops the build.
 
+## klayout-pex peer
+
+You can hold Magic's full pass against a second extractor. klayout-pex (kpex) extracts
+each of the six interface cells from the kit's GDS library
+(`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`) with its 2.5D
+engine in coupling-capacitance mode. `pincap kpex` turns its netlist into a subcircuit
+that the decks run like the full netlist, and `pincap check kpex` compares the two. The
+comparison is reported, not gated, because the specification gives it no bound. A kpex
+run that fails, a missing or garbled netlist, a name that the mapping can't place, or a
+deck that fails stops the step with exit 1 and names the cell.
+
+kpex needs Python 3.12, so it lives in an environment of its own, `.venv-kpex`, made
+from `/root/.pyenv/versions/3.12.1/bin/python` (set `KPEX_PYTHON` for another). PyPI
+serves klayout-pex up to 0.6.12 here and no package named `kpex`, so
+`requirements-kpex.txt` pins `klayout-pex==0.6.12`. kpex runs its LVS step with the
+machine's `klayout` (0.30.8; kpex asks for 0.30.3 or newer). `--pdk sky130A` selects
+the LVS deck and technology that the package ships, so kpex reads nothing from
+`$PDK_ROOT` but the GDS library.
+
+| command | writes |
+|---|---|
+| `make kpex-venv` | `.venv-kpex` with klayout-pex, stamped by `.venv-kpex/installed` |
+| `extract/kpex.sh CELL OUT` | `OUT/CELL.spice`, kpex's own netlist, and `OUT/kpex.log` |
+| `pincap kpex [CELL...]` | runs `extract/kpex.sh` into `build/kpex/CELL/` and writes `build/netlists/kpex/sky130_fd_sc_hd__CELL.spice` |
+| `pincap check kpex CELL CORNER` | `build/checks/kpex/CORNER/CELL.json` |
+| `pincap report kpex [CELL...] --corners tt ss ff` | `reports/kpex.md` |
+| `make kpex` | all of these for `KPEX_CELLS` (the six cells) at `CORNERS` |
+
+`pincap kpex` needs the cell's full netlist from `pincap extract`. `make` runs the peer
+after the reports. `make ci` leaves it out (`PEERS=`), because its decks for the six
+cells take 4 to 5 minutes a corner on 2 workers from a cold cache. `.ci/run` installs `.venv-kpex`, and `make test` runs
+kpex on clkbuf_8 once, in about 12 s.
+
+### What kpex writes
+
+kpex writes its netlist in the form below (`--out-netlist`), and the same capacitors
+to three decimals as `*_k25d_pex_netlist.csv` in its run folder, with the substrate
+named VSUBS there.
+
+| part | kpex's form | written to `build/netlists/kpex/` as |
+|---|---|---|
+| ports | its own order, such as `VGND X A VPWR VPB sky130_gnd` | the kit's SPICE order |
+| substrate | `sky130_gnd`, the body of every nfet | `VNB` |
+| inner nets | `\$3`, `\$10` | the full pass's name, such as `a_110_47#` |
+| devices | `X$1 D G S B model l= w= as= ad= ps= pd=`, lengths in um | `X0 ...` with the full pass's model name |
+| capacitors | `Cext_1 NET NET 0.249427f`, coupling only | `C0 ...`, sorted |
+
+An inner net takes the name of the full pass's net that meets the same device
+terminals. Each net is coloured by the model, W, L and terminal of every device it
+meets and by the colours of that device's other terminals, round after round until
+the colours settle. Ports start with their names. Two nets match when their colour is
+unique in each netlist. A net whose colour has no counterpart fails by name in the
+first round where it parts from the full pass, and nets that nothing tells apart
+fail as alike. Every kpex device must then meet a full-pass device of the same model,
+W, L and nets. kpex names the four pass-gate nfets of sdfxtp_1 `sky130_fd_pr__nfet_01v8`,
+because its LVS deck does not read the layer that marks them, and they are written
+under the full pass's `sky130_fd_pr__special_nfet_01v8`. The junction areas and
+perimeters of both extractions agree within 0.00001 um2 on every net of the six
+cells, so the comparison shows the wiring capacitance.
+
+### Results
+
+`reports/kpex.md` tables the total capacitance of every net and the pin capacitance
+of every pin, edge and corner, as Magic's full figure, kpex's and the difference. The
+pin figure is the Liberty scalar at the reference point, the mean over the edge's arc
+states, from direct runs on both netlists. Its full-netlist decks are byte for byte
+the split check's, so a cell whose split check has run takes them from the run cache.
+The largest differences from `make` are these. A difference is kpex minus Magic.
+
+| figure | largest difference |
+|---|---|
+| total C of a net | sdfxtp_1 VPB, 3.474 fF full, 1.413 fF kpex, -2.060 fF (-59.3 %) |
+| total C of a signal net | fa_1 A, 3.073 fF full, 2.263 fF kpex, -0.810 fF (-26.4 %) |
+| pin capacitance at tt | fa_1 A rise, 7.368 fF full, 6.431 fF kpex, -0.937 fF (-12.7 %) |
+| pin capacitance at ss | fa_1 A rise, 7.196 fF full, 6.259 fF kpex, -0.937 fF (-13.0 %) |
+| pin capacitance at ff | fa_1 A rise, 7.506 fF full, 6.569 fF kpex, -0.937 fF (-12.5 %) |
+
+Magic's full pass puts a capacitor between VPB and VNB (1.05 fF in clkbuf_8, 1.93 fF
+in sdfxtp_1) that kpex's netlist does not have, so the supply totals part most. The
+decks hold both supplies, so that capacitor does not reach a pin figure.
+
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the
