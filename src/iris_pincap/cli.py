@@ -51,6 +51,14 @@ def command_extract(args):
         _log(f"extracted {name}: " + ", ".join(f"{variant} {path}" for variant, path in paths.items()))
 
 
+def command_kpex(args):
+    from . import kpex
+
+    kit = kits.open_kit(args.kit)
+    for name in args.cells or cell_names():
+        kpex.extract(kit, name, build=args.build, log=_log)
+
+
 def command_measure(args):
     from . import measure
 
@@ -127,6 +135,14 @@ def command_report(args):
     report.run(args.corner, args.cells or cell_names(), build=args.build, out=args.reports, held=args.held.split())
 
 
+def command_kpex_report(args):
+    from . import report
+
+    for name in args.corners:
+        kits.corner(name)
+    report.kpex_report(args.corners, args.cells or cell_names(), build=args.build, out=args.reports)
+
+
 def command_signoff_report(args):
     from . import report
 
@@ -143,6 +159,10 @@ def build_parser():
     extract = commands.add_parser("extract", help="extract full, device and plain netlists")
     extract.add_argument("cells", nargs="*")
     extract.set_defaults(run=command_extract)
+
+    peer = commands.add_parser("kpex", help="extract with klayout-pex's 2.5D engine and write the kpex netlists")
+    peer.add_argument("cells", nargs="*")
+    peer.set_defaults(run=command_kpex)
 
     measure = commands.add_parser("measure", help="measure every pin of a cell at a corner")
     measure.add_argument("cell")
@@ -172,6 +192,12 @@ def build_parser():
     report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     report.add_argument("--held", default="", help="cells measured but held out of the written library, marked so")
     report.set_defaults(run=command_report)
+
+    peer_report = commands.add_parser("kpex-report", help="write reports/kpex.md, kpex against the full pass")
+    peer_report.add_argument("cells", nargs="*")
+    peer_report.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"], help="corners (default tt ss ff)")
+    peer_report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
+    peer_report.set_defaults(run=command_kpex_report)
 
     signoff = commands.add_parser("signoff-report", help="record the whole library's sign-off in reports/signoff-full.md")
     signoff.add_argument("log", help="what signoff run signoff/pincap.toml printed")
