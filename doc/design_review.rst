@@ -202,3 +202,7 @@ Findings of this project's runs
      - The kit's ss index runs to 5 ns and to larger loads than tt and ff, so the unseen points of tt lie outside the ss grid, and one list for every corner can't hold a point in each last interval.
      - Each cell lists unseen points for each corner (cells.toml), checked against that corner's kit grid.
      - ``test_unseen.py::test_each_corner_list_fits_its_kit_grid``, ``test_corner_without_unseen_list_fails``
+   * - P6
+     - sdfxtp_1 at tt stopped the build: D (SCD=1 SCE=1 CLK=0 Q=0, 0.01 ns, 0.163 pF) drew 0.17 % of its charge in the span of the pre-edge check. The flop loaded its state through D with SCE low and then raised SCE, which cut D's branch off, and the span, a tenth of the window, grows with the load until it began 2.4 ns after the side state was set.
+     - The flop loads its state with its inputs at their levels before the edge, moving one input of ``load_through`` (D or SCD) and never SCE. The side phase lasts ``side_ns`` (16 ns times the corner factor) before the span of the check begins. At the largest load and both end slews of every pin, side_ns of 4, 6, 12 and 16 left 0.24 %, 0.16 %, 0.083 % and 0.064 % at ss, and 16 left 0.030 % at tt and ff. The check stays at 0.1 %.
+     - ``test_flop_preamble.py`` (the loading rule by hand and over all 16 cases, the breakpoints of the preamble, a bad ``load_through``), the settle check of every measured point, ``make`` at tt, ss and ff

@@ -177,6 +177,7 @@ class Cell:
     clock: str | None = None
     next_state: Function | None = None
     preamble_ns: float = 0.0
+    side_ns: float = 0.0
     load_through: list = field(default_factory=list)
     pull: dict | None = None
 
@@ -304,6 +305,7 @@ def load_cells(summary, path=CELLS):
             unseen=_unseen(name, entry.get("unseen", {})),
             clock=entry.get("clock"),
             preamble_ns=float(entry.get("preamble_ns", 0.0)),
+            side_ns=float(entry.get("side_ns", entry.get("preamble_ns", 0.0))),
             load_through=list(entry.get("load_through", [])),
             pull=entry.get("pull"),
         )

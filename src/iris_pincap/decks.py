@@ -132,9 +132,9 @@ def plan(cell, point, factor, vdd, thresholds):
         phase = factor * cell.preamble_ns
         preamble_ramp = thresholds.ramp(0.1)
         load_at, clock_low_at, side_at = LEAD_NS, LEAD_NS + phase, LEAD_NS + 2 * phase
-        # Start the span of the pre-edge check a whole phase after the side state
-        # is set, as that span grows with the load to a tenth of the window.
-        first = side_at + phase + window / 10
+        # Start the span of the pre-edge check side_ns after the side state is set,
+        # as that span grows with the load to a tenth of the window.
+        first = side_at + factor * cell.side_ns + window / 10
         before = {name: 0 if name == point.pin else side[name] for name in cell.inputs if name != cell.clock}
         loading = cell.loading_levels(before, point.state.stored)
         for name in cell.inputs:
