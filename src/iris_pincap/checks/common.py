@@ -6,8 +6,9 @@ import os
 import tomllib
 from pathlib import Path
 
-from ..cells import cell_names, load_cells
-from ..decks import DeckError
+from .. import runner
+from ..cells import EDGES, cell_names, load_cells
+from ..decks import DeckError, Point, grid, make_deck, reference, rows_of
 from ..kit import KitError, kit_library
 
 ACCURACY = Path("spec/accuracy.toml")
@@ -105,3 +106,32 @@ def write_json(path, payload):
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
     temporary.write_text(json.dumps(payload, indent=1))
     temporary.replace(path)
+
+
+def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="build", jobs=None, log=print):
+    """Run every side state of each pin at the reference point on each netlist variant.
+
+    Return the rows, the state labels of each pin and its arc states by edge.
+    """
+    slews, loads = grid(summary, cell)
+    ref_slew, ref_load = reference(slews, loads)
+
+    # Render one deck a pin and netlist
+    jobs_list = []
+    for name in pins:
+        points = [Point(name, state, ref_slew, ref_load) for state in cell.states(name)]
+        for variant in variants:
+            label = f"{prefix}/{cell.name}/{name}/{corner.name}/{variant}"
+            deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
+            jobs_list.append((deck, variant, points))
+    log(f"{prefix} {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, _, p in jobs_list)} points")
+    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
+    rows = []
+    for (deck, variant, points), readings in zip(jobs_list, results):
+        rows += rows_of(deck, cell, corner, variant, points, readings)
+
+    # Name the states and arcs of each pin
+    states = {name: [state.label for state in cell.states(name)] for name in pins}
+    arcs = {name: {edge: [state.label for state in cell.states(name) if cell.is_arc(state, name, edge)]
+                   for edge in EDGES} for name in pins}
+    return rows, states, arcs

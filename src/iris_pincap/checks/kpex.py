@@ -3,12 +3,11 @@
 import statistics
 from pathlib import Path
 
-from .. import runner
 from ..cells import EDGES
-from ..decks import Point, grid, make_deck, reference, rows_of
+from ..decks import grid, reference
 from ..kpex import version_of
 from ..netlist import NetlistError, netlist_file, read_subckt
-from .common import CheckError, cell_and_pins, write_json
+from .common import CheckError, cell_and_pins, reference_runs, write_json
 from .split import direct_values, scalar
 
 VARIANTS = ("full", "kpex")
@@ -126,26 +125,10 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print):
     for item in only:
         log(f"kpex {cell.name}: {net_text(item)}")
 
-    # Render reference-point decks, one a pin and netlist
-    slews, loads = grid(summary, cell)
-    ref_slew, ref_load = reference(slews, loads)
-    jobs_list = []
-    for name in pins:
-        points = [Point(name, state, ref_slew, ref_load) for state in cell.states(name)]
-        for variant in VARIANTS:
-            label = f"kpex/{cell.name}/{name}/{corner.name}/{variant}"
-            deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
-            jobs_list.append((deck, variant, points))
-    log(f"kpex {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, _, p in jobs_list)} points")
-    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
-    rows = []
-    for (deck, variant, points), readings in zip(jobs_list, results):
-        rows += rows_of(deck, cell, corner, variant, points, readings)
+    # Run the reference point on both netlists
+    rows, states, arcs = reference_runs(kit, corner, summary, cell, pins, VARIANTS, "kpex", build, jobs, log)
 
     # Compare each pin's scalar by edge
-    states = {name: [state.label for state in cell.states(name)] for name in pins}
-    arcs = {name: {edge: [state.label for state in cell.states(name) if cell.is_arc(state, name, edge)]
-                   for edge in EDGES} for name in pins}
     pin_items = compare_pins(cell.name, direct_values(rows, states, VARIANTS), arcs)
     for item in pin_items:
         log(f"kpex {cell.name} at {corner.name}: {pin_text(item)}")
@@ -159,7 +142,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print):
         "note": "reported, not gated: the specification gives no bound for the kpex peer",
         "kpex_version": version_of(kpex_path), "kpex_netlist": str(kpex_path),
         "full_netlist": str(netlist_file("full", cell.name, build)),
-        "reference": {"slew_ns": ref_slew, "load_pf": ref_load}, "pins": pins,
+        "reference": dict(zip(("slew_ns", "load_pf"), reference(*grid(summary, cell)))), "pins": pins,
         "largest_net": largest_net, "largest_net_text": net_text(largest_net),
         "largest_signal_net": largest_signal, "largest_signal_net_text": net_text(largest_signal),
         "largest_pin": largest_pin, "largest_pin_text": pin_text(largest_pin),

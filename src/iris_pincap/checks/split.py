@@ -5,10 +5,9 @@ import math
 import statistics
 from pathlib import Path
 
-from .. import runner
 from ..cells import EDGES
-from ..decks import Point, grid, make_deck, netlist_path, reference, rows_of
-from .common import CheckError, cell_and_pins, compare, limits, worst_item, write_json
+from ..decks import grid, netlist_path, reference
+from .common import CheckError, cell_and_pins, compare, limits, reference_runs, worst_item, write_json
 
 VARIANTS = ("device", "full")
 PARTS = ("device", "interconnect")
@@ -127,24 +126,8 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
 
-    # Render direct runs at the reference point, one deck a pin and netlist
-    jobs_list = []
-    for name in pins:
-        points = [Point(name, state, ref_slew, ref_load) for state in cell.states(name)]
-        for variant in VARIANTS:
-            label = f"split/{cell.name}/{name}/{corner.name}/{variant}"
-            deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
-            jobs_list.append((deck, variant, points))
-    log(f"split {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, _, p in jobs_list)} points")
-    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
-    rows = []
-    for (deck, variant, points), readings in zip(jobs_list, results):
-        rows += rows_of(deck, cell, corner, variant, points, readings)
-
-    # Compare the written parts with the direct means
-    states = {name: [state.label for state in cell.states(name)] for name in pins}
-    arcs = {name: {edge: [state.label for state in cell.states(name) if cell.is_arc(state, name, edge)]
-                   for edge in EDGES} for name in pins}
+    # Run the reference point on both netlists and compare the written parts with the direct means
+    rows, states, arcs = reference_runs(kit, corner, summary, cell, pins, VARIANTS, "split", build, jobs, log)
     items = judge(cell.name, split, direct_values(rows, states), arcs, rel, abs_ff, where=str(model_path))
     for name in pins:
         mine = [item for item in items if item["pin"] == name]

@@ -65,11 +65,12 @@ Two commands set up and run the project on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make` | installs the pinned Python packages into `.venv`, extracts the netlists, characterises the cells and corners built so far, writes and checks their Liberty, and writes the reports |
+| `make` | installs the pinned Python packages into `.venv` and klayout-pex into `.venv-kpex`, extracts the netlists, characterises the cells and corners built so far, writes and checks their Liberty, runs the klayout-pex peer, and writes the reports |
 | `make test` | runs the tests, without a full characterisation |
 
 The Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas,
-matplotlib, liberty-parser, pytest). Each is served by PyPI as named.
+matplotlib, liberty-parser, pytest). Each is served by PyPI as named. klayout-pex is pinned in
+`requirements-kpex.txt` and needs Python 3.12 (section "klayout-pex peer").
 
 ## Normal operation
 
