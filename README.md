@@ -37,6 +37,15 @@ changes the edge charge with its load. The model of a pin, edge and state is the
 of C and C_e over that grid, read bilinearly in log slew and load. The reference point
 is the middle slew and the geometric mean of the first two loads.
 
+The flop sdfxtp_1 takes its stored state and its clock level as side states. Before
+the measured edges each point loads the stored state with a clock edge, the inputs
+at their levels before the edge and one of D or SCD moved to carry the state, then
+moves that input to its side level and waits `side_ns` (cells.toml). SCE, the scan
+select, never moves, because a branch it cuts off leaves a node that drains for tens
+of ns (finding P6 of the design review, `doc/design_review.rst`). Q moves only on a
+rising CLK, so D, SCD, SCE and the falling CLK have no arc and their figures are the
+mean over all 16 states.
+
 | Liberty attribute | value at the reference point |
 |---|---|
 | `rise_capacitance`, `fall_capacitance` | mean of C over the edge's arc states, or over all states where the edge has no arc |
