@@ -206,3 +206,7 @@ Findings of this project's runs
      - sdfxtp_1 at tt stopped the build: D (SCD=1 SCE=1 CLK=0 Q=0, 0.01 ns, 0.163 pF) drew 0.17 % of its charge in the span of the pre-edge check. The flop loaded its state through D with SCE low and then raised SCE, which cut D's branch off, and the span, a tenth of the window, grows with the load until it began 2.4 ns after the side state was set.
      - The flop loads its state with its inputs at their levels before the edge, moving one input of ``load_through`` (D or SCD) and never SCE. The side phase lasts ``side_ns`` (16 ns times the corner factor) before the span of the check begins. At the largest load and both end slews of every pin, side_ns of 4, 6, 12 and 16 left 0.24 %, 0.16 %, 0.083 % and 0.064 % at ss, and 16 left 0.030 % at tt and ff. The check stays at 0.1 %.
      - ``test_flop_preamble.py`` (the loading rule by hand and over all 16 cases, the breakpoints of the preamble, a bad ``load_through``), the settle check of every measured point, ``make`` at tt, ss and ff
+   * - P7
+     - sdfxtp_1 at ss stopped the build again: D rising (SCD=0 SCE=1, 5 ns, 0.5 fF) left 0.102 % of its charge in the last tenth of its window. With SCE high, D's edge moves a node of the deselected branch, which drains slowly, and at the least load the window holds little but the ramp.
+     - sdfxtp_1 settles for 4 ns (cells.toml). A probe of every state of every pin at the two slowest slews and the two least loads found no point past the settle check at tt, ss and ff with 4 ns. The check stays at 0.1 %.
+     - The settle check of every measured point, ``make`` at ss
