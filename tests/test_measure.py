@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from iris_pincap.decks import grid, reference
+from iris_pincap.decks import grid, reference, window_ns
 from iris_pincap.measure import by_states, fitting_points, reference_points
 
 pytestmark = pytest.mark.usefixtures("at_root")
@@ -63,3 +63,15 @@ def test_split_size_zero_fails(say):
     with pytest.raises(ValueError):
         by_states([], 0)
     say("a deck of no states fails")
+
+
+@pytest.mark.parametrize("factor", [0.8, 1.0, 1.6])
+def test_window_of_a_pulled_cell(kit_cells, factor, say):
+    # Read the windows by hand: ramp + factor x settle_ns + RC part, the RC part shortened only without a pull.
+    ebufn, clkbuf = kit_cells["ebufn_2"], kit_cells["clkbuf_8"]
+    ramp, load = 0.5, 0.0678621
+    pulled = ramp + factor * 2.0 + max(factor, 1.0) * 7.0 * 20.0 * load
+    driven = ramp + factor * (1.0 + 7.0 * 1.5 * load)
+    assert window_ns(ebufn, factor, ramp, load) == pytest.approx(pulled, rel=1e-12)
+    assert window_ns(clkbuf, factor, ramp, load) == pytest.approx(driven, rel=1e-12)
+    say(f"factor {factor}: ebufn_2 window {pulled:.4f} ns, clkbuf_8 window {driven:.4f} ns")

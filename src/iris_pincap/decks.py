@@ -102,6 +102,9 @@ def render(template, **fields):
 
 def window_ns(cell, factor, slew_ramp, load):
     """Return the length of one edge's window, by the formula of cells.toml."""
+    if cell.pull and factor < 1.0:
+        # Keep the RC part whole where a pull resistor sets it, as no corner speeds up an ideal resistor.
+        return slew_ramp + factor * cell.settle_ns + 7.0 * cell.settle_kohm * load
     return slew_ramp + factor * (cell.settle_ns + 7.0 * cell.settle_kohm * load)
 
 
