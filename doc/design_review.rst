@@ -210,3 +210,7 @@ Findings of this project's runs
      - sdfxtp_1 at ss stopped the build again: D rising (SCD=0 SCE=1, 5 ns, 0.5 fF) left 0.102 % of its charge in the last tenth of its window. With SCE high, D's edge moves a node of the deselected branch, which drains slowly, and at the least load the window holds little but the ramp.
      - sdfxtp_1 settles for 4 ns (cells.toml). A probe of every state of every pin at the two slowest slews and the two least loads found no point past the settle check at tt, ss and ff with 4 ns. The check stays at 0.1 %.
      - The settle check of every measured point, ``make`` at ss
+   * - P8
+     - ebufn_2 at ff stopped the build: after a disable (TE_B rising, A=0, 0.01 ns, 0.068 pF) Z was still 2.7 mV off its pull level in the last tenth of the window. The window formula scaled the 7 RC time constants by the ff factor of 0.8, but the 20 kOhm pull is an ideal resistor that no corner speeds up.
+     - A cell with a pull keeps the whole RC part of its window at a corner factor under 1 (``decks.window_ns``). The windows of every other cell, and of ebufn_2 at tt and ss, are unchanged.
+     - ``test_measure.py::test_window_of_a_pulled_cell``, ``make`` at ff
