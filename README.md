@@ -133,6 +133,9 @@ version, the model files and the netlist.
 | `make samples` | merges the CI sample's cells into `lib/`, the committed samples |
 | `make signoff` | `signoff run signoff/pincap.toml` on the whole library after `make`, recorded in `reports/signoff-full.md` with its verdict, command and commit |
 
+`make signoff` at commit b82b996 gave SIGNOFF OPEN. Its only open items are ebufn_2's
+three corners, which `signoff/pending` holds (`reports/signoff-full.md`).
+
 CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
 `signoff run signoff/ci.toml`, prints each step's time against the specification's
 60 minutes, and prints `signoff/pending`.
@@ -252,8 +255,9 @@ costs seconds. A fault counts only where its check fails on a value past its bou
 The rise and fall swap is not planted yet. Every written figure comes from the
 energy charge, whose rise and fall are equal on a closed cycle, so no written figure
 differs by edge past the bound (`reports/pins-CORNER.md`, section "Rise and fall of
-the written figures"). The fault stands in `signoff/pending` until the CCS receiver
-capacitance is written.
+the written figures"). The largest difference is the range minimum of a2bb2o_4 B2
+at ff, 3.340 fF rise against 3.499 fF fall, 0.95 of the bound. The fault stands in
+`signoff/pending` until the CCS receiver capacitance is written.
 
 ## Known limits
 
@@ -266,14 +270,21 @@ each pin.
 The kit's rise capacitance lies 0.6 to 17.4 % above its fall over the 17 pins and
 three corners, while the energy charge is equal for both edges, so the fall figures
 carry most of the error against the kit.
-The kit medians over the specification's 17 pins, with clkbuf_8 and mux2i_1 taken
-from the written libraries, are these (`reports/kit-median-CORNER.md`, made by `make`).
+The kit medians over the specification's 17 pins, with the five written cells taken
+from the written libraries and ebufn_2 from the check's own decks, are these
+(`reports/kit-median-CORNER.md`, made by `make` at commit 68e193f).
 
 | corner | full netlists | plain netlists | largest single error, full |
 |---|---|---|---|
 | tt | 8.18 % | 21.13 % | mux2i_1 A1 fall, +23.5 % |
-| ss | 6.43 % | 22.26 % | sdfxtp_1 CLK fall, +25.0 % |
+| ss | 6.46 % | 22.26 % | sdfxtp_1 CLK fall, +25.0 % |
 | ff | 7.05 % | 19.80 % | mux2i_1 A1 fall, +25.0 % |
+
+A pin whose side state leaves a node floating keeps drawing charge long after its
+edge, and the energy charge of such a state then differs by edge. The range minimum
+of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0, where B1's nfet is off) reads 3.340 fF rise and
+3.499 fF fall at ff, 4.5 % apart, although each point passed the settle check
+(`reports/pins-ff.md`). OpenSTA times early paths with that minimum.
 
 The kit's SPICE has no wiring. At tt fa_1 CIN reads 4.87 fF rise on the full netlist
 and 2.59 fF on the plain one, against the kit's 4.58 fF, so the plain figure is 44 %

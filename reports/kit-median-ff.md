@@ -23,12 +23,12 @@ then each pin in the tables. You make a gate's part again with the command it na
 | Own decks | full | 17 of 17 | 7.05 | 10 | pass |
 | Own decks | plain | 17 of 17 | 19.80 | 25 | pass |
 
-The written-library gate took clkbuf_8 and mux2i_1 from the written library and ebufn_2, a2bb2o_4, fa_1 and sdfxtp_1 from its own decks.
+The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 from the written library and ebufn_2 from its own decks.
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 92dfd6e.
-The gate took 3 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 68e193f.
+The gate took 8 s over all corners of that run, its decks included.
 Source `written` is the merged library `build/lib/ff/iris_pincap__ff.lib`
 on the full netlists and the cell's model file on the plain ones.
 
@@ -42,9 +42,9 @@ The largest error is mux2i_1 A1 fall_capacitance, +25.01 %.
 | clkbuf_8 | written | 1 | 8.91 |
 | mux2i_1 | written | 3 | 12.28 |
 | ebufn_2 | own decks | 2 | 6.67 |
-| a2bb2o_4 | own decks | 4 | 7.14 |
-| fa_1 | own decks | 3 | 4.71 |
-| sdfxtp_1 | own decks | 4 | 5.98 |
+| a2bb2o_4 | written | 4 | 7.13 |
+| fa_1 | written | 3 | 4.71 |
+| sdfxtp_1 | written | 4 | 5.82 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -63,42 +63,42 @@ The largest error is mux2i_1 A1 fall_capacitance, +25.01 %.
 | ebufn_2 | A | capacitance | own decks | 2.0393 | 1.8820 | +8.36 |
 | ebufn_2 | A | rise_capacitance | own decks | 2.0393 | 1.9560 | +4.26 |
 | ebufn_2 | A | fall_capacitance | own decks | 2.0393 | 1.8080 | +12.79 |
-| ebufn_2 | TE_B | capacitance | own decks | 4.2678 | 4.0650 | +4.99 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2678 | 4.3770 | -2.49 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2678 | 3.7520 | +13.75 |
-| a2bb2o_4 | A1_N | capacitance | own decks | 5.1676 | 4.9060 | +5.33 |
-| a2bb2o_4 | A1_N | rise_capacitance | own decks | 5.1677 | 5.1530 | +0.28 |
-| a2bb2o_4 | A1_N | fall_capacitance | own decks | 5.1675 | 4.6590 | +10.92 |
-| a2bb2o_4 | A2_N | capacitance | own decks | 4.8215 | 4.4620 | +8.06 |
-| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.8215 | 4.7500 | +1.50 |
-| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.8215 | 4.1740 | +15.51 |
-| a2bb2o_4 | B1 | capacitance | own decks | 5.1231 | 4.7840 | +7.09 |
-| a2bb2o_4 | B1 | rise_capacitance | own decks | 5.1402 | 5.0160 | +2.48 |
-| a2bb2o_4 | B1 | fall_capacitance | own decks | 5.1061 | 4.5530 | +12.15 |
-| a2bb2o_4 | B2 | capacitance | own decks | 4.7095 | 4.3940 | +7.18 |
-| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.7095 | 4.5890 | +2.63 |
-| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.7095 | 4.2000 | +12.13 |
-| fa_1 | A | capacitance | own decks | 7.4910 | 6.9880 | +7.20 |
-| fa_1 | A | rise_capacitance | own decks | 7.5056 | 7.1680 | +4.71 |
-| fa_1 | A | fall_capacitance | own decks | 7.4763 | 6.8080 | +9.82 |
-| fa_1 | B | capacitance | own decks | 6.4975 | 6.2660 | +3.69 |
-| fa_1 | B | rise_capacitance | own decks | 6.4987 | 6.2840 | +3.42 |
-| fa_1 | B | fall_capacitance | own decks | 6.4963 | 6.2490 | +3.96 |
-| fa_1 | CIN | capacitance | own decks | 4.9737 | 4.6750 | +6.39 |
-| fa_1 | CIN | rise_capacitance | own decks | 4.9532 | 4.7600 | +4.06 |
-| fa_1 | CIN | fall_capacitance | own decks | 4.9943 | 4.5900 | +8.81 |
-| sdfxtp_1 | CLK | capacitance | own decks | 2.0719 | 1.8500 | +11.99 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 2.0719 | 1.9520 | +6.14 |
-| sdfxtp_1 | CLK | fall_capacitance | own decks | 2.0719 | 1.7490 | +18.46 |
-| sdfxtp_1 | D | capacitance | own decks | 1.5892 | 1.7460 | -8.98 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.5815 | 1.8240 | -13.30 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.5969 | 1.6680 | -4.26 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.8459 | 1.8690 | -1.24 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8477 | 1.9620 | -5.83 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8441 | 1.7750 | +3.89 |
-| sdfxtp_1 | SCE | capacitance | own decks | 3.9312 | 3.8390 | +2.40 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.9194 | 3.9710 | -1.30 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.9429 | 3.7060 | +6.39 |
+| ebufn_2 | TE_B | capacitance | own decks | 4.2679 | 4.0650 | +4.99 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2679 | 4.3770 | -2.49 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2679 | 3.7520 | +13.75 |
+| a2bb2o_4 | A1_N | capacitance | written | 5.1676 | 4.9060 | +5.33 |
+| a2bb2o_4 | A1_N | rise_capacitance | written | 5.1676 | 5.1530 | +0.28 |
+| a2bb2o_4 | A1_N | fall_capacitance | written | 5.1675 | 4.6590 | +10.92 |
+| a2bb2o_4 | A2_N | capacitance | written | 4.8215 | 4.4620 | +8.06 |
+| a2bb2o_4 | A2_N | rise_capacitance | written | 4.8215 | 4.7500 | +1.50 |
+| a2bb2o_4 | A2_N | fall_capacitance | written | 4.8214 | 4.1740 | +15.51 |
+| a2bb2o_4 | B1 | capacitance | written | 5.1231 | 4.7840 | +7.09 |
+| a2bb2o_4 | B1 | rise_capacitance | written | 5.1402 | 5.0160 | +2.48 |
+| a2bb2o_4 | B1 | fall_capacitance | written | 5.1061 | 4.5530 | +12.15 |
+| a2bb2o_4 | B2 | capacitance | written | 4.7095 | 4.3940 | +7.18 |
+| a2bb2o_4 | B2 | rise_capacitance | written | 4.7095 | 4.5890 | +2.63 |
+| a2bb2o_4 | B2 | fall_capacitance | written | 4.7095 | 4.2000 | +12.13 |
+| fa_1 | A | capacitance | written | 7.4910 | 6.9880 | +7.20 |
+| fa_1 | A | rise_capacitance | written | 7.5056 | 7.1680 | +4.71 |
+| fa_1 | A | fall_capacitance | written | 7.4763 | 6.8080 | +9.82 |
+| fa_1 | B | capacitance | written | 6.4975 | 6.2660 | +3.69 |
+| fa_1 | B | rise_capacitance | written | 6.4987 | 6.2840 | +3.42 |
+| fa_1 | B | fall_capacitance | written | 6.4963 | 6.2490 | +3.96 |
+| fa_1 | CIN | capacitance | written | 4.9737 | 4.6750 | +6.39 |
+| fa_1 | CIN | rise_capacitance | written | 4.9532 | 4.7600 | +4.06 |
+| fa_1 | CIN | fall_capacitance | written | 4.9943 | 4.5900 | +8.81 |
+| sdfxtp_1 | CLK | capacitance | written | 2.0719 | 1.8500 | +11.99 |
+| sdfxtp_1 | CLK | rise_capacitance | written | 2.0719 | 1.9520 | +6.14 |
+| sdfxtp_1 | CLK | fall_capacitance | written | 2.0719 | 1.7490 | +18.46 |
+| sdfxtp_1 | D | capacitance | written | 1.5921 | 1.7460 | -8.82 |
+| sdfxtp_1 | D | rise_capacitance | written | 1.5884 | 1.8240 | -12.92 |
+| sdfxtp_1 | D | fall_capacitance | written | 1.5958 | 1.6680 | -4.33 |
+| sdfxtp_1 | SCD | capacitance | written | 1.8496 | 1.8690 | -1.04 |
+| sdfxtp_1 | SCD | rise_capacitance | written | 1.8542 | 1.9620 | -5.49 |
+| sdfxtp_1 | SCD | fall_capacitance | written | 1.8450 | 1.7750 | +3.94 |
+| sdfxtp_1 | SCE | capacitance | written | 3.9324 | 3.8390 | +2.43 |
+| sdfxtp_1 | SCE | rise_capacitance | written | 3.9220 | 3.9710 | -1.23 |
+| sdfxtp_1 | SCE | fall_capacitance | written | 3.9428 | 3.7060 | +6.39 |
 
 ### Written library, plain netlists
 
@@ -110,9 +110,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 | clkbuf_8 | written | 1 | 12.09 |
 | mux2i_1 | written | 3 | 9.60 |
 | ebufn_2 | own decks | 2 | 24.58 |
-| a2bb2o_4 | own decks | 4 | 11.45 |
-| fa_1 | own decks | 3 | 41.19 |
-| sdfxtp_1 | own decks | 4 | 33.46 |
+| a2bb2o_4 | written | 4 | 11.45 |
+| fa_1 | written | 3 | 41.19 |
+| sdfxtp_1 | written | 4 | 33.34 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -131,47 +131,47 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 | ebufn_2 | A | capacitance | own decks | 1.3657 | 1.8820 | -27.43 |
 | ebufn_2 | A | rise_capacitance | own decks | 1.3657 | 1.9560 | -30.18 |
 | ebufn_2 | A | fall_capacitance | own decks | 1.3657 | 1.8080 | -24.46 |
-| ebufn_2 | TE_B | capacitance | own decks | 3.2961 | 4.0650 | -18.91 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2962 | 4.3770 | -24.69 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2961 | 3.7520 | -12.15 |
-| a2bb2o_4 | A1_N | capacitance | own decks | 4.1327 | 4.9060 | -15.76 |
-| a2bb2o_4 | A1_N | rise_capacitance | own decks | 4.1327 | 5.1530 | -19.80 |
-| a2bb2o_4 | A1_N | fall_capacitance | own decks | 4.1327 | 4.6590 | -11.30 |
-| a2bb2o_4 | A2_N | capacitance | own decks | 4.1927 | 4.4620 | -6.04 |
-| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.1927 | 4.7500 | -11.73 |
-| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.1927 | 4.1740 | +0.45 |
-| a2bb2o_4 | B1 | capacitance | own decks | 4.0396 | 4.7840 | -15.56 |
-| a2bb2o_4 | B1 | rise_capacitance | own decks | 4.0544 | 5.0160 | -19.17 |
-| a2bb2o_4 | B1 | fall_capacitance | own decks | 4.0249 | 4.5530 | -11.60 |
-| a2bb2o_4 | B2 | capacitance | own decks | 4.1316 | 4.3940 | -5.97 |
-| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.1316 | 4.5890 | -9.97 |
-| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.1316 | 4.2000 | -1.63 |
-| fa_1 | A | capacitance | own decks | 4.0301 | 6.9880 | -42.33 |
-| fa_1 | A | rise_capacitance | own decks | 4.0457 | 7.1680 | -43.56 |
-| fa_1 | A | fall_capacitance | own decks | 4.0145 | 6.8080 | -41.03 |
-| fa_1 | B | capacitance | own decks | 3.7290 | 6.2660 | -40.49 |
-| fa_1 | B | rise_capacitance | own decks | 3.7468 | 6.2840 | -40.37 |
-| fa_1 | B | fall_capacitance | own decks | 3.7112 | 6.2490 | -40.61 |
-| fa_1 | CIN | capacitance | own decks | 2.6829 | 4.6750 | -42.61 |
-| fa_1 | CIN | rise_capacitance | own decks | 2.6665 | 4.7600 | -43.98 |
-| fa_1 | CIN | fall_capacitance | own decks | 2.6993 | 4.5900 | -41.19 |
-| sdfxtp_1 | CLK | capacitance | own decks | 1.3657 | 1.8500 | -26.18 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3657 | 1.9520 | -30.03 |
-| sdfxtp_1 | CLK | fall_capacitance | own decks | 1.3657 | 1.7490 | -21.91 |
-| sdfxtp_1 | D | capacitance | own decks | 1.1231 | 1.7460 | -35.68 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.1169 | 1.8240 | -38.77 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.1293 | 1.6680 | -32.30 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.2489 | 1.8690 | -33.18 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2512 | 1.9620 | -36.23 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2467 | 1.7750 | -29.76 |
-| sdfxtp_1 | SCE | capacitance | own decks | 2.4449 | 3.8390 | -36.32 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.4345 | 3.9710 | -38.69 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.4552 | 3.7060 | -33.75 |
+| ebufn_2 | TE_B | capacitance | own decks | 3.2963 | 4.0650 | -18.91 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2963 | 4.3770 | -24.69 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2963 | 3.7520 | -12.15 |
+| a2bb2o_4 | A1_N | capacitance | written | 4.1327 | 4.9060 | -15.76 |
+| a2bb2o_4 | A1_N | rise_capacitance | written | 4.1327 | 5.1530 | -19.80 |
+| a2bb2o_4 | A1_N | fall_capacitance | written | 4.1327 | 4.6590 | -11.30 |
+| a2bb2o_4 | A2_N | capacitance | written | 4.1927 | 4.4620 | -6.04 |
+| a2bb2o_4 | A2_N | rise_capacitance | written | 4.1927 | 4.7500 | -11.73 |
+| a2bb2o_4 | A2_N | fall_capacitance | written | 4.1927 | 4.1740 | +0.45 |
+| a2bb2o_4 | B1 | capacitance | written | 4.0396 | 4.7840 | -15.56 |
+| a2bb2o_4 | B1 | rise_capacitance | written | 4.0544 | 5.0160 | -19.17 |
+| a2bb2o_4 | B1 | fall_capacitance | written | 4.0249 | 4.5530 | -11.60 |
+| a2bb2o_4 | B2 | capacitance | written | 4.1316 | 4.3940 | -5.97 |
+| a2bb2o_4 | B2 | rise_capacitance | written | 4.1316 | 4.5890 | -9.97 |
+| a2bb2o_4 | B2 | fall_capacitance | written | 4.1316 | 4.2000 | -1.63 |
+| fa_1 | A | capacitance | written | 4.0301 | 6.9880 | -42.33 |
+| fa_1 | A | rise_capacitance | written | 4.0457 | 7.1680 | -43.56 |
+| fa_1 | A | fall_capacitance | written | 4.0145 | 6.8080 | -41.03 |
+| fa_1 | B | capacitance | written | 3.7290 | 6.2660 | -40.49 |
+| fa_1 | B | rise_capacitance | written | 3.7468 | 6.2840 | -40.37 |
+| fa_1 | B | fall_capacitance | written | 3.7112 | 6.2490 | -40.61 |
+| fa_1 | CIN | capacitance | written | 2.6829 | 4.6750 | -42.61 |
+| fa_1 | CIN | rise_capacitance | written | 2.6665 | 4.7600 | -43.98 |
+| fa_1 | CIN | fall_capacitance | written | 2.6993 | 4.5900 | -41.19 |
+| sdfxtp_1 | CLK | capacitance | written | 1.3658 | 1.8500 | -26.18 |
+| sdfxtp_1 | CLK | rise_capacitance | written | 1.3658 | 1.9520 | -30.03 |
+| sdfxtp_1 | CLK | fall_capacitance | written | 1.3657 | 1.7490 | -21.91 |
+| sdfxtp_1 | D | capacitance | written | 1.1264 | 1.7460 | -35.48 |
+| sdfxtp_1 | D | rise_capacitance | written | 1.1242 | 1.8240 | -38.37 |
+| sdfxtp_1 | D | fall_capacitance | written | 1.1287 | 1.6680 | -32.33 |
+| sdfxtp_1 | SCD | capacitance | written | 1.2534 | 1.8690 | -32.94 |
+| sdfxtp_1 | SCD | rise_capacitance | written | 1.2588 | 1.9620 | -35.84 |
+| sdfxtp_1 | SCD | fall_capacitance | written | 1.2480 | 1.7750 | -29.69 |
+| sdfxtp_1 | SCE | capacitance | written | 2.4469 | 3.8390 | -36.26 |
+| sdfxtp_1 | SCE | rise_capacitance | written | 2.4383 | 3.9710 | -38.60 |
+| sdfxtp_1 | SCE | fall_capacitance | written | 2.4555 | 3.7060 | -33.74 |
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 92dfd6e.
-The gate took 3 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 68e193f.
+The gate took 104 s over all corners of that run, its decks included.
 
 ### Own decks, full netlists
 
@@ -185,7 +185,7 @@ The largest error is mux2i_1 A1 fall_capacitance, +25.01 %.
 | ebufn_2 | own decks | 2 | 6.67 |
 | a2bb2o_4 | own decks | 4 | 7.14 |
 | fa_1 | own decks | 3 | 4.71 |
-| sdfxtp_1 | own decks | 4 | 5.98 |
+| sdfxtp_1 | own decks | 4 | 5.82 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -204,9 +204,9 @@ The largest error is mux2i_1 A1 fall_capacitance, +25.01 %.
 | ebufn_2 | A | capacitance | own decks | 2.0393 | 1.8820 | +8.36 |
 | ebufn_2 | A | rise_capacitance | own decks | 2.0393 | 1.9560 | +4.26 |
 | ebufn_2 | A | fall_capacitance | own decks | 2.0393 | 1.8080 | +12.79 |
-| ebufn_2 | TE_B | capacitance | own decks | 4.2678 | 4.0650 | +4.99 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2678 | 4.3770 | -2.49 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2678 | 3.7520 | +13.75 |
+| ebufn_2 | TE_B | capacitance | own decks | 4.2679 | 4.0650 | +4.99 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2679 | 4.3770 | -2.49 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2679 | 3.7520 | +13.75 |
 | a2bb2o_4 | A1_N | capacitance | own decks | 5.1676 | 4.9060 | +5.33 |
 | a2bb2o_4 | A1_N | rise_capacitance | own decks | 5.1677 | 5.1530 | +0.28 |
 | a2bb2o_4 | A1_N | fall_capacitance | own decks | 5.1675 | 4.6590 | +10.92 |
@@ -228,18 +228,18 @@ The largest error is mux2i_1 A1 fall_capacitance, +25.01 %.
 | fa_1 | CIN | capacitance | own decks | 4.9737 | 4.6750 | +6.39 |
 | fa_1 | CIN | rise_capacitance | own decks | 4.9532 | 4.7600 | +4.06 |
 | fa_1 | CIN | fall_capacitance | own decks | 4.9943 | 4.5900 | +8.81 |
-| sdfxtp_1 | CLK | capacitance | own decks | 2.0719 | 1.8500 | +11.99 |
+| sdfxtp_1 | CLK | capacitance | own decks | 2.0719 | 1.8500 | +12.00 |
 | sdfxtp_1 | CLK | rise_capacitance | own decks | 2.0719 | 1.9520 | +6.14 |
 | sdfxtp_1 | CLK | fall_capacitance | own decks | 2.0719 | 1.7490 | +18.46 |
-| sdfxtp_1 | D | capacitance | own decks | 1.5892 | 1.7460 | -8.98 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.5815 | 1.8240 | -13.30 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.5969 | 1.6680 | -4.26 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.8459 | 1.8690 | -1.24 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8477 | 1.9620 | -5.83 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8441 | 1.7750 | +3.89 |
-| sdfxtp_1 | SCE | capacitance | own decks | 3.9312 | 3.8390 | +2.40 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.9194 | 3.9710 | -1.30 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.9429 | 3.7060 | +6.39 |
+| sdfxtp_1 | D | capacitance | own decks | 1.5921 | 1.7460 | -8.81 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.5884 | 1.8240 | -12.92 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.5958 | 1.6680 | -4.33 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.8496 | 1.8690 | -1.04 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8542 | 1.9620 | -5.49 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8450 | 1.7750 | +3.95 |
+| sdfxtp_1 | SCE | capacitance | own decks | 3.9324 | 3.8390 | +2.43 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.9220 | 3.9710 | -1.23 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.9428 | 3.7060 | +6.39 |
 
 ### Own decks, plain netlists
 
@@ -253,7 +253,7 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 | ebufn_2 | own decks | 2 | 24.58 |
 | a2bb2o_4 | own decks | 4 | 11.45 |
 | fa_1 | own decks | 3 | 41.19 |
-| sdfxtp_1 | own decks | 4 | 33.46 |
+| sdfxtp_1 | own decks | 4 | 33.34 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -272,9 +272,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 | ebufn_2 | A | capacitance | own decks | 1.3657 | 1.8820 | -27.43 |
 | ebufn_2 | A | rise_capacitance | own decks | 1.3657 | 1.9560 | -30.18 |
 | ebufn_2 | A | fall_capacitance | own decks | 1.3657 | 1.8080 | -24.46 |
-| ebufn_2 | TE_B | capacitance | own decks | 3.2961 | 4.0650 | -18.91 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2962 | 4.3770 | -24.69 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2961 | 3.7520 | -12.15 |
+| ebufn_2 | TE_B | capacitance | own decks | 3.2963 | 4.0650 | -18.91 |
+| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2963 | 4.3770 | -24.69 |
+| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2963 | 3.7520 | -12.15 |
 | a2bb2o_4 | A1_N | capacitance | own decks | 4.1327 | 4.9060 | -15.76 |
 | a2bb2o_4 | A1_N | rise_capacitance | own decks | 4.1327 | 5.1530 | -19.80 |
 | a2bb2o_4 | A1_N | fall_capacitance | own decks | 4.1327 | 4.6590 | -11.30 |
@@ -296,15 +296,15 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 | fa_1 | CIN | capacitance | own decks | 2.6829 | 4.6750 | -42.61 |
 | fa_1 | CIN | rise_capacitance | own decks | 2.6665 | 4.7600 | -43.98 |
 | fa_1 | CIN | fall_capacitance | own decks | 2.6993 | 4.5900 | -41.19 |
-| sdfxtp_1 | CLK | capacitance | own decks | 1.3657 | 1.8500 | -26.18 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3657 | 1.9520 | -30.03 |
+| sdfxtp_1 | CLK | capacitance | own decks | 1.3658 | 1.8500 | -26.18 |
+| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3658 | 1.9520 | -30.03 |
 | sdfxtp_1 | CLK | fall_capacitance | own decks | 1.3657 | 1.7490 | -21.91 |
-| sdfxtp_1 | D | capacitance | own decks | 1.1231 | 1.7460 | -35.68 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.1169 | 1.8240 | -38.77 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.1293 | 1.6680 | -32.30 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.2489 | 1.8690 | -33.18 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2512 | 1.9620 | -36.23 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2467 | 1.7750 | -29.76 |
-| sdfxtp_1 | SCE | capacitance | own decks | 2.4449 | 3.8390 | -36.32 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.4345 | 3.9710 | -38.69 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.4552 | 3.7060 | -33.75 |
+| sdfxtp_1 | D | capacitance | own decks | 1.1264 | 1.7460 | -35.48 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.1242 | 1.8240 | -38.37 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.1287 | 1.6680 | -32.33 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.2534 | 1.8690 | -32.94 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2588 | 1.9620 | -35.84 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2480 | 1.7750 | -29.69 |
+| sdfxtp_1 | SCE | capacitance | own decks | 2.4469 | 3.8390 | -36.26 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.4383 | 3.9710 | -38.60 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.4555 | 3.7060 | -33.74 |

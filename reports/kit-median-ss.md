@@ -18,23 +18,23 @@ then each pin in the tables. You make a gate's part again with the command it na
 
 | Gate | Netlists | Pins | Median of abs(error) % | Bound % | Result |
 |---|---|---|---|---|---|
-| Written library | full | 17 of 17 | 6.43 | 10 | pass |
+| Written library | full | 17 of 17 | 6.46 | 10 | pass |
 | Written library | plain | 17 of 17 | 22.26 | 25 | pass |
-| Own decks | full | 17 of 17 | 6.43 | 10 | pass |
+| Own decks | full | 17 of 17 | 6.46 | 10 | pass |
 | Own decks | plain | 17 of 17 | 22.26 | 25 | pass |
 
-The written-library gate took clkbuf_8 and mux2i_1 from the written library and ebufn_2, a2bb2o_4, fa_1 and sdfxtp_1 from its own decks.
+The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 from the written library and ebufn_2 from its own decks.
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 92dfd6e.
-The gate took 3 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 68e193f.
+The gate took 8 s over all corners of that run, its decks included.
 Source `written` is the merged library `build/lib/ss/iris_pincap__ss.lib`
 on the full netlists and the cell's model file on the plain ones.
 
 ### Written library, full netlists
 
-Median of abs(error) 6.43 % over 17 of the population's 17 pins, bound 10 %.
+Median of abs(error) 6.46 % over 17 of the population's 17 pins, bound 10 %.
 The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 
 | Cell | Source | Pins | Median of abs(error) % |
@@ -42,9 +42,9 @@ The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 | clkbuf_8 | written | 1 | 5.82 |
 | mux2i_1 | written | 3 | 7.47 |
 | ebufn_2 | own decks | 2 | 6.88 |
-| a2bb2o_4 | own decks | 4 | 3.07 |
-| fa_1 | own decks | 3 | 8.99 |
-| sdfxtp_1 | own decks | 4 | 5.92 |
+| a2bb2o_4 | written | 4 | 3.07 |
+| fa_1 | written | 3 | 8.99 |
+| sdfxtp_1 | written | 4 | 5.87 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -66,39 +66,39 @@ The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 | ebufn_2 | TE_B | capacitance | own decks | 4.1486 | 4.1500 | -0.03 |
 | ebufn_2 | TE_B | rise_capacitance | own decks | 4.1487 | 4.4350 | -6.46 |
 | ebufn_2 | TE_B | fall_capacitance | own decks | 4.1486 | 3.8660 | +7.31 |
-| a2bb2o_4 | A1_N | capacitance | own decks | 4.9912 | 4.9150 | +1.55 |
-| a2bb2o_4 | A1_N | rise_capacitance | own decks | 4.9912 | 5.1150 | -2.42 |
-| a2bb2o_4 | A1_N | fall_capacitance | own decks | 4.9912 | 4.7150 | +5.86 |
-| a2bb2o_4 | A2_N | capacitance | own decks | 4.6389 | 4.4580 | +4.06 |
-| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.6390 | 4.6970 | -1.24 |
-| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.6389 | 4.2190 | +9.95 |
-| a2bb2o_4 | B1 | capacitance | own decks | 4.9549 | 4.8020 | +3.18 |
-| a2bb2o_4 | B1 | rise_capacitance | own decks | 4.9798 | 4.9950 | -0.30 |
-| a2bb2o_4 | B1 | fall_capacitance | own decks | 4.9299 | 4.6090 | +6.96 |
-| a2bb2o_4 | B2 | capacitance | own decks | 4.5320 | 4.4020 | +2.95 |
-| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.5320 | 4.5390 | -0.15 |
-| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.5320 | 4.2640 | +6.29 |
-| fa_1 | A | capacitance | own decks | 7.1787 | 6.4990 | +10.46 |
-| fa_1 | A | rise_capacitance | own decks | 7.1961 | 6.6320 | +8.51 |
-| fa_1 | A | fall_capacitance | own decks | 7.1613 | 6.3670 | +12.48 |
-| fa_1 | B | capacitance | own decks | 6.2413 | 5.8520 | +6.65 |
-| fa_1 | B | rise_capacitance | own decks | 6.2428 | 5.9790 | +4.41 |
-| fa_1 | B | fall_capacitance | own decks | 6.2397 | 5.7250 | +8.99 |
-| fa_1 | CIN | capacitance | own decks | 4.7982 | 4.3980 | +9.10 |
-| fa_1 | CIN | rise_capacitance | own decks | 4.7807 | 4.4420 | +7.63 |
-| fa_1 | CIN | fall_capacitance | own decks | 4.8157 | 4.3540 | +10.60 |
-| sdfxtp_1 | CLK | capacitance | own decks | 1.9935 | 1.6560 | +20.38 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.9935 | 1.7160 | +16.17 |
-| sdfxtp_1 | CLK | fall_capacitance | own decks | 1.9935 | 1.5950 | +24.98 |
-| sdfxtp_1 | D | capacitance | own decks | 1.5342 | 1.6220 | -5.42 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.5271 | 1.6870 | -9.48 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.5413 | 1.5570 | -1.01 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.7715 | 1.7560 | +0.88 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.7731 | 1.8030 | -1.66 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.7698 | 1.7090 | +3.56 |
-| sdfxtp_1 | SCE | capacitance | own decks | 3.8048 | 3.5750 | +6.43 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.7937 | 3.7050 | +2.40 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8158 | 3.4450 | +10.76 |
+| a2bb2o_4 | A1_N | capacitance | written | 4.9912 | 4.9150 | +1.55 |
+| a2bb2o_4 | A1_N | rise_capacitance | written | 4.9912 | 5.1150 | -2.42 |
+| a2bb2o_4 | A1_N | fall_capacitance | written | 4.9912 | 4.7150 | +5.86 |
+| a2bb2o_4 | A2_N | capacitance | written | 4.6389 | 4.4580 | +4.06 |
+| a2bb2o_4 | A2_N | rise_capacitance | written | 4.6390 | 4.6970 | -1.24 |
+| a2bb2o_4 | A2_N | fall_capacitance | written | 4.6389 | 4.2190 | +9.95 |
+| a2bb2o_4 | B1 | capacitance | written | 4.9549 | 4.8020 | +3.18 |
+| a2bb2o_4 | B1 | rise_capacitance | written | 4.9798 | 4.9950 | -0.30 |
+| a2bb2o_4 | B1 | fall_capacitance | written | 4.9299 | 4.6090 | +6.96 |
+| a2bb2o_4 | B2 | capacitance | written | 4.5320 | 4.4020 | +2.95 |
+| a2bb2o_4 | B2 | rise_capacitance | written | 4.5320 | 4.5390 | -0.15 |
+| a2bb2o_4 | B2 | fall_capacitance | written | 4.5320 | 4.2640 | +6.29 |
+| fa_1 | A | capacitance | written | 7.1787 | 6.4990 | +10.46 |
+| fa_1 | A | rise_capacitance | written | 7.1961 | 6.6320 | +8.51 |
+| fa_1 | A | fall_capacitance | written | 7.1614 | 6.3670 | +12.48 |
+| fa_1 | B | capacitance | written | 6.2413 | 5.8520 | +6.65 |
+| fa_1 | B | rise_capacitance | written | 6.2428 | 5.9790 | +4.41 |
+| fa_1 | B | fall_capacitance | written | 6.2397 | 5.7250 | +8.99 |
+| fa_1 | CIN | capacitance | written | 4.7982 | 4.3980 | +9.10 |
+| fa_1 | CIN | rise_capacitance | written | 4.7807 | 4.4420 | +7.63 |
+| fa_1 | CIN | fall_capacitance | written | 4.8157 | 4.3540 | +10.60 |
+| sdfxtp_1 | CLK | capacitance | written | 1.9935 | 1.6560 | +20.38 |
+| sdfxtp_1 | CLK | rise_capacitance | written | 1.9935 | 1.7160 | +16.17 |
+| sdfxtp_1 | CLK | fall_capacitance | written | 1.9935 | 1.5950 | +24.98 |
+| sdfxtp_1 | D | capacitance | written | 1.5364 | 1.6220 | -5.28 |
+| sdfxtp_1 | D | rise_capacitance | written | 1.5330 | 1.6870 | -9.13 |
+| sdfxtp_1 | D | fall_capacitance | written | 1.5399 | 1.5570 | -1.10 |
+| sdfxtp_1 | SCD | capacitance | written | 1.7762 | 1.7560 | +1.15 |
+| sdfxtp_1 | SCD | rise_capacitance | written | 1.7813 | 1.8030 | -1.21 |
+| sdfxtp_1 | SCD | fall_capacitance | written | 1.7712 | 1.7090 | +3.64 |
+| sdfxtp_1 | SCE | capacitance | written | 3.8059 | 3.5750 | +6.46 |
+| sdfxtp_1 | SCE | rise_capacitance | written | 3.7961 | 3.7050 | +2.46 |
+| sdfxtp_1 | SCE | fall_capacitance | written | 3.8157 | 3.4450 | +10.76 |
 
 ### Written library, plain netlists
 
@@ -110,9 +110,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 | clkbuf_8 | written | 1 | 15.30 |
 | mux2i_1 | written | 3 | 13.54 |
 | ebufn_2 | own decks | 2 | 26.52 |
-| a2bb2o_4 | own decks | 4 | 15.36 |
-| fa_1 | own decks | 3 | 42.11 |
-| sdfxtp_1 | own decks | 4 | 32.86 |
+| a2bb2o_4 | written | 4 | 15.36 |
+| fa_1 | written | 3 | 42.11 |
+| sdfxtp_1 | written | 4 | 32.69 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -134,48 +134,48 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 | ebufn_2 | TE_B | capacitance | own decks | 3.1719 | 4.1500 | -23.57 |
 | ebufn_2 | TE_B | rise_capacitance | own decks | 3.1720 | 4.4350 | -28.48 |
 | ebufn_2 | TE_B | fall_capacitance | own decks | 3.1719 | 3.8660 | -17.95 |
-| a2bb2o_4 | A1_N | capacitance | own decks | 3.9562 | 4.9150 | -19.51 |
-| a2bb2o_4 | A1_N | rise_capacitance | own decks | 3.9562 | 5.1150 | -22.66 |
-| a2bb2o_4 | A1_N | fall_capacitance | own decks | 3.9562 | 4.7150 | -16.09 |
-| a2bb2o_4 | A2_N | capacitance | own decks | 4.0102 | 4.4580 | -10.05 |
-| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.0102 | 4.6970 | -14.62 |
-| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.0102 | 4.2190 | -4.95 |
-| a2bb2o_4 | B1 | capacitance | own decks | 3.8718 | 4.8020 | -19.37 |
-| a2bb2o_4 | B1 | rise_capacitance | own decks | 3.8936 | 4.9950 | -22.05 |
-| a2bb2o_4 | B1 | fall_capacitance | own decks | 3.8501 | 4.6090 | -16.47 |
-| a2bb2o_4 | B2 | capacitance | own decks | 3.9547 | 4.4020 | -10.16 |
-| a2bb2o_4 | B2 | rise_capacitance | own decks | 3.9547 | 4.5390 | -12.87 |
-| a2bb2o_4 | B2 | fall_capacitance | own decks | 3.9547 | 4.2640 | -7.25 |
-| fa_1 | A | capacitance | own decks | 3.7162 | 6.4990 | -42.82 |
-| fa_1 | A | rise_capacitance | own decks | 3.7348 | 6.6320 | -43.69 |
-| fa_1 | A | fall_capacitance | own decks | 3.6977 | 6.3670 | -41.92 |
-| fa_1 | B | capacitance | own decks | 3.4728 | 5.8520 | -40.66 |
-| fa_1 | B | rise_capacitance | own decks | 3.4852 | 5.9790 | -41.71 |
-| fa_1 | B | fall_capacitance | own decks | 3.4605 | 5.7250 | -39.55 |
-| fa_1 | CIN | capacitance | own decks | 2.5070 | 4.3980 | -43.00 |
-| fa_1 | CIN | rise_capacitance | own decks | 2.4932 | 4.4420 | -43.87 |
-| fa_1 | CIN | fall_capacitance | own decks | 2.5207 | 4.3540 | -42.11 |
-| sdfxtp_1 | CLK | capacitance | own decks | 1.2873 | 1.6560 | -22.26 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.2873 | 1.7160 | -24.98 |
-| sdfxtp_1 | CLK | fall_capacitance | own decks | 1.2873 | 1.5950 | -19.29 |
-| sdfxtp_1 | D | capacitance | own decks | 1.0652 | 1.6220 | -34.33 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.0584 | 1.6870 | -37.26 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.0721 | 1.5570 | -31.15 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.1725 | 1.7560 | -33.23 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.1749 | 1.8030 | -34.84 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.1702 | 1.7090 | -31.53 |
-| sdfxtp_1 | SCE | capacitance | own decks | 2.3161 | 3.5750 | -35.21 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3064 | 3.7050 | -37.75 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3259 | 3.4450 | -32.48 |
+| a2bb2o_4 | A1_N | capacitance | written | 3.9562 | 4.9150 | -19.51 |
+| a2bb2o_4 | A1_N | rise_capacitance | written | 3.9562 | 5.1150 | -22.66 |
+| a2bb2o_4 | A1_N | fall_capacitance | written | 3.9562 | 4.7150 | -16.09 |
+| a2bb2o_4 | A2_N | capacitance | written | 4.0102 | 4.4580 | -10.05 |
+| a2bb2o_4 | A2_N | rise_capacitance | written | 4.0102 | 4.6970 | -14.62 |
+| a2bb2o_4 | A2_N | fall_capacitance | written | 4.0102 | 4.2190 | -4.95 |
+| a2bb2o_4 | B1 | capacitance | written | 3.8718 | 4.8020 | -19.37 |
+| a2bb2o_4 | B1 | rise_capacitance | written | 3.8936 | 4.9950 | -22.05 |
+| a2bb2o_4 | B1 | fall_capacitance | written | 3.8501 | 4.6090 | -16.47 |
+| a2bb2o_4 | B2 | capacitance | written | 3.9547 | 4.4020 | -10.16 |
+| a2bb2o_4 | B2 | rise_capacitance | written | 3.9547 | 4.5390 | -12.87 |
+| a2bb2o_4 | B2 | fall_capacitance | written | 3.9547 | 4.2640 | -7.25 |
+| fa_1 | A | capacitance | written | 3.7162 | 6.4990 | -42.82 |
+| fa_1 | A | rise_capacitance | written | 3.7348 | 6.6320 | -43.69 |
+| fa_1 | A | fall_capacitance | written | 3.6977 | 6.3670 | -41.92 |
+| fa_1 | B | capacitance | written | 3.4728 | 5.8520 | -40.66 |
+| fa_1 | B | rise_capacitance | written | 3.4852 | 5.9790 | -41.71 |
+| fa_1 | B | fall_capacitance | written | 3.4605 | 5.7250 | -39.55 |
+| fa_1 | CIN | capacitance | written | 2.5070 | 4.3980 | -43.00 |
+| fa_1 | CIN | rise_capacitance | written | 2.4932 | 4.4420 | -43.87 |
+| fa_1 | CIN | fall_capacitance | written | 2.5207 | 4.3540 | -42.11 |
+| sdfxtp_1 | CLK | capacitance | written | 1.2873 | 1.6560 | -22.26 |
+| sdfxtp_1 | CLK | rise_capacitance | written | 1.2873 | 1.7160 | -24.98 |
+| sdfxtp_1 | CLK | fall_capacitance | written | 1.2873 | 1.5950 | -19.29 |
+| sdfxtp_1 | D | capacitance | written | 1.0693 | 1.6220 | -34.07 |
+| sdfxtp_1 | D | rise_capacitance | written | 1.0676 | 1.6870 | -36.72 |
+| sdfxtp_1 | D | fall_capacitance | written | 1.0711 | 1.5570 | -31.21 |
+| sdfxtp_1 | SCD | capacitance | written | 1.1781 | 1.7560 | -32.91 |
+| sdfxtp_1 | SCD | rise_capacitance | written | 1.1844 | 1.8030 | -34.31 |
+| sdfxtp_1 | SCD | fall_capacitance | written | 1.1719 | 1.7090 | -31.43 |
+| sdfxtp_1 | SCE | capacitance | written | 2.3182 | 3.5750 | -35.15 |
+| sdfxtp_1 | SCE | rise_capacitance | written | 2.3103 | 3.7050 | -37.64 |
+| sdfxtp_1 | SCE | fall_capacitance | written | 2.3262 | 3.4450 | -32.48 |
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 92dfd6e.
-The gate took 3 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 68e193f.
+The gate took 104 s over all corners of that run, its decks included.
 
 ### Own decks, full netlists
 
-Median of abs(error) 6.43 % over 17 of the population's 17 pins, bound 10 %.
+Median of abs(error) 6.46 % over 17 of the population's 17 pins, bound 10 %.
 The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 
 | Cell | Source | Pins | Median of abs(error) % |
@@ -185,7 +185,7 @@ The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 | ebufn_2 | own decks | 2 | 6.88 |
 | a2bb2o_4 | own decks | 4 | 3.07 |
 | fa_1 | own decks | 3 | 8.99 |
-| sdfxtp_1 | own decks | 4 | 5.92 |
+| sdfxtp_1 | own decks | 4 | 5.87 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -231,15 +231,15 @@ The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 | sdfxtp_1 | CLK | capacitance | own decks | 1.9935 | 1.6560 | +20.38 |
 | sdfxtp_1 | CLK | rise_capacitance | own decks | 1.9935 | 1.7160 | +16.17 |
 | sdfxtp_1 | CLK | fall_capacitance | own decks | 1.9935 | 1.5950 | +24.98 |
-| sdfxtp_1 | D | capacitance | own decks | 1.5342 | 1.6220 | -5.42 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.5271 | 1.6870 | -9.48 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.5413 | 1.5570 | -1.01 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.7715 | 1.7560 | +0.88 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.7731 | 1.8030 | -1.66 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.7698 | 1.7090 | +3.56 |
-| sdfxtp_1 | SCE | capacitance | own decks | 3.8048 | 3.5750 | +6.43 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.7937 | 3.7050 | +2.40 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8158 | 3.4450 | +10.76 |
+| sdfxtp_1 | D | capacitance | own decks | 1.5364 | 1.6220 | -5.28 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.5330 | 1.6870 | -9.13 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.5399 | 1.5570 | -1.10 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.7762 | 1.7560 | +1.15 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.7813 | 1.8030 | -1.21 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.7712 | 1.7090 | +3.64 |
+| sdfxtp_1 | SCE | capacitance | own decks | 3.8059 | 3.5750 | +6.46 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.7961 | 3.7050 | +2.46 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8157 | 3.4450 | +10.76 |
 
 ### Own decks, plain netlists
 
@@ -253,7 +253,7 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 | ebufn_2 | own decks | 2 | 26.52 |
 | a2bb2o_4 | own decks | 4 | 15.36 |
 | fa_1 | own decks | 3 | 42.11 |
-| sdfxtp_1 | own decks | 4 | 32.86 |
+| sdfxtp_1 | own decks | 4 | 32.69 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -299,12 +299,12 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 | sdfxtp_1 | CLK | capacitance | own decks | 1.2873 | 1.6560 | -22.26 |
 | sdfxtp_1 | CLK | rise_capacitance | own decks | 1.2873 | 1.7160 | -24.98 |
 | sdfxtp_1 | CLK | fall_capacitance | own decks | 1.2873 | 1.5950 | -19.29 |
-| sdfxtp_1 | D | capacitance | own decks | 1.0652 | 1.6220 | -34.33 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.0584 | 1.6870 | -37.26 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.0721 | 1.5570 | -31.15 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.1725 | 1.7560 | -33.23 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.1749 | 1.8030 | -34.84 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.1702 | 1.7090 | -31.53 |
-| sdfxtp_1 | SCE | capacitance | own decks | 2.3161 | 3.5750 | -35.21 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3064 | 3.7050 | -37.75 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3259 | 3.4450 | -32.48 |
+| sdfxtp_1 | D | capacitance | own decks | 1.0693 | 1.6220 | -34.07 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.0676 | 1.6870 | -36.72 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.0711 | 1.5570 | -31.21 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.1781 | 1.7560 | -32.91 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.1844 | 1.8030 | -34.31 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.1719 | 1.7090 | -31.43 |
+| sdfxtp_1 | SCE | capacitance | own decks | 2.3182 | 3.5750 | -35.15 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3103 | 3.7050 | -37.64 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3262 | 3.4450 | -32.48 |

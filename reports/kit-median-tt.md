@@ -23,12 +23,12 @@ then each pin in the tables. You make a gate's part again with the command it na
 | Own decks | full | 17 of 17 | 8.18 | 10 | pass |
 | Own decks | plain | 17 of 17 | 21.13 | 25 | pass |
 
-The written-library gate took clkbuf_8 and mux2i_1 from the written library and ebufn_2, a2bb2o_4, fa_1 and sdfxtp_1 from its own decks.
+The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 from the written library and ebufn_2 from its own decks.
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 92dfd6e.
-The gate took 3 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 68e193f.
+The gate took 8 s over all corners of that run, its decks included.
 Source `written` is the merged library `build/lib/tt/iris_pincap__tt.lib`
 on the full netlists and the cell's model file on the plain ones.
 
@@ -42,9 +42,9 @@ The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 | clkbuf_8 | written | 1 | 8.46 |
 | mux2i_1 | written | 3 | 10.67 |
 | ebufn_2 | own decks | 2 | 8.08 |
-| a2bb2o_4 | own decks | 4 | 6.04 |
-| fa_1 | own decks | 3 | 8.18 |
-| sdfxtp_1 | own decks | 4 | 8.74 |
+| a2bb2o_4 | written | 4 | 6.04 |
+| fa_1 | written | 3 | 8.18 |
+| sdfxtp_1 | written | 4 | 8.77 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -66,39 +66,39 @@ The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 | ebufn_2 | TE_B | capacitance | own decks | 4.2203 | 4.0830 | +3.36 |
 | ebufn_2 | TE_B | rise_capacitance | own decks | 4.2203 | 4.4100 | -4.30 |
 | ebufn_2 | TE_B | fall_capacitance | own decks | 4.2203 | 3.7550 | +12.39 |
-| a2bb2o_4 | A1_N | capacitance | own decks | 5.0896 | 4.9000 | +3.87 |
-| a2bb2o_4 | A1_N | rise_capacitance | own decks | 5.0896 | 5.1410 | -1.00 |
-| a2bb2o_4 | A1_N | fall_capacitance | own decks | 5.0895 | 4.6580 | +9.26 |
-| a2bb2o_4 | A2_N | capacitance | own decks | 4.7415 | 4.4270 | +7.10 |
-| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.7416 | 4.7100 | +0.67 |
-| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.7415 | 4.1430 | +14.45 |
-| a2bb2o_4 | B1 | capacitance | own decks | 5.0478 | 4.7680 | +5.87 |
-| a2bb2o_4 | B1 | rise_capacitance | own decks | 5.0693 | 5.0020 | +1.35 |
-| a2bb2o_4 | B1 | fall_capacitance | own decks | 5.0262 | 4.5350 | +10.83 |
-| a2bb2o_4 | B2 | capacitance | own decks | 4.6310 | 4.3600 | +6.22 |
-| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.6310 | 4.5390 | +2.03 |
-| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.6310 | 4.1820 | +10.74 |
-| fa_1 | A | capacitance | own decks | 7.3516 | 6.7290 | +9.25 |
-| fa_1 | A | rise_capacitance | own decks | 7.3682 | 6.8960 | +6.85 |
-| fa_1 | A | fall_capacitance | own decks | 7.3351 | 6.5610 | +11.80 |
-| fa_1 | B | capacitance | own decks | 6.3821 | 6.0260 | +5.91 |
-| fa_1 | B | rise_capacitance | own decks | 6.3830 | 6.1810 | +3.27 |
-| fa_1 | B | fall_capacitance | own decks | 6.3811 | 5.8720 | +8.67 |
-| fa_1 | CIN | capacitance | own decks | 4.8929 | 4.5230 | +8.18 |
-| fa_1 | CIN | rise_capacitance | own decks | 4.8740 | 4.5830 | +6.35 |
-| fa_1 | CIN | fall_capacitance | own decks | 4.9118 | 4.4630 | +10.06 |
-| sdfxtp_1 | CLK | capacitance | own decks | 2.0373 | 1.7760 | +14.71 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 2.0373 | 1.8580 | +9.65 |
-| sdfxtp_1 | CLK | fall_capacitance | own decks | 2.0373 | 1.6930 | +20.34 |
-| sdfxtp_1 | D | capacitance | own decks | 1.5644 | 1.6960 | -7.76 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.5571 | 1.7760 | -12.33 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.5718 | 1.6160 | -2.74 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.8133 | 1.8110 | +0.13 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8152 | 1.8990 | -4.41 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8114 | 1.7220 | +5.19 |
-| sdfxtp_1 | SCE | capacitance | own decks | 3.8747 | 3.3870 | +14.40 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.8633 | 3.5830 | +7.82 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8861 | 3.1920 | +21.74 |
+| a2bb2o_4 | A1_N | capacitance | written | 5.0896 | 4.9000 | +3.87 |
+| a2bb2o_4 | A1_N | rise_capacitance | written | 5.0896 | 5.1410 | -1.00 |
+| a2bb2o_4 | A1_N | fall_capacitance | written | 5.0895 | 4.6580 | +9.26 |
+| a2bb2o_4 | A2_N | capacitance | written | 4.7415 | 4.4270 | +7.10 |
+| a2bb2o_4 | A2_N | rise_capacitance | written | 4.7416 | 4.7100 | +0.67 |
+| a2bb2o_4 | A2_N | fall_capacitance | written | 4.7415 | 4.1430 | +14.45 |
+| a2bb2o_4 | B1 | capacitance | written | 5.0478 | 4.7680 | +5.87 |
+| a2bb2o_4 | B1 | rise_capacitance | written | 5.0693 | 5.0020 | +1.35 |
+| a2bb2o_4 | B1 | fall_capacitance | written | 5.0262 | 4.5350 | +10.83 |
+| a2bb2o_4 | B2 | capacitance | written | 4.6310 | 4.3600 | +6.22 |
+| a2bb2o_4 | B2 | rise_capacitance | written | 4.6310 | 4.5390 | +2.03 |
+| a2bb2o_4 | B2 | fall_capacitance | written | 4.6310 | 4.1820 | +10.74 |
+| fa_1 | A | capacitance | written | 7.3516 | 6.7290 | +9.25 |
+| fa_1 | A | rise_capacitance | written | 7.3681 | 6.8960 | +6.85 |
+| fa_1 | A | fall_capacitance | written | 7.3351 | 6.5610 | +11.80 |
+| fa_1 | B | capacitance | written | 6.3821 | 6.0260 | +5.91 |
+| fa_1 | B | rise_capacitance | written | 6.3830 | 6.1810 | +3.27 |
+| fa_1 | B | fall_capacitance | written | 6.3811 | 5.8720 | +8.67 |
+| fa_1 | CIN | capacitance | written | 4.8929 | 4.5230 | +8.18 |
+| fa_1 | CIN | rise_capacitance | written | 4.8740 | 4.5830 | +6.35 |
+| fa_1 | CIN | fall_capacitance | written | 4.9118 | 4.4630 | +10.06 |
+| sdfxtp_1 | CLK | capacitance | written | 2.0373 | 1.7760 | +14.71 |
+| sdfxtp_1 | CLK | rise_capacitance | written | 2.0373 | 1.8580 | +9.65 |
+| sdfxtp_1 | CLK | fall_capacitance | written | 2.0373 | 1.6930 | +20.34 |
+| sdfxtp_1 | D | capacitance | written | 1.5670 | 1.6960 | -7.61 |
+| sdfxtp_1 | D | rise_capacitance | written | 1.5635 | 1.7760 | -11.97 |
+| sdfxtp_1 | D | fall_capacitance | written | 1.5705 | 1.6160 | -2.82 |
+| sdfxtp_1 | SCD | capacitance | written | 1.8175 | 1.8110 | +0.36 |
+| sdfxtp_1 | SCD | rise_capacitance | written | 1.8225 | 1.8990 | -4.03 |
+| sdfxtp_1 | SCD | fall_capacitance | written | 1.8126 | 1.7220 | +5.26 |
+| sdfxtp_1 | SCE | capacitance | written | 3.8758 | 3.3870 | +14.43 |
+| sdfxtp_1 | SCE | rise_capacitance | written | 3.8656 | 3.5830 | +7.89 |
+| sdfxtp_1 | SCE | fall_capacitance | written | 3.8859 | 3.1920 | +21.74 |
 
 ### Written library, plain netlists
 
@@ -110,9 +110,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 | clkbuf_8 | written | 1 | 12.76 |
 | mux2i_1 | written | 3 | 11.17 |
 | ebufn_2 | own decks | 2 | 25.06 |
-| a2bb2o_4 | own decks | 4 | 12.81 |
-| fa_1 | own decks | 3 | 41.37 |
-| sdfxtp_1 | own decks | 4 | 30.69 |
+| a2bb2o_4 | written | 4 | 12.81 |
+| fa_1 | written | 3 | 41.37 |
+| sdfxtp_1 | written | 4 | 30.67 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -134,44 +134,44 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 | ebufn_2 | TE_B | capacitance | own decks | 3.2437 | 4.0830 | -20.56 |
 | ebufn_2 | TE_B | rise_capacitance | own decks | 3.2437 | 4.4100 | -26.45 |
 | ebufn_2 | TE_B | fall_capacitance | own decks | 3.2437 | 3.7550 | -13.62 |
-| a2bb2o_4 | A1_N | capacitance | own decks | 4.0549 | 4.9000 | -17.25 |
-| a2bb2o_4 | A1_N | rise_capacitance | own decks | 4.0549 | 5.1410 | -21.13 |
-| a2bb2o_4 | A1_N | fall_capacitance | own decks | 4.0548 | 4.6580 | -12.95 |
-| a2bb2o_4 | A2_N | capacitance | own decks | 4.1128 | 4.4270 | -7.10 |
-| a2bb2o_4 | A2_N | rise_capacitance | own decks | 4.1128 | 4.7100 | -12.68 |
-| a2bb2o_4 | A2_N | fall_capacitance | own decks | 4.1128 | 4.1430 | -0.73 |
-| a2bb2o_4 | B1 | capacitance | own decks | 3.9655 | 4.7680 | -16.83 |
-| a2bb2o_4 | B1 | rise_capacitance | own decks | 3.9842 | 5.0020 | -20.35 |
-| a2bb2o_4 | B1 | fall_capacitance | own decks | 3.9469 | 4.5350 | -12.97 |
-| a2bb2o_4 | B2 | capacitance | own decks | 4.0536 | 4.3600 | -7.03 |
-| a2bb2o_4 | B2 | rise_capacitance | own decks | 4.0537 | 4.5390 | -10.69 |
-| a2bb2o_4 | B2 | fall_capacitance | own decks | 4.0536 | 4.1820 | -3.07 |
-| fa_1 | A | capacitance | own decks | 3.8881 | 6.7290 | -42.22 |
-| fa_1 | A | rise_capacitance | own decks | 3.9054 | 6.8960 | -43.37 |
-| fa_1 | A | fall_capacitance | own decks | 3.8708 | 6.5610 | -41.00 |
-| fa_1 | B | capacitance | own decks | 3.6123 | 6.0260 | -40.05 |
-| fa_1 | B | rise_capacitance | own decks | 3.6272 | 6.1810 | -41.32 |
-| fa_1 | B | fall_capacitance | own decks | 3.5974 | 5.8720 | -38.74 |
-| fa_1 | CIN | capacitance | own decks | 2.6014 | 4.5230 | -42.48 |
-| fa_1 | CIN | rise_capacitance | own decks | 2.5864 | 4.5830 | -43.57 |
-| fa_1 | CIN | fall_capacitance | own decks | 2.6165 | 4.4630 | -41.37 |
-| sdfxtp_1 | CLK | capacitance | own decks | 1.3312 | 1.7760 | -25.05 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3312 | 1.8580 | -28.35 |
-| sdfxtp_1 | CLK | fall_capacitance | own decks | 1.3312 | 1.6930 | -21.37 |
-| sdfxtp_1 | D | capacitance | own decks | 1.0959 | 1.6960 | -35.38 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.0891 | 1.7760 | -38.68 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.1027 | 1.6160 | -31.76 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.2144 | 1.8110 | -32.95 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2168 | 1.8990 | -35.93 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2120 | 1.7220 | -29.62 |
-| sdfxtp_1 | SCE | capacitance | own decks | 2.3862 | 3.3870 | -29.55 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3760 | 3.5830 | -33.69 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3963 | 3.1920 | -24.93 |
+| a2bb2o_4 | A1_N | capacitance | written | 4.0549 | 4.9000 | -17.25 |
+| a2bb2o_4 | A1_N | rise_capacitance | written | 4.0549 | 5.1410 | -21.13 |
+| a2bb2o_4 | A1_N | fall_capacitance | written | 4.0548 | 4.6580 | -12.95 |
+| a2bb2o_4 | A2_N | capacitance | written | 4.1128 | 4.4270 | -7.10 |
+| a2bb2o_4 | A2_N | rise_capacitance | written | 4.1128 | 4.7100 | -12.68 |
+| a2bb2o_4 | A2_N | fall_capacitance | written | 4.1128 | 4.1430 | -0.73 |
+| a2bb2o_4 | B1 | capacitance | written | 3.9655 | 4.7680 | -16.83 |
+| a2bb2o_4 | B1 | rise_capacitance | written | 3.9842 | 5.0020 | -20.35 |
+| a2bb2o_4 | B1 | fall_capacitance | written | 3.9469 | 4.5350 | -12.97 |
+| a2bb2o_4 | B2 | capacitance | written | 4.0537 | 4.3600 | -7.03 |
+| a2bb2o_4 | B2 | rise_capacitance | written | 4.0537 | 4.5390 | -10.69 |
+| a2bb2o_4 | B2 | fall_capacitance | written | 4.0536 | 4.1820 | -3.07 |
+| fa_1 | A | capacitance | written | 3.8881 | 6.7290 | -42.22 |
+| fa_1 | A | rise_capacitance | written | 3.9054 | 6.8960 | -43.37 |
+| fa_1 | A | fall_capacitance | written | 3.8708 | 6.5610 | -41.00 |
+| fa_1 | B | capacitance | written | 3.6123 | 6.0260 | -40.05 |
+| fa_1 | B | rise_capacitance | written | 3.6272 | 6.1810 | -41.32 |
+| fa_1 | B | fall_capacitance | written | 3.5974 | 5.8720 | -38.74 |
+| fa_1 | CIN | capacitance | written | 2.6014 | 4.5230 | -42.48 |
+| fa_1 | CIN | rise_capacitance | written | 2.5864 | 4.5830 | -43.57 |
+| fa_1 | CIN | fall_capacitance | written | 2.6165 | 4.4630 | -41.37 |
+| sdfxtp_1 | CLK | capacitance | written | 1.3312 | 1.7760 | -25.05 |
+| sdfxtp_1 | CLK | rise_capacitance | written | 1.3311 | 1.8580 | -28.36 |
+| sdfxtp_1 | CLK | fall_capacitance | written | 1.3312 | 1.6930 | -21.37 |
+| sdfxtp_1 | D | capacitance | written | 1.1000 | 1.6960 | -35.14 |
+| sdfxtp_1 | D | rise_capacitance | written | 1.0980 | 1.7760 | -38.18 |
+| sdfxtp_1 | D | fall_capacitance | written | 1.1020 | 1.6160 | -31.81 |
+| sdfxtp_1 | SCD | capacitance | written | 1.2194 | 1.8110 | -32.67 |
+| sdfxtp_1 | SCD | rise_capacitance | written | 1.2252 | 1.8990 | -35.48 |
+| sdfxtp_1 | SCD | fall_capacitance | written | 1.2135 | 1.7220 | -29.53 |
+| sdfxtp_1 | SCE | capacitance | written | 2.3881 | 3.3870 | -29.49 |
+| sdfxtp_1 | SCE | rise_capacitance | written | 2.3797 | 3.5830 | -33.58 |
+| sdfxtp_1 | SCE | fall_capacitance | written | 2.3966 | 3.1920 | -24.92 |
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 92dfd6e.
-The gate took 3 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 68e193f.
+The gate took 104 s over all corners of that run, its decks included.
 
 ### Own decks, full netlists
 
@@ -185,7 +185,7 @@ The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 | ebufn_2 | own decks | 2 | 8.08 |
 | a2bb2o_4 | own decks | 4 | 6.04 |
 | fa_1 | own decks | 3 | 8.18 |
-| sdfxtp_1 | own decks | 4 | 8.74 |
+| sdfxtp_1 | own decks | 4 | 8.77 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -231,15 +231,15 @@ The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 | sdfxtp_1 | CLK | capacitance | own decks | 2.0373 | 1.7760 | +14.71 |
 | sdfxtp_1 | CLK | rise_capacitance | own decks | 2.0373 | 1.8580 | +9.65 |
 | sdfxtp_1 | CLK | fall_capacitance | own decks | 2.0373 | 1.6930 | +20.34 |
-| sdfxtp_1 | D | capacitance | own decks | 1.5644 | 1.6960 | -7.76 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.5571 | 1.7760 | -12.33 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.5718 | 1.6160 | -2.74 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.8133 | 1.8110 | +0.13 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8152 | 1.8990 | -4.41 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8114 | 1.7220 | +5.19 |
-| sdfxtp_1 | SCE | capacitance | own decks | 3.8747 | 3.3870 | +14.40 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.8633 | 3.5830 | +7.82 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8861 | 3.1920 | +21.74 |
+| sdfxtp_1 | D | capacitance | own decks | 1.5670 | 1.6960 | -7.61 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.5635 | 1.7760 | -11.97 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.5705 | 1.6160 | -2.81 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.8175 | 1.8110 | +0.36 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.8225 | 1.8990 | -4.03 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.8126 | 1.7220 | +5.26 |
+| sdfxtp_1 | SCE | capacitance | own decks | 3.8758 | 3.3870 | +14.43 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 3.8655 | 3.5830 | +7.89 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 3.8860 | 3.1920 | +21.74 |
 
 ### Own decks, plain netlists
 
@@ -253,7 +253,7 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 | ebufn_2 | own decks | 2 | 25.06 |
 | a2bb2o_4 | own decks | 4 | 12.81 |
 | fa_1 | own decks | 3 | 41.37 |
-| sdfxtp_1 | own decks | 4 | 30.69 |
+| sdfxtp_1 | own decks | 4 | 30.67 |
 
 | Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
 |---|---|---|---|---|---|---|
@@ -297,14 +297,14 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 | fa_1 | CIN | rise_capacitance | own decks | 2.5864 | 4.5830 | -43.57 |
 | fa_1 | CIN | fall_capacitance | own decks | 2.6165 | 4.4630 | -41.37 |
 | sdfxtp_1 | CLK | capacitance | own decks | 1.3312 | 1.7760 | -25.05 |
-| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3312 | 1.8580 | -28.35 |
+| sdfxtp_1 | CLK | rise_capacitance | own decks | 1.3311 | 1.8580 | -28.36 |
 | sdfxtp_1 | CLK | fall_capacitance | own decks | 1.3312 | 1.6930 | -21.37 |
-| sdfxtp_1 | D | capacitance | own decks | 1.0959 | 1.6960 | -35.38 |
-| sdfxtp_1 | D | rise_capacitance | own decks | 1.0891 | 1.7760 | -38.68 |
-| sdfxtp_1 | D | fall_capacitance | own decks | 1.1027 | 1.6160 | -31.76 |
-| sdfxtp_1 | SCD | capacitance | own decks | 1.2144 | 1.8110 | -32.95 |
-| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2168 | 1.8990 | -35.93 |
-| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2120 | 1.7220 | -29.62 |
-| sdfxtp_1 | SCE | capacitance | own decks | 2.3862 | 3.3870 | -29.55 |
-| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3760 | 3.5830 | -33.69 |
-| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3963 | 3.1920 | -24.93 |
+| sdfxtp_1 | D | capacitance | own decks | 1.1000 | 1.6960 | -35.14 |
+| sdfxtp_1 | D | rise_capacitance | own decks | 1.0980 | 1.7760 | -38.18 |
+| sdfxtp_1 | D | fall_capacitance | own decks | 1.1020 | 1.6160 | -31.81 |
+| sdfxtp_1 | SCD | capacitance | own decks | 1.2194 | 1.8110 | -32.67 |
+| sdfxtp_1 | SCD | rise_capacitance | own decks | 1.2252 | 1.8990 | -35.48 |
+| sdfxtp_1 | SCD | fall_capacitance | own decks | 1.2135 | 1.7220 | -29.53 |
+| sdfxtp_1 | SCE | capacitance | own decks | 2.3881 | 3.3870 | -29.49 |
+| sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3797 | 3.5830 | -33.58 |
+| sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3966 | 3.1920 | -24.92 |

@@ -154,8 +154,8 @@ all states where it has none, as the Liberty scalar is formed.
 | ebufn_2 | TE_B | fall | ss | 0.223607 ns, 3.536 fF | arcs | 4.1486 | 4.0853 | -0.0634 | -1.5 % |
 | ebufn_2 | A | rise | ff | 0.122474 ns, 3.732 fF | arcs | 2.0393 | 1.9291 | -0.1101 | -5.4 % |
 | ebufn_2 | A | fall | ff | 0.122474 ns, 3.732 fF | arcs | 2.0393 | 1.9291 | -0.1102 | -5.4 % |
-| ebufn_2 | TE_B | rise | ff | 0.122474 ns, 3.732 fF | arcs | 4.2678 | 4.2040 | -0.0638 | -1.5 % |
-| ebufn_2 | TE_B | fall | ff | 0.122474 ns, 3.732 fF | arcs | 4.2678 | 4.2040 | -0.0638 | -1.5 % |
+| ebufn_2 | TE_B | rise | ff | 0.122474 ns, 3.732 fF | arcs | 4.2679 | 4.2042 | -0.0638 | -1.5 % |
+| ebufn_2 | TE_B | fall | ff | 0.122474 ns, 3.732 fF | arcs | 4.2679 | 4.2041 | -0.0638 | -1.5 % |
 | a2bb2o_4 | A1_N | rise | tt | 0.122474 ns, 0.8895 fF | arcs | 5.0896 | 4.9966 | -0.0931 | -1.8 % |
 | a2bb2o_4 | A1_N | fall | tt | 0.122474 ns, 0.8895 fF | arcs | 5.0895 | 4.9965 | -0.0931 | -1.8 % |
 | a2bb2o_4 | A2_N | rise | tt | 0.122474 ns, 0.8895 fF | arcs | 4.7416 | 4.7562 | +0.0146 | +0.3 % |
@@ -200,31 +200,31 @@ all states where it has none, as the Liberty scalar is formed.
 | fa_1 | CIN | fall | ff | 0.122474 ns, 0.8255 fF | arcs | 4.9943 | 4.5334 | -0.4609 | -9.2 % |
 | sdfxtp_1 | CLK | rise | tt | 0.122474 ns, 0.8098 fF | arcs | 2.0373 | 1.9219 | -0.1154 | -5.7 % |
 | sdfxtp_1 | CLK | fall | tt | 0.122474 ns, 0.8098 fF | all states | 2.0373 | 1.9219 | -0.1154 | -5.7 % |
-| sdfxtp_1 | D | rise | tt | 0.122474 ns, 0.8098 fF | all states | 1.5571 | 1.4982 | -0.0588 | -3.8 % |
-| sdfxtp_1 | D | fall | tt | 0.122474 ns, 0.8098 fF | all states | 1.5718 | 1.5130 | -0.0588 | -3.7 % |
-| sdfxtp_1 | SCD | rise | tt | 0.122474 ns, 0.8098 fF | all states | 1.8152 | 1.7024 | -0.1128 | -6.2 % |
-| sdfxtp_1 | SCD | fall | tt | 0.122474 ns, 0.8098 fF | all states | 1.8114 | 1.6987 | -0.1128 | -6.2 % |
-| sdfxtp_1 | SCE | rise | tt | 0.122474 ns, 0.8098 fF | all states | 3.8633 | 3.5279 | -0.3354 | -8.7 % |
-| sdfxtp_1 | SCE | fall | tt | 0.122474 ns, 0.8098 fF | all states | 3.8861 | 3.5508 | -0.3353 | -8.6 % |
+| sdfxtp_1 | D | rise | tt | 0.122474 ns, 0.8098 fF | all states | 1.5635 | 1.5046 | -0.0588 | -3.8 % |
+| sdfxtp_1 | D | fall | tt | 0.122474 ns, 0.8098 fF | all states | 1.5705 | 1.5117 | -0.0589 | -3.7 % |
+| sdfxtp_1 | SCD | rise | tt | 0.122474 ns, 0.8098 fF | all states | 1.8225 | 1.7097 | -0.1127 | -6.2 % |
+| sdfxtp_1 | SCD | fall | tt | 0.122474 ns, 0.8098 fF | all states | 1.8126 | 1.6998 | -0.1128 | -6.2 % |
+| sdfxtp_1 | SCE | rise | tt | 0.122474 ns, 0.8098 fF | all states | 3.8655 | 3.5302 | -0.3353 | -8.7 % |
+| sdfxtp_1 | SCE | fall | tt | 0.122474 ns, 0.8098 fF | all states | 3.8860 | 3.5507 | -0.3353 | -8.6 % |
 | sdfxtp_1 | CLK | rise | ss | 0.223607 ns, 0.8622 fF | arcs | 1.9935 | 1.8780 | -0.1154 | -5.8 % |
 | sdfxtp_1 | CLK | fall | ss | 0.223607 ns, 0.8622 fF | all states | 1.9935 | 1.8780 | -0.1154 | -5.8 % |
-| sdfxtp_1 | D | rise | ss | 0.223607 ns, 0.8622 fF | all states | 1.5271 | 1.4679 | -0.0591 | -3.9 % |
-| sdfxtp_1 | D | fall | ss | 0.223607 ns, 0.8622 fF | all states | 1.5413 | 1.4825 | -0.0588 | -3.8 % |
-| sdfxtp_1 | SCD | rise | ss | 0.223607 ns, 0.8622 fF | all states | 1.7731 | 1.6604 | -0.1128 | -6.4 % |
-| sdfxtp_1 | SCD | fall | ss | 0.223607 ns, 0.8622 fF | all states | 1.7698 | 1.6570 | -0.1128 | -6.4 % |
-| sdfxtp_1 | SCE | rise | ss | 0.223607 ns, 0.8622 fF | all states | 3.7937 | 3.4584 | -0.3354 | -8.8 % |
-| sdfxtp_1 | SCE | fall | ss | 0.223607 ns, 0.8622 fF | all states | 3.8158 | 3.4806 | -0.3353 | -8.8 % |
+| sdfxtp_1 | D | rise | ss | 0.223607 ns, 0.8622 fF | all states | 1.5330 | 1.4742 | -0.0588 | -3.8 % |
+| sdfxtp_1 | D | fall | ss | 0.223607 ns, 0.8622 fF | all states | 1.5399 | 1.4810 | -0.0588 | -3.8 % |
+| sdfxtp_1 | SCD | rise | ss | 0.223607 ns, 0.8622 fF | all states | 1.7813 | 1.6685 | -0.1127 | -6.3 % |
+| sdfxtp_1 | SCD | fall | ss | 0.223607 ns, 0.8622 fF | all states | 1.7712 | 1.6584 | -0.1128 | -6.4 % |
+| sdfxtp_1 | SCE | rise | ss | 0.223607 ns, 0.8622 fF | all states | 3.7961 | 3.4607 | -0.3353 | -8.8 % |
+| sdfxtp_1 | SCE | fall | ss | 0.223607 ns, 0.8622 fF | all states | 3.8157 | 3.4804 | -0.3353 | -8.8 % |
 | sdfxtp_1 | CLK | rise | ff | 0.122474 ns, 0.8291 fF | arcs | 2.0719 | 1.9565 | -0.1154 | -5.6 % |
 | sdfxtp_1 | CLK | fall | ff | 0.122474 ns, 0.8291 fF | all states | 2.0719 | 1.9565 | -0.1154 | -5.6 % |
-| sdfxtp_1 | D | rise | ff | 0.122474 ns, 0.8291 fF | all states | 1.5815 | 1.5225 | -0.0589 | -3.7 % |
-| sdfxtp_1 | D | fall | ff | 0.122474 ns, 0.8291 fF | all states | 1.5969 | 1.5380 | -0.0588 | -3.7 % |
-| sdfxtp_1 | SCD | rise | ff | 0.122474 ns, 0.8291 fF | all states | 1.8477 | 1.7349 | -0.1128 | -6.1 % |
-| sdfxtp_1 | SCD | fall | ff | 0.122474 ns, 0.8291 fF | all states | 1.8441 | 1.7313 | -0.1128 | -6.1 % |
-| sdfxtp_1 | SCE | rise | ff | 0.122474 ns, 0.8291 fF | all states | 3.9194 | 3.5840 | -0.3354 | -8.6 % |
-| sdfxtp_1 | SCE | fall | ff | 0.122474 ns, 0.8291 fF | all states | 3.9429 | 3.6076 | -0.3353 | -8.5 % |
+| sdfxtp_1 | D | rise | ff | 0.122474 ns, 0.8291 fF | all states | 1.5884 | 1.5296 | -0.0588 | -3.7 % |
+| sdfxtp_1 | D | fall | ff | 0.122474 ns, 0.8291 fF | all states | 1.5958 | 1.5369 | -0.0588 | -3.7 % |
+| sdfxtp_1 | SCD | rise | ff | 0.122474 ns, 0.8291 fF | all states | 1.8542 | 1.7415 | -0.1127 | -6.1 % |
+| sdfxtp_1 | SCD | fall | ff | 0.122474 ns, 0.8291 fF | all states | 1.8450 | 1.7323 | -0.1128 | -6.1 % |
+| sdfxtp_1 | SCE | rise | ff | 0.122474 ns, 0.8291 fF | all states | 3.9220 | 3.5867 | -0.3354 | -8.6 % |
+| sdfxtp_1 | SCE | fall | ff | 0.122474 ns, 0.8291 fF | all states | 3.9428 | 3.6075 | -0.3353 | -8.5 % |
 
 At tt the largest difference is fa_1 A rise, 7.3682 fF in Magic's full pass against 6.4312 fF from kpex, -0.9369 fF (-12.7 %).
 At ss the largest difference is fa_1 A rise, 7.1961 fF in Magic's full pass against 6.2592 fF from kpex, -0.9369 fF (-13.0 %).
 At ff the largest difference is fa_1 A rise, 7.5056 fF in Magic's full pass against 6.5687 fF from kpex, -0.9369 fF (-12.5 %).
 
-Made by `pincap --build build -j 2 report kpex clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1 --corners tt ss ff` at commit fcf1001.
+Made by `pincap --build build -j 8 kpex-report clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1 --corners tt ss ff` at commit 68e193f.

@@ -1,6 +1,6 @@
 # Method checks at tt
 
-Made by `pincap --build build -j 8 check method tt` at commit 92dfd6e.
+Made by `pincap --build build -j 8 check method tt` at commit 68e193f.
 
 Each figure compares the charge the project's own decks measure with a hand value. Capacitances are in fF.
 The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card.

@@ -18,9 +18,37 @@ part with the same mean of its direct runs. "of bound" and "verdict" show the wo
 | mux2i_1 | A1 | fall | 2.7016 | 2.2828 | 0.4188 | 15.5 % | 2.2828 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | rise | 4.9351 | 4.4455 | 0.4895 | 9.9 % | 4.4455 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | fall | 4.9245 | 4.4301 | 0.4944 | 10.0 % | 4.4301 | +0.00 % | 0.00 | pass |
+| fa_1 | A | rise | 7.5056 | 5.3568 | 2.1488 | 28.6 % | 5.3568 | +0.00 % | 0.00 | pass |
+| fa_1 | A | fall | 7.4763 | 5.3305 | 2.1458 | 28.7 % | 5.3305 | +0.00 % | 0.00 | pass |
+| fa_1 | B | rise | 6.4987 | 4.9553 | 1.5434 | 23.7 % | 4.9553 | +0.00 % | 0.00 | pass |
+| fa_1 | B | fall | 6.4963 | 4.9523 | 1.5440 | 23.8 % | 4.9523 | +0.00 % | 0.00 | pass |
+| fa_1 | CIN | rise | 4.9532 | 3.7165 | 1.2367 | 25.0 % | 3.7165 | +0.00 % | 0.00 | pass |
+| fa_1 | CIN | fall | 4.9943 | 3.7543 | 1.2399 | 24.8 % | 3.7543 | -0.00 % | 0.00 | pass |
+| a2bb2o_4 | A1_N | rise | 5.1676 | 4.4699 | 0.6977 | 13.5 % | 4.4699 | -0.00 % | 0.00 | pass |
+| a2bb2o_4 | A1_N | fall | 5.1675 | 4.4699 | 0.6977 | 13.5 % | 4.4699 | -0.00 % | 0.00 | pass |
+| a2bb2o_4 | A2_N | rise | 4.8215 | 4.4542 | 0.3673 | 7.6 % | 4.4542 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A2_N | fall | 4.8214 | 4.4542 | 0.3673 | 7.6 % | 4.4542 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B1 | rise | 5.1402 | 4.4051 | 0.7351 | 14.3 % | 4.4051 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B1 | fall | 5.1061 | 4.3744 | 0.7316 | 14.3 % | 4.3744 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B2 | rise | 4.7095 | 4.3875 | 0.3221 | 6.8 % | 4.3875 | -0.00 % | 0.00 | pass |
+| a2bb2o_4 | B2 | fall | 4.7095 | 4.3874 | 0.3221 | 6.8 % | 4.3874 | -0.00 % | 0.00 | pass |
+| sdfxtp_1 | CLK | rise | 2.0719 | 1.7217 | 0.3502 | 16.9 % | 1.7217 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | CLK | fall | 2.0719 | 1.7217 | 0.3502 | 16.9 % | 1.7217 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | D | rise | 1.5884 | 1.4093 | 0.1791 | 11.3 % | 1.4093 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | D | fall | 1.5958 | 1.4165 | 0.1792 | 11.2 % | 1.4165 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCD | rise | 1.8542 | 1.5165 | 0.3377 | 18.2 % | 1.5165 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCD | fall | 1.8450 | 1.5073 | 0.3377 | 18.3 % | 1.5073 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCE | rise | 3.9220 | 2.9666 | 0.9554 | 24.4 % | 2.9666 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCE | fall | 3.9428 | 2.9875 | 0.9553 | 24.2 % | 2.9875 | -0.00 % | 0.00 | pass |
+| ebufn_2 *held* | A | rise | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
+| ebufn_2 *held* | A | fall | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
+| ebufn_2 *held* | TE_B | rise | 4.2679 | 3.7633 | 0.5047 | 11.8 % | 3.7633 | +0.00 % | 0.00 | pass |
+| ebufn_2 *held* | TE_B | fall | 4.2679 | 3.7633 | 0.5046 | 11.8 % | 3.7633 | -0.00 % | 0.00 | pass |
+
+Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at ff](split-ff.png)
 
-Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1` at commit 92dfd6e.
+Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2` at commit 68e193f.

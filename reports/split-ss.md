@@ -18,9 +18,37 @@ part with the same mean of its direct runs. "of bound" and "verdict" show the wo
 | mux2i_1 | A1 | fall | 2.6105 | 2.1915 | 0.4190 | 16.1 % | 2.1915 | +0.00 % | 0.00 | pass |
 | mux2i_1 | S | rise | 4.7652 | 4.2752 | 0.4899 | 10.3 % | 4.2752 | +0.00 % | 0.00 | pass |
 | mux2i_1 | S | fall | 4.7506 | 4.2574 | 0.4933 | 10.4 % | 4.2574 | +0.00 % | 0.00 | pass |
+| fa_1 | A | rise | 7.1961 | 5.0478 | 2.1483 | 29.9 % | 5.0478 | +0.00 % | 0.00 | pass |
+| fa_1 | A | fall | 7.1614 | 5.0177 | 2.1436 | 29.9 % | 5.0177 | +0.00 % | 0.00 | pass |
+| fa_1 | B | rise | 6.2428 | 4.7004 | 1.5424 | 24.7 % | 4.7004 | +0.00 % | 0.00 | pass |
+| fa_1 | B | fall | 6.2397 | 4.6976 | 1.5421 | 24.7 % | 4.6976 | +0.00 % | 0.00 | pass |
+| fa_1 | CIN | rise | 4.7807 | 3.5439 | 1.2368 | 25.9 % | 3.5439 | +0.00 % | 0.00 | pass |
+| fa_1 | CIN | fall | 4.8157 | 3.5771 | 1.2387 | 25.7 % | 3.5771 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A1_N | rise | 4.9912 | 4.2930 | 0.6982 | 14.0 % | 4.2930 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A1_N | fall | 4.9912 | 4.2930 | 0.6982 | 14.0 % | 4.2930 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A2_N | rise | 4.6390 | 4.2717 | 0.3673 | 7.9 % | 4.2717 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A2_N | fall | 4.6389 | 4.2717 | 0.3673 | 7.9 % | 4.2717 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B1 | rise | 4.9798 | 4.2426 | 0.7373 | 14.8 % | 4.2426 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B1 | fall | 4.9299 | 4.1978 | 0.7321 | 14.9 % | 4.1978 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B2 | rise | 4.5320 | 4.2099 | 0.3221 | 7.1 % | 4.2099 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B2 | fall | 4.5320 | 4.2099 | 0.3221 | 7.1 % | 4.2099 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | CLK | rise | 1.9935 | 1.6433 | 0.3502 | 17.6 % | 1.6433 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | CLK | fall | 1.9935 | 1.6433 | 0.3502 | 17.6 % | 1.6433 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | D | rise | 1.5330 | 1.3539 | 0.1791 | 11.7 % | 1.3539 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | D | fall | 1.5399 | 1.3607 | 0.1792 | 11.6 % | 1.3607 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCD | rise | 1.7813 | 1.4435 | 0.3377 | 19.0 % | 1.4435 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCD | fall | 1.7712 | 1.4334 | 0.3377 | 19.1 % | 1.4334 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCE | rise | 3.7961 | 2.8404 | 0.9556 | 25.2 % | 2.8404 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCE | fall | 3.8157 | 2.8602 | 0.9555 | 25.0 % | 2.8602 | +0.00 % | 0.00 | pass |
+| ebufn_2 *held* | A | rise | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
+| ebufn_2 *held* | A | fall | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
+| ebufn_2 *held* | TE_B | rise | 4.1487 | 3.6445 | 0.5042 | 12.2 % | 3.6445 | -0.00 % | 0.00 | pass |
+| ebufn_2 *held* | TE_B | fall | 4.1486 | 3.6444 | 0.5042 | 12.2 % | 3.6444 | +0.00 % | 0.00 | pass |
+
+Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at ss](split-ss.png)
 
-Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1` at commit 92dfd6e.
+Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2` at commit 68e193f.

@@ -18,9 +18,37 @@ part with the same mean of its direct runs. "of bound" and "verdict" show the wo
 | mux2i_1 | A1 | fall | 2.6614 | 2.2428 | 0.4186 | 15.7 % | 2.2428 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | rise | 4.8614 | 4.3718 | 0.4897 | 10.1 % | 4.3718 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | fall | 4.8482 | 4.3545 | 0.4937 | 10.2 % | 4.3545 | -0.00 % | 0.00 | pass |
+| fa_1 | A | rise | 7.3681 | 5.2194 | 2.1488 | 29.2 % | 5.2194 | +0.00 % | 0.00 | pass |
+| fa_1 | A | fall | 7.3351 | 5.1902 | 2.1448 | 29.2 % | 5.1903 | -0.00 % | 0.00 | pass |
+| fa_1 | B | rise | 6.3830 | 4.8400 | 1.5430 | 24.2 % | 4.8400 | -0.00 % | 0.00 | pass |
+| fa_1 | B | fall | 6.3811 | 4.8381 | 1.5430 | 24.2 % | 4.8381 | +0.00 % | 0.00 | pass |
+| fa_1 | CIN | rise | 4.8740 | 3.6371 | 1.2368 | 25.4 % | 3.6371 | -0.00 % | 0.00 | pass |
+| fa_1 | CIN | fall | 4.9118 | 3.6724 | 1.2393 | 25.2 % | 3.6724 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A1_N | rise | 5.0896 | 4.3920 | 0.6976 | 13.7 % | 4.3920 | -0.00 % | 0.00 | pass |
+| a2bb2o_4 | A1_N | fall | 5.0895 | 4.3919 | 0.6977 | 13.7 % | 4.3919 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A2_N | rise | 4.7416 | 4.3742 | 0.3673 | 7.7 % | 4.3742 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | A2_N | fall | 4.7415 | 4.3742 | 0.3673 | 7.7 % | 4.3742 | -0.00 % | 0.00 | pass |
+| a2bb2o_4 | B1 | rise | 5.0693 | 4.3345 | 0.7348 | 14.5 % | 4.3345 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B1 | fall | 5.0262 | 4.2956 | 0.7306 | 14.5 % | 4.2956 | -0.00 % | 0.00 | pass |
+| a2bb2o_4 | B2 | rise | 4.6310 | 4.3091 | 0.3219 | 7.0 % | 4.3091 | +0.00 % | 0.00 | pass |
+| a2bb2o_4 | B2 | fall | 4.6310 | 4.3091 | 0.3219 | 7.0 % | 4.3091 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | CLK | rise | 2.0373 | 1.6871 | 0.3502 | 17.2 % | 1.6871 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | CLK | fall | 2.0373 | 1.6871 | 0.3502 | 17.2 % | 1.6871 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | D | rise | 1.5635 | 1.3843 | 0.1791 | 11.5 % | 1.3843 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | D | fall | 1.5705 | 1.3913 | 0.1792 | 11.4 % | 1.3913 | -0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCD | rise | 1.8225 | 1.4848 | 0.3377 | 18.5 % | 1.4848 | -0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCD | fall | 1.8126 | 1.4748 | 0.3378 | 18.6 % | 1.4748 | +0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCE | rise | 3.8656 | 2.9100 | 0.9556 | 24.7 % | 2.9100 | -0.00 % | 0.00 | pass |
+| sdfxtp_1 | SCE | fall | 3.8859 | 2.9306 | 0.9554 | 24.6 % | 2.9306 | -0.00 % | 0.00 | pass |
+| ebufn_2 *held* | A | rise | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
+| ebufn_2 *held* | A | fall | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
+| ebufn_2 *held* | TE_B | rise | 4.2203 | 3.7159 | 0.5044 | 12.0 % | 3.7159 | +0.00 % | 0.00 | pass |
+| ebufn_2 *held* | TE_B | fall | 4.2203 | 3.7159 | 0.5044 | 12.0 % | 3.7159 | -0.00 % | 0.00 | pass |
+
+Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at tt](split-tt.png)
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1` at commit 92dfd6e.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2` at commit 68e193f.

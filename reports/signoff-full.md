@@ -1,0 +1,34 @@
+# Sign-off of the whole library
+
+`make signoff` runs the machine's sign-off command on every cell that `make` writes, at
+tt, ss and ff, and this report records what it printed. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+Verdict: **SIGNOFF OPEN pincap (not signed off): 3 passed; open: liberty; not applicable: reference, spec, rebuilt, goals, faults** (exit status 0)
+
+| check | state | summary |
+|---|---|---|
+| spec | N/A | the configuration has no [[spec]] row or [[bench]] |
+| rebuilt | N/A | no [[rebuilt]] view is listed |
+| lock | PASS | 2 of 2 items passed, 1 s |
+| liberty | OPEN | 57 of 60 items passed, 2 s |
+| reference | N/A | corner tt: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__sdfxtp_1; corner ss: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__sdfxtp_1; corner ff: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__sdfxtp_1; no table was compared with the kit's |
+| arcs | PASS | 45 of 45 items passed, 9 s |
+| logic | PASS | 18 of 18 items passed, 14 s |
+| goals | N/A | no [[goal]] has a bound |
+| faults | N/A | no [[fault]] is listed for this run |
+
+## Details
+
+Each line as the command printed it under its check.
+
+- liberty: fail sky130_fd_sc_hd__ebufn_2/tt/present: sky130_fd_sc_hd__ebufn_2 is not in the lib of corner tt [open: measured, fitted and checked by make at tt, ss and ff (reports/*-CORNER.md), held out of the written library until its three-state output Z has its own capacitance, measured with the driver off]
+- liberty: fail sky130_fd_sc_hd__ebufn_2/ss/present: sky130_fd_sc_hd__ebufn_2 is not in the lib of corner ss [open: measured, fitted and checked by make at tt, ss and ff (reports/*-CORNER.md), held out of the written library until its three-state output Z has its own capacitance, measured with the driver off]
+- liberty: fail sky130_fd_sc_hd__ebufn_2/ff/present: sky130_fd_sc_hd__ebufn_2 is not in the lib of corner ff [open: measured, fitted and checked by make at tt, ss and ff (reports/*-CORNER.md), held out of the written library until its three-state output Z has its own capacitance, measured with the driver off]
+- liberty: note: arcs that the library leaves out: sky130_fd_sc_hd__clkbuf_8 (A rise to X rise, A fall to X fall), sky130_fd_sc_hd__mux2i_1 (A0 rise to Y fall, A1 rise to Y fall and 6 more), sky130_fd_sc_hd__a2bb2o_4 (A1_N rise to X fall, A2_N rise to X fall and 6 more), sky130_fd_sc_hd__fa_1 (A rise to SUM rise, B rise to SUM rise and 16 more), sky130_fd_sc_hd__sdfxtp_1 (CLK rise to Q rise, CLK rise to Q fall and 6 more)
+- arcs: note: not simulated, as the lib lacks them (the check liberty fails on that): sky130_fd_sc_hd__ebufn_2/tt, sky130_fd_sc_hd__ebufn_2/ss, sky130_fd_sc_hd__ebufn_2/ff
+- arcs: note: compared only roughly, so a tighter bound is the project's to prove: capacitance
+- logic: note: run with the configured netlist: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__sdfxtp_1
+- logic: note: not simulated, as the lib lacks them (the check liberty fails on that): sky130_fd_sc_hd__ebufn_2/tt, sky130_fd_sc_hd__ebufn_2/ss, sky130_fd_sc_hd__ebufn_2/ff
+
+Made by `signoff run signoff/pincap.toml` through `make signoff` at commit b82b996.
