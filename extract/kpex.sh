@@ -9,7 +9,7 @@
 # writes OUT/CELL.spice, with kpex's own log in OUT/kpex.log.
 #
 # These variables of the environment are read.
-#   PDK_ROOT  the folder of the process kits, such as /opt/pdk
+#   PDK_ROOT  the folder of the process kits, which holds sky130A
 #   KPEX      the kpex command (default .venv-kpex/bin/kpex of this work tree)
 set -euo pipefail
 
