@@ -214,3 +214,7 @@ Findings of this project's runs
      - ebufn_2 at ff stopped the build: after a disable (TE_B rising, A=0, 0.01 ns, 0.068 pF) Z was still 2.7 mV off its pull level in the last tenth of the window. The window formula scaled the 7 RC time constants by the ff factor of 0.8, but the 20 kOhm pull is an ideal resistor that no corner speeds up.
      - A cell with a pull keeps the whole RC part of its window at a corner factor under 1 (``decks.window_ns``). The windows of every other cell, and of ebufn_2 at tt and ss, are unchanged.
      - ``test_measure.py::test_window_of_a_pulled_cell``, ``make`` at ff
+   * - P9
+     - The range minimum of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0) reads 3.340 fF rise and 3.499 fF fall at ff, 0.95 of the unseen-point bound apart. B1's nfet is off, so a node floats. The first edge starts from the DC operating point, where leakage sets that node, and the cycle leaves it elsewhere, so the cycle is not closed. A probe with settle_ns of 5, 10, 20 and 40 moved the rise figure by 0.013 fF and the fall by 0.003 fF.
+     - Not fixed. A toggle of the pin before the measured edges would start the cycle from a switched state. It changes every deck, so it waits for its own change. The README lists the gap under known limits.
+     - The probe above; ``reports/pins-CORNER.md``, section "Rise and fall of the written figures"

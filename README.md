@@ -280,11 +280,14 @@ from the written libraries and ebufn_2 from the check's own decks, are these
 | ss | 6.46 % | 22.26 % | sdfxtp_1 CLK fall, +25.0 % |
 | ff | 7.05 % | 19.80 % | mux2i_1 A1 fall, +25.0 % |
 
-A pin whose side state leaves a node floating keeps drawing charge long after its
-edge, and the energy charge of such a state then differs by edge. The range minimum
-of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0, where B1's nfet is off) reads 3.340 fF rise and
-3.499 fF fall at ff, 4.5 % apart, although each point passed the settle check
-(`reports/pins-ff.md`). OpenSTA times early paths with that minimum.
+A side state that leaves a node floating does not close its cycle. The first edge
+starts from the DC operating point, where leakage sets the floating node, and the
+cycle leaves that node at another voltage, so the energy charge of such a state
+differs by edge. The range minimum of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0, where B1's
+nfet is off) reads 3.340 fF rise and 3.499 fF fall at ff, 4.5 % apart
+(`reports/pins-ff.md`). A probe of that point with settle_ns of 5, 10, 20 and 40 read
+3.340, 3.335, 3.331 and 3.327 fF rise and 3.499 to 3.496 fF fall, so a longer window
+does not close the gap. OpenSTA times early paths with that minimum.
 
 The kit's SPICE has no wiring. At tt fa_1 CIN reads 4.87 fF rise on the full netlist
 and 2.59 fF on the plain one, against the kit's 4.58 fF, so the plain figure is 44 %
