@@ -32,8 +32,9 @@ Cells marked *held* are measured and checked but not in the written library: ebu
 
 Each pin's written figure whose rise and fall differ most, as a share of the unseen-point
 bound. The energy charge is equal for both edges on a closed cycle, so a difference
-comes from a node that still creeps when the window ends, or from rounding. A swap of
-rise and fall in the writer shows in the unseen-point check only where the share exceeds 1.
+comes from a node that still creeps when the window ends, from a floating node that the
+cycle leaves away from the level the DC operating point gave it, or from rounding. A swap
+of rise and fall in the writer shows in the unseen-point check only where the share exceeds 1.
 
 | cell | pin | figure | rise | fall | rise - fall | of bound |
 |---|---|---|---|---|---|---|
@@ -161,4 +162,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | TE_B | fall | C | 4.134 | 4.138 | 4.144 | 4.149 | 4.151 | 4.154 | 4.157 |
 | TE_B | fall | C_e | 3.510 | 3.560 | 3.677 | 3.893 | 4.125 | 4.149 | 4.155 |
 
-Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2` at commit 68e193f.
+Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2` at commit 9ab1d67.
