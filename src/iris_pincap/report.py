@@ -361,7 +361,7 @@ def _kpex_verdicts(corners, cells, build):
     return verdicts
 
 
-def _kpex_cells(value, digits=4):
+def _kpex_value(value, digits=4):
     return "not extracted" if value is None else f"{value:.{digits}f}"
 
 
@@ -406,7 +406,7 @@ def kpex_report(corners, cells, build="build", out=REPORTS):
             nets.append(item)
             name = item["net"] + (" (s)" if item["supply"] else "")
             difference = "n/a" if item["difference_ff"] is None else f"{item['difference_ff']:+.4f}"
-            lines.append(f"| {cell} | {name} | {_kpex_cells(item['full_ff'])} | {_kpex_cells(item['kpex_ff'])} | "
+            lines.append(f"| {cell} | {name} | {_kpex_value(item['full_ff'])} | {_kpex_value(item['kpex_ff'])} | "
                          f"{difference} | {_kpex_share(item)} |")
     alone = [f"{item['cell']} {item['net']} (only in the {item['only_in']} netlist)" for item in nets if item["only_in"]]
     lines += ["", _kpex_sentence(largest(nets), "The largest difference of a net"),
