@@ -1,5 +1,6 @@
 """Command line and reading check tests."""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -212,9 +213,15 @@ def test_merge_to_a_named_file(at_root, summary, kit_build, tmp_path, say):
     figures = {"A": {"rise": 4.25, "fall": 4.25, "rise_range": [4.0, 4.5], "fall_range": [4.0, 4.5]}}
     text = write_cell(summary, kits.corner("tt"), "clkbuf_8", figures, read_lef(kits.open_kit().lef, ["clkbuf_8"]))
     write_cell_file(build / "lib" / "cells" / "tt" / "clkbuf_8.lib", text)
-    verdict = build / "checks" / "unseen" / "tt" / "clkbuf_8.json"
+    from iris_pincap.checks import unseen
+
+    model = unseen.model_file(build, "tt", "clkbuf_8")
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text('{"cell": "clkbuf_8"}')
+    verdict = unseen.verdict_file(build, "tt", "clkbuf_8")
     verdict.parent.mkdir(parents=True)
-    verdict.write_text('{"passed": true}')
+    verdict.write_text(json.dumps({"cell": "clkbuf_8", "corner": "tt", **unseen.binding(build, "tt", "clkbuf_8"),
+                                   "passed": True, "items": 1, "failed": 0}))
 
     # Merge to the named file and leave the build's merged library alone
     out = tmp_path / "samples" / "iris_pincap__tt.lib"

@@ -2,13 +2,14 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import pandas
 import pytest
 
 from iris_pincap.decks import DeckError
-from iris_pincap.fit import figures_of, fit_cell, split_of
+from iris_pincap.fit import check_finite, figures_of, fit_cell, split_of
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -215,3 +216,73 @@ def test_repeated_row_fails(kit_cells, tt, summary, tmp_path, say):
     with pytest.raises(DeckError, match="2 rows at slew 0.282311 ns, load 0.0213205 pF") as error:
         fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
     say(f"a repeated row fails: {error.value}")
+
+
+# Columns fit reads, and the plain and device branch
+
+# Made-up plain-netlist figures of clkbuf_8 A at the reference point, in fF.
+PLAIN = {"rise": 1.875, "fall": 1.625}
+
+
+def rows_with_plain(tmp_path, change=None):
+    """Write the test rows with device and plain rows at the reference point, one changed if asked."""
+    rows = pandas.read_csv(rows_with_device(tmp_path), dtype={"state": str})
+    plain = rows[rows["variant"] == "device"].copy()
+    plain["variant"] = "plain"
+    plain["energy_charge_ff"] = [PLAIN[edge] for edge in plain["edge"]]
+    rows = pandas.concat([rows, plain], ignore_index=True)
+    if change:
+        change(rows)
+    path = tmp_path / "rows-plain.csv"
+    rows.to_csv(path, index=False)
+    return path
+
+
+def test_plain_and_device_figures(kit_cells, tt, summary, tmp_path, say):
+    out = fit_cell(kit_cells["clkbuf_8"], tt, summary, rows_with_plain(tmp_path), build=tmp_path)
+    model = json.loads(Path(out).read_text())
+    for variant, values in (("plain", PLAIN), ("device", DEVICE)):
+        for edge in ("rise", "fall"):
+            figures = model["figures"][variant]["A"]
+            assert figures[edge] == values[edge]
+            assert figures[f"{edge}_range"] == [values[edge], values[edge]]
+            assert model["states"][variant]["A"][edge] == {"-": values[edge]}
+        say(f"{variant} figures of clkbuf_8 A: rise {model['figures'][variant]['A']['rise']} fF, "
+            f"fall {model['figures'][variant]['A']['fall']} fF")
+    # Keep the plain and device rows out of the tables
+    assert set(model["pins"]["A"]["states"]["-"]["tables"]["rise"]) == {"energy", "edge"}
+
+
+def set_where(column, value, variant="plain", edge="fall"):
+    def change(rows):
+        rows[column] = rows[column].astype(object)
+        rows.loc[(rows["variant"] == variant) & (rows["edge"] == edge), column] = value
+    return change
+
+
+@pytest.mark.parametrize("label, change, says", [
+    ("the plain fall row relabelled mux2i_1", set_where("cell", "mux2i_1"), "rows of cell mux2i_1, not only clkbuf_8"),
+    ("the plain fall row relabelled ss", set_where("corner", "ss"), "rows of corner ss, not only tt"),
+    ("every row relabelled ss", lambda rows: rows.__setitem__("corner", "ss"), "rows of corner ss, not only tt"),
+    ("the plain fall row relabelled ful", set_where("variant", "ful"), "unknown variant ful; known: full, plain, device"),
+    ("a plain energy of nan", set_where("energy_charge_ff", float("nan")), "energy_charge_ff reads 'nan' on the plain row"),
+    ("a plain energy of inf", set_where("energy_charge_ff", float("inf")), "energy_charge_ff reads 'inf' on the plain row"),
+    ("a device energy of text", set_where("energy_charge_ff", "1.2#3", variant="device"),
+     "energy_charge_ff reads '1.2#3' on the device row"),
+    ("a full edge charge of nan", set_where("edge_charge_ff", float("nan"), variant="full", edge="rise"),
+     "edge_charge_ff reads 'nan' on the full row"),
+    ("no corner column", lambda rows: rows.pop("corner"), "lacks the column corner"),
+])
+def test_wrong_rows_fail(kit_cells, tt, summary, tmp_path, say, label, change, says):
+    path = rows_with_plain(tmp_path, change)
+    with pytest.raises(DeckError, match=re.escape(says)) as error:
+        fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
+    assert not (tmp_path / "model" / "tt" / "clkbuf_8.json").exists()
+    say(f"{label}: {error.value}")
+
+
+def test_non_finite_figure_fails(say):
+    figures = figures_of({"rise": {"-": 2.0}, "fall": {"-": float("nan")}}, {"rise": {"-"}, "fall": {"-"}})
+    with pytest.raises(DeckError, match="plain A fall figure is not finite") as error:
+        check_finite({"A": figures}, "plain")
+    say(f"a nan figure fails: {error.value}")

@@ -134,6 +134,47 @@ def test_changed_netlist_is_a_miss(sky130, rc_file, tmp_path, say):
     say(f"changed netlist: ran again, vout {first[0][0]['vout']} V then {second[0][0]['vout']} V")
 
 
+# Rewrite the one cache entry of a good deck in each of these ways.
+REWRITES = {
+    "empty list": ("[]", "point 0 printed nothing"),
+    "empty point": ("[{}]", "point 0 lacks vout"),
+    "text value": ('[{"vout": "0.97"}]', "measure vout reads '0.97', not a finite number"),
+    "null value": ('[{"vout": null}]', "measure vout reads None, not a finite number"),
+    "not a list": ('{"vout": 0.97}', "is not a list of points"),
+    "extra point": ('[{"vout": 0.97}, {"vout": 0.5}]', "points 1 were not asked for"),
+    "truncated": ('[{"vout": 0.9', "can't be read"),
+}
+
+
+@pytest.mark.parametrize("case", list(REWRITES))
+def test_rewritten_cache_entry_fails(case, sky130, rc_file, tmp_path, say):
+    text, message = REWRITES[case]
+    deck = rc_deck("good", GOOD, ["vout"], rc_file)
+    runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    (entry,) = cached_files(tmp_path)
+    entry.write_text(text)
+
+    # Check the hit as a fresh run is checked, and keep the entry for a look
+    with pytest.raises(DeckError, match=message) as error:
+        runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    assert str(entry) in str(error.value)
+    assert entry.read_text() == text
+    say(f"cache entry rewritten as {case}: {error.value}")
+
+
+def test_short_readings_fail_rows_of(sky130, tt, summary, kit_cells, tmp_path, say):
+    cell = kit_cells["clkbuf_8"]
+    slews, loads = grid(summary, cell)
+    points = [Point("A", cell.states("A")[0], slew, loads[0]) for slew in slews[:2]]
+    path = tmp_path / "plain" / "clkbuf_8.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text(netlist.kit_subckt_text(sky130, "clkbuf_8"))
+    deck = make_deck(sky130, cell, tt, summary, "plain", points, "short", build=tmp_path, netlist=path)
+    with pytest.raises(ValueError, match="shorter") as error:
+        rows_of(deck, cell, tt, "plain", points, [])
+    say(f"two points with no readings fail rather than give no rows: {error.value}")
+
+
 # Point lines
 
 

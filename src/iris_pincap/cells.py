@@ -204,7 +204,7 @@ class Cell:
         found = []
         for stored in stored_levels:
             for vector in itertools.product((0, 1), repeat=len(others)):
-                found.append(State(tuple(zip(others, vector)), stored))
+                found.append(State(tuple(zip(others, vector, strict=True)), stored))
         return found
 
     def outputs_at(self, levels, stored):

@@ -1,7 +1,6 @@
 """The pincap command."""
 
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
@@ -102,25 +101,24 @@ def command_lib(args):
 
 def command_merge(args):
     from . import liberty
+    from .checks.unseen import library_path, merge_verdict
 
     kit, corner = _context(args)
-    verdicts = Path(args.build) / "checks" / "unseen" / corner.name
+    names = args.cells or cell_names()
     files = []
     left_out = []
-    for name in args.cells or cell_names():
-        cell_file = Path(args.build) / "lib" / "cells" / corner.name / f"{name}.lib"
+    for name in names:
+        # Fail on a named cell without its cell library
+        cell_file = library_path(args.build, corner.name, name)
         if not cell_file.is_file():
-            continue
-        verdict_file = verdicts / f"{name}.json"
-        if not verdict_file.is_file():
-            raise DeckError(f"{name} at {corner.name} has no unseen-point verdict ({verdict_file}); run the check first")
-        verdict = json.loads(verdict_file.read_text())
-        if verdict.get("passed") is True:
+            raise DeckError(f"{name} at {corner.name} has no cell library ({cell_file}); run pincap lib {name} {corner.name}")
+        passed, worst = merge_verdict(args.build, corner.name, name)
+        if passed:
             files.append(cell_file)
         else:
-            left_out.append((name, verdict.get("worst", "")))
+            left_out.append((name, worst))
     if not files:
-        raise DeckError(f"no cell at {corner.name} has passed its unseen-point check")
+        raise DeckError(f"none of {', '.join(names)} at {corner.name} has passed its unseen-point check")
     out = Path(args.out) if args.out else Path(args.build) / "lib" / corner.name / f"iris_pincap__{corner.name}.lib"
     liberty.merge(files, out)
     _log(f"wrote {out} with {len(files)} cells")

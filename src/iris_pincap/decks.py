@@ -459,7 +459,7 @@ def make_deck(kit, cell, corner, summary, variant, points, label, build="build",
 def rows_of(deck, cell, corner, variant, points, results):
     """Evaluate a deck's readings into CSV rows."""
     rows = []
-    for index, (point, plan_, values) in enumerate(zip(points, deck.plans, results)):
+    for index, (point, plan_, values) in enumerate(zip(points, deck.plans, results, strict=True)):
         where = f"{deck.label} point {index} ({point.pin} {point.state.label}, {point.slew} ns, {point.load} pF)"
         for row in evaluate(cell, point, plan_, values, corner.vdd, where):
             row.update(

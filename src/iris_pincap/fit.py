@@ -10,6 +10,7 @@ import pandas
 
 from .cells import EDGES
 from .decks import DeckError, grid, reference
+from .measure import VARIANTS
 from .table import Table
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
@@ -88,9 +89,49 @@ def split_of(full_figures, device_figures, device_values):
     return split
 
 
+# Columns fit reads from a measurement file
+COLUMNS = ("corner", "cell", "variant", "pin", "state", "slew_ns", "load_pf", "edge",
+           "energy_charge_ff", "edge_charge_ff")
+
+
+def read_rows(csv_path, cell, corner):
+    """Read a cell's measurement rows; fail on rows of another cell or corner, or an unknown variant."""
+    csv_path = Path(csv_path)
+    try:
+        rows = pandas.read_csv(csv_path, dtype={"state": str, "cell": str, "corner": str, "variant": str})
+    except (OSError, pandas.errors.ParserError, pandas.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise DeckError(f"measurement {csv_path} can't be read: {error}") from None
+    missing = [name for name in COLUMNS if name not in rows.columns]
+    if missing:
+        raise DeckError(f"measurement {csv_path} lacks the column{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
+    if rows.empty:
+        raise DeckError(f"measurement {csv_path} holds no rows")
+
+    # Refuse rows measured for another cell or corner
+    for column, wanted in (("cell", cell.name), ("corner", corner.name)):
+        others = sorted(set(rows[column].astype(str)) - {wanted})
+        if others:
+            raise DeckError(f"measurement {csv_path} holds rows of {column} {', '.join(others)}, not only {wanted}")
+    unknown = sorted(set(rows["variant"].astype(str)) - set(VARIANTS))
+    if unknown:
+        raise DeckError(f"measurement {csv_path} holds the unknown variant{'s' if len(unknown) > 1 else ''} "
+                        f"{', '.join(unknown)}; known: {', '.join(VARIANTS)}")
+
+    # Refuse a number that is missing or not finite
+    for column in ("slew_ns", "load_pf", "energy_charge_ff", "edge_charge_ff"):
+        values = pandas.to_numeric(rows[column], errors="coerce")
+        bad = rows[~values.map(lambda value: math.isfinite(value))]
+        if not bad.empty:
+            first = bad.iloc[0]
+            raise DeckError(f"measurement {csv_path}: {column} reads '{first[column]}' on the {first['variant']} row of "
+                            f"{first['pin']} {first['state']} {first['edge']} at {first['slew_ns']} ns, {first['load_pf']} pF")
+        rows[column] = values
+    return rows
+
+
 def fit_cell(cell, corner, summary, csv_path, build="build"):
     """Build the model of one cell at one corner and write it as JSON."""
-    rows = pandas.read_csv(csv_path, dtype={"state": str})
+    rows = read_rows(csv_path, cell, corner)
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
     model = {
@@ -143,6 +184,7 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
                 model["pins"][pin] = {"states": states}
             variant_values[pin] = values
             variant_figures[pin] = figures_of(values, arcs)
+        check_finite(variant_figures, f"{cell.name} {variant}")
         model["states"][variant] = variant_values
         model["figures"][variant] = variant_figures
     if "full" not in model["figures"]:
@@ -169,8 +211,11 @@ def read_model(path):
     return json.loads(path.read_text())
 
 
-def check_finite(figures):
+def check_finite(figures, where="figures"):
+    """Fail on a scalar or range end that is not a finite number."""
     for pin, entry in figures.items():
         for edge in EDGES:
-            if not math.isfinite(entry[edge]):
-                raise DeckError(f"{pin} {edge} figure is not finite")
+            for label, value in [(edge, entry[edge])] + list(zip(("min", "max"), entry[f"{edge}_range"], strict=True)):
+                if not math.isfinite(value):
+                    name = edge if label == edge else f"{edge}_range {label}"
+                    raise DeckError(f"{where} {pin} {name} figure is not finite")

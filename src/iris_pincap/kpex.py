@@ -248,7 +248,7 @@ def write_text(kpex, mapping, models, ports, version, source):
         "",
         f".subckt {kpex.name} {' '.join(ports)}",
     ]
-    for number, (device, model) in enumerate(zip(kpex.devices, models)):
+    for number, (device, model) in enumerate(zip(kpex.devices, models, strict=True)):
         nodes = " ".join(mapping[net] for net in device.nodes)
         params = " ".join(f"{key}={_number(device.params[key])}" for key in GEOMETRY if key in device.params)
         others = " ".join(f"{key}={_number(value)}" for key, value in device.params.items() if key not in GEOMETRY)

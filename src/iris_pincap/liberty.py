@@ -302,8 +302,59 @@ def split_library(path):
     return header, cells
 
 
+# Line forms of a written library
+_GROUP = re.compile(r'^\s*\w+ \((?:"[^"]*"(?:, "[^"]*")*)?\) \{$')
+_CLOSE = re.compile(r"^\s*\}$")
+_SIMPLE = re.compile(r"^\s*(\w+) : (.+);$")
+_COMPLEX = re.compile(r"^\s*(\w+) \((.+)\);$")
+_QUOTED = re.compile(r'^"[^"]*"$')
+_WORD = re.compile(r"^[A-Za-z_]\w*$")
+# Attributes that must hold numbers
+NUMERIC = {
+    "area", "capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range",
+    "fall_capacitance_range", "nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage",
+}
+
+
+def _value(path, number, name, value, numeric):
+    """Check one attribute value: a quoted string, a word, or a finite number."""
+    if _QUOTED.match(value) and not numeric:
+        return
+    if _WORD.match(value) and not numeric:
+        return
+    try:
+        parsed = float(value)
+    except ValueError:
+        parsed = None
+    if parsed is None or not math.isfinite(parsed):
+        wanted = "a finite number" if numeric else "a number, a word or a quoted string"
+        raise LibertyError(f"{path} line {number}: {name} reads {value!r}, not {wanted}")
+
+
+def check_lines(path, lines, first_number):
+    """Parse every line of a written library's body; fail on a line of no known form or a garbled value."""
+    for number, line in enumerate(lines, start=first_number):
+        if _GROUP.match(line) or _CLOSE.match(line):
+            continue
+        simple = _SIMPLE.match(line)
+        if simple:
+            name, value = simple.groups()
+            _value(path, number, name, value.strip(), name in NUMERIC)
+            continue
+        complex_ = _COMPLEX.match(line)
+        if complex_:
+            name, arguments = complex_.groups()
+            for argument in arguments.split(","):
+                _value(path, number, name, argument.strip(), name in NUMERIC)
+            continue
+        raise LibertyError(f"{path} line {number}: can't parse {line.strip()!r}")
+
+
 def merge(cell_files, out_path):
-    """Merge per-cell files of one corner into one library, cells in the given order."""
+    """Merge per-cell files of one corner into one library, cells in the given order.
+
+    Every line of each file is parsed first, so a garbled value fails the merge.
+    """
     if not cell_files:
         raise LibertyError("no cell files to merge")
     header = None
@@ -311,6 +362,9 @@ def merge(cell_files, out_path):
     names = set()
     blocks = []
     for path in cell_files:
+        lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
+        body = next((number for number, line in enumerate(lines) if line.startswith("library (")), 0)
+        check_lines(path, lines[body:], body + 1)
         file_header, cells = split_library(path)
 
         # Refuse a header unlike the first file's

@@ -73,7 +73,7 @@ def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build
     log(f"measure {cell.name} at {corner.name}: {len(jobs_list)} decks, {total} points")
     results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
     rows = []
-    for (deck, variant, points), readings in zip(jobs_list, results):
+    for (deck, variant, points), readings in zip(jobs_list, results, strict=True):
         rows += rows_of(deck, cell, corner, variant, points, readings)
     out = Path(build) / "measure" / corner.name / f"{cell.name}.csv"
     write_rows(out, rows)

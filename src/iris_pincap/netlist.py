@@ -599,6 +599,6 @@ def sort_capacitors(text):
     lines = text.splitlines()
     places = [number for number, line in enumerate(lines) if line[:1] in ("C", "c")]
     capacitors = sorted(tuple(lines[number].split()[1:]) for number in places)
-    for order, (number, fields) in enumerate(zip(places, capacitors)):
+    for order, (number, fields) in enumerate(zip(places, capacitors, strict=True)):
         lines[number] = " ".join((f"C{order}",) + fields)
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")

@@ -227,7 +227,7 @@ def split_plot(corner, rows, path, command, made_at):
     axes.set_xticklabels([f"{row['cell']}\n{row['pin']} {row['edge']}" for row in rows], fontsize=7)
     axes.set_ylabel("energy charge over vdd at the reference point, fF")
     # Leave room for the legend
-    ends = device + [low + high for low, high in zip(device, interconnect)]
+    ends = device + [low + high for low, high in zip(device, interconnect, strict=True)]
     axes.set_ylim(min(0.0, min(ends)), 1.3 * max(ends))
     axes.set_title(f"Device / interconnect split of pin capacitance, corner {corner}\ncommit {made_at}")
     axes.legend(fontsize=8)

@@ -70,15 +70,48 @@ def parse_output(text, expected, label):
                 raise DeckError(f"{label}: point {index} measure {name} is not finite")
             values[name] = number
         found[index] = values
+    return check_readings(found, expected, label)
+
+
+def check_readings(found, expected, label):
+    """Return each point's readings in order; fail on a point or name missing, or a value not finite.
+
+    found maps each point's index to its readings, expected lists the names each
+    point must print. A cache entry goes through this check as a fresh run does.
+    """
     results = []
     for index, names in enumerate(expected):
         if index not in found:
             raise DeckError(f"{label}: point {index} printed nothing")
-        missing = [name for name in names if name not in found[index]]
+        values = found[index]
+        if not isinstance(values, dict):
+            raise DeckError(f"{label}: point {index} readings are not a set of names")
+        missing = [name for name in names if name not in values]
         if missing:
             raise DeckError(f"{label}: point {index} lacks {', '.join(missing)}")
-        results.append(found[index])
+        for name in names:
+            value = values[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DeckError(f"{label}: point {index} measure {name} reads {value!r}, not a finite number")
+        results.append(values)
+    extra = sorted(set(found) - set(range(len(expected))))
+    if extra:
+        raise DeckError(f"{label}: points {', '.join(map(str, extra))} were not asked for")
     return results
+
+
+def read_entry(entry, expected, label):
+    """Read a cache entry and check it as a fresh run is checked."""
+    try:
+        stored = json.loads(entry.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DeckError(f"{label}: cache entry {entry} can't be read ({error}); delete it to run the deck again") from None
+    if not isinstance(stored, list):
+        raise DeckError(f"{label}: cache entry {entry} is not a list of points; delete it to run the deck again")
+    try:
+        return check_readings(dict(enumerate(stored)), expected, label)
+    except DeckError as error:
+        raise DeckError(f"{error} (cache entry {entry}; delete it to run the deck again)") from None
 
 
 def _store(path, payload):
@@ -92,8 +125,9 @@ def _run_one(deck, kit, folder, use_cache, cache_dir, log):
     key = cache_key(deck, kit)
     entry = cache_dir / key[:2] / f"{key}.json"
     if use_cache and entry.is_file():
+        results = read_entry(entry, deck.expected, deck.label)
         log(f"  cached  {deck.label}")
-        return json.loads(entry.read_text()), True
+        return results, True
     folder.mkdir(parents=True, exist_ok=True)
     # Copy the kit's ngspice settings beside the deck, as the kit asks.
     shutil.copyfile(kit.spinit, folder / ".spiceinit")

@@ -127,7 +127,7 @@ def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="bu
     log(f"{prefix} {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, _, p in jobs_list)} points")
     results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
     rows = []
-    for (deck, variant, points), readings in zip(jobs_list, results):
+    for (deck, variant, points), readings in zip(jobs_list, results, strict=True):
         rows += rows_of(deck, cell, corner, variant, points, readings)
 
     # Name the states and arcs of each pin

@@ -630,7 +630,7 @@ def measure(checks, kit, corner, jobs=None, build="build", use_cache=True, log=p
     results = runner.run_decks([check.deck for check in checks], kit, jobs=jobs, build=build, use_cache=use_cache,
                                log=log)
     judged = []
-    for check, readings in zip(checks, results):
+    for check, readings in zip(checks, results, strict=True):
         rows = rows_of(check.deck, check.cell, corner, check.variant, check.points, readings)
         judged.append((rows, check.judge(rows)))
     return judged
@@ -702,7 +702,7 @@ def run(kit, corner, build="build", jobs=None, log=print, report=None, command=N
     # Write each check's result
     results = {}
     folder = out_folder(build, corner)
-    for check, (rows, items) in zip(checks, judged):
+    for check, (rows, items) in zip(checks, judged, strict=True):
         failed = [item for item in items if not item["passed"]]
         top = worst(items)
         result = {

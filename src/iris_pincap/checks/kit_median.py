@@ -356,7 +356,7 @@ def own_rows(cell, corner, deck, points, readings):
     """Evaluate every point of a deck; return its rows and the failures of the points that can't be used."""
     rows = []
     failures = []
-    for index, (point, plan, values) in enumerate(zip(points, deck.plans, readings)):
+    for index, (point, plan, values) in enumerate(zip(points, deck.plans, readings, strict=True)):
         where = f"{deck.label} point {index} ({point.pin} {point.state.label})"
         try:
             found = evaluate(cell, point, plan, values, corner.vdd, where)
@@ -399,7 +399,7 @@ def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own dec
 
     # Evaluate each deck, keeping the failed points
     found = {}
-    for (corner, cell, variant, deck, points), deck_readings in zip(plans, readings):
+    for (corner, cell, variant, deck, points), deck_readings in zip(plans, readings, strict=True):
         rows, failures = own_rows(cell, corner, deck, points, deck_readings)
         for failure in failures:
             failure["variant"] = variant

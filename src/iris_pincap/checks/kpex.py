@@ -142,7 +142,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print):
         "note": "reported, not gated: the specification gives no bound for the kpex peer",
         "kpex_version": version_of(kpex_path), "kpex_netlist": str(kpex_path),
         "full_netlist": str(netlist_file("full", cell.name, build)),
-        "reference": dict(zip(("slew_ns", "load_pf"), reference(*grid(summary, cell)))), "pins": pins,
+        "reference": dict(zip(("slew_ns", "load_pf"), reference(*grid(summary, cell)), strict=True)), "pins": pins,
         "largest_net": largest_net, "largest_net_text": net_text(largest_net),
         "largest_signal_net": largest_signal, "largest_signal_net_text": net_text(largest_signal),
         "largest_pin": largest_pin, "largest_pin_text": pin_text(largest_pin),

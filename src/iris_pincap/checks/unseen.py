@@ -7,6 +7,8 @@ from pathlib import Path
 
 from .. import runner
 from ..cells import EDGES
+from ..kit import sha256
+from ..provenance import commit
 from ..decks import Point, grid, make_deck, reference, rows_of
 from ..table import Table
 from .common import CheckError, cell_and_pins, compare, limits, read_written, worst_item, write_json
@@ -71,6 +73,69 @@ def miss_text(cell_name, item):
             f"{item['error_pct']:+.2f} %, bound {item['bound_ff']:.4f} fF")
 
 
+def model_file(build, corner_name, cell_name):
+    return Path(build) / "model" / corner_name / f"{cell_name}.json"
+
+
+def library_path(build, corner_name, cell_name):
+    return Path(build) / "lib" / "cells" / corner_name / f"{cell_name}.lib"
+
+
+def verdict_file(build, corner_name, cell_name):
+    return Path(build) / "checks" / "unseen" / corner_name / f"{cell_name}.json"
+
+
+def binding(build, corner_name, cell_name):
+    """Name the commit and hash the model and cell library a verdict judges."""
+    return {
+        "commit": commit(),
+        "model": {"path": str(model_file(build, corner_name, cell_name)),
+                  "sha256": sha256(model_file(build, corner_name, cell_name))},
+        "library": {"path": str(library_path(build, corner_name, cell_name)),
+                    "sha256": sha256(library_path(build, corner_name, cell_name))},
+    }
+
+
+def merge_verdict(build, corner_name, cell_name):
+    """Read a cell's verdict and check that it judged the model and library that merge takes.
+
+    Return whether the cell passed and its worst item. Fail on a missing or
+    garbled verdict, one of another cell or corner, and one whose model or
+    library has changed since, as after a re-fit without a new check.
+    """
+    path = verdict_file(build, corner_name, cell_name)
+    if not path.is_file():
+        raise CheckError(f"{cell_name} at {corner_name} has no unseen-point verdict ({path}); run the check first")
+    try:
+        verdict = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CheckError(f"unseen-point verdict {path} can't be read: {error}") from None
+    if not isinstance(verdict, dict):
+        raise CheckError(f"unseen-point verdict {path} is not a verdict")
+
+    # Check whose verdict it is
+    for key, wanted in (("cell", cell_name), ("corner", corner_name)):
+        if verdict.get(key) != wanted:
+            raise CheckError(f"unseen-point verdict {path} names {key} {verdict.get(key)!r}, not {wanted}")
+    passed, items, failed = verdict.get("passed"), verdict.get("items"), verdict.get("failed")
+    if not isinstance(passed, bool) or not isinstance(items, int) or not isinstance(failed, int):
+        raise CheckError(f"unseen-point verdict {path} lacks passed, items or failed")
+    if items < 1 or not 0 <= failed <= items or passed != (failed == 0):
+        raise CheckError(f"unseen-point verdict {path} says passed {passed} with {failed} of {items} items failed")
+
+    # Check it judged the files merge takes
+    current = binding(build, corner_name, cell_name)
+    for part in ("model", "library"):
+        recorded = verdict.get(part)
+        if not isinstance(recorded, dict) or "sha256" not in recorded:
+            raise CheckError(f"unseen-point verdict {path} records no sha256 of the {part} it judged")
+        if recorded["sha256"] != current[part]["sha256"]:
+            raise CheckError(f"{cell_name} at {corner_name}: {current[part]['path']} has changed since its "
+                             f"unseen-point check (sha256 {current[part]['sha256'][:12]}, judged "
+                             f"{str(recorded['sha256'])[:12]}); run pincap check unseen {cell_name} {corner_name}")
+    return passed, verdict.get("worst", "")
+
+
 def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     """Run the unseen-point check of one cell at one corner and write its verdict.
 
@@ -80,11 +145,14 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     bounds = limits("pin_capacitance")
     rel, abs_ff = bounds["unseen_rel"], bounds["unseen_abs_ff"]
     summary, cell, pins = cell_and_pins(kit, corner, cell_name, pin, build)
-    model_path = Path(build) / "model" / corner.name / f"{cell.name}.json"
+    model_path = model_file(build, corner.name, cell.name)
     if not model_path.is_file():
         raise CheckError(f"model {model_path} is missing")
+    if not library_path(build, corner.name, cell.name).is_file():
+        raise CheckError(f"written Liberty {library_path(build, corner.name, cell.name)} is missing")
+    judged = binding(build, corner.name, cell.name)
     model = json.loads(model_path.read_text())
-    written = read_written(Path(build) / "lib" / "cells" / corner.name / f"{cell.name}.lib", cell.name)
+    written = read_written(library_path(build, corner.name, cell.name), cell.name)
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
     targets = check_points(cell, corner.name, slews, loads) + [(ref_slew, ref_load)]
@@ -99,7 +167,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     log(f"unseen {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, p in jobs_list)} points")
     results = runner.run_decks([deck for deck, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
     rows = []
-    for (deck, points), readings in zip(jobs_list, results):
+    for (deck, points), readings in zip(jobs_list, results, strict=True):
         rows += rows_of(deck, cell, corner, "full", points, readings)
 
     # Compare the model at every point
@@ -138,7 +206,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
             f"{worst['load_pf']:g} pF): {worst['value_ff']:.4f} fF vs direct {worst['direct_ff']:.4f} fF, "
             f"{worst['error_pct']:+.2f} % ({worst['ratio']:.2f} of the bound)")
     verdict = {
-        "cell": cell.name, "corner": corner.name, "passed": not failed, "items": len(items),
+        "cell": cell.name, "corner": corner.name, **judged, "passed": not failed, "items": len(items),
         "failed": len(failed), "worst": text, "bound": {"rel": rel, "abs_ff": abs_ff},
         "pins": pins,
         "worst_by_pin": {
