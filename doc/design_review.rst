@@ -218,3 +218,26 @@ Findings of this project's runs
      - The range minimum of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0) reads 3.340 fF rise and 3.499 fF fall at ff, 0.95 of the unseen-point bound apart. B1's nfet is off, so a node floats. The first edge starts from the DC operating point, where leakage sets that node, and the cycle leaves it elsewhere, so the cycle is not closed. A probe with settle_ns of 5, 10, 20 and 40 moved the rise figure by 0.013 fF and the fall by 0.003 fF.
      - Not fixed. A toggle of the pin before the measured edges would start the cycle from a switched state. It changes every deck, so it waits for its own change. The README lists the gap under known limits.
      - The probe above; ``reports/pins-CORNER.md``, section "Rise and fall of the written figures"
+
+Review of the first slice
+-------------------------
+
+The first slice was tried as a new user would and its checks were probed with
+seeded mutations. These of its cases changed the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - id
+     - case
+     - fix
+     - test or run that covers it
+   * - F1
+     - Merge took any unseen-point verdict whose ``passed`` was true. A file holding ``{"passed": true}`` alone was enough, and a cell fitted or written again after its check was merged on the old verdict.
+     - The verdict records its cell, corner and commit and the sha256 of the model and the cell library it judged. Merge refuses a verdict of another cell or corner, one whose counts disagree with its ``passed``, and one whose model or library has changed since, naming the file and the check to run. A named cell without its cell library fails by name, and merge parses every line and number it writes.
+     - ``test_merge.py::test_passed_alone_is_refused``, ``test_wrong_verdicts_are_refused``, ``test_changed_file_after_check_is_refused``, ``test_named_cell_without_library_fails``, ``test_garbled_number_fails_merge``
+   * - F2
+     - A cache hit was not checked. An entry rewritten to ``[]`` gave the deck no readings, and the ``zip`` of decks with their readings in ``decks.py`` and the checks truncated silently, so the unseen-point check judged fewer items.
+     - A cache hit goes through the same check as a fresh run (every point, every expected name, every value a finite number, no point more). A bad entry fails the deck, names the entry and is left in place. Every ``zip`` of decks, points or plans with their readings is strict.
+     - ``test_runner.py::test_rewritten_cache_entry_fails``, ``test_short_readings_fail_rows_of``
