@@ -1,10 +1,11 @@
 """Cell function, state and arc tests."""
 
 import itertools
+import json
 
 import pytest
 
-from iris_pincap.cells import Function, load_cells
+from iris_pincap.cells import Function, cell_names, load_cells
 from iris_pincap.kit import KitError
 
 pytestmark = pytest.mark.usefixtures("at_root")
@@ -189,6 +190,46 @@ def test_hand_summary_missing_cell_fails(tmp_path, say):
     with pytest.raises(KitError, match="ebufn_2"):
         load_cells(summary, path)
     say("a cells.toml cell missing from the summary fails naming it")
+
+
+@pytest.mark.parametrize("attribute, text", [("function", "(A"), ("function", "A)"), ("three_state", "(TE_B")])
+def test_unbalanced_kit_function_names_cell_and_pin(attribute, text, tmp_path, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(HAND_CELLS)
+    summary = json.loads(json.dumps(HAND_SUMMARY)) | {"file": "kit.lib"}
+    summary["cells"]["ebufn_2"]["pins"]["Z"][attribute] = text
+    with pytest.raises(KitError) as error:
+        load_cells(summary, path)
+    assert str(error.value) == f"kit.lib: cell ebufn_2 pin Z {attribute}: can't read function '{text}': unbalanced parenthesis"
+    say(f"ebufn_2 Z {attribute} '{text}' fails: {error.value}")
+
+
+@pytest.mark.parametrize("text", ["", "# comments only\n\n# and a blank line\n", "[settle]\ntt = 1.0\n"])
+def test_cells_toml_without_cells(text, tmp_path, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    for reader in (cell_names, lambda path: load_cells(HAND_SUMMARY, path)):
+        with pytest.raises(KitError, match=f"^{path} lists no cell$"):
+            reader(path)
+    say(f"cells.toml of {len(text.splitlines())} lines and no [[cell]] fails: {path.name} lists no cell")
+
+
+def test_cells_toml_syntax_error(tmp_path, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(HAND_CELLS.replace('settle_ns = 1.0', 'settle_ns = 1.0.0'))
+    line = HAND_CELLS[: HAND_CELLS.index("settle_ns = 1.0")].count("\n") + 1
+    for reader in (cell_names, lambda path: load_cells(HAND_SUMMARY, path)):
+        with pytest.raises(KitError, match=f"^{path} is not valid TOML: .*at line {line}, column") as error:
+            reader(path)
+    say(f"a syntax error fails naming the file and line: {error.value}")
+
+
+def test_cells_toml_entry_without_key(tmp_path, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(HAND_CELLS.replace('settle_kohm = 6.0', ''))
+    with pytest.raises(KitError, match=f"^{path}: cell ebufn_2 lacks settle_kohm$") as error:
+        load_cells(HAND_SUMMARY, path)
+    say(f"an entry without a needed key fails: {error.value}")
 
 
 # States and arcs on the kit summary

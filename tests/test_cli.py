@@ -1,5 +1,7 @@
 """Command line and reading check tests."""
 
+import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -223,3 +225,128 @@ def test_merge_to_a_named_file(at_root, summary, kit_build, tmp_path, say):
     assert 'cell ("sky130_fd_sc_hd__clkbuf_8")' in out.read_text()
     assert not (build / "lib" / "tt" / "iris_pincap__tt.lib").exists()
     say(f"merge --out wrote {out.name} and nothing under the build's lib/tt")
+
+
+# Bad input, one line each
+
+
+def one_line(*words, cwd, **env):
+    """Run pincap and return its exit code and its one line of stderr; fail on a traceback or more lines."""
+    done = subprocess.run([str(PINCAP), *words], cwd=cwd, capture_output=True, text=True, timeout=120,
+                          env=dict(os.environ, **env))
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and "Traceback" not in done.stderr, done.stderr
+    return done.returncode, lines[0]
+
+
+def build_copy(kit_build, tmp_path):
+    """Copy the session's build folder, which holds the kit summary at tt."""
+    build = tmp_path / "build"
+    subprocess.run(["cp", "-r", str(kit_build), str(build)], check=True)
+    return build
+
+
+def test_truncated_kit_liberty(at_root, kit_build, tmp_path, say):
+    # Copy the first 300 kB of the kit's tt Liberty into a kit of its own.
+    from iris_pincap import kit as kits
+
+    source = kits.open_kit().liberty(kits.corner("tt"))
+    root = tmp_path / "pdk"
+    target = root / "sky130A" / "libs.ref" / kits.LIBRARY / "lib" / source.name
+    target.parent.mkdir(parents=True)
+    text = source.read_bytes()[:300_000].decode()
+    target.write_text(text)
+    code, line = one_line("--build", str(tmp_path / "build"), "measure", "clkbuf_8", "tt", cwd=at_root,
+                          PDK_ROOT=str(root))
+    assert code == 2
+    assert line == f"pincap: kit Liberty {target} can't be parsed at line {text.count(chr(10)) + 1}: the file ends early"
+    say(f"truncated kit Liberty: exit {code}, {line}")
+
+
+def test_unbalanced_kit_function(at_root, kit_build, tmp_path, say):
+    # Open a parenthesis in clkbuf_8's X function inside a copy of the stored kit summary.
+    build = build_copy(kit_build, tmp_path)
+    stored = next((build / "kit").glob("tt.*.json"))
+    data = json.loads(stored.read_text())
+    data["cells"]["clkbuf_8"]["pins"]["X"]["function"] = "(A"
+    stored.write_text(json.dumps(data))
+    code, line = one_line("--build", str(build), "measure", "clkbuf_8", "tt", cwd=at_root)
+    assert code == 2
+    assert line == f"pincap: {data['file']}: cell clkbuf_8 pin X function: can't read function '(A': unbalanced parenthesis"
+    say(f"kit function (A: exit {code}, {line}")
+
+
+def test_truncated_model(at_root, kit_build, tmp_path, say):
+    build = build_copy(kit_build, tmp_path)
+    model = build / "model" / "tt" / "clkbuf_8.json"
+    model.parent.mkdir(parents=True)
+    model.write_text('{"cell": "clkbuf_8", "figures": {"full": {"A": {"rise": 4.2')
+    code, line = one_line("--build", str(build), "lib", "clkbuf_8", "tt", cwd=at_root)
+    assert code == 1
+    assert line.startswith(f"pincap: model {model} is not valid JSON at line 1, column ")
+    say(f"truncated model: exit {code}, {line}")
+
+
+def json_readers():
+    from iris_pincap import fit, report
+    from iris_pincap.checks import kit_median, split
+    from iris_pincap.checks.common import CheckError
+
+    return {
+        "fit.read_model": (fit.read_model, DeckError, "model"),
+        "report model or verdict": (report._read, DeckError, ""),
+        "kit median model": (kit_median.plain_figures, CheckError, "model"),
+        "kit median verdict": (kit_median.read_verdict, CheckError, "kit median verdict"),
+        "split model": (split.read_split, CheckError, "model"),
+    }
+
+
+@pytest.mark.parametrize("reader", ["fit.read_model", "report model or verdict", "kit median model",
+                                    "kit median verdict", "split model"])
+def test_truncated_json_readers(reader, tmp_path, say):
+    read, error_type, what = json_readers()[reader]
+    path = tmp_path / "clkbuf_8.json"
+    path.write_text('{\n "cell": "clkbuf_8",\n "figures": {"plain": {"A": {"rise": 4.2')
+    with pytest.raises(error_type) as error:
+        read(path)
+    message = str(error.value)
+    assert f"{what} {path}".strip() in message and "line 3" in message, message
+    assert len(message.splitlines()) == 1
+    say(f"{reader}: {message}")
+
+
+def line_of(text, piece):
+    """Return the line number of the first place of piece in text."""
+    return text[: text.index(piece)].count("\n") + 1
+
+
+def truncated_cells(text):
+    # Cut mux2i_1's inputs in the middle of their array.
+    cut = text[: text.index('"A1"', text.index("mux2i_1"))]
+    return cut, f"is not valid TOML: Invalid value (at the end of the file, line {cut.count(chr(10)) + 1})"
+
+
+def comma_cells(text):
+    # Drop the comma between two of mux2i_1's inputs.
+    changed = text.replace('"A1", "S"]', '"A1" "S"]', 1)
+    line = line_of(changed, '"A1" "S"]')
+    return changed, f"is not valid TOML: Unclosed array (at line {line}, column "
+
+
+def comment_cells(text):
+    return "# no cell yet\n", "lists no cell"
+
+
+CELLS_CASES = {"truncated": truncated_cells, "missing comma": comma_cells, "comments only": comment_cells}
+
+
+@pytest.mark.parametrize("case", list(CELLS_CASES))
+def test_broken_cells_toml(case, at_root, kit_build, tmp_path, say):
+    # Run from a folder with its own cells.toml and the work tree's specification.
+    text, expected = CELLS_CASES[case]((at_root / "cells.toml").read_text())
+    (tmp_path / "signoff").symlink_to(at_root / "signoff")
+    (tmp_path / "cells.toml").write_text(text)
+    code, line = one_line("--build", str(kit_build), "measure", "clkbuf_8", "tt", cwd=tmp_path)
+    assert code == 2
+    assert line.startswith(f"pincap: cells.toml {expected}"), line
+    say(f"cells.toml {case}: exit {code}, {line}")

@@ -188,9 +188,9 @@ def test_garbled_liberty(tmp_path, say):
     for name, text in cases.items():
         path = tmp_path / f"{name.replace(' ', '_')}.lib"
         path.write_text(text)
-        with pytest.raises(CheckError, match=f"can't read written Liberty {path}"):
+        with pytest.raises(CheckError, match=f"written Liberty {path} can't be parsed") as error:
             kit_median.written_cells(path)
-        say(f"garbled library ({name}) fails with a clear error")
+        say(f"garbled library ({name}) fails with a clear error: {error.value}")
 
 
 def test_model_without_plain(tmp_path, say):
@@ -423,7 +423,7 @@ def test_kit_summary_without_cell_fails(fake, tmp_path, say):
 
 def test_garbled_library_fails_gate(fake, tmp_path, say):
     text = library_text(["clkbuf_8"]).replace("direction : input;", "direction : input; ]]", 1)
-    with pytest.raises(CheckError, match="can't read written Liberty"):
+    with pytest.raises(CheckError, match="written Liberty .* can't be parsed"):
         written(make_build(tmp_path, ["clkbuf_8"], text=text))
     say("a garbled merged library fails the written gate")
 
@@ -468,7 +468,6 @@ def test_report(fake, tmp_path, say):
     assert "| fa_1 | own decks | 3 | 40.00 |" in text
     assert "pincap check kit-median" in text and "pincap own" in text
     say("the report marks each figure's source, says which cells came from where, and tables each cell")
-
     # Draw both panels, or the own decks alone
     both = kit_median.plot("tt", results, tmp_path / "both.png")
     alone = kit_median.plot("tt", {"own": results["own"]}, tmp_path / "alone.png")

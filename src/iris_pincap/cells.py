@@ -2,10 +2,10 @@
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .files import read_toml
 from .kit import PREFIX, KitError
 
 CELLS = Path("cells.toml")
@@ -30,15 +30,26 @@ def _tokens(text):
 
 
 class Function:
-    """A Liberty function, such as "(!A0&!S) | (!A1&S)"."""
+    """A Liberty function, such as "(!A0&!S) | (!A1&S)".
 
-    def __init__(self, text):
+    where names the function in errors, such as "clkbuf_8 X function".
+    """
+
+    def __init__(self, text, where=None):
         self.text = text
+        self.where = where
         self._tokens = _tokens(text)
         self._position = 0
         self._tree = self._or()
-        if self._position != len(self._tokens):
-            raise KitError(f"can't read function '{text}'")
+        if self._position == len(self._tokens):
+            return
+        if self._peek() == ("op", ")"):
+            raise self._error("unbalanced parenthesis")
+        raise self._error()
+
+    def _error(self, cause=None):
+        text = f"can't read function '{self.text}'" + (f": {cause}" if cause else "")
+        return KitError(f"{self.where}: {text}" if self.where else text)
 
     def _peek(self):
         return self._tokens[self._position] if self._position < len(self._tokens) else (None, None)
@@ -96,9 +107,9 @@ class Function:
         if (kind, value) == ("op", "("):
             node = self._or()
             if self._take() != ("op", ")"):
-                raise KitError(f"can't read function '{self.text}': unbalanced parenthesis")
+                raise self._error("unbalanced parenthesis")
             return node
-        raise KitError(f"can't read function '{self.text}'")
+        raise self._error()
 
     def names(self):
         """Return the pin names the function reads."""
@@ -281,14 +292,28 @@ class Cell:
                        f"{stored} with {' '.join(f'{name}={level}' for name, level in before.items())}")
 
 
+CELL_KEYS = ("name", "inputs", "outputs", "settle_ns", "settle_kohm")
+
+
+def _entries(path):
+    """Read the cell entries of cells.toml; fail on a file that lists none or on an entry without a needed key."""
+    entries = read_toml(path, None, KitError).get("cell", [])
+    if not entries:
+        raise KitError(f"{path} lists no cell")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise KitError(f"{path}: cell must be an array of tables, [[cell]]")
+    for number, entry in enumerate(entries, start=1):
+        missing = [key for key in CELL_KEYS if key not in entry]
+        if missing:
+            raise KitError(f"{path}: cell {entry.get('name', f'number {number}')} lacks {', '.join(missing)}")
+    return entries
+
+
 def load_cells(summary, path=CELLS):
     """Read cells.toml and join it with the kit Liberty's functions."""
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"{path} is missing")
-    data = tomllib.loads(path.read_text())
+    source = summary.get("file", "kit summary")
     cells = {}
-    for entry in data.get("cell", []):
+    for entry in _entries(path):
         name = entry["name"]
         if name not in summary["cells"]:
             raise KitError(f"cell '{name}' is not in the kit summary")
@@ -317,16 +342,17 @@ def load_cells(summary, path=CELLS):
             function = pins[output].get("function")
             if function is None:
                 raise KitError(f"kit gives no function for {name} {output}")
-            cell.functions[output] = Function(function)
+            cell.functions[output] = Function(function, f"{source}: cell {name} pin {output} function")
             if "three_state" in pins[output]:
-                cell.three_state[output] = Function(pins[output]["three_state"])
+                cell.three_state[output] = Function(pins[output]["three_state"],
+                                                    f"{source}: cell {name} pin {output} three_state")
         ff = summary["cells"][name].get("ff")
         if ff:
             if not cell.clock:
                 raise KitError(f"{name} is a flop but cells.toml names no clock")
             if ff["clocked_on"].strip("() ") != cell.clock:
                 raise KitError(f"{name} clocked on {ff['clocked_on']}, not {cell.clock}")
-            cell.next_state = Function(ff["next_state"])
+            cell.next_state = Function(ff["next_state"], f"{source}: cell {name} ff next_state")
             if not cell.load_through or any(name not in cell.inputs or name == cell.clock for name in cell.load_through):
                 raise KitError(f"{name} load_through must list data inputs of the cell")
         cells[name] = cell
@@ -347,11 +373,12 @@ def _unseen(name, table):
 
 def settle_factors(path=CELLS):
     """Read the corner factors of the window formula."""
-    data = tomllib.loads(Path(path).read_text())
+    data = read_toml(path, None, KitError)
+    if not isinstance(data.get("settle"), dict):
+        raise KitError(f"{path} has no [settle] table")
     return {name: float(value) for name, value in data["settle"].items()}
 
 
 def cell_names(path=CELLS):
     """List the cells of cells.toml, in order, without reading the kit."""
-    data = tomllib.loads(Path(path).read_text())
-    return [entry["name"] for entry in data.get("cell", [])]
+    return [entry["name"] for entry in _entries(path)]

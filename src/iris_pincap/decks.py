@@ -165,7 +165,7 @@ def plan(cell, point, factor, vdd, thresholds):
     pull = None
     if cell.pull and point.pin in cell.pull["pins"]:
         # Move the pull source with the pin, to the level its function gives.
-        to = Function(cell.pull["to"])
+        to = Function(cell.pull["to"], f"{cell.name} pull to")
         levels = {
             "start": to(side | {point.pin: 0}),
             "rise": to(side | {point.pin: 1}),

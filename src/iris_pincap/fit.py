@@ -10,6 +10,7 @@ import pandas
 
 from .cells import EDGES
 from .decks import DeckError, grid, reference
+from .files import read_json
 from .table import Table
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
@@ -163,10 +164,7 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
 
 def read_model(path):
     """Read a model file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DeckError(f"model {path} is missing")
-    return json.loads(path.read_text())
+    return read_json(path, "model", DeckError)
 
 
 def check_finite(figures):

@@ -3,9 +3,10 @@
 import hashlib
 import json
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .files import read_json, read_liberty, read_toml
 
 KNOWN_KITS = ("sky130A",)
 LIBRARY = "sky130_fd_sc_hd"
@@ -59,9 +60,7 @@ class Corner:
 def corners(spec=SPEC):
     """Read the specification's corners, in its order."""
     path = Path(spec)
-    if not path.is_file():
-        raise KitError(f"specification {path} is missing")
-    data = tomllib.loads(path.read_text())
+    data = read_toml(path, "specification", KitError)
     found = {}
     for entry in data.get("corner", []):
         try:
@@ -214,9 +213,7 @@ def _text(value):
 
 def _summarise(path, cells):
     """Read the header and the named cells of a kit Liberty file."""
-    from liberty.parser import parse_liberty
-
-    library = parse_liberty(Path(path).read_text())
+    library = read_liberty(path, "kit Liberty", KitError)
     header = {}
     for name in HEADER_SIMPLE:
         value = library[name]
@@ -291,7 +288,7 @@ def kit_library(kit, corner, cells, build="build"):
     key = hashlib.sha256((sha256(path) + " ".join(sorted(cells))).encode()).hexdigest()[:16]
     store = Path(build) / "kit" / f"{corner.name}.{key}.json"
     if store.is_file():
-        return json.loads(store.read_text())
+        return read_json(store, "kit summary", KitError)
     summary = _summarise(path, sorted(cells))
     store.parent.mkdir(parents=True, exist_ok=True)
     temporary = store.with_suffix(f".{os.getpid()}.tmp")

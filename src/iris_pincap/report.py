@@ -1,12 +1,12 @@
 """Short committed reports."""
 
-import json
 import re
 from pathlib import Path
 
 from .cells import EDGES
 from .checks.common import limits
 from .decks import DeckError
+from .files import read_json
 from .provenance import command_line, commit, made_by
 from .table import Table
 
@@ -17,7 +17,7 @@ def _read(path):
     path = Path(path)
     if not path.is_file():
         raise DeckError(f"{path} is missing; build it before the report")
-    return json.loads(path.read_text())
+    return read_json(path, None, DeckError)
 
 
 def _write(path, lines):

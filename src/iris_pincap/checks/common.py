@@ -3,12 +3,12 @@
 import json
 import math
 import os
-import tomllib
 from pathlib import Path
 
 from .. import runner
 from ..cells import EDGES, cell_names, load_cells
 from ..decks import DeckError, Point, grid, make_deck, reference, rows_of
+from ..files import read_liberty, read_toml
 from ..kit import KitError, kit_library
 
 ACCURACY = Path("spec/accuracy.toml")
@@ -22,9 +22,7 @@ class CheckError(DeckError):
 def limits(section, path=ACCURACY):
     """Read one section of the specification's accuracy limits."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    data = tomllib.loads(path.read_text())
+    data = read_toml(path, None, CheckError)
     if section not in data:
         raise CheckError(f"{path} has no [{section}]")
     return data[section]
@@ -65,12 +63,8 @@ def cell_and_pins(kit, corner, cell_name, pin=None, build="build"):
 
 def read_written(path, cell_name, prefix="sky130_fd_sc_hd__"):
     """Read the capacitance figures of one cell from a written Liberty file, in fF."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"written Liberty {path} is missing")
-    library = parse_liberty(path.read_text())
+    library = read_liberty(path, "written Liberty", CheckError)
     unit = library["capacitive_load_unit"]
     if unit is None:
         raise CheckError(f"{path} has no capacitive_load_unit")

@@ -1,6 +1,5 @@
 """Kit median check of pin capacitance."""
 
-import json
 import math
 import statistics
 import textwrap
@@ -11,6 +10,7 @@ from .. import kit as kits
 from .. import runner
 from ..cells import EDGES, cell_names, load_cells
 from ..decks import DeckError, Point, evaluate, grid, make_deck, reference
+from ..files import read_json, read_liberty
 from ..provenance import command_line, commit
 from .common import CheckError, limits, read_written, write_json
 
@@ -176,16 +176,8 @@ def model_path(build, corner_name, cell_name):
 
 def written_cells(path):
     """List the short names of the cells a written Liberty file holds."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"written Liberty {path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        first = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise CheckError(f"can't read written Liberty {path}: {first}") from None
+    library = read_liberty(path, "written Liberty", CheckError)
     names = []
     for group in library.get_groups("cell"):
         name = str(getattr(group.args[0], "value", group.args[0]))
@@ -222,12 +214,7 @@ def written_figures(path, cell_name):
 def plain_figures(path):
     """Read a model file's plain-netlist figures, in fF; capacitance is the mean of rise and fall."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"model {path} is missing")
-    try:
-        model = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CheckError(f"can't read model {path}: {error}") from None
+    model = read_json(path, "model", CheckError)
     plain = model.get("figures", {}).get("plain")
     if not plain:
         raise CheckError(f"model {path} has no plain-netlist figures")
@@ -378,6 +365,7 @@ def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own dec
     cell name, variant) to the figures of the pins whose points all passed,
     the pins with a failed point, and those points' failures.
     """
+
     # Render the decks of the named cells
     plans = []
     for corner, summary, names in wanted:
@@ -729,7 +717,7 @@ def plot(corner_name, results, path):
 
 def read_verdict(path):
     """Read a stored gate result; fail on one without the population's fields."""
-    result = json.loads(Path(path).read_text())
+    result = read_json(path, "kit median verdict", CheckError)
     missing = [key for key in ("population", "sources") if key not in result]
     if missing:
         raise CheckError(f"{path} lacks {', '.join(missing)}, so an earlier version of the check wrote it; "
