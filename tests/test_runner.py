@@ -1,6 +1,10 @@
 """ngspice runner and cache tests."""
 
+import os
+import subprocess
+import sys
 import time
+from pathlib import Path
 
 import pytest
 
@@ -116,7 +120,7 @@ def test_identical_deck_is_a_hit(sky130, rc_file, tmp_path, monkeypatch, say):
     again = runner.run_decks([rc_deck("good", GOOD, ["vout"], rc_file)], sky130, jobs=1, build=tmp_path, log=log)
     took = time.monotonic() - started
     assert again == first
-    assert log.took("cached") == ["cached  good"]
+    assert log.took("cached") == ["cached  good (1 of 1)"]
     say(f"identical deck: cache hit in {took * 1e3:.0f} ms with ngspice hidden")
 
 
@@ -132,6 +136,96 @@ def test_changed_netlist_is_a_miss(sky130, rc_file, tmp_path, say):
     assert second[0][0]["vout"] < first[0][0]["vout"]
     assert len(cached_files(tmp_path)) == 2
     say(f"changed netlist: ran again, vout {first[0][0]['vout']} V then {second[0][0]['vout']} V")
+
+
+# Progress and counts
+
+
+def test_progress_counts_run_and_cached(sky130, rc_file, tmp_path, say):
+    log = Log()
+    runner.run_decks([rc_deck("first", GOOD, ["vout"], rc_file)], sky130, jobs=1, build=tmp_path, log=log)
+
+    # Run the cached deck again beside a new one
+    log.lines.clear()
+    stats = {}
+    decks = [rc_deck("first", GOOD, ["vout"], rc_file), rc_deck("second", GOOD + "* new\n", ["vout"], rc_file)]
+    runner.run_decks(decks, sky130, jobs=1, build=tmp_path, log=log, stats=stats)
+    say("progress: " + " | ".join(log.lines))
+    assert log.took("cached") == ["cached  first (1 of 2)"]
+    ran = log.took("ran")
+    assert len(ran) == 1 and ran[0].startswith("ran     second (2 of 2, 1 point, ") and ", elapsed " in ran[0]
+    assert log.lines[-1].startswith("2 decks, 1 run, 1 from the cache, ")
+    assert stats["decks"] == 2 and stats["ran"] == 1 and stats["cached"] == 1 and stats["seconds"] > 0
+    say(f"stats: {stats}")
+
+
+# Deck failures
+
+
+def test_truncated_netlist_names_first_error(sky130, tt, summary, kit_cells, tmp_path, say):
+    # Cut the kit's clkbuf_8 subcircuit in the middle of a device line.
+    text = netlist.kit_subckt_text(sky130, "clkbuf_8")
+    path = tmp_path / "truncated.spice"
+    path.write_text(text[: len(text) // 2])
+    cell = kit_cells["clkbuf_8"]
+    slews, loads = grid(summary, cell)
+    deck = make_deck(sky130, cell, tt, summary, "plain", [Point("A", cell.states("A")[0], slews[1], loads[0])],
+                     "truncated/clkbuf_8/A", build=tmp_path, netlist=path)
+    with pytest.raises(DeckError) as error:
+        runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    message = str(error.value)
+    say(f"truncated netlist: {message}")
+    assert message.startswith("truncated/clkbuf_8/A: ngspice exit 1, first error: Error")
+    log = Path(message.rsplit("(log ", 1)[1].rstrip(")"))
+    assert log.is_file() and message.split("first error: ")[1].split(" (log ")[0] in log.read_text()
+    assert cached_files(tmp_path) == []
+    say(f"the kept log {log.relative_to(tmp_path)} holds that line")
+
+
+def test_failure_cancels_the_rest(sky130, rc_file, tmp_path, say):
+    # Queue three good decks behind one that fails on a missing include, on one worker.
+    bad = rc_deck("absent include", GOOD, ["vout"], rc_file, include=tmp_path / "absent.spice")
+    good = [rc_deck(f"good {number}", GOOD + f"* deck {number}\n", ["vout"], rc_file) for number in range(3)]
+    log = Log()
+    stats = {}
+    with pytest.raises(DeckError) as error:
+        runner.run_decks([bad] + good, sky130, jobs=1, build=tmp_path, log=log, stats=stats)
+    assert str(error.value).startswith("absent include: ngspice exit 1, first error: ")
+    assert "more deck" not in str(error.value)
+    assert log.took("failed") and log.took("failed")[0].startswith("failed  absent include (1 of 4): ngspice exit 1")
+    assert stats["decks"] == 4 and stats["ran"] + stats["cached"] < 3
+    say(f"one failure, {3 - stats['ran']} of the three good decks cancelled: {error.value}")
+
+
+def test_two_failures_name_both(sky130, rc_file, tmp_path, say):
+    # Run two failing decks at once on two workers.
+    decks = [rc_deck(f"absent {number}", GOOD, ["vout"], rc_file, include=tmp_path / f"absent{number}.spice")
+             for number in range(2)]
+    with pytest.raises(DeckError) as error:
+        runner.run_decks(decks, sky130, jobs=2, build=tmp_path, log=Log())
+    message = str(error.value)
+    assert "; 1 more deck failed: absent " in message
+    assert sorted([message[:8], message.rsplit(": ", 1)[1]]) == ["absent 0", "absent 1"], message
+    say(f"two failures: {message}")
+
+
+def test_missing_ngspice_one_line(sky130, summary, kit_build, tmp_path, say):
+    # Write the plain netlist of a2bb2o_4, four pins and so four decks, beside a copy of the kit summary.
+    build = tmp_path / "build"
+    subprocess.run(["cp", "-r", str(kit_build), str(build)], check=True)
+    plain = netlist.netlist_file("plain", "a2bb2o_4", build)
+    plain.parent.mkdir(parents=True, exist_ok=True)
+    plain.write_text(netlist.kit_subckt_text(sky130, "a2bb2o_4"))
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    pincap = Path(sys.executable).parent / "pincap"
+    for run in range(1, 6):
+        done = subprocess.run([str(pincap), "--build", str(build), "-j", "4", "measure", "a2bb2o_4", "tt",
+                               "--variants", "plain"], env=dict(os.environ, PATH=str(empty)), capture_output=True, text=True,
+                              timeout=120)
+        assert done.returncode == 1, done.stdout + done.stderr
+        assert done.stderr.splitlines() == ["pincap: ngspice is not on PATH; the decks need ngspice 45"], done.stderr
+        say(f"run {run}: exit 1, {done.stderr.strip()}")
 
 
 # Point lines

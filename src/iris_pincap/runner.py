@@ -9,8 +9,9 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .decks import DeckError
@@ -28,8 +29,11 @@ def ngspice_version():
     """Return ngspice's version line."""
     if "text" not in _VERSION:
         if shutil.which(NGSPICE) is None:
-            raise DeckError(f"{NGSPICE} is not on PATH")
-        done = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60)
+            raise DeckError(f"{NGSPICE} is not on PATH; the decks need ngspice 45")
+        try:
+            done = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise DeckError(f"can't run {NGSPICE} -v: {error}") from None
         found = re.search(r"ngspice-\S+", done.stdout + done.stderr)
         if not found:
             raise DeckError("can't read ngspice's version")
@@ -46,11 +50,19 @@ def cache_key(deck, kit):
     return digest.hexdigest()
 
 
-def parse_output(text, expected, label):
-    """Read the point lines of one run; fail on any error or missing measure."""
+def first_error(text):
+    """Return ngspice's first error line, or None."""
     for line in text.splitlines():
         if _ERROR.search(line):
-            raise DeckError(f"{label}: ngspice says: {line.strip()}")
+            return line.strip()
+    return None
+
+
+def parse_output(text, expected, label):
+    """Read the point lines of one run; fail on any error or missing measure."""
+    error = first_error(text)
+    if error:
+        raise DeckError(f"{label}: ngspice says: {error}")
     found = {}
     for line in text.splitlines():
         matched = _POINT.match(line.strip())
@@ -88,6 +100,16 @@ def _store(path, payload):
     temporary.replace(path)
 
 
+def _keep_failed(folder, label, build):
+    """Copy a failed deck and its log out of the worker folder, which the worker's next deck overwrites."""
+    kept = build / "run" / "failed" / re.sub(r"[^A-Za-z0-9_.=-]+", "-", label)
+    kept.mkdir(parents=True, exist_ok=True)
+    for name in ("deck.sp", "deck.log"):
+        if (folder / name).is_file():
+            shutil.copyfile(folder / name, kept / name)
+    return kept / "deck.log"
+
+
 def _run_one(deck, kit, folder, use_cache, cache_dir, log):
     key = cache_key(deck, kit)
     entry = cache_dir / key[:2] / f"{key}.json"
@@ -98,52 +120,115 @@ def _run_one(deck, kit, folder, use_cache, cache_dir, log):
     # Copy the kit's ngspice settings beside the deck, as the kit asks.
     shutil.copyfile(kit.spinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck.text)
-    started = time.monotonic()
     try:
         done = subprocess.run(
             [NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=HUNG_SECONDS
         )
     except subprocess.TimeoutExpired:
         raise DeckError(f"{deck.label}: ngspice hung past {HUNG_SECONDS} s") from None
-    (folder / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise DeckError(f"{deck.label}: ngspice exit {done.returncode}; see {folder / 'deck.log'}")
-    results = parse_output(done.stdout + done.stderr, deck.expected, deck.label)
+    except OSError as error:
+        raise DeckError(f"{deck.label}: can't run {NGSPICE}: {error}") from None
+    output = done.stdout + done.stderr
+    (folder / "deck.log").write_text(output)
+
+    # Name the deck, ngspice's first error line and the kept log
+    try:
+        if done.returncode != 0:
+            error = first_error(output)
+            raise DeckError(f"{deck.label}: ngspice exit {done.returncode}, "
+                            + (f"first error: {error}" if error else "no error line"))
+        results = parse_output(output, deck.expected, deck.label)
+    except DeckError as error:
+        raise DeckError(f"{error} (log {_keep_failed(folder, deck.label, cache_dir.parent)})") from None
     _store(entry, json.dumps(results))
-    log(f"  ran     {deck.label} ({len(deck.expected)} points, {time.monotonic() - started:.1f} s)")
     return results, False
 
 
-def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None):
-    """Run decks on a pool of workers, each in its own folder; return each deck's point readings."""
+def _plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, stats=None):
+    """Run decks on a pool of workers, each in its own folder; return each deck's point readings.
+
+    Log each finished deck as n of N, and fill stats, where given, with the
+    number of decks, how many ran and how many came from the cache, and the
+    wall time in seconds.
+    """
     if log is None:
         def log(message):
             print(message, file=sys.stderr, flush=True)
+    started = time.monotonic()
+    total = len(decks)
+    tally = {"decks": total, "ran": 0, "cached": 0, "failed": 0}
+
+    # Check for ngspice once, before any deck is submitted
+    if decks:
+        ngspice_version()
+
     jobs = max(1, jobs or os.cpu_count() or 1)
     build = Path(build)
     cache_dir = build / "cache"
     folders = queue.Queue()
-    for number in range(min(jobs, max(1, len(decks)))):
+    for number in range(min(jobs, max(1, total))):
         folders.put(build / "run" / f"w{number}")
+    lock = threading.Lock()
 
     def work(deck):
+        # Drop the cache-hit line of _run_one, because the line below gives it again with its count.
+        def deck_log(message):
+            if message != f"  cached  {deck.label}":
+                log(message)
+
         folder = folders.get()
+        begun = time.monotonic()
         try:
-            return _run_one(deck, kit, folder, use_cache, cache_dir, log)
+            readings, cached = _run_one(deck, kit, folder, use_cache, cache_dir, deck_log)
+        except DeckError as error:
+            with lock:
+                tally["failed"] += 1
+                count = tally["ran"] + tally["cached"] + tally["failed"]
+                log(f"  failed  {deck.label} ({count} of {total}): {str(error).removeprefix(deck.label + ': ')}")
+            raise
         finally:
             folders.put(folder)
+        now = time.monotonic()
+        with lock:
+            tally["cached" if cached else "ran"] += 1
+            count = tally["ran"] + tally["cached"] + tally["failed"]
+            if cached:
+                log(f"  cached  {deck.label} ({count} of {total})")
+            else:
+                log(f"  ran     {deck.label} ({count} of {total}, {_plural(len(deck.expected), 'point')}, "
+                    f"{now - begun:.1f} s, elapsed {now - started:.1f} s)")
+        return readings
 
-    results = [None] * len(decks)
+    results = [None] * total
     failures = []
     with ThreadPoolExecutor(max_workers=folders.qsize()) as pool:
         futures = {pool.submit(work, deck): number for number, deck in enumerate(decks)}
-        for future, number in futures.items():
-            try:
-                results[number] = future.result()[0]
-            except DeckError as error:
-                failures.append(str(error))
-                for other in futures:
-                    other.cancel()
+        for future in as_completed(futures):
+            # Skip a deck cancelled after another failed; its result() would raise CancelledError.
+            if future.cancelled():
+                continue
+            error = future.exception()
+            if error is None:
+                results[futures[future]] = future.result()
+                continue
+            failures.append((futures[future], error))
+            for other in futures:
+                other.cancel()
+    seconds = time.monotonic() - started
+    if stats is not None:
+        stats.update(decks=total, ran=tally["ran"], cached=tally["cached"], seconds=seconds)
+
+    # Raise the first failure, naming the other failed decks
     if failures:
-        raise DeckError("; ".join(failures))
+        first = failures[0][1]
+        if not isinstance(first, DeckError):
+            raise first
+        others = [decks[number].label for number, _ in failures[1:]]
+        more = f"; {_plural(len(others), 'more deck')} failed: {', '.join(others)}" if others else ""
+        raise DeckError(f"{first}{more}")
+    log(f"  {_plural(total, 'deck')}, {tally['ran']} run, {tally['cached']} from the cache, {seconds:.1f} s")
     return results
