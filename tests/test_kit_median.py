@@ -280,10 +280,14 @@ class FakeDecks:
                 jobs.append((cell, variant, deck, []))
         return jobs
 
-    def run_decks(self, decks, kit, jobs=None, build="build", log=None):
+    def run_decks(self, decks, kit, jobs=None, build="build", log=None, stats=None):
         self.runs += 1
         if self.error:
             raise DeckError(self.error)
+        # Count the first two decks as taken from the cache.
+        if stats is not None:
+            stats.update(decks=len(decks), ran=len(decks) - min(2, len(decks)), cached=min(2, len(decks)),
+                         seconds=12.0)
         return [[row(pin, "-", edge, True, OWN_FF[deck.variant]) for pin in deck.cell.inputs
                  for edge in ("rise", "fall")] for deck in decks]
 
@@ -468,6 +472,13 @@ def test_report(fake, tmp_path, say):
     assert "| fa_1 | own decks | 3 | 40.00 |" in text
     assert "pincap check kit-median" in text and "pincap own" in text
     say("the report marks each figure's source, says which cells came from where, and tables each cell")
+
+    # Give the deck counts beside each gate's time
+    assert results["written"]["decks"] == {"decks": 8, "ran": 6, "cached": 2, "seconds": 12.0}
+    assert text.count("Its 8 decks took 12 s, 6 run in ngspice and 2 taken from the cache.") == 1
+    assert text.count("Its 12 decks took 12 s, 10 run in ngspice and 2 taken from the cache.") == 1
+    say("each gate's time comes with its deck counts: 8 decks, 6 run, 2 cached and 12 decks, 10 run, 2 cached")
+
     # Draw both panels, or the own decks alone
     both = kit_median.plot("tt", results, tmp_path / "both.png")
     alone = kit_median.plot("tt", {"own": results["own"]}, tmp_path / "alone.png")

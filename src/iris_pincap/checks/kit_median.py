@@ -298,7 +298,9 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
         wanted.append((corner, summary, lacking))
 
     # Run the own decks of the cells the libraries lack
-    found = own_figures(kit, wanted, build=build, jobs=jobs, log=log, title="written, cells the libraries lack")
+    decks = {}
+    found = own_figures(kit, wanted, build=build, jobs=jobs, log=log, title="written, cells the libraries lack",
+                        stats=decks)
     seconds = time.monotonic() - started
 
     # Compare every cell of each corner from its source
@@ -316,7 +318,7 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
             for variant in VARIANTS:
                 items[variant] += cell_items[variant]
             failures += cell_failures
-        result = _result("written", corner, run, items, limit, failures, seconds, sources, kit_figures)
+        result = _result("written", corner, run, items, limit, failures, seconds, decks, sources, kit_figures)
         result["library"] = str(path)
         results[corner.name] = _finish(result, build, log)
     return results
@@ -358,13 +360,16 @@ def own_rows(cell, corner, deck, points, readings):
     return rows, failures
 
 
-def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own decks"):
+def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own decks", stats=None):
     """Render and run the reference-point decks of some cells on one pool; return each deck's figures.
 
     wanted lists (corner, summary, cell names). The result maps (corner name,
     cell name, variant) to the figures of the pins whose points all passed,
-    the pins with a failed point, and those points' failures.
+    the pins with a failed point, and those points' failures. stats, where
+    given, gets the runner's deck counts and wall time.
     """
+    if stats is not None:
+        stats.update(decks=0, ran=0, cached=0, seconds=0.0)
 
     # Render the decks of the named cells
     plans = []
@@ -381,7 +386,7 @@ def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own dec
 
     # Run them on one pool; a deck that fails fails the gate
     try:
-        readings = runner.run_decks([plan[3] for plan in plans], kit, jobs=jobs, build=build, log=log)
+        readings = runner.run_decks([plan[3] for plan in plans], kit, jobs=jobs, build=build, log=log, stats=stats)
     except DeckError as error:
         raise CheckError(f"kit median, {title}: {error}") from None
 
@@ -439,8 +444,9 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
         wanted.append((corner, summary, names))
 
     # Run every deck on one pool
+    decks = {}
     found = own_figures(kit, wanted, build=build, jobs=jobs, log=log,
-                        title=f"own decks, {', '.join(corner.name for corner in corners)}")
+                        title=f"own decks, {', '.join(corner.name for corner in corners)}", stats=decks)
     seconds = time.monotonic() - started
 
     # Compare each corner
@@ -455,7 +461,7 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
                 items[variant] += cell_items[variant]
             failures += cell_failures
         sources = {name: OWN for name in names}
-        result = _result("own", corner, run, items, limit, failures, seconds, sources, kit_figures)
+        result = _result("own", corner, run, items, limit, failures, seconds, decks, sources, kit_figures)
         results[corner.name] = _finish(result, build, log)
     return results
 
@@ -467,7 +473,7 @@ def _run_record(command):
     return {"command": command or command_line(), "commit": commit()}
 
 
-def _result(gate, corner, run, items, limit, failures, seconds, sources, kit_figures):
+def _result(gate, corner, run, items, limit, failures, seconds, decks, sources, kit_figures):
     """Judge each variant over the population; fail on a pin that is neither compared nor failed."""
     size = sum(len(kit_figures[name]) for name in sources)
     variants = {}
@@ -489,7 +495,7 @@ def _result(gate, corner, run, items, limit, failures, seconds, sources, kit_fig
     passed = not failures and all(entry["passed"] for entry in variants.values())
     return {
         "gate": gate, "corner": corner.name, "command": run["command"], "commit": run["commit"],
-        "seconds": seconds, "population": size, "sources": sources, "variants": variants,
+        "seconds": seconds, "decks": dict(decks), "population": size, "sources": sources, "variants": variants,
         "failures": failures, "passed": passed,
     }
 
@@ -537,6 +543,15 @@ def source_line(result):
     if not written:
         return f"The {name} took every cell from its own decks."
     return f"The {name} took {_names(written)} from the written library and {_names(own)} from its own decks."
+
+
+def deck_line(decks):
+    """Say how many decks a gate ran in ngspice and how many it took from the cache."""
+    if decks["decks"] == 0:
+        return "It ran no deck."
+    count = f"{decks['decks']} deck" + ("s" if decks["decks"] != 1 else "")
+    return (f"Its {count} took {decks['seconds']:.0f} s, {decks['ran']} run in ngspice "
+            f"and {decks['cached']} taken from the cache.")
 
 
 def report_text(corner_name, results):
@@ -601,6 +616,7 @@ def _gate_lines(result):
         "",
         f"Made by `{result['command']}` at commit {result['commit']}.",
         f"The gate took {result['seconds']:.0f} s over all corners of that run, its decks included.",
+        deck_line(result["decks"]),
     ]
     if result["gate"] == "written":
         lines += [
@@ -718,7 +734,7 @@ def plot(corner_name, results, path):
 def read_verdict(path):
     """Read a stored gate result; fail on one without the population's fields."""
     result = read_json(path, "kit median verdict", CheckError)
-    missing = [key for key in ("population", "sources") if key not in result]
+    missing = [key for key in ("population", "sources", "decks") if key not in result]
     if missing:
         raise CheckError(f"{path} lacks {', '.join(missing)}, so an earlier version of the check wrote it; "
                          f"run that gate again")
