@@ -246,6 +246,21 @@ def build_copy(kit_build, tmp_path):
     return build
 
 
+def test_merge_unknown_cell(at_root, summary, kit_build, tmp_path, capsys, say):
+    from iris_pincap import cli
+
+    assert cli.main(["--build", str(tmp_path), "merge", "tt", "nocell"]) == 2
+    merged = capsys.readouterr().err
+    assert merged.startswith("pincap: cell 'nocell' is not an interface cell of cells.toml; known: clkbuf_8, ")
+    assert len(merged.splitlines()) == 1
+    say(f"merge tt nocell: exit 2, {merged.strip()}")
+
+    # Give measure's message word for word
+    assert cli.main(["--build", str(kit_build), "measure", "nocell", "tt"]) == 2
+    assert capsys.readouterr().err == merged
+    say("measure nocell tt gives the same line")
+
+
 def test_truncated_kit_liberty(at_root, kit_build, tmp_path, say):
     # Copy the first 300 kB of the kit's tt Liberty into a kit of its own.
     from iris_pincap import kit as kits

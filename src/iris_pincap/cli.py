@@ -29,11 +29,22 @@ def _context(args):
     return kit, corner
 
 
+def _unknown_cell(name, known):
+    return kits.KitError(f"cell '{name}' is not an interface cell of cells.toml; known: {', '.join(known)}")
+
+
+def known_cells(names):
+    """Fail on a cell name that cells.toml does not list."""
+    known = cell_names()
+    for name in names:
+        if name not in known:
+            raise _unknown_cell(name, known)
+
+
 def _cell(args, summary):
     cells = load_cells(summary)
     if args.cell not in cells:
-        known = ", ".join(cells)
-        raise kits.KitError(f"cell '{args.cell}' is not an interface cell of cells.toml; known: {known}")
+        raise _unknown_cell(args.cell, cells)
     return cells[args.cell]
 
 
@@ -101,6 +112,7 @@ def command_lib(args):
 
 
 def command_merge(args):
+    known_cells(args.cells)
     from . import liberty
 
     kit, corner = _context(args)
