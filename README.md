@@ -295,9 +295,41 @@ under the kit. The specification's 25 % for plain netlists holds as a median onl
 
 ## Bad input
 
-| input | result |
+Bad input stops the command with one line on stderr that names the file, cell or deck,
+and no traceback. Exit 2 means your input is wrong, exit 1 that a run or check failed.
+The project's tests cover every row but the kit Liberty header, which was run by hand
+once. The rows of cells.toml, the kit Liberty and its functions, the model JSON and
+ngspice on PATH run `pincap` itself.
+
+| input | exit | the line says |
+|---|---|---|
+| `--kit nokit` | 2 | `unknown kit 'nokit'; known: sky130A` |
+| a cell that cells.toml does not list, for `measure`, `check` or `merge` (`merge tt nocell`) | 2 | `cell 'nocell' is not an interface cell of cells.toml; known: clkbuf_8, mux2i_1, ...` |
+| a pin not in the cell, an unknown corner | 2 | names the pin or corner and the known ones |
+| cells.toml with a TOML syntax error | 2 | `cells.toml is not valid TOML:` the parser's message, with the line and column, or the last line where the file ends early |
+| cells.toml that holds only comments | 2 | `cells.toml lists no cell` |
+| a truncated kit Liberty | 2 | `kit Liberty FILE can't be parsed at line N: the file ends early` |
+| a kit Liberty header without a needed attribute | 2 | `FILE: header lacks nom_voltage` |
+| a kit `function` with an unbalanced parenthesis | 2 | `FILE: cell clkbuf_8 pin X function: can't read function '(A': unbalanced parenthesis` |
+| a truncated model or verdict JSON | 1 | `model FILE is not valid JSON at line N, column M:` the parser's message |
+| ngspice missing from PATH | 1 | `ngspice is not on PATH; the decks need ngspice 45`, once, before any deck is submitted |
+| a deck that ngspice fails, such as one on a truncated netlist | 1 | `LABEL: ngspice exit 1, first error: Error: Mismatch of .subckt ... .ends statements! (log BUILD/run/failed/LABEL/deck.log)` |
+| ngspice's error line in a run that exits 0, a failed or missing measure, a value that is not finite | 1 | the deck's label, the cause and the kept log |
+| a point that has not settled | 1 | the deck, point and the reading that still moves |
+
+A deck that fails is not cached. The runner keeps its deck and log under
+`BUILD/run/failed/`, because the worker's next deck overwrites its own folder, and
+cancels the decks that have not started. Where more decks fail, the line ends with
+their labels.
+
+While the decks run, each finished deck logs a line with its count and the time so far,
+and the run ends with the totals.
+
+| line | meaning |
 |---|---|
-| `--kit nokit` | exit 2, `unknown kit 'nokit'; known: sky130A` |
-| a cell not in cells.toml or the kit, a pin not in the cell, an unknown corner | exit 2, naming it |
-| an ngspice error, a failed or missing measure, a value that is not finite, a point that has not settled | the deck fails, nothing is cached, the build stops (exit 1) |
-| a kit Liberty header without a needed attribute | fails naming it |
+| `ran     LABEL (n of N, P points, T s, elapsed E s)` | the deck ran in ngspice for T s, E s after the first deck started |
+| `cached  LABEL (n of N)` | the deck's readings came from the run cache |
+| `failed  LABEL (n of N): CAUSE` | the deck failed |
+| `N decks, R run, C from the cache, T s` | the totals of the run |
+
+The kit-median report gives the same counts beside each gate's time.
