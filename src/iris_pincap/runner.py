@@ -160,7 +160,7 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
             print(message, file=sys.stderr, flush=True)
     started = time.monotonic()
     total = len(decks)
-    tally = {"decks": total, "ran": 0, "cached": 0, "failed": 0}
+    tally = {"ran": 0, "cached": 0, "failed": 0}
 
     # Check for ngspice once, before any deck is submitted
     if decks:
