@@ -116,7 +116,7 @@ def test_garbled_verdict_fails(summary, build, capsys, say):
     path.write_text(path.read_text()[:40])
     code, output = merge(build, capsys, "clkbuf_8")
     assert code == 1, output
-    assert f"unseen-point verdict {path} can't be read" in output
+    assert f"unseen-point verdict {path} is not valid JSON" in output
     say(f"a truncated verdict: exit 1, {output.strip()}")
 
 

@@ -10,6 +10,7 @@ import pandas
 
 from .cells import EDGES
 from .decks import DeckError, grid, reference
+from .files import read_json
 from .measure import VARIANTS
 from .table import Table
 
@@ -205,10 +206,7 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
 
 def read_model(path):
     """Read a model file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DeckError(f"model {path} is missing")
-    return json.loads(path.read_text())
+    return read_json(path, "model", DeckError)
 
 
 def check_finite(figures, where="figures"):

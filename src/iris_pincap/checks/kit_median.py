@@ -1,6 +1,5 @@
 """Kit median check of pin capacitance."""
 
-import json
 import math
 import statistics
 import textwrap
@@ -11,6 +10,7 @@ from .. import kit as kits
 from .. import runner
 from ..cells import EDGES, cell_names, load_cells
 from ..decks import DeckError, Point, evaluate, grid, make_deck, reference
+from ..files import read_json, read_liberty
 from ..provenance import command_line, commit
 from .common import CheckError, limits, read_written, write_json
 
@@ -176,16 +176,8 @@ def model_path(build, corner_name, cell_name):
 
 def written_cells(path):
     """List the short names of the cells a written Liberty file holds."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"written Liberty {path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        first = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise CheckError(f"can't read written Liberty {path}: {first}") from None
+    library = read_liberty(path, "written Liberty", CheckError)
     names = []
     for group in library.get_groups("cell"):
         name = str(getattr(group.args[0], "value", group.args[0]))
@@ -222,12 +214,7 @@ def written_figures(path, cell_name):
 def plain_figures(path):
     """Read a model file's plain-netlist figures, in fF; capacitance is the mean of rise and fall."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"model {path} is missing")
-    try:
-        model = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CheckError(f"can't read model {path}: {error}") from None
+    model = read_json(path, "model", CheckError)
     plain = model.get("figures", {}).get("plain")
     if not plain:
         raise CheckError(f"model {path} has no plain-netlist figures")
@@ -311,7 +298,9 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
         wanted.append((corner, summary, lacking))
 
     # Run the own decks of the cells the libraries lack
-    found = own_figures(kit, wanted, build=build, jobs=jobs, log=log, title="written, cells the libraries lack")
+    decks = {}
+    found = own_figures(kit, wanted, build=build, jobs=jobs, log=log, title="written, cells the libraries lack",
+                        stats=decks)
     seconds = time.monotonic() - started
 
     # Compare every cell of each corner from its source
@@ -329,7 +318,7 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
             for variant in VARIANTS:
                 items[variant] += cell_items[variant]
             failures += cell_failures
-        result = _result("written", corner, run, items, limit, failures, seconds, sources, kit_figures)
+        result = _result("written", corner, run, items, limit, failures, seconds, decks, sources, kit_figures)
         result["library"] = str(path)
         results[corner.name] = _finish(result, build, log)
     return results
@@ -371,13 +360,17 @@ def own_rows(cell, corner, deck, points, readings):
     return rows, failures
 
 
-def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own decks"):
+def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own decks", stats=None):
     """Render and run the reference-point decks of some cells on one pool; return each deck's figures.
 
     wanted lists (corner, summary, cell names). The result maps (corner name,
     cell name, variant) to the figures of the pins whose points all passed,
-    the pins with a failed point, and those points' failures.
+    the pins with a failed point, and those points' failures. stats, where
+    given, gets the runner's deck counts and wall time.
     """
+    if stats is not None:
+        stats.update(decks=0, ran=0, cached=0, seconds=0.0)
+
     # Render the decks of the named cells
     plans = []
     for corner, summary, names in wanted:
@@ -393,7 +386,7 @@ def own_figures(kit, wanted, build="build", jobs=None, log=print, title="own dec
 
     # Run them on one pool; a deck that fails fails the gate
     try:
-        readings = runner.run_decks([plan[3] for plan in plans], kit, jobs=jobs, build=build, log=log)
+        readings = runner.run_decks([plan[3] for plan in plans], kit, jobs=jobs, build=build, log=log, stats=stats)
     except DeckError as error:
         raise CheckError(f"kit median, {title}: {error}") from None
 
@@ -451,8 +444,9 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
         wanted.append((corner, summary, names))
 
     # Run every deck on one pool
+    decks = {}
     found = own_figures(kit, wanted, build=build, jobs=jobs, log=log,
-                        title=f"own decks, {', '.join(corner.name for corner in corners)}")
+                        title=f"own decks, {', '.join(corner.name for corner in corners)}", stats=decks)
     seconds = time.monotonic() - started
 
     # Compare each corner
@@ -467,7 +461,7 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
                 items[variant] += cell_items[variant]
             failures += cell_failures
         sources = {name: OWN for name in names}
-        result = _result("own", corner, run, items, limit, failures, seconds, sources, kit_figures)
+        result = _result("own", corner, run, items, limit, failures, seconds, decks, sources, kit_figures)
         results[corner.name] = _finish(result, build, log)
     return results
 
@@ -479,7 +473,7 @@ def _run_record(command):
     return {"command": command or command_line(), "commit": commit()}
 
 
-def _result(gate, corner, run, items, limit, failures, seconds, sources, kit_figures):
+def _result(gate, corner, run, items, limit, failures, seconds, decks, sources, kit_figures):
     """Judge each variant over the population; fail on a pin that is neither compared nor failed."""
     size = sum(len(kit_figures[name]) for name in sources)
     variants = {}
@@ -501,7 +495,7 @@ def _result(gate, corner, run, items, limit, failures, seconds, sources, kit_fig
     passed = not failures and all(entry["passed"] for entry in variants.values())
     return {
         "gate": gate, "corner": corner.name, "command": run["command"], "commit": run["commit"],
-        "seconds": seconds, "population": size, "sources": sources, "variants": variants,
+        "seconds": seconds, "decks": dict(decks), "population": size, "sources": sources, "variants": variants,
         "failures": failures, "passed": passed,
     }
 
@@ -549,6 +543,15 @@ def source_line(result):
     if not written:
         return f"The {name} took every cell from its own decks."
     return f"The {name} took {_names(written)} from the written library and {_names(own)} from its own decks."
+
+
+def deck_line(decks):
+    """Say how many decks a gate ran in ngspice and how many it took from the cache."""
+    if decks["decks"] == 0:
+        return "It ran no deck."
+    count = f"{decks['decks']} deck" + ("s" if decks["decks"] != 1 else "")
+    return (f"Its {count} took {decks['seconds']:.0f} s, {decks['ran']} run in ngspice "
+            f"and {decks['cached']} taken from the cache.")
 
 
 def report_text(corner_name, results):
@@ -613,6 +616,7 @@ def _gate_lines(result):
         "",
         f"Made by `{result['command']}` at commit {result['commit']}.",
         f"The gate took {result['seconds']:.0f} s over all corners of that run, its decks included.",
+        deck_line(result["decks"]),
     ]
     if result["gate"] == "written":
         lines += [
@@ -729,8 +733,8 @@ def plot(corner_name, results, path):
 
 def read_verdict(path):
     """Read a stored gate result; fail on one without the population's fields."""
-    result = json.loads(Path(path).read_text())
-    missing = [key for key in ("population", "sources") if key not in result]
+    result = read_json(path, "kit median verdict", CheckError)
+    missing = [key for key in ("population", "sources", "decks") if key not in result]
     if missing:
         raise CheckError(f"{path} lacks {', '.join(missing)}, so an earlier version of the check wrote it; "
                          f"run that gate again")

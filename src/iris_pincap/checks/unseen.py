@@ -1,15 +1,15 @@
 """Unseen-point check of pin models."""
 
 import csv
-import json
 import statistics
 from pathlib import Path
 
 from .. import runner
 from ..cells import EDGES
+from ..decks import Point, grid, make_deck, reference, rows_of
+from ..files import read_json
 from ..kit import sha256
 from ..provenance import commit
-from ..decks import Point, grid, make_deck, reference, rows_of
 from ..table import Table
 from .common import CheckError, cell_and_pins, compare, limits, read_written, worst_item, write_json
 
@@ -106,10 +106,7 @@ def merge_verdict(build, corner_name, cell_name):
     path = verdict_file(build, corner_name, cell_name)
     if not path.is_file():
         raise CheckError(f"{cell_name} at {corner_name} has no unseen-point verdict ({path}); run the check first")
-    try:
-        verdict = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CheckError(f"unseen-point verdict {path} can't be read: {error}") from None
+    verdict = read_json(path, "unseen-point verdict", CheckError)
     if not isinstance(verdict, dict):
         raise CheckError(f"unseen-point verdict {path} is not a verdict")
 
@@ -151,7 +148,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     if not library_path(build, corner.name, cell.name).is_file():
         raise CheckError(f"written Liberty {library_path(build, corner.name, cell.name)} is missing")
     judged = binding(build, corner.name, cell.name)
-    model = json.loads(model_path.read_text())
+    model = read_json(model_path, "model", CheckError)
     written = read_written(library_path(build, corner.name, cell.name), cell.name)
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
