@@ -1,5 +1,7 @@
 """Command line and reading check tests."""
 
+import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from iris_pincap import decks
+from iris_pincap.cli import build_parser
 from iris_pincap.decks import DeckError, Point, Thresholds
 
 pytestmark = pytest.mark.usefixtures("at_root")
@@ -47,6 +50,96 @@ def test_unknown_cell(at_root, summary, kit_build, say):
     assert code == 2, output
     assert "cell 'nocell'" in output
     say(f"cell nocell: exit {code}, {output.strip()}")
+
+
+# Global options and help
+
+# Commands of each kind, with the global options to place before and after them.
+COMMANDS = [
+    ["extract", "clkbuf_8"],
+    ["measure", "clkbuf_8", "tt", "--variants", "full,device"],
+    ["fit", "mux2i_1", "ss"],
+    ["merge", "ff", "clkbuf_8"],
+    ["report", "tt", "clkbuf_8"],
+    ["check", "unseen", "clkbuf_8", "tt", "--pin", "A"],
+    ["check", "kit-median", "tt", "ss"],
+    ["check", "method", "ff"],
+]
+GLOBAL = ["--kit", "nokit", "--build", "elsewhere", "-j", "4"]
+
+
+@pytest.mark.parametrize("words", COMMANDS, ids=[" ".join(words[:2]) for words in COMMANDS])
+def test_global_options_after_command(words, say):
+    parser = build_parser()
+    before = vars(parser.parse_args(GLOBAL + words))
+    after = vars(parser.parse_args(words + GLOBAL))
+    assert (before["kit"], before["build"], before["jobs"]) == ("nokit", "elsewhere", 4)
+    assert after == before
+    say(f"{' '.join(words)}: the global options parse alike before and after the command")
+
+
+def test_options_before_command_kept(say):
+    # Give the options before the command alone, so that a default of the command's own copy would show.
+    args = build_parser().parse_args(["--kit", "nokit", "--build", "elsewhere", "-j", "2", "check", "method", "tt"])
+    assert (args.kit, args.build, args.jobs) == ("nokit", "elsewhere", 2)
+    args = build_parser().parse_args(["check", "method", "tt"])
+    assert (args.kit, args.build, args.jobs) == ("sky130A", "build", None)
+    say("options before the command are kept, and the defaults hold where none is given")
+
+
+def test_one_worker_accepted(say):
+    assert build_parser().parse_args(["measure", "clkbuf_8", "tt", "-j", "1"]).jobs == 1
+    say("-j 1 is accepted")
+
+
+@pytest.mark.parametrize("value", ["0", "-3", "x", "2.5"])
+@pytest.mark.parametrize("place", ["before", "after"])
+def test_bad_workers(at_root, tmp_path, value, place, say):
+    words = ["measure", "clkbuf_8", "tt"]
+    words = ["-j", value, *words] if place == "before" else [*words, "-j", value]
+    code, output = pincap("--build", str(tmp_path), *words, cwd=at_root)
+    assert code == 2, output
+    lines = output.strip().splitlines()
+    assert len(lines) == 1, output
+    assert "-j" in lines[0] and value in lines[0], output
+    assert not any(tmp_path.iterdir()), "a refused command wrote into its build folder"
+    say(f"-j {value} {place} the command: exit 2, {lines[0]}")
+
+
+def test_version(at_root, say):
+    code, output = pincap("--version", cwd=at_root)
+    assert code == 0, output
+    assert re.fullmatch(r"pincap \d+\.\d+\.\d+, commit \S+.*", output.strip()), output
+    say(f"--version: {output.strip()}")
+
+
+def positionals(parser, name="pincap"):
+    """Yield each positional argument of a parser and its commands, with the command's name."""
+    for action in parser._actions:
+        if isinstance(action, argparse._SubParsersAction):
+            for command, subparser in action.choices.items():
+                yield from positionals(subparser, f"{name} {command}")
+        elif not action.option_strings:
+            yield name, action
+
+
+def test_every_positional_has_help(say):
+    found = list(positionals(build_parser()))
+    assert len(found) >= 20, f"the walk found only {len(found)} positional arguments"
+    bare = [f"{name} {action.dest}" for name, action in found if not action.help]
+    assert not bare, f"positional arguments without help: {', '.join(bare)}"
+    say(f"{len(found)} positional arguments, each with help")
+
+
+def test_measure_help_names_variants(at_root, say):
+    code, output = pincap("measure", "--help", cwd=at_root)
+    assert code == 0, output
+    text = " ".join(output.split())
+    for words in ("full is Magic's extraction with the wiring capacitance",
+                  "device is Magic's extraction without it", "plain is the kit's own SPICE subcircuit",
+                  "pincap fit needs full and device"):
+        assert words in text, output
+    say("measure --help explains full, plain and device, and what fit needs")
 
 
 # Readings of one point

@@ -149,57 +149,119 @@ def command_signoff_report(args):
     report.signoff_report(args.log, args.status, out=args.reports)
 
 
-def build_parser():
-    parser = argparse.ArgumentParser(prog="pincap", description="Pin capacitance of interface cells, by the energy method.")
-    parser.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default sky130A)")
-    parser.add_argument("--build", default="build", help="build folder (default build)")
-    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores)")
-    commands = parser.add_subparsers(dest="command", required=True)
+# Help texts of the positional arguments shared by several commands.
+CELL_HELP = "interface cell of cells.toml, such as clkbuf_8"
+CELLS_HELP = "interface cells of cells.toml (default: every one)"
+CORNER_HELP = "corner of the specification: tt, ss or ff"
+VARIANTS_HELP = ("netlists to run, comma separated (default full,plain,device). full is Magic's extraction "
+                 "with the wiring capacitance, device is Magic's extraction without it, and plain is the kit's "
+                 "own SPICE subcircuit. full runs the whole slew and load grid, the others the reference point. "
+                 "pincap fit needs full and device")
 
-    extract = commands.add_parser("extract", help="extract full, device and plain netlists")
-    extract.add_argument("cells", nargs="*")
+
+class Parser(argparse.ArgumentParser):
+    """Argument parser that reports bad input on one line."""
+
+    def error(self, message):
+        self.exit(BAD_INPUT, f"{self.prog}: {message} (see {self.prog} --help)\n")
+
+
+def workers(text):
+    """Read the number of ngspice workers, a positive whole number."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a whole number of workers, not '{text}'") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more workers, not {value}")
+    return value
+
+
+class Version(argparse.Action):
+    """Print the package version and the work tree's commit, then exit."""
+
+    def __init__(self, option_strings, dest=argparse.SUPPRESS, default=argparse.SUPPRESS, help=None):
+        super().__init__(option_strings, dest=dest, default=default, nargs=0, help=help)
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        from importlib.metadata import version
+
+        from .provenance import commit
+
+        # Name the commit of the work tree the command runs in, where the project's files are read.
+        found = commit()
+        where = found if found.startswith("unknown") else f"commit {found}"
+        parser.exit(0, f"pincap {version('iris-pincap')}, {where}\n")
+
+
+def global_options(parser, defaults):
+    """Add --kit, --build and -j, with their defaults or with none."""
+    def default(value):
+        return value if defaults else argparse.SUPPRESS
+
+    parser.add_argument("--kit", default=default("sky130A"), help="process kit under $PDK_ROOT (default sky130A)")
+    parser.add_argument("--build", default=default("build"), help="build folder (default build)")
+    parser.add_argument("-j", "--jobs", type=workers, default=default(None),
+                        help="ngspice workers, 1 or more (default: the cores)")
+
+
+def build_parser():
+    parser = Parser(prog="pincap", description="Pin capacitance of interface cells, by the energy method.")
+    parser.add_argument("--version", action=Version, help="print the version and commit, then exit")
+    global_options(parser, defaults=True)
+    # Accept the global options after a command too. Their defaults there are suppressed, so that a value
+    # given before the command is not overwritten.
+    common = Parser(add_help=False)
+    global_options(common, defaults=False)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    def command(name, help):
+        return commands.add_parser(name, help=help, description=help, parents=[common])
+
+    extract = command("extract", "extract full, device and plain netlists")
+    extract.add_argument("cells", nargs="*", help=CELLS_HELP)
     extract.set_defaults(run=command_extract)
 
-    peer = commands.add_parser("kpex", help="extract with klayout-pex's 2.5D engine and write the kpex netlists")
-    peer.add_argument("cells", nargs="*")
+    peer = command("kpex", "extract with klayout-pex's 2.5D engine and write the kpex netlists")
+    peer.add_argument("cells", nargs="*", help=CELLS_HELP)
     peer.set_defaults(run=command_kpex)
 
-    measure = commands.add_parser("measure", help="measure every pin of a cell at a corner")
-    measure.add_argument("cell")
-    measure.add_argument("corner")
-    measure.add_argument("--variants", default="full,plain,device")
+    measure = command("measure", "measure every pin of a cell at a corner")
+    measure.add_argument("cell", help=CELL_HELP)
+    measure.add_argument("corner", help=CORNER_HELP)
+    measure.add_argument("--variants", default="full,plain,device", help=VARIANTS_HELP)
     measure.set_defaults(run=command_measure)
 
-    fit = commands.add_parser("fit", help="build a cell's pin model from its measurement")
-    fit.add_argument("cell")
-    fit.add_argument("corner")
+    fit = command("fit", "build a cell's pin model from its measurement")
+    fit.add_argument("cell", help=CELL_HELP)
+    fit.add_argument("corner", help=CORNER_HELP)
     fit.set_defaults(run=command_fit)
 
-    lib = commands.add_parser("lib", help="write a cell's Liberty at a corner")
-    lib.add_argument("cell")
-    lib.add_argument("corner")
+    lib = command("lib", "write a cell's Liberty at a corner")
+    lib.add_argument("cell", help=CELL_HELP)
+    lib.add_argument("corner", help=CORNER_HELP)
     lib.set_defaults(run=command_lib)
 
-    merge = commands.add_parser("merge", help="merge the cells that passed their checks into a corner library")
-    merge.add_argument("corner")
-    merge.add_argument("cells", nargs="*")
+    merge = command("merge", "merge the cells that passed their checks into a corner library")
+    merge.add_argument("corner", help=CORNER_HELP)
+    merge.add_argument("cells", nargs="*", help=CELLS_HELP)
     merge.add_argument("--out", help="merged library (default BUILD/lib/CORNER/iris_pincap__CORNER.lib)")
     merge.set_defaults(run=command_merge)
 
-    report = commands.add_parser("report", help="write the unseen-point, pin and split reports of a corner")
-    report.add_argument("corner")
-    report.add_argument("cells", nargs="*")
+    report = command("report", "write the unseen-point, pin and split reports of a corner")
+    report.add_argument("corner", help=CORNER_HELP)
+    report.add_argument("cells", nargs="*", help=CELLS_HELP)
     report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     report.add_argument("--held", default="", help="cells measured but held out of the written library, marked so")
     report.set_defaults(run=command_report)
 
-    peer_report = commands.add_parser("kpex-report", help="write reports/kpex.md, kpex against the full pass")
-    peer_report.add_argument("cells", nargs="*")
+    peer_report = command("kpex-report", "write kpex.md, kpex against the full pass")
+    peer_report.add_argument("cells", nargs="*", help=CELLS_HELP)
     peer_report.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"], help="corners (default tt ss ff)")
     peer_report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     peer_report.set_defaults(run=command_kpex_report)
 
-    signoff = commands.add_parser("signoff-report", help="record the whole library's sign-off in reports/signoff-full.md")
+    signoff = command("signoff-report", "record the whole library's sign-off in signoff-full.md")
     signoff.add_argument("log", help="what signoff run signoff/pincap.toml printed")
     signoff.add_argument("--status", type=int, required=True, help="exit status of the sign-off run")
     signoff.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
@@ -207,7 +269,7 @@ def build_parser():
 
     from .checks import commands as check_commands
 
-    check_commands.add(commands)
+    check_commands.add(commands, common)
     return parser
 
 

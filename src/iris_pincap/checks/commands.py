@@ -1,6 +1,12 @@
 """Check subcommands of pincap."""
 
+from pathlib import Path
+
 from .. import kit as kits
+
+# Help texts of the positional arguments.
+CELL_HELP = "interface cell of cells.toml, such as clkbuf_8"
+CORNER_HELP = "corner of the specification: tt, ss or ff"
 
 
 def _unseen(args):
@@ -32,7 +38,8 @@ def _method(args):
 
     kit = kits.open_kit(args.kit)
     corner = kits.corner(args.corner)
-    hand.run(kit, corner, build=args.build, jobs=args.jobs)
+    report = Path(args.reports) / f"method-{corner.name}.md"
+    hand.run(kit, corner, build=args.build, jobs=args.jobs, report=report)
 
 
 def _kit_median(args):
@@ -43,35 +50,39 @@ def _kit_median(args):
                    reports=args.reports)
 
 
-def add(commands):
-    """Add the check subcommands."""
-    check = commands.add_parser("check", help="run one of the project's own checks")
-    kinds = check.add_subparsers(dest="check", required=True)
+def add(commands, common):
+    """Add the check subcommands, each taking the global options of common."""
+    check = commands.add_parser("check", help="run one of the project's own checks", parents=[common])
+    kinds = check.add_subparsers(dest="check", required=True, metavar="KIND")
 
-    unseen = kinds.add_parser("unseen", help="model and written figures against direct runs at unseen points")
-    unseen.add_argument("cell")
-    unseen.add_argument("corner")
+    def kind(name, help):
+        return kinds.add_parser(name, help=help, description=help, parents=[common])
+
+    unseen = kind("unseen", "model and written figures against direct runs at unseen points")
+    unseen.add_argument("cell", help=CELL_HELP)
+    unseen.add_argument("corner", help=CORNER_HELP)
     unseen.add_argument("--pin", help="judge one pin alone; its verdict goes to CELL-PIN.json, which merge does not read, and a miss exits 1")
     unseen.set_defaults(run=_unseen)
 
-    split = kinds.add_parser("split", help="written device and interconnect parts against direct runs")
-    split.add_argument("cell")
-    split.add_argument("corner")
+    split = kind("split", "written device and interconnect parts against direct runs")
+    split.add_argument("cell", help=CELL_HELP)
+    split.add_argument("corner", help=CORNER_HELP)
     split.add_argument("--pin", help="judge one pin alone; its verdict goes to CELL-PIN.json, which the report does not read")
     split.set_defaults(run=_split)
 
-    peer = kinds.add_parser("kpex", help="kpex netlist against Magic's full pass: net totals and pin capacitance, reported")
-    peer.add_argument("cell")
-    peer.add_argument("corner")
+    peer = kind("kpex", "kpex netlist against Magic's full pass: net totals and pin capacitance, reported")
+    peer.add_argument("cell", help=CELL_HELP)
+    peer.add_argument("corner", help=CORNER_HELP)
     peer.set_defaults(run=_kpex)
 
-    median = kinds.add_parser("kit-median", help="pin capacitance against the kit Liberty, as a median")
-    median.add_argument("corners", nargs="*")
+    median = kind("kit-median", "pin capacitance against the kit Liberty, as a median")
+    median.add_argument("corners", nargs="*", help="corners of the specification: tt, ss or ff (default: every corner, or for the written gate every corner with a merged library)")
     median.add_argument("--gates", default="written,own", help="written, own or both (default both)")
     median.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     median.set_defaults(run=_kit_median)
 
-    method = kinds.add_parser("method", help="the method's own decks against hand values: capacitor, RC, gate")
-    method.add_argument("corner")
+    method = kind("method", "the method's own decks against hand values: capacitor, RC, gate")
+    method.add_argument("corner", help=CORNER_HELP)
+    method.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     method.set_defaults(run=_method)
     return kinds
