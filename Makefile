@@ -1,9 +1,10 @@
 # iris-pincap: pin capacitance of a macro's interface cells
 #
-#   make          characterise the cells and corners built so far, write and check their Liberty
+#   make          characterise the cells and corners built so far, write and check their Liberty under build/
 #   make test     the project's tests (no full characterisation)
 #   make ci       the CI sample from a cold cache, with every own check
 #   make signoff  sign-off of the whole library (signoff run signoff/pincap.toml)
+#   make publish  copy the build's reports into reports/ and refresh the samples in lib/
 
 PYTHON ?= python3.11
 VENV := .venv
@@ -11,6 +12,10 @@ BIN := $(VENV)/bin
 PINCAP := $(BIN)/pincap
 BUILD ?= build
 JOBS ?= $(shell nproc)
+# Every target but publish and samples writes under $(BUILD), so that the work tree stays clean.
+REPORTS ?= $(BUILD)/reports
+# Committed reports, which make publish refreshes.
+PUBLISH ?= reports
 
 # Cells and corners built so far; ci/sample.toml names the CI sample.
 CELLS ?= clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1
@@ -30,7 +35,7 @@ KPEX_CELLS ?= clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1
 # Peers that make runs after the build; make ci leaves them out.
 PEERS ?= kpex
 
-.PHONY: all venv netlists characterise lib checks method kit-median report samples test ci signoff clean
+.PHONY: all venv netlists characterise lib checks method kit-median report samples publish publish-reports test ci signoff clean
 .PHONY: kpex-venv kpex-netlists kpex-checks kpex
 
 all: lib checks report $(PEERS)
@@ -79,21 +84,21 @@ lib: characterise
 method: netlists
 	@for corner in $(CORNERS); do \
 	  echo "== method checks at $$corner"; \
-	  $(RUN) check method $$corner || exit 1; \
+	  $(RUN) check method $$corner --reports $(REPORTS) || exit 1; \
 	done
 
 kit-median: lib
 	@echo "== kit comparison"
-	$(RUN) check kit-median --gates written $(CORNERS)
-	$(RUN) check kit-median --gates own $(CHECK_CORNERS)
+	$(RUN) check kit-median --gates written --reports $(REPORTS) $(CORNERS)
+	$(RUN) check kit-median --gates own --reports $(REPORTS) $(CHECK_CORNERS)
 
 checks: method kit-median
 
 report: lib
 	@echo "== reports"
-	@for corner in $(CORNERS); do $(RUN) report $$corner $(CELLS) $(HELD) --held "$(HELD)" || exit 1; done
+	@for corner in $(CORNERS); do $(RUN) report $$corner $(CELLS) $(HELD) --held "$(HELD)" --reports $(REPORTS) || exit 1; done
 
-# Extract the kpex netlists, compare them with the full pass at each corner and write reports/kpex.md.
+# Extract the kpex netlists, compare them with the full pass at each corner and write kpex.md.
 kpex-netlists: netlists kpex-venv
 	@echo "== extracting kpex netlists"
 	$(RUN) kpex $(KPEX_CELLS)
@@ -108,7 +113,7 @@ kpex-checks: kpex-netlists
 
 kpex: kpex-checks
 	@echo "== kpex report"
-	$(RUN) kpex-report $(KPEX_CELLS) --corners $(CORNERS)
+	$(RUN) kpex-report $(KPEX_CELLS) --corners $(CORNERS) --reports $(REPORTS)
 
 # Merge the CI sample's cells into the committed samples, which CI's sign-off compares with its own build.
 samples: lib
@@ -116,23 +121,47 @@ samples: lib
 	  $(RUN) merge $$corner $(call SAMPLE,cells) --out lib/iris_pincap__$$corner.lib || exit 1; \
 	done
 
+# Reports of make, which publish copies. The kit-median reports cover the corners of both gates.
+PUBLISHED = $(foreach corner,$(CORNERS),unseen-$(corner).md pins-$(corner).md split-$(corner).md split-$(corner).png) \
+  $(foreach corner,$(CORNERS),method-$(corner).md) \
+  $(foreach corner,$(sort $(CORNERS) $(CHECK_CORNERS)),kit-median-$(corner).md kit-error-$(corner).png) \
+  $(if $(filter kpex,$(PEERS)),kpex.md)
+
+# Refresh the committed reports and samples from the build of make and make signoff.
+publish: publish-reports samples
+
+# Copy the reports of make, and the sign-off report where make signoff has written it. Check every
+# report before the first copy, so that a missing one leaves reports/ as it was.
+publish-reports:
+	@missing=""; \
+	  for name in $(PUBLISHED); do test -f $(REPORTS)/$$name || missing="$$missing $$name"; done; \
+	  if [ -n "$$missing" ]; then echo "publish: missing under $(REPORTS):$$missing; run make first"; exit 1; fi
+	@mkdir -p $(PUBLISH)
+	cp $(addprefix $(REPORTS)/,$(PUBLISHED)) $(PUBLISH)/
+	@if [ -f $(REPORTS)/signoff-full.md ]; then \
+	  cp $(REPORTS)/signoff-full.md $(PUBLISH)/ && echo "copied $(REPORTS)/signoff-full.md"; \
+	else \
+	  echo "did not copy signoff-full.md, because $(REPORTS)/signoff-full.md is missing; make signoff writes it"; \
+	fi
+
 test: venv kpex-venv
 	@echo "== tests"
 	$(BIN)/python -m pytest -ra tests
 
 SAMPLE = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("ci/sample.toml", "rb"))["$(1)"]))')
 
+# Keep the CI sample's reports apart from those of make, so that make publish never copies them.
 ci: venv
 	@echo "== CI sample from a cold cache"
 	rm -rf $(BUILD)/cache
-	$(MAKE) all PEERS= CELLS="$(call SAMPLE,cells)" HELD= CORNERS="$(call SAMPLE,corners)"
+	$(MAKE) all PEERS= CELLS="$(call SAMPLE,cells)" HELD= CORNERS="$(call SAMPLE,corners)" REPORTS=$(BUILD)/ci/reports
 
 # Sign off the whole library and record the verdict; the report fails on anything but PASS or OPEN.
 signoff: venv
 	@echo "== sign-off of the whole library"
 	@mkdir -p $(BUILD); status=0; signoff run signoff/pincap.toml > $(BUILD)/signoff-full.txt 2>&1 || status=$$?; \
 	  cat $(BUILD)/signoff-full.txt; \
-	  $(PINCAP) signoff-report $(BUILD)/signoff-full.txt --status $$status
+	  $(RUN) signoff-report $(BUILD)/signoff-full.txt --status $$status --reports $(REPORTS)
 
 clean:
 	rm -rf $(BUILD)
