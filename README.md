@@ -5,6 +5,69 @@ iris-pincap measures the input pin capacitance of a macro's interface cells
 ngspice on sky130A, and writes it as Liberty that OpenSTA and Yosys read. You hand
 that Liberty to the integrators of your macro, whose timing depends on it.
 
+## Quick start
+
+With the tools of section "Set-up" on your PATH, run two commands from the top of
+the work tree.
+
+| command | what it does |
+|---|---|
+| `make` | installs the pinned Python packages into `.venv` and klayout-pex into `.venv-kpex`, extracts the netlists, characterises the cells and corners built so far, writes and checks their Liberty, runs the klayout-pex peer, and writes the reports, all under `build/` |
+| `make test` | runs the tests, without a full characterisation |
+
+`make` writes the library of each corner to `build/lib/CORNER/iris_pincap__CORNER.lib`.
+Today it holds these.
+
+| part | in the written library |
+|---|---|
+| cells and corners | clkbuf_8, mux2i_1, fa_1, a2bb2o_4 and sdfxtp_1, at tt, ss and ff |
+| held cell | ebufn_2 is measured and checked but held out, until its three-state output has its own capacitance |
+| input pins | `capacitance`, `rise_capacitance`, `fall_capacitance` and the two ranges, from the project's own runs |
+| output pins | the kit's `function` |
+| each cell | the kit's header, power pins and flop `ff` group, and the area of the kit's LEF |
+| timing arcs | none, so you read the kit's library beside it (section "Using the library with OpenSTA") |
+| power | none |
+
+The Makefile's variables choose what `make` builds.
+
+| variable | default | meaning |
+|---|---|---|
+| `CELLS` | `clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1` | cells measured, checked and written to the merged library |
+| `HELD` | `ebufn_2` | cells measured and checked like the others but held out of the written library |
+| `CORNERS` | `tt ss ff` | corners of the written libraries |
+| `CHECK_CORNERS` | `tt ss ff` | corners of the kit-median check's own decks |
+| `PEERS` | `kpex` | peers run after the build. Give `PEERS=` to leave out klayout-pex |
+| `KPEX_CELLS` | the six interface cells | cells of the klayout-pex peer |
+| `JOBS` | the cores | ngspice workers |
+| `BUILD` | `build` | build folder |
+| `REPORTS` | `$(BUILD)/reports` | folder of the reports of `make` and `make signoff` |
+| `PUBLISH` | `reports` | folder that `make publish` copies the reports into |
+
+A first run of one cell at one corner is
+`make CELLS=clkbuf_8 HELD= CORNERS=tt CHECK_CORNERS=tt PEERS= JOBS=2`. At commit
+87cee3b it took 3 min 37 s from an empty build folder, and left `git status` clean.
+
+| output | where |
+|---|---|
+| written libraries | `build/lib/CORNER/iris_pincap__CORNER.lib` |
+| reports | `build/reports/` |
+| netlists, measurements, models, verdicts and the run cache | `build/` |
+| committed reports | `reports/`, changed only by `make publish` |
+| committed samples of the CI sample | `lib/`, changed only by `make publish` and `make samples` |
+
+`make` leaves the work tree as it was. To refresh the committed reports and samples,
+run `make publish` after `make`, and after `make signoff` where you want its report
+too. It checks that every report of `make` is in `build/reports/` before it copies
+any, copies them into `reports/`, copies `signoff-full.md` where `make signoff` wrote
+it and says so where it did not, and then merges the CI sample into `lib/`
+(`make samples`).
+
+`make` runs the project's command, `pincap`, step by step. It is installed in
+`.venv/bin`, not on your PATH. Call it as `.venv/bin/pincap`, or run
+`source .venv/bin/activate` once in your shell. `.venv/bin/pincap --help` lists its
+commands, `.venv/bin/pincap COMMAND --help` explains a command's arguments, and
+`.venv/bin/pincap --version` prints the version and the commit of the work tree.
+
 ## The design
 
 Each cell is extracted twice from the kit's layout with Magic. The full pass keeps
@@ -70,68 +133,63 @@ project also needs `signoff`, the sign-off command of the machine. Only a last l
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands
 in `signoff/pending`.
 
-Two commands set up and run the project on a fresh machine.
-
-| command | what it does |
-|---|---|
-| `make` | installs the pinned Python packages into `.venv` and klayout-pex into `.venv-kpex`, extracts the netlists, characterises the cells and corners built so far, writes and checks their Liberty, runs the klayout-pex peer, and writes the reports |
-| `make test` | runs the tests, without a full characterisation |
-
-The Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas,
-matplotlib, liberty-parser, pytest). Each is served by PyPI as named. klayout-pex is pinned in
+`make` installs the Python packages on its first run. They are pinned in
+`pyproject.toml` (numpy, scipy, pandas, matplotlib, liberty-parser, pytest). Each is served by PyPI as named. klayout-pex is pinned in
 `requirements-kpex.txt` and needs Python 3.12 (section "klayout-pex peer").
 
 ## Normal operation
-
-`make` builds these cells at tt, ss and ff. The Makefile's variables choose what it
-builds.
-
-| variable | default | meaning |
-|---|---|---|
-| `CELLS` | `clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1` | cells measured, checked and written to the merged library |
-| `HELD` | `ebufn_2` | cells measured and checked like the others but held out of the written library. ebufn_2 waits for its three-state output's own capacitance |
-| `CORNERS` | `tt ss ff` | corners of the written libraries |
-| `CHECK_CORNERS` | `tt ss ff` | corners of the kit-median check's own decks |
-| `JOBS` | the cores | ngspice workers |
-| `BUILD` | `build` | build folder |
 
 The written library of each corner, `build/lib/CORNER/iris_pincap__CORNER.lib`, holds
 the five cells of `CELLS`. The committed samples in `lib/` hold the CI sample of
 `ci/sample.toml` (clkbuf_8 and mux2i_1), which CI builds again and compares.
 
-`make` runs the `pincap` command step by step. You can run the steps yourself.
+`make` runs `.venv/bin/pincap` step by step. You can run the steps yourself, from the
+top of the work tree, where the command reads `cells.toml`. A command that writes a
+report takes `--reports DIR`, which `make` sets to `build/reports`. Without it the
+report goes to `reports/`, the committed reports.
 
 | command | writes |
 |---|---|
-| `pincap extract [CELL...]` | `build/netlists/{full,device,plain}/sky130_fd_sc_hd__CELL.spice` |
-| `pincap measure CELL CORNER` | `build/measure/CORNER/CELL.csv`, a row for each point and edge |
-| `pincap fit CELL CORNER` | `build/model/CORNER/CELL.json`, tables and figures |
-| `pincap lib CELL CORNER` | `build/lib/cells/CORNER/CELL.lib` |
-| `pincap check unseen CELL CORNER` | `build/checks/unseen/CORNER/CELL.json`, the cell's verdict |
-| `pincap check split CELL CORNER` | `build/checks/split/CORNER/CELL.json`, the split check's verdict |
-| `pincap merge CORNER` | `build/lib/CORNER/iris_pincap__CORNER.lib`, the cells that passed |
-| `pincap check method CORNER` | method checks against hand values |
-| `pincap check kit-median ...` | comparison with the kit's Liberty, `reports/kit-*` |
-| `pincap report CORNER` | `reports/unseen-CORNER.md`, `reports/pins-CORNER.md`, `reports/split-CORNER.md` and its plot |
-| `pincap signoff-report LOG --status N` | `reports/signoff-full.md`, from what `signoff run signoff/pincap.toml` printed |
+| `.venv/bin/pincap extract [CELL...]` | `build/netlists/{full,device,plain}/sky130_fd_sc_hd__CELL.spice` |
+| `.venv/bin/pincap measure CELL CORNER` | `build/measure/CORNER/CELL.csv`, a row for each point and edge |
+| `.venv/bin/pincap fit CELL CORNER` | `build/model/CORNER/CELL.json`, tables and figures |
+| `.venv/bin/pincap lib CELL CORNER` | `build/lib/cells/CORNER/CELL.lib` |
+| `.venv/bin/pincap check unseen CELL CORNER` | `build/checks/unseen/CORNER/CELL.json`, the cell's verdict |
+| `.venv/bin/pincap check split CELL CORNER` | `build/checks/split/CORNER/CELL.json`, the split check's verdict |
+| `.venv/bin/pincap merge CORNER` | `build/lib/CORNER/iris_pincap__CORNER.lib`, the cells that passed |
+| `.venv/bin/pincap check method CORNER` | `method-CORNER.md`, method checks against hand values |
+| `.venv/bin/pincap check kit-median ...` | `kit-median-CORNER.md` and `kit-error-CORNER.png`, comparison with the kit's Liberty |
+| `.venv/bin/pincap report CORNER` | `unseen-CORNER.md`, `pins-CORNER.md`, `split-CORNER.md` and its plot |
+| `.venv/bin/pincap signoff-report LOG --status N` | `signoff-full.md`, from what `signoff run signoff/pincap.toml` printed |
 
-`pincap fit` needs the device netlist's rows, because the model holds the split.
+A cell is one of the interface cells of `cells.toml` and a corner is tt, ss or ff.
+`pincap measure` runs three netlists, which `--variants` chooses (default
+`full,plain,device`). The full netlist is Magic's extraction with the wiring
+capacitance and runs the whole slew and load grid. The device netlist is Magic's
+extraction without the wiring, and the plain netlist is the kit's own SPICE
+subcircuit. The device and plain netlists run the reference point only. `pincap fit`
+needs the rows of the full and device netlists, because the model holds the split.
 `pincap merge` takes `--out FILE` to write the merged library elsewhere, as
 `make samples` does. `pincap report` takes `--held "CELL..."` to mark held cells.
 `pincap check unseen` and `pincap check split` take `--pin PIN` to judge one pin
 alone. Such a run writes `CELL-PIN.json`, which merge and the reports do not read,
 and exits 1 on any miss. The planted faults use it.
 
-Add `-j N` for N ngspice workers (default: the cores) and `--build DIR` for another
-build folder. Each worker runs in its own folder under `build/run/`, one thread a run.
-Finished decks are cached under `build/cache/` by the hash of the deck, the ngspice
-version, the model files and the netlist.
+Add `-j N` for N ngspice workers (1 or more, default the cores) and `--build DIR` for
+another build folder, before or after the command, as in
+`.venv/bin/pincap measure clkbuf_8 tt -j 4`. Each worker runs in its own folder under
+`build/run/`, one thread a run. Finished decks are cached under `build/cache/` by the
+hash of the deck, the ngspice version, the model files and the netlist.
 
 | make target | what it does |
 |---|---|
 | `make ci` | the CI sample of `ci/sample.toml` from a cold cache, with every own check |
 | `make samples` | merges the CI sample's cells into `lib/`, the committed samples |
-| `make signoff` | `signoff run signoff/pincap.toml` on the whole library after `make`, recorded in `reports/signoff-full.md` with its verdict, command and commit |
+| `make signoff` | `signoff run signoff/pincap.toml` on the whole library after `make`, recorded in `build/reports/signoff-full.md` with its verdict, command and commit |
+| `make publish` | copies the reports of `make` and `make signoff` into `reports/` and runs `make samples` |
+
+`make ci` writes its reports to `build/ci/reports/`, so that `make publish` never
+copies the reports of the CI sample.
 
 `make signoff` at commit b82b996 gave SIGNOFF OPEN. Its only open items are ebufn_2's
 three corners, which `signoff/pending` holds (`reports/signoff-full.md`).
@@ -139,6 +197,45 @@ three corners, which `signoff/pending` holds (`reports/signoff-full.md`).
 CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
 `signoff run signoff/ci.toml`, prints each step's time against the specification's
 60 minutes, and prints `signoff/pending`.
+
+## Using the library with OpenSTA
+
+The written library of a corner gives the input pin capacitance of its cells, with
+their ranges, and the kit's functions. It has no timing arcs and no power, so
+OpenSTA needs the kit's library of the same corner beside it for delays. Today you
+read the kit's library first and the written one after it.
+
+```
+read_liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty build/lib/tt/iris_pincap__tt.lib
+```
+
+The order decides which cells are linked and which loads OpenSTA takes. OpenSTA 3.1.0
+read the kit's tt library and the committed tt sample, `lib/iris_pincap__tt.lib`
+(clkbuf_8 and mux2i_1), in each order, and timed a netlist in which clkbuf_8 drives
+mux2i_1 A0. The runs were `sta -no_init -no_splash -exit tests/cases/sta/kit_first.tcl`
+and `tests/cases/sta/pincap_first.tcl` from the top of the work tree, and
+`tests/test_opensta_order.py` repeats them. Loads are from `report_net`, in pF.
+
+| result | kit's library first | written library first |
+|---|---|---|
+| warnings | ten, each `Warning 1111` | the same ten |
+| instances linked to | the kit's cells | the written cells |
+| load of clkbuf_8 A | 0.004248, the written figure | 0.003677 to 0.004157, the kit's fall and rise |
+| load of mux2i_1 A0 | 0.001624 to 0.002443, the written ranges | 0.002099 to 0.002315, the kit's fall and rise |
+| `report_checks` from input a to output y, 10 ns clock | timed with the kit's arcs, slack 9.8288 ns | `No paths found.` |
+
+Each warning names a timing group of the kit's cell that the written cell lacks, such
+as `Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 A -> X
+timing group combinational not found in cell iris_pincap__tt/sky130_fd_sc_hd__clkbuf_8.`
+OpenSTA prints them while it reads the second library, each of the five timing groups
+of clkbuf_8 and mux2i_1 twice. The library of clkbuf_8 alone from the first run of
+section "Quick start" gave two.
+
+Read the kit's library first. The kit's arcs then time every path, and the loads on
+each net are the written figures. The warnings say only that the written cells have
+no arcs. Read the other way round, the linked cells have no arcs, so no path is
+timed, and the loads are the kit's, as if you had not read the written library.
 
 ## Checks
 
@@ -181,9 +278,9 @@ the LVS deck and technology that the package ships, so kpex reads nothing from
 |---|---|
 | `make kpex-venv` | `.venv-kpex` with klayout-pex, stamped by `.venv-kpex/installed` |
 | `extract/kpex.sh CELL OUT` | `OUT/CELL.spice`, kpex's own netlist, and `OUT/kpex.log` |
-| `pincap kpex [CELL...]` | runs `extract/kpex.sh` into `build/kpex/CELL/` and writes `build/netlists/kpex/sky130_fd_sc_hd__CELL.spice` |
-| `pincap check kpex CELL CORNER` | `build/checks/kpex/CORNER/CELL.json` |
-| `pincap kpex-report [CELL...] --corners tt ss ff` | `reports/kpex.md` |
+| `.venv/bin/pincap kpex [CELL...]` | runs `extract/kpex.sh` into `build/kpex/CELL/` and writes `build/netlists/kpex/sky130_fd_sc_hd__CELL.spice` |
+| `.venv/bin/pincap check kpex CELL CORNER` | `build/checks/kpex/CORNER/CELL.json` |
+| `.venv/bin/pincap kpex-report [CELL...] --corners tt ss ff` | `kpex.md` in the `--reports` folder |
 | `make kpex` | all of these for `KPEX_CELLS` (the six cells) at `CORNERS` |
 
 `pincap kpex` needs the cell's full netlist from `pincap extract`. `make` runs the peer
@@ -248,8 +345,8 @@ costs seconds. A fault counts only where its check fails on a value past its bou
 
 | fault | patch | build and check in the copy | caught by |
 |---|---|---|---|
-| fF written as pF | `ff_as_pf.patch`, liberty writer | `pincap lib clkbuf_8 tt`, `pincap check unseen clkbuf_8 tt --pin A` | each written figure of A, 1000 times its direct run |
-| device and interconnect parts exchanged | `split_exchanged.patch`, fit | `pincap fit mux2i_1 ss`, `pincap check split mux2i_1 ss --pin A0` | the device part of A0 against its direct run on the device netlist |
+| fF written as pF | `ff_as_pf.patch`, liberty writer | `.venv/bin/pincap lib clkbuf_8 tt`, `.venv/bin/pincap check unseen clkbuf_8 tt --pin A` | each written figure of A, 1000 times its direct run |
+| device and interconnect parts exchanged | `split_exchanged.patch`, fit | `.venv/bin/pincap fit mux2i_1 ss`, `.venv/bin/pincap check split mux2i_1 ss --pin A0` | the device part of A0 against its direct run on the device netlist |
 | min and max of a range swapped | `range_swapped.patch`, fit | `pytest tests/test_fit.py -k range_and_scalar` | the range test on unequal states in both orders |
 
 The rise and fall swap is not planted yet. Every written figure comes from the
