@@ -255,6 +255,13 @@ A cell whose model misses the unseen-point bound is left out of the merged libra
 and stands in `signoff/pending` with its measured error until it passes. A miss of
 any other check stops the build.
 
+Merge takes a cell only on its own unseen-point verdict. The verdict records the
+cell, the corner, the commit and the sha256 of the model and the cell library it
+judged. Merge refuses a verdict of another cell or corner, one whose counts disagree
+with its `passed`, and one whose model or library has changed since the check, as
+after a fit or `pincap lib` without a new check. It then parses every line of each
+cell library and fails on a value that is not a finite number where a number belongs.
+
 ## klayout-pex peer
 
 You can hold Magic's full pass against a second extractor. klayout-pex (kpex) extracts
@@ -403,6 +410,13 @@ ngspice on PATH run `pincap` itself.
 | `--kit nokit` | 2 | `unknown kit 'nokit'; known: sky130A` |
 | a cell that cells.toml does not list, for `measure`, `check` or `merge` (`merge tt nocell`) | 2 | `cell 'nocell' is not an interface cell of cells.toml; known: clkbuf_8, mux2i_1, ...` |
 | a pin not in the cell, an unknown corner | 2 | names the pin or corner and the known ones |
+| `-j 0`, `-j -3`, `-j x` | 2 | `pincap measure: argument -j/--jobs: must be 1 or more workers, not 0 (see pincap measure --help)` |
+| `merge` of a named cell without its cell library | 1 | `mux2i_1 at tt has no cell library (FILE); run pincap lib mux2i_1 tt` |
+| `merge` on a verdict of another cell or corner, or `{"passed": true}` alone | 1 | `unseen-point verdict FILE names cell None, not clkbuf_8` |
+| `merge` after a fit or `pincap lib` without a new unseen-point check | 1 | `clkbuf_8 at tt: FILE has changed since its unseen-point check (...); run pincap check unseen clkbuf_8 tt` |
+| `merge` of a cell library with a garbled number, such as `0.00425#1411` | 1 | `FILE line N: capacitance reads '0.00425#1411', not a finite number` |
+| `fit` on rows of another cell or corner, an unknown variant, or a number that is missing or not finite | 1 | `measurement FILE holds rows of corner ss, not only tt`, or names the variant, column and row |
+| a cache entry that is garbled, or lacks a point or a measure | 1 | the deck's label, the cause and `(cache entry FILE; delete it to run the deck again)` |
 | cells.toml with a TOML syntax error | 2 | `cells.toml is not valid TOML:` the parser's message, with the line and column, or the last line where the file ends early |
 | cells.toml that holds only comments | 2 | `cells.toml lists no cell` |
 | a truncated kit Liberty | 2 | `kit Liberty FILE can't be parsed at line N: the file ends early` |
