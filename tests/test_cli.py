@@ -100,16 +100,6 @@ def test_settled_readings_pass(clkbuf, say):
     say("settled readings give 4 fF on both edges")
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_input_tail(clkbuf, edge, say):
-    charge = -CHARGE if edge == "rise" else CHARGE
-    under = evaluate(clkbuf, readings(**{f"qt_{edge}": 0.999e-3 * charge}))
-    assert len(under) == 2
-    with pytest.raises(DeckError, match="has not settled") as error:
-        evaluate(clkbuf, readings(**{f"qt_{edge}": 1.001e-3 * charge}))
-    say(f"{edge} tail of 0.0999 % of the charge passes, 0.1001 % fails: {error.value}")
-
-
 @pytest.mark.parametrize("name, rail", [("v_rise_X", VDD), ("v_fall_X", 0.0), ("v_start_X", 0.0)])
 def test_output_off_its_rail(clkbuf, name, rail, say):
     toward_middle = 1 if rail == 0.0 else -1
@@ -139,6 +129,76 @@ def test_missing_reading_fails(clkbuf, say):
     with pytest.raises(DeckError, match="qt_fall") as error:
         evaluate(clkbuf, values)
     say(f"a missing reading fails: {error.value}")
+
+
+# Limits of the reading checks, just inside and just past
+
+# Take the shares of the limit just inside and just past it.
+INSIDE, PAST = 0.999, 1.001
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_charge_before_the_first_edge(clkbuf, sign, say):
+    # Bound q_pre by 0.1 % of the rise charge, in either direction.
+    limit = decks.SETTLED * CHARGE
+    rows = evaluate(clkbuf, readings(q_pre=sign * INSIDE * limit))
+    assert [row["edge"] for row in rows] == ["rise", "fall"]
+    with pytest.raises(DeckError, match="still draws charge before the first edge") as error:
+        evaluate(clkbuf, readings(q_pre=sign * PAST * limit))
+    say(f"q_pre {sign * INSIDE * 0.1:+.4f} % of the rise charge passes, {sign * PAST * 0.1:+.4f} % fails: {error.value}")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("label, factor", [("reversed", -1.0), ("zero", 0.0)])
+def test_energy_charge_of_the_wrong_sign(clkbuf, edge, label, factor, say):
+    # Reverse or zero the charge of one edge. The source current of a rising input is negative.
+    charge = -CHARGE if edge == "rise" else CHARGE
+    with pytest.raises(DeckError, match=f"test point {edge}: energy charge .* has the wrong sign") as error:
+        evaluate(clkbuf, readings(**{f"q_{edge}": factor * charge}))
+    say(f"{edge} charge {label}: {error.value}")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_energy_charge_just_above_zero_passes(clkbuf, edge, say):
+    # Keep the right sign with a charge a million times under the test charge.
+    charge = -CHARGE if edge == "rise" else CHARGE
+    rows = {row["edge"]: row for row in evaluate(clkbuf, readings(**{f"q_{edge}": 1e-6 * charge}))}
+    assert 0 < rows[edge]["energy_charge_ff"] == pytest.approx(4e-6)
+    say(f"{edge} charge of {rows[edge]['energy_charge_ff']:.1e} fF passes the sign check")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_input_tail(clkbuf, edge, sign, say):
+    # Bound the charge of the last tenth by 0.1 % of the edge's charge, either way.
+    charge = -CHARGE if edge == "rise" else CHARGE
+    assert len(evaluate(clkbuf, readings(**{f"qt_{edge}": sign * INSIDE * decks.SETTLED * charge}))) == 2
+    with pytest.raises(DeckError, match=f"test point {edge}: input current has not settled") as error:
+        evaluate(clkbuf, readings(**{f"qt_{edge}": sign * PAST * decks.SETTLED * charge}))
+    say(f"{edge} tail {sign * INSIDE * 0.1:+.4f} % passes, {sign * PAST * 0.1:+.4f} % fails: {error.value}")
+
+
+@pytest.mark.parametrize("name, rail", [("v_rise_X", VDD), ("v_fall_X", 0.0), ("v_start_X", 0.0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_output_level_just_inside_and_past(clkbuf, name, rail, sign, say):
+    # Bound the output's distance from its level by 0.1 % of vdd, above and below it.
+    limit = decks.SETTLED * VDD
+    assert len(evaluate(clkbuf, readings(**{name: rail + sign * INSIDE * limit}))) == 2
+    with pytest.raises(DeckError, match="output X at") as error:
+        evaluate(clkbuf, readings(**{name: rail + sign * PAST * limit}))
+    say(f"{name} {sign * INSIDE * 0.1:+.4f} % of vdd off its level passes, {sign * PAST * 0.1:+.4f} % fails: "
+        f"{error.value}")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_moving_output_just_inside_and_past(clkbuf, edge, sign, say):
+    # Bound the output's move in the last tenth by 0.1 % of vdd, either way.
+    limit = decks.SETTLED * VDD
+    assert len(evaluate(clkbuf, readings(**{f"vt_{edge}_X": sign * INSIDE * limit}))) == 2
+    with pytest.raises(DeckError, match=f"test point {edge}: output X still moves") as error:
+        evaluate(clkbuf, readings(**{f"vt_{edge}_X": sign * PAST * limit}))
+    say(f"{edge}: X moving {sign * INSIDE * 0.1:+.4f} % of vdd passes, {sign * PAST * 0.1:+.4f} % fails: {error.value}")
 
 
 # Three-state output of ebufn_2
