@@ -11,7 +11,9 @@ from liberty.parser import parse_liberty
 
 from iris_pincap import kit
 from iris_pincap.lef import LefError, read_lef
-from iris_pincap.liberty import LibertyError, load_factor, merge, write_cell, write_cell_file
+from iris_pincap.liberty import (
+    RANGE_SLACK, LibertyError, load_factor, merge, pin_figures, write_cell, write_cell_file,
+)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1"]
@@ -179,6 +181,28 @@ def test_mean_outside_range_fails(summary, corner, layout):
     figures["S"]["fall"] = 9.0
     with pytest.raises(LibertyError, match="pin S: fall 9.0 lies outside"):
         write_mux(summary, corner, layout, figures)
+
+
+# Made-up range of 2.0 to 2.5 fF; the mean may pass either end by RANGE_SLACK of the greatest, for rounding.
+LEAST, GREATEST = 2.0, 2.5
+SLACK = RANGE_SLACK * GREATEST
+RANGE_ENDS = {"low": LEAST - SLACK, "high": GREATEST + SLACK}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_mean_at_the_range_slack(edge, side, say):
+    # Move one edge's mean 0.1 of the slack inside, then 0.1 past, the end of its range.
+    inward = 1.0 if side == "low" else -1.0
+    other = "fall" if edge == "rise" else "rise"
+    figures = {f"{name}_range": [LEAST, GREATEST] for name in ("rise", "fall")} | {other: 2.25}
+    figures[edge] = RANGE_ENDS[side] + inward * 0.1 * SLACK
+    checked = pin_figures("mux2i_1", "A0", figures)
+    assert checked[edge] == figures[edge] and checked[f"{edge}_range"] == (LEAST, GREATEST)
+    figures[edge] = RANGE_ENDS[side] - inward * 0.1 * SLACK
+    with pytest.raises(LibertyError, match=f"pin A0: {edge} .* lies outside {edge}_range") as error:
+        pin_figures("mux2i_1", "A0", figures)
+    say(f"{edge} mean 0.9 of the slack past the {side} end passes, 1.1 fails: {error.value}")
 
 
 def test_missing_pin_fails(summary, corner, layout):

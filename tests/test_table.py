@@ -98,6 +98,28 @@ def test_outside_fails(table, slew, load, say):
     say(f"({slew!r} ns, {load!r} pF) is outside the table and fails")
 
 
+# Allow 1e-9 of the axis span past each end, for rounding: take 0.9 and 1.1 of it.
+SLEW_SLACK = 1e-9 * (SLEWS[-1] - SLEWS[0])
+LOAD_SLACK = 1e-9 * (LOADS[-1] - LOADS[0])
+ENDS = [
+    ("first slew", lambda share: (SLEWS[0] - share * SLEW_SLACK, 0.01), VALUES[0][1]),
+    ("last slew", lambda share: (SLEWS[-1] + share * SLEW_SLACK, 0.01), VALUES[-1][1]),
+    ("first load", lambda share: (0.1, LOADS[0] - share * LOAD_SLACK), VALUES[1][0]),
+    ("last load", lambda share: (0.1, LOADS[-1] + share * LOAD_SLACK), VALUES[1][-1]),
+]
+
+
+@pytest.mark.parametrize("end, point, value", ENDS, ids=[end for end, _, _ in ENDS])
+def test_rounding_slack_at_each_end(table, end, point, value, say):
+    # Read just inside the slack as the end value, and fail just past it.
+    slew, load = point(0.9)
+    assert table(slew, load) == pytest.approx(value, rel=1e-6)
+    slew, load = point(1.1)
+    with pytest.raises(TableError, match="outside the table") as error:
+        table(slew, load)
+    say(f"{end}: 0.9 of the slack reads {value} fF, 1.1 of it fails: {error.value}")
+
+
 @pytest.mark.parametrize("slew, load", [(math.nan, 0.01), (0.1, math.nan)])
 def test_nan_point_fails(table, slew, load, say):
     with pytest.raises(TableError):
