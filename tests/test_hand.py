@@ -69,6 +69,32 @@ def test_factor_bound(ratio, passed, say):
     assert held_swapped is passed
 
 
+@pytest.mark.parametrize("direction", ["above", "below"])
+def test_factor_just_inside_and_past(direction, say):
+    # Take the ratio 0.999 and 1.001 of the factor, above the hand value and below it.
+    for share, passed in ((0.999, True), (1.001, False)):
+        ratio = (hand.GATE_FACTOR * share) ** (1 if direction == "above" else -1)
+        found, used, held = hand.within_factor(4.0 * ratio, 4.0, hand.GATE_FACTOR)
+        assert found == pytest.approx(ratio) and held is passed
+        assert (used < 1.0) is passed
+        say(f"{direction}: ratio {ratio:.5f} against x{hand.GATE_FACTOR:g} uses {used:.5f} of the bound, "
+            f"{'passes' if passed else 'fails'}")
+
+
+@pytest.mark.parametrize("factor", [1.0, 0.5, 0.0, -1.5])
+def test_factor_of_one_or_less_fails(factor, say):
+    # Refuse a factor of 1 even where measured and hand agree, as it bounds nothing.
+    with pytest.raises(CheckError, match=f"a factor bound of {factor} is not above 1") as error:
+        hand.within_factor(4.0, 4.0, factor)
+    say(f"within_factor(4, 4, {factor:g}) fails: {error.value}")
+
+
+def test_factor_just_above_one_holds_equal_values(say):
+    ratio, share, held = hand.within_factor(4.0, 4.0, 1.000001)
+    assert ratio == 1.0 and share == 0.0 and held
+    say("within_factor(4, 4, 1.000001) holds with none of the bound used")
+
+
 def test_worst_in_either_order(say):
     good = hand.relative_item("capacitor", "good", 10.04, 10.0, hand.METHOD_REL)
     bad = hand.relative_item("capacitor", "bad", 10.06, 10.0, hand.METHOD_REL)
@@ -97,6 +123,49 @@ def test_relative_refuses_bad_numbers():
         hand.relative(math.nan, 10.0, hand.METHOD_REL)
     with pytest.raises(CheckError, match="can't bound"):
         hand.relative(1.0, 0.0, hand.METHOD_REL)
+
+
+# Gate figure over the arc states
+
+# Made-up device-netlist rows in fF: two arc states and a heavier state without an arc.
+GATE_ROWS = [
+    {"state": state, "edge": edge, "arc": arc, "energy_charge_ff": value + (0.25 if edge == "fall" else 0.0)}
+    for state, arc, value in (("B=0", True, 3.0), ("B=1", False, 9.0), ("B=2", True, 4.0))
+    for edge in ("rise", "fall")
+]
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_gate_figure_is_the_mean_of_its_arcs(order, say):
+    rows = GATE_ROWS if order == "given" else list(reversed(GATE_ROWS))
+    items = {item["edge"]: item for item in hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001)}
+    # Average the arc states B=0 and B=2 only; over all three states the mean would be 5.33 fF.
+    expected = {"rise": (3.0 + 4.0) / 2, "fall": (3.25 + 4.25) / 2}
+    states = "B=0, B=2" if order == "given" else "B=2, B=0"
+    for edge in ("rise", "fall"):
+        item = items[edge]
+        assert item["measured_ff"] == pytest.approx(expected[edge], rel=1e-12)
+        assert item["figure"] == f"energy {edge}, mean of 2 arc states ({states}), device netlist"
+        assert item["hand_ff"] == 4.0 and item["passed"]
+        say(f"{order} order: {item['figure']}, {item['measured_ff']:.4f} fF")
+
+
+def test_gate_figure_of_one_arc_names_it(say):
+    rows = [row for row in GATE_ROWS if row["state"] != "B=2"]
+    items = hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001)
+    assert [item["figure"] for item in items] == [
+        "energy rise, mean of 1 arc state (B=0), device netlist",
+        "energy fall, mean of 1 arc state (B=0), device netlist",
+    ]
+    assert [item["measured_ff"] for item in items] == [3.0, 3.25]
+    say(f"one arc state: {items[0]['figure']}")
+
+
+def test_gate_without_an_arc_fails(say):
+    rows = [row | {"arc": row["edge"] == "rise"} for row in GATE_ROWS]
+    with pytest.raises(CheckError, match="test_1 A has no arc on a fall edge") as error:
+        hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001)
+    say(f"no fall arc: {error.value}")
 
 
 # Model card

@@ -595,6 +595,25 @@ def rc_check(kit, corner, summary, build="build"):
                {"capacitance_ff": CAPACITANCE_FF, "resistance_kohm": RESISTANCE_KOHM, "tau_ns": time_constant})
 
 
+def gate_items(rows, hand_ff, pin, slew, load):
+    """Judge the mean energy charge of each edge's arc states against the hand gate capacitance.
+
+    The figure's label names the states of the mean.
+    """
+    items = []
+    for edge in ("rise", "fall"):
+        arcs = [row for row in rows if row["edge"] == edge and row["arc"]]
+        if not arcs:
+            raise CheckError(f"{pin} has no arc on a {edge} edge")
+        states = ", ".join(row["state"] for row in arcs)
+        figure = (f"energy {edge}, mean of {len(arcs)} arc state{'s' if len(arcs) > 1 else ''} ({states}), "
+                  f"device netlist")
+        measured = statistics.fmean(row["energy_charge_ff"] for row in arcs)
+        items.append(factor_item("gate", figure, measured, hand_ff, GATE_FACTOR, edge=edge, window="energy",
+                                 slew_ns=slew, load_pf=load))
+    return items
+
+
 def gate_check(kit, corner, summary, build="build", log=print):
     """Work out the hand gate capacitance, then render the device-pass deck at the reference point."""
     cells = load_cells(summary)
@@ -612,15 +631,7 @@ def gate_check(kit, corner, summary, build="build", log=print):
                      netlist=path)
 
     def judge(rows):
-        items = []
-        for edge in ("rise", "fall"):
-            arcs = [row["energy_charge_ff"] for row in rows if row["edge"] == edge and row["arc"]]
-            if not arcs:
-                raise CheckError(f"{cell.name} {GATE_PIN} has no arc on a {edge} edge")
-            figure = f"energy {edge}, mean of {len(arcs)} arc state{'s' if len(arcs) > 1 else ''}, device netlist"
-            items.append(factor_item("gate", figure, statistics.fmean(arcs), hand["hand_ff"], GATE_FACTOR,
-                                     edge=edge, window="energy", slew_ns=ref_slew, load_pf=ref_load))
-        return items
+        return gate_items(rows, hand["hand_ff"], f"{cell.name} {GATE_PIN}", ref_slew, ref_load)
 
     return Check("gate", f"{cell.name} {GATE_PIN} gate", deck, cell, GATE_VARIANT, points, judge, hand)
 
