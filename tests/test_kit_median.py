@@ -60,6 +60,12 @@ def test_median_by_hand(say):
     say("median of |error| over two pins and three attributes is 7.5 %, as by hand")
 
 
+def test_median_of_nothing_fails(say):
+    with pytest.raises(CheckError, match="no pin to take a median over") as error:
+        kit_median.median_pct([])
+    say(f"a median over no item fails: {error.value}")
+
+
 def test_error_sign(say):
     assert kit_median.relative_error(2.2, 2.0) == pytest.approx(0.1)
     assert kit_median.relative_error(1.8, 2.0) == pytest.approx(-0.1)
@@ -489,6 +495,37 @@ def test_report_without_written_gate(fake, tmp_path, say):
     assert "The written-library gate has not run" in text
     assert "from the written library" not in text
     say("a corner without the written gate says so")
+
+
+def test_each_gate_reads_its_own_verdict(fake, tmp_path, say):
+    # Build a library of every cell, so that the written gate reads +10 % and -20 % and the own decks +30 % and -40 %.
+    build = make_build(tmp_path, list(INPUTS))
+    written(build)
+    kit_median.run_own(None, ["tt"], build=build, log=quiet, command="pincap own")
+    expected = {"written": {"full": 10.0, "plain": 20.0}, "own": {"full": 30.0, "plain": 40.0}}
+
+    # Find each gate's verdict under its own name, and no other file
+    paths = {gate: kit_median.verdict_path(build, "tt", gate) for gate in kit_median.GATES}
+    assert len(set(paths.values())) == 2
+    assert sorted(path.name for path in paths["written"].parent.iterdir()) == ["own.json", "written.json"]
+    for gate, path in paths.items():
+        stored = kit_median.read_verdict(path)
+        assert stored["gate"] == gate and stored["corner"] == "tt"
+        for variant, median in expected[gate].items():
+            assert stored["variants"][variant]["median_pct"] == pytest.approx(median)
+        say(f"{gate} gate: {path.relative_to(build)} holds medians {expected[gate]['full']:g} % full and "
+            f"{expected[gate]['plain']:g} % plain")
+
+    # Report each gate from its own file
+    reports = tmp_path / "reports"
+    kit_median.write_reports(["tt"], build=build, reports=reports, log=quiet)
+    text = (reports / "kit-median-tt.md").read_text()
+    for line in ("| Written library | full | 17 of 17 | 10.00 | 10 | pass |",
+                 "| Written library | plain | 17 of 17 | 20.00 | 25 | pass |",
+                 "| Own decks | full | 17 of 17 | 30.00 | 10 | FAIL |",
+                 "| Own decks | plain | 17 of 17 | 40.00 | 25 | FAIL |"):
+        assert line in text, line
+    say("the report tables the written gate at 10 % and 20 %, the own decks at 30 % and 40 %, each from its file")
 
 
 def test_stale_verdict_fails(tmp_path, say):
