@@ -103,3 +103,67 @@ def test_preamble_breakpoints(kit_cells, summary, say):
     assert breakpoints(plan_.waves["D"], 1.8)[:2] == [(0.0, 0), (round(first, 9), 0)]
     say(f"sdfxtp_1 D, {state.label}: CLK up at {lead} ns and down at {lead + phase} ns, SCD up at {side_at} ns, "
         f"SCE held high, D rises at {first:.4f} ns")
+
+
+# Preamble of sdfxtp_1 at the ss and ff factors, by hand from cells.toml:
+# preamble_ns 4, side_ns 16, settle_ns 4, settle_kohm 12, and [settle] ss 1.6, ff 0.8.
+PREAMBLE_NS, SIDE_NS, SETTLE_NS, SETTLE_KOHM = 4.0, 16.0, 4.0, 12.0
+FACTORS = {"ss": 1.6, "ff": 0.8}
+SLEW, LOAD = 0.122474, 0.001
+# Give the inputs' own ramps as full 0-100 % times at the header's 20 % and 80 % slew thresholds.
+PREAMBLE_RAMP = 0.1 / 0.6
+RAMP = SLEW / 0.6
+
+# Each case: the pin, its side state, whether the clock falls after loading, and
+# each other input's start level and level from the side phase on.
+CLOCK_CASES = {
+    "D with the clock low": ("D", "SCD=1 SCE=1 CLK=0 Q=0", True, {"SCD": (0, 1), "SCE": (1, 1)}),
+    "D with the clock high": ("D", "SCD=1 SCE=1 CLK=1 Q=0", False, {"SCD": (0, 1), "SCE": (1, 1)}),
+    "the clock itself": ("CLK", "D=1 SCD=0 SCE=0 Q=0", True, {"D": (0, 1), "SCD": (0, 0), "SCE": (0, 0)}),
+}
+
+
+def level_wave(start, after, at):
+    """Return the breakpoints of an input held at start and moved to after at a time."""
+    if start == after:
+        return [(0.0, start)]
+    return [(0.0, start), (round(at, 9), start), (round(at + PREAMBLE_RAMP, 9), after)]
+
+
+@pytest.mark.parametrize("corner", list(FACTORS))
+@pytest.mark.parametrize("case", list(CLOCK_CASES))
+def test_preamble_breakpoints_by_clock_level(kit_cells, summary, corner, case, say):
+    cell = kit_cells["sdfxtp_1"]
+    assert (cell.preamble_ns, cell.side_ns, cell.settle_ns, cell.settle_kohm) == (
+        PREAMBLE_NS, SIDE_NS, SETTLE_NS, SETTLE_KOHM)
+    assert decks.settle_factors()[corner] == FACTORS[corner]
+    pin, label, clock_falls, others = CLOCK_CASES[case]
+    factor = FACTORS[corner]
+    plan_ = decks.plan(cell, Point(pin, parse_state(label), SLEW, LOAD), factor, 1.8,
+                       Thresholds.from_header(summary["header"]))
+
+    # Work out the times by hand
+    lead = 0.1
+    clock_low_at = lead + factor * PREAMBLE_NS
+    side_at = lead + 2 * factor * PREAMBLE_NS
+    window = RAMP + factor * (SETTLE_NS + 7.0 * SETTLE_KOHM * LOAD)
+    first = side_at + factor * SIDE_NS + window / 10
+    second = first + window
+    assert plan_.window == pytest.approx(window, rel=1e-12)
+    assert plan_.start == pytest.approx({"rise": first, "fall": second}, rel=1e-12)
+    assert plan_.pre == pytest.approx(window / 10, rel=1e-12)
+
+    # Raise the clock at the lead, and lower it a phase later unless the side state holds it high
+    clock = [(0.0, 0), (lead, 0), (round(lead + PREAMBLE_RAMP, 9), 1)]
+    if clock_falls:
+        clock += [(round(clock_low_at, 9), 1), (round(clock_low_at + PREAMBLE_RAMP, 9), 0)]
+    edges = [(round(first, 9), 0), (round(first + RAMP, 9), 1), (round(second, 9), 1), (round(second + RAMP, 9), 0)]
+    expected = {"CLK": clock}
+    expected[pin] = expected.get(pin, [(0.0, 0)]) + edges
+    for name, (start, after) in others.items():
+        expected[name] = level_wave(start, after, side_at)
+    for name in cell.inputs:
+        assert breakpoints(plan_.waves[name], 1.8) == expected[name], name
+    say(f"{corner}, {case} ({label}): CLK up at {lead} ns"
+        + (f", down at {clock_low_at:.4g} ns" if clock_falls else ", held high")
+        + f", side levels at {side_at:.4g} ns, {pin} rises at {first:.4f} ns and falls at {second:.4f} ns")
