@@ -1,9 +1,12 @@
 """Fitting set and reference point."""
 
+import csv
 import math
+from types import SimpleNamespace
 
 import pytest
 
+from iris_pincap import cli, measure
 from iris_pincap.decks import grid, reference, window_ns
 from iris_pincap.measure import by_states, fitting_points, reference_points
 
@@ -75,3 +78,43 @@ def test_window_of_a_pulled_cell(kit_cells, factor, say):
     assert window_ns(ebufn, factor, ramp, load) == pytest.approx(pulled, rel=1e-12)
     assert window_ns(clkbuf, factor, ramp, load) == pytest.approx(driven, rel=1e-12)
     say(f"factor {factor}: ebufn_2 window {pulled:.4f} ns, clkbuf_8 window {driven:.4f} ns")
+
+
+# Rows written by measure_cell, with its decks stood in for
+
+
+def fake_rows(deck, cell, corner, variant, points, readings):
+    """Make one row per point and edge, as rows_of would."""
+    return [{"corner": corner.name, "cell": cell.name, "variant": variant, "pin": point.pin, "state": point.state.label,
+             "slew_ns": point.slew, "load_pf": point.load, "edge": edge, "energy_charge_ff": 4.0}
+            for point in points for edge in ("rise", "fall")]
+
+
+def test_measure_cell_returns_its_csv(kit_cells, summary, tt, tmp_path, monkeypatch, say):
+    monkeypatch.setattr(measure, "make_deck", lambda kit, cell, corner, summary, variant, points, label, build:
+                        SimpleNamespace(label=label, points=points))
+    monkeypatch.setattr(measure.runner, "run_decks", lambda decks, kit, jobs=None, build="build", log=print:
+                        [[{} for _ in deck.points] for deck in decks])
+    monkeypatch.setattr(measure, "rows_of", fake_rows)
+    lines = []
+    out = measure.measure_cell(None, kit_cells["clkbuf_8"], tt, summary, build=tmp_path, log=lines.append)
+
+    # Find the path of the rows, and the rows in it
+    assert out == tmp_path / "measure" / "tt" / "clkbuf_8.csv"
+    with open(out, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    slews, loads = grid(summary, kit_cells["clkbuf_8"])
+    assert len(rows) == 2 * (len(slews) * len(loads) + 2)
+    assert {row["variant"] for row in rows} == {"full", "plain", "device"}
+    assert lines[-1] == f"measured clkbuf_8 at tt: {len(rows)} rows"
+    say(f"measure_cell returns {out.relative_to(tmp_path)}, which holds {len(rows)} rows")
+
+
+def test_measure_command_logs_the_returned_csv(at_root, summary, kit_build, tmp_path, monkeypatch, capsys, say):
+    # Return a path of the test's own, so that the command can only log what measure_cell gave it.
+    returned = tmp_path / "elsewhere" / "clkbuf_8.csv"
+    monkeypatch.setattr(measure, "measure_cell", lambda *args, **options: returned)
+    assert cli.main(["--build", str(kit_build), "-j", "1", "measure", "clkbuf_8", "tt"]) == 0
+    output = capsys.readouterr().out
+    assert f"wrote {returned}" in output.splitlines()
+    say(f"pincap measure logs the path measure_cell returned: wrote {returned.relative_to(tmp_path)}")

@@ -69,7 +69,8 @@ def command_measure(args):
     for variant in variants:
         if variant not in measure.VARIANTS:
             raise kits.KitError(f"unknown netlist variant '{variant}'; known: {', '.join(measure.VARIANTS)}")
-    measure.measure_cell(kit, cell, corner, summary, variants, jobs=args.jobs, build=args.build, log=_log)
+    out = measure.measure_cell(kit, cell, corner, summary, variants, jobs=args.jobs, build=args.build, log=_log)
+    _log(f"wrote {out}")
 
 
 def command_fit(args):

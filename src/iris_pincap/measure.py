@@ -77,7 +77,7 @@ def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build
         rows += rows_of(deck, cell, corner, variant, points, readings)
     out = Path(build) / "measure" / corner.name / f"{cell.name}.csv"
     write_rows(out, rows)
-    log(f"wrote {out} ({len(rows)} rows)")
+    log(f"measured {cell.name} at {corner.name}: {len(rows)} rows")
     return out
 
 
