@@ -5,7 +5,7 @@ import time
 import pytest
 
 from iris_pincap import netlist, runner
-from iris_pincap.decks import Deck, DeckError, Point, grid, make_deck, rows_of
+from iris_pincap.decks import SETTLED, Deck, DeckError, Point, grid, make_deck, rows_of
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -190,7 +190,7 @@ def timed(sky130, tt, summary, kit_cells, kit_runs, say):
         times[label] = time.monotonic() - started
         decks[label] = deck
         say(f"{label}: {len(chosen)} point deck ran in {times[label]:.1f} s")
-    return {"cell": cell, "points": jobs, "times": times, "decks": decks, "results": results}
+    return {"cell": cell, "points": jobs, "times": times, "decks": decks, "results": results, "netlist": path}
 
 
 def test_two_points_cost_less_than_two_decks(timed, say):
@@ -202,17 +202,35 @@ def test_two_points_cost_less_than_two_decks(timed, say):
     say(f"the two-point deck takes {times['both points'] / one:.2f} times a one-point deck")
 
 
-def test_full_decks_evaluate(timed, tt, say):
+# Hold the energy charge to the second simulation as its own test does.
+ENERGY_TOLERANCE = 0.005
+
+
+def test_full_decks_evaluate(timed, tt, kit_runs, second_simulation, say):
     cell = timed["cell"]
+
+    # Run the second simulation at each point of the decks
+    second = {}
+    for number, point in enumerate(timed["points"]["both points"]):
+        window = timed["decks"]["both points"].plans[number].window
+        readings = second_simulation(timed["netlist"], point.slew, point.load, window, kit_runs / f"second-{number}")
+        second[point.slew] = {edge: (-1.0 if edge == "rise" else 1.0) * readings[f"q_{edge}"] / tt.vdd * 1e15
+                              for edge in ("rise", "fall")}
+
+    # Compare every row of every deck with it
     for label, deck in timed["decks"].items():
-        rows = rows_of(deck, cell, tt, "full", timed["points"][label], timed["results"][label])
-        assert len(rows) == 2 * len(timed["points"][label])
+        points = timed["points"][label]
+        rows = rows_of(deck, cell, tt, "full", points, timed["results"][label])
+        assert len(rows) == 2 * len(points)
         for row in rows:
-            assert 1.0 < row["energy_charge_ff"] < 20.0, row
-        say(f"{label}: " + ", ".join(f"{row['edge']} {row['energy_charge_ff']:.3f} fF" for row in rows))
+            expected = second[row["slew_ns"]][row["edge"]]
+            assert expected > 0
+            assert abs(row["energy_charge_ff"] - expected) <= ENERGY_TOLERANCE * expected, row
+        say(f"{label}: " + ", ".join(f"{row['edge']} {row['energy_charge_ff']:.3f} fF against "
+                                     f"{second[row['slew_ns']][row['edge']]:.3f} fF" for row in rows))
 
 
-def test_plain_deck_evaluates(sky130, tt, summary, kit_cells, kit_runs, say):
+def test_plain_deck_evaluates(sky130, tt, summary, kit_cells, kit_runs, second_simulation, say):
     cell = kit_cells["clkbuf_8"]
     path = kit_runs / "plain" / "clkbuf_8.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -220,8 +238,27 @@ def test_plain_deck_evaluates(sky130, tt, summary, kit_cells, kit_runs, say):
     slews, loads = grid(summary, cell)
     points = [Point("A", cell.states("A")[0], slews[1], loads[0])]
     deck = make_deck(sky130, cell, tt, summary, "plain", points, "plain point", build=kit_runs, netlist=path)
+    assert ".options method=gear" in deck.text
     results = runner.run_decks([deck], sky130, jobs=1, build=kit_runs, use_cache=False, log=Log())[0]
     say(f"plain clkbuf_8 at {slews[1]} ns, {loads[0]} pF: X moves {results[0]['vt_rise_X'] * 1e3:.3f} mV "
         f"in the last tenth after the rise, {results[0]['vt_fall_X'] * 1e3:.3f} mV after the fall")
+
+    # Check that X has settled at its rail and the input current has died out, edge by edge
+    for edge, rail in (("rise", tt.vdd), ("fall", 0.0)):
+        assert abs(results[0][f"vt_{edge}_X"]) <= SETTLED * tt.vdd, edge
+        assert abs(results[0][f"v_{edge}_X"] - rail) <= SETTLED * tt.vdd, edge
+        assert abs(results[0][f"qt_{edge}"]) <= SETTLED * abs(results[0][f"q_{edge}"]), edge
     rows = rows_of(deck, cell, tt, "plain", points, results)
     say("plain point: " + ", ".join(f"{row['edge']} {row['energy_charge_ff']:.3f} fF" for row in rows))
+
+    # Run the second simulation on the same plain netlist and point
+    second = second_simulation(path, slews[1], loads[0], deck.plans[0].window, kit_runs / "second-plain")
+    assert len(rows) == 2
+    for row in rows:
+        edge = row["edge"]
+        expected = (-1.0 if edge == "rise" else 1.0) * second[f"q_{edge}"] / tt.vdd * 1e15
+        error = (row["energy_charge_ff"] - expected) / expected
+        say(f"plain point {edge}: project {row['energy_charge_ff']:.4f} fF, second {expected:.4f} fF, "
+            f"{100 * error:+.3f} % against {100 * ENERGY_TOLERANCE:g} %")
+        assert expected > 0
+        assert abs(error) <= ENERGY_TOLERANCE, edge
