@@ -8,7 +8,8 @@ import pandas
 import pytest
 
 from iris_pincap.decks import DeckError
-from iris_pincap.fit import figures_of, fit_cell, split_of
+from iris_pincap.fit import _tables, figures_of, fit_cell, split_of
+from iris_pincap.table import Table
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -64,6 +65,43 @@ def test_no_state_fails(say):
     say("an edge with no measured state fails")
 
 
+# Energy and edge tables of one pin, edge and state
+
+# Made-up values in fF on a 3 x 3 grid, every energy and edge value different.
+GRID_SLEWS = [0.02, 0.1, 0.8]
+GRID_LOADS = [0.001, 0.01, 0.05]
+ENERGY = [[1.0, 2.0, 4.0], [1.5, 2.75, 5.25], [2.5, 3.5, 7.0]]
+EDGE = [[0.25, 1.125, 3.25], [0.75, 1.875, 4.5], [1.625, 2.625, 6.5]]
+
+
+def grid_rows():
+    """Make the rows of the test grid, last point first, so that the tables must sort them."""
+    rows = [{"slew_ns": slew, "load_pf": load, "energy_charge_ff": ENERGY[i][j], "edge_charge_ff": EDGE[i][j]}
+            for i, slew in enumerate(GRID_SLEWS) for j, load in enumerate(GRID_LOADS)]
+    return pandas.DataFrame(list(reversed(rows)))
+
+
+def test_tables_by_hand(say):
+    assert len({value for row in ENERGY + EDGE for value in row}) == 18
+    tables = _tables(grid_rows(), GRID_SLEWS, GRID_LOADS)
+    assert sorted(tables) == ["edge", "energy"]
+
+    # Read every grid point back from the column it came from
+    for i, slew in enumerate(GRID_SLEWS):
+        for j, load in enumerate(GRID_LOADS):
+            assert tables["energy"](slew, load) == pytest.approx(ENERGY[i][j], rel=1e-12)
+            assert tables["edge"](slew, load) == pytest.approx(EDGE[i][j], rel=1e-12)
+
+    # Read (0.4 ns, 0.03 pF) by hand, 2/3 along log slew and 1/2 along load in the last intervals
+    # Energy: 2.75 + (5.25 - 2.75) / 2 = 4.0 and 3.5 + (7.0 - 3.5) / 2 = 5.25, then 4.0 + 1.25 x 2/3.
+    # Edge: 1.875 + (4.5 - 1.875) / 2 = 3.1875 and 2.625 + (6.5 - 2.625) / 2 = 4.5625, then 3.1875 + 1.375 x 2/3.
+    assert tables["energy"](0.4, 0.03) == pytest.approx(4.0 + 1.25 * 2 / 3, rel=1e-12)
+    assert tables["edge"](0.4, 0.03) == pytest.approx(3.1875 + 1.375 * 2 / 3, rel=1e-12)
+    say(f"(0.4 ns, 0.03 pF): energy {tables['energy'](0.4, 0.03):.6f} fF, edge {tables['edge'](0.4, 0.03):.6f} fF, "
+        f"as by hand")
+
+
+# Device / interconnect split
 # Device / interconnect split
 
 
@@ -215,3 +253,61 @@ def test_repeated_row_fails(kit_cells, tt, summary, tmp_path, say):
     with pytest.raises(DeckError, match="2 rows at slew 0.282311 ns, load 0.0213205 pF") as error:
         fit_cell(kit_cells["clkbuf_8"], tt, summary, path, build=tmp_path)
     say(f"a repeated row fails: {error.value}")
+
+
+# Edge charge tables of the model, by hand from the test rows
+
+# Take the rows at the corners of the last slew and load intervals, energy and edge charge in fF.
+COLUMNS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
+LAST_SLEWS = (0.650743, 1.5)
+LAST_LOADS = (0.260225, 0.909128)
+CORNER_ROWS = {
+    "rise": {"energy": [[6.5743, 7.9043], [6.7830, 8.1131]], "edge": [[5.6567, 6.9868], [5.7820, 7.1120]]},
+    "fall": {"energy": [[6.4243, 7.7543], [6.6330, 7.9631]], "edge": [[5.5067, 6.8368], [5.6320, 6.9620]]},
+}
+
+
+def last_interval_by_hand(corners, slew, load):
+    """Read a point of the last intervals by hand, linear in log slew and in load."""
+    along_slew = math.log(slew / LAST_SLEWS[0]) / math.log(LAST_SLEWS[1] / LAST_SLEWS[0])
+    along_load = (load - LAST_LOADS[0]) / (LAST_LOADS[1] - LAST_LOADS[0])
+    near = corners[0][0] + (corners[0][1] - corners[0][0]) * along_load
+    far = corners[1][0] + (corners[1][1] - corners[1][0]) * along_load
+    return near + (far - near) * along_slew
+
+
+def test_rows_hold_the_corner_values(say):
+    rows = pandas.read_csv(ROWS, dtype={"state": str})
+    for edge, windows in CORNER_ROWS.items():
+        for window, values in windows.items():
+            for i, slew in enumerate(LAST_SLEWS):
+                for j, load in enumerate(LAST_LOADS):
+                    found = rows[(rows["edge"] == edge) & (rows["slew_ns"] == slew) & (rows["load_pf"] == load)]
+                    assert list(found[COLUMNS[window]]) == [values[i][j]], (edge, window, slew, load)
+    # Check the rise and fall values differ, so that an exchange of edges shows
+    assert all(CORNER_ROWS["rise"][window][i][j] != CORNER_ROWS["fall"][window][i][j]
+               for window in COLUMNS for i in range(2) for j in range(2))
+    say(f"{ROWS.name}: the 16 values of the last intervals, rise and fall apart")
+
+
+def test_model_edge_tables(kit_cells, tt, summary, tmp_path, say):
+    out = fit_cell(kit_cells["clkbuf_8"], tt, summary, rows_with_device(tmp_path), build=tmp_path)
+    tables = json.loads(Path(out).read_text())["pins"]["A"]["states"]["-"]["tables"]
+    for edge in ("rise", "fall"):
+        assert sorted(tables[edge]) == ["edge", "energy"]
+        read = {window: Table.from_dict(tables[edge][window]) for window in ("energy", "edge")}
+        for window in ("energy", "edge"):
+            corners = CORNER_ROWS[edge][window]
+
+            # Read the grid corners of the last intervals
+            for i, slew in enumerate(LAST_SLEWS):
+                for j, load in enumerate(LAST_LOADS):
+                    assert read[window](slew, load) == pytest.approx(corners[i][j], rel=1e-12), (edge, window)
+
+            # Read a point off the grid in both axes
+            expected = last_interval_by_hand(corners, 1.0, 0.5)
+            assert read[window](1.0, 0.5) == pytest.approx(expected, rel=1e-12), (edge, window)
+            say(f"{edge} {window} table at (1.0 ns, 0.5 pF): {read[window](1.0, 0.5):.6f} fF, by hand {expected:.6f} fF")
+
+        # Tell the tables apart: the edge charge lies 0.9 to 1.0 fF under the energy charge here
+        assert read["energy"](1.0, 0.5) - read["edge"](1.0, 0.5) > 0.9
