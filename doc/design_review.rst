@@ -193,7 +193,7 @@ Findings of this project's runs
    * - P3
      - The trapezoidal rule rang by about 1 mV on a lightly loaded output and tripped the 0.1 % settle check on the plain clkbuf_8 netlist.
      - The decks integrate with gear, at a 10 ps step, which holds the RC edge charge within 0.1 % of its hand value.
-     - ``test_runner.py::test_plain_deck_evaluates``, ``pincap check method tt``
+     - ``test_runner.py::test_plain_deck_evaluates`` (the plain gear deck settles and its energy charge agrees with a second simulation within 0.5 %), ``pincap check method tt``. A probe of today's plain clkbuf_8 deck without gear, at all 7 slews and the two least loads, moved X by at most 0.133 mV in the last tenth against the 1.8 mV limit, so the ringing does not show on the present decks and no test reproduces it.
    * - P4
      - At ss (100 C) and the 5 ns slew, the floating node of mux2i_1 creeps for longer. A0 rising (A1=0 S=1) left 0.132 % of its charge in the last tenth of a window with 3 ns of settling, and the build stopped.
      - mux2i_1 settles for 6 ns (cells.toml), which leaves 0.082 % there. The settle check stays at 0.1 %.
@@ -218,6 +218,10 @@ Findings of this project's runs
      - The range minimum of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0) reads 3.340 fF rise and 3.499 fF fall at ff, 0.95 of the unseen-point bound apart. B1's nfet is off, so a node floats. The first edge starts from the DC operating point, where leakage sets that node, and the cycle leaves it elsewhere, so the cycle is not closed. A probe with settle_ns of 5, 10, 20 and 40 moved the rise figure by 0.013 fF and the fall by 0.003 fF.
      - Not fixed. A toggle of the pin before the measured edges would start the cycle from a switched state. It changes every deck, so it waits for its own change. The README lists the gap under known limits.
      - The probe above; ``reports/pins-CORNER.md``, section "Rise and fall of the written figures"
+   * - P10
+     - The rows carried the delay, output slew and supply energy of each arc, and nothing compared them. Against a second simulation of clkbuf_8 A at tt (0.1225 ns, 1 fF) with 1 ps steps, the decks' 10 ps step reads the 20 to 80 % slew of X 8.8 % high on the rise and 6.7 % on the fall, while the delay agrees within 0.13 % and the supply energy within 0.6 %. On the plain netlist at 0.023 ns and 0.5 fF the slew reads 24 % and 17 % high and the delay 1.7 % and 1.9 % low. The project's deck with a 1 ps step agrees within 0.1 %, but a 49-point deck then takes 73.6 s instead of 20.8 s.
+     - The rows keep the delay and the supply energy, each compared with the second simulation by edge, and leave the output slew out until the arcs set their own step. The decks still measure the slew, so the run cache holds. ``iris:output_slew`` in ``signoff/pending`` holds the miss.
+     - ``test_second_run.py::test_delay_matches_by_edge``, ``test_supply_energy_matches_by_edge`` (1 %), ``test_rows_leave_out_the_slew``, and ``test_slew_matches_by_edge``, a listed miss
 
 Review of the first slice
 -------------------------

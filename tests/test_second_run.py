@@ -38,11 +38,11 @@ def point_readings(tmp_path_factory, sky130, second_simulation):
     results = runner.run_decks([deck], sky130, jobs=1, build=build, use_cache=False)
     rows = {row["edge"]: row for row in decks.rows_of(deck, cell, corner, "full", points, results[0])}
     thresholds = decks.Thresholds.from_header(summary["header"])
-    return second, rows, deck.plans[0], thresholds
+    return second, rows, deck.plans[0], thresholds, results[0][0]
 
 
 def test_energy_charge_matches(point_readings):
-    second, rows, _, _ = point_readings
+    second, rows, _, _, _ = point_readings
     for edge in cells.EDGES:
         sign = -1.0 if edge == "rise" else 1.0
         expected = sign * second[f"q_{edge}"] / VDD * 1e15
@@ -66,21 +66,21 @@ def compare_by_edge(rows, column, expected, tolerance, unit):
 
 
 def test_edge_charge_matches_by_edge(point_readings):
-    second, rows, _, _ = point_readings
+    second, rows, _, _, _ = point_readings
     expected = {edge: (-1.0 if edge == "rise" else 1.0) * second[f"qe_{edge}"] / VDD * 1e15 for edge in cells.EDGES}
     compare_by_edge(rows, "edge_charge_ff", expected, EDGE_TOLERANCE, "fF")
 
 
 def test_same_window_and_thresholds(point_readings):
     # Hold the second deck's supply window and its 50 %, 20 % and 80 % levels to the project's.
-    _, _, plan, thresholds = point_readings
+    _, _, plan, thresholds, _ = point_readings
     assert plan.window == pytest.approx(WINDOW_NS, rel=1e-12)
     assert (thresholds.delay_in, thresholds.delay_out, thresholds.slew_low, thresholds.slew_high) == (0.5, 0.5, 0.2, 0.8)
     print(f"window {plan.window:.4f} ns, delay at 50 %, slew from 20 % to 80 % of vdd, as the second deck has them")
 
 
 def test_delay_matches_by_edge(point_readings):
-    second, rows, _, _ = point_readings
+    second, rows, _, _, _ = point_readings
     expected = {edge: second[f"d_{edge}"] * 1e9 for edge in cells.EDGES}
     compare_by_edge(rows, "delay_ns_X", expected, DELAY_TOLERANCE, "ns")
 
@@ -90,7 +90,7 @@ def slews_of(second):
 
 
 def test_slew_edges_differ(point_readings):
-    second, _, _, _ = point_readings
+    second, _, _, _, _ = point_readings
     expected = slews_of(second)
     print(f"slew of X, second: rise {expected['rise']:.5f} ns, fall {expected['fall']:.5f} ns")
     assert abs(expected["rise"] - expected["fall"]) > 3 * SLEW_TOLERANCE * min(expected.values())
@@ -98,13 +98,22 @@ def test_slew_edges_differ(point_readings):
 
 @pytest.mark.xfail(strict=True, reason="the project's 10 ps time step reads the 20 to 80 % slew of X 8.8 % (rise) and "
                    "6.7 % (fall) over the second simulation's 1 ps steps at this point; a 1 ps step brings it within "
-                   "0.1 %")
+                   "0.1 %. The rows leave the slew out (finding P10), and signoff/pending lists it as iris:output_slew")
 def test_slew_matches_by_edge(point_readings):
-    second, rows, _, _ = point_readings
-    compare_by_edge(rows, "slew_ns_X", slews_of(second), SLEW_TOLERANCE, "ns")
+    second, _, _, _, readings = point_readings
+    measured = {edge: {"slew_ns_X": readings[f"s_{edge}_X"] * 1e9} for edge in cells.EDGES}
+    compare_by_edge(measured, "slew_ns_X", slews_of(second), SLEW_TOLERANCE, "ns")
+
+
+def test_rows_leave_out_the_slew(point_readings):
+    _, rows, _, _, _ = point_readings
+    for edge in cells.EDGES:
+        assert "delay_ns_X" in rows[edge]
+        assert not [name for name in rows[edge] if name.startswith("slew_ns_")], edge
+    print("the rows hold the delay of X and no slew, as finding P10 asks")
 
 
 def test_supply_energy_matches_by_edge(point_readings):
-    second, rows, _, _ = point_readings
+    second, rows, _, _, _ = point_readings
     expected = {edge: -second[f"qs_{edge}"] * VDD * 1e15 for edge in cells.EDGES}
     compare_by_edge(rows, "supply_energy_fj", expected, SUPPLY_TOLERANCE, "fJ")

@@ -397,10 +397,12 @@ def evaluate(cell, point, plan_, values, vdd, where):
             "supply_energy_fj": -supply * vdd * 1e15,
             "window_ns": plan_.window,
         }
+        # Leave the output slew out of the rows until the arcs set their own step: at the
+        # 10 ps step the decks read it 7 to 24 % above a 1 ps second simulation (finding P10).
         for output, event in plan_.events[edge].items():
             if event in ("rise", "fall"):
                 row[f"delay_ns_{output}"] = _finite(values, f"d_{edge}_{output}", where) * 1e9
-                row[f"slew_ns_{output}"] = _finite(values, f"s_{edge}_{output}", where) * 1e9
+                _finite(values, f"s_{edge}_{output}", where)
         if row["energy_charge_ff"] <= 0:
             raise DeckError(f"{where} {edge}: energy charge {row['energy_charge_ff']:.4g} fF has the wrong sign")
         rows.append(row)

@@ -28,7 +28,7 @@ def _bracket(axis, value, name):
     # Allow a rounding error at the ends, never an extrapolation.
     span = axis[-1] - axis[0]
     if value < axis[0] - 1e-9 * span or value > axis[-1] + 1e-9 * span:
-        raise TableError(f"{name} {value:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+        raise TableError(f"{name} {value:.12g} is outside the table ({axis[0]:.12g} to {axis[-1]:.12g})")
     return min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
 
 
