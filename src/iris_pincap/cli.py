@@ -112,10 +112,10 @@ def command_lib(args):
 
 
 def command_merge(args):
-    known_cells(args.cells)
     from . import liberty
     from .checks.unseen import library_path, merge_verdict
 
+    known_cells(args.cells)
     kit, corner = _context(args)
     names = args.cells or cell_names()
     files = []
