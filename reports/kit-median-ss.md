@@ -27,8 +27,9 @@ The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 fro
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written tt ss ff` at commit 68e193f.
-The gate took 8 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 6 check kit-median --gates written --reports build/reports tt ss ff` at commit e4ab279.
+The gate took 2 s over all corners of that run, its decks included.
+Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
 Source `written` is the merged library `build/lib/ss/iris_pincap__ss.lib`
 on the full netlists and the cell's model file on the plain ones.
 
@@ -170,8 +171,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own tt ss ff` at commit 68e193f.
-The gate took 104 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 6 check kit-median --gates own --reports build/reports tt ss ff` at commit e4ab279.
+The gate took 2 s over all corners of that run, its decks included.
+Its 36 decks took 2 s, 0 run in ngspice and 36 taken from the cache.
 
 ### Own decks, full netlists
 

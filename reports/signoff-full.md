@@ -13,8 +13,8 @@ Verdict: **SIGNOFF OPEN pincap (not signed off): 3 passed; open: liberty; not ap
 | lock | PASS | 2 of 2 items passed, 1 s |
 | liberty | OPEN | 57 of 60 items passed, 2 s |
 | reference | N/A | corner tt: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__sdfxtp_1; corner ss: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__sdfxtp_1; corner ff: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__sdfxtp_1; no table was compared with the kit's |
-| arcs | PASS | 45 of 45 items passed, 9 s |
-| logic | PASS | 18 of 18 items passed, 14 s |
+| arcs | PASS | 45 of 45 items passed, 12 s |
+| logic | PASS | 18 of 18 items passed, 17 s |
 | goals | N/A | no [[goal]] has a bound |
 | faults | N/A | no [[fault]] is listed for this run |
 
@@ -31,4 +31,4 @@ Each line as the command printed it under its check.
 - logic: note: run with the configured netlist: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__sdfxtp_1
 - logic: note: not simulated, as the lib lacks them (the check liberty fails on that): sky130_fd_sc_hd__ebufn_2/tt, sky130_fd_sc_hd__ebufn_2/ss, sky130_fd_sc_hd__ebufn_2/ff
 
-Made by `signoff run signoff/pincap.toml` through `make signoff` at commit b82b996.
+Made by `signoff run signoff/pincap.toml` through `make signoff` at commit e4ab279.

@@ -29,4 +29,4 @@ Cells marked *held* are measured and checked but not in the written library: ebu
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2` at commit 9ab1d67.
+Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
