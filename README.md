@@ -191,7 +191,7 @@ hash of the deck, the ngspice version, the model files and the netlist.
 `make ci` writes its reports to `build/ci/reports/`, so that `make publish` never
 copies the reports of the CI sample.
 
-`make signoff` at commit b82b996 gave SIGNOFF OPEN. Its only open items are ebufn_2's
+`make signoff` at commit e4ab279 gave SIGNOFF OPEN. Its only open items are ebufn_2's
 three corners, which `signoff/pending` holds (`reports/signoff-full.md`).
 
 CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
@@ -376,7 +376,8 @@ three corners, while the energy charge is equal for both edges, so the fall figu
 carry most of the error against the kit.
 The kit medians over the specification's 17 pins, with the five written cells taken
 from the written libraries and ebufn_2 from the check's own decks, are these
-(`reports/kit-median-CORNER.md`, made by `make` at commit 68e193f).
+(`reports/kit-median-CORNER.md`, made by `make` at commit e4ab279, every deck from the
+run cache of the build at 68e193f).
 
 | corner | full netlists | plain netlists | largest single error, full |
 |---|---|---|---|
