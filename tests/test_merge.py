@@ -8,8 +8,9 @@ import pytest
 from iris_pincap import cli
 from iris_pincap import kit as kits
 from iris_pincap.checks import unseen
+from iris_pincap.fit import model_path
 from iris_pincap.lef import read_lef
-from iris_pincap.liberty import write_cell, write_cell_file
+from iris_pincap.liberty import cell_library_path, write_cell, write_cell_file
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -34,11 +35,11 @@ def write_library(summary, build, name, garble=None):
     text = write_cell(summary, kits.corner("tt"), name, FIGURES[name], read_lef(kits.open_kit().lef, [name]))
     if garble:
         text = text.replace(*garble, 1)
-    write_cell_file(unseen.library_path(build, "tt", name), text)
+    write_cell_file(cell_library_path(build, "tt", name), text)
 
 
 def write_model(build, name, note="first fit"):
-    path = unseen.model_file(build, "tt", name)
+    path = model_path(build, "tt", name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"cell": name, "corner": "tt", "note": note}))
 
@@ -126,10 +127,10 @@ def test_changed_file_after_check_is_refused(summary, build, capsys, say, part):
     # Re-fit, or write the library again from other figures, without a new check.
     if part == "model":
         write_model(build, "clkbuf_8", note="second fit")
-        path = unseen.model_file(build, "tt", "clkbuf_8")
+        path = model_path(build, "tt", "clkbuf_8")
     else:
         write_library(summary, build, "clkbuf_8", garble=("capacitance : 0.00425;", "capacitance : 0.00426;"))
-        path = unseen.library_path(build, "tt", "clkbuf_8")
+        path = cell_library_path(build, "tt", "clkbuf_8")
     code, output = merge(build, capsys, "clkbuf_8")
     assert code == 1, output
     assert f"{path} has changed since its unseen-point check" in output

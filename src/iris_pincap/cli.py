@@ -102,18 +102,18 @@ def command_lib(args):
     kit, corner = _context(args)
     summary = _summary(kit, corner, args.build)
     cell = _cell(args, summary)
-    model = fit.read_model(Path(args.build) / "model" / corner.name / f"{cell.name}.json")
+    model = fit.read_model(fit.model_path(args.build, corner.name, cell.name))
     figures = model["figures"]["full"]
     cell_lef = lef.read_lef(kit.lef, [cell.name])
     text = liberty.write_cell(summary, corner, cell.name, figures, cell_lef)
-    out = Path(args.build) / "lib" / "cells" / corner.name / f"{cell.name}.lib"
+    out = liberty.cell_library_path(args.build, corner.name, cell.name)
     liberty.write_cell_file(out, text)
     _log(f"wrote {out}")
 
 
 def command_merge(args):
     from . import liberty
-    from .checks.unseen import library_path, merge_verdict
+    from .checks.unseen import merge_verdict
 
     known_cells(args.cells)
     kit, corner = _context(args)
@@ -122,7 +122,7 @@ def command_merge(args):
     left_out = []
     for name in names:
         # Fail on a named cell without its cell library
-        cell_file = library_path(args.build, corner.name, name)
+        cell_file = liberty.cell_library_path(args.build, corner.name, name)
         if not cell_file.is_file():
             raise DeckError(f"{name} at {corner.name} has no cell library ({cell_file}); run pincap lib {name} {corner.name}")
         passed, worst = merge_verdict(args.build, corner.name, name)

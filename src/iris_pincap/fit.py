@@ -196,12 +196,17 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
 
     # Split each figure at the reference point
     model["split"] = split_of(model["figures"]["full"], model["figures"]["device"], model["states"]["device"])
-    out = Path(build) / "model" / corner.name / f"{cell.name}.json"
+    out = model_path(build, corner.name, cell.name)
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_suffix(f".{os.getpid()}.tmp")
     temporary.write_text(json.dumps(model, indent=1))
     temporary.replace(out)
     return out
+
+
+def model_path(build, corner_name, cell_name):
+    """Name the model file of one cell at one corner."""
+    return Path(build) / "model" / corner_name / f"{cell_name}.json"
 
 
 def read_model(path):
@@ -213,7 +218,7 @@ def check_finite(figures, where="figures"):
     """Fail on a scalar or range end that is not a finite number."""
     for pin, entry in figures.items():
         for edge in EDGES:
-            for label, value in [(edge, entry[edge])] + list(zip(("min", "max"), entry[f"{edge}_range"], strict=True)):
+            least, greatest = entry[f"{edge}_range"]
+            for name, value in ((edge, entry[edge]), (f"{edge}_range min", least), (f"{edge}_range max", greatest)):
                 if not math.isfinite(value):
-                    name = edge if label == edge else f"{edge}_range {label}"
                     raise DeckError(f"{where} {pin} {name} figure is not finite")

@@ -267,8 +267,13 @@ def _comment(line):
     return line.startswith("/*") or line.startswith("   ") or line.rstrip().endswith("*/")
 
 
+def cell_library_path(build, corner_name, cell_name):
+    """Name the library of one cell at one corner that pincap lib writes."""
+    return Path(build) / "lib" / "cells" / corner_name / f"{cell_name}.lib"
+
+
 def split_library(path):
-    """Split a written library into its header lines and its cell blocks."""
+    """Split a written library into its header lines and its cell blocks; fail on a line that does not parse."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} is missing")
@@ -279,6 +284,7 @@ def split_library(path):
     start = next((number for number, line in enumerate(lines) if line.startswith("library (")), None)
     if start is None or lines[-1] != "}" or not all(_comment(line) for line in lines[:start]):
         raise LibertyError(f"{path} is not a library written by iris_pincap")
+    check_lines(path, lines[start:], start + 1)
     header = lines[:start]
     cells = []
     block = None
@@ -353,7 +359,7 @@ def check_lines(path, lines, first_number):
 def merge(cell_files, out_path):
     """Merge per-cell files of one corner into one library, cells in the given order.
 
-    Every line of each file is parsed first, so a garbled value fails the merge.
+    split_library parses every line of each file, so a garbled value fails the merge.
     """
     if not cell_files:
         raise LibertyError("no cell files to merge")
@@ -362,9 +368,6 @@ def merge(cell_files, out_path):
     names = set()
     blocks = []
     for path in cell_files:
-        lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
-        body = next((number for number, line in enumerate(lines) if line.startswith("library (")), 0)
-        check_lines(path, lines[body:], body + 1)
         file_header, cells = split_library(path)
 
         # Refuse a header unlike the first file's

@@ -7,6 +7,7 @@ from .cells import EDGES
 from .checks.common import limits
 from .decks import DeckError
 from .files import read_json
+from .fit import model_path
 from .provenance import command_line, commit, made_by
 from .table import Table
 
@@ -79,7 +80,7 @@ def pins_report(corner, cells, build="build", out=REPORTS, held=()):
         "| cell | pin | capacitance | rise | fall | rise range | fall range | plain rise / fall | device rise / fall |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    models = {cell: _read(Path(build) / "model" / corner / f"{cell}.json") for cell in cells}
+    models = {cell: _read(model_path(build, corner, cell)) for cell in cells}
     for cell, model in models.items():
         for pin, figures in model["figures"]["full"].items():
             plain = model["figures"].get("plain", {}).get(pin)
@@ -183,10 +184,10 @@ def _split_rows(corner, cells, build):
     """Join each pin and edge of the models' split sections with its items in the split verdicts."""
     rows = []
     for cell in cells:
-        model_path = Path(build) / "model" / corner / f"{cell}.json"
-        model = _read(model_path)
+        model_file = model_path(build, corner, cell)
+        model = _read(model_file)
         if "split" not in model:
-            raise DeckError(f"model {model_path} has no split section; fit the cell again")
+            raise DeckError(f"model {model_file} has no split section; fit the cell again")
         verdict_path = Path(build) / "checks" / "split" / corner / f"{cell}.json"
         verdict = _read(verdict_path)
         for pin, edges in model["split"].items():

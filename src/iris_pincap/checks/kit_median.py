@@ -11,6 +11,7 @@ from .. import runner
 from ..cells import EDGES, cell_names, load_cells
 from ..decks import DeckError, Point, evaluate, grid, make_deck, reference
 from ..files import read_json, read_liberty
+from ..fit import model_path
 from ..provenance import command_line, commit
 from .common import CheckError, limits, read_written, write_json
 
@@ -168,10 +169,6 @@ def pin_figures(rows):
 
 def merged_path(build, corner_name):
     return Path(build) / "lib" / corner_name / f"iris_pincap__{corner_name}.lib"
-
-
-def model_path(build, corner_name, cell_name):
-    return Path(build) / "model" / corner_name / f"{cell_name}.json"
 
 
 def written_cells(path):

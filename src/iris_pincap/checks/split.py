@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..cells import EDGES
 from ..decks import grid, netlist_path, reference
+from ..fit import model_path
 from .common import CheckError, cell_and_pins, compare, limits, reference_runs, worst_item, write_json
 
 VARIANTS = ("device", "full")
@@ -117,8 +118,8 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
             raise CheckError(f"the specification gives no [pin_capacitance] {key}")
     rel, abs_ff = bounds["split_rel"], bounds["split_abs_ff"]
     summary, cell, pins = cell_and_pins(kit, corner, cell_name, pin, build)
-    model_path = Path(build) / "model" / corner.name / f"{cell.name}.json"
-    split = read_split(model_path)
+    model_file = model_path(build, corner.name, cell.name)
+    split = read_split(model_file)
     for variant in VARIANTS:
         path = netlist_path(variant, cell, build)
         if not path.is_file():
@@ -128,7 +129,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
 
     # Run the reference point on both netlists and compare the written parts with the direct means
     rows, states, arcs = reference_runs(kit, corner, summary, cell, pins, VARIANTS, "split", build, jobs, log)
-    items = judge(cell.name, split, direct_values(rows, states), arcs, rel, abs_ff, where=str(model_path))
+    items = judge(cell.name, split, direct_values(rows, states), arcs, rel, abs_ff, where=str(model_file))
     for name in pins:
         mine = [item for item in items if item["pin"] == name]
         parts = {(item["part"], item["edge"]): item["written_ff"] for item in mine}

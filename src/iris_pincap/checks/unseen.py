@@ -8,7 +8,9 @@ from .. import runner
 from ..cells import EDGES
 from ..decks import Point, grid, make_deck, reference, rows_of
 from ..files import read_json
+from ..fit import model_path
 from ..kit import sha256
+from ..liberty import cell_library_path
 from ..provenance import commit
 from ..table import Table
 from .common import CheckError, cell_and_pins, compare, limits, read_written, worst_item, write_json
@@ -73,27 +75,20 @@ def miss_text(cell_name, item):
             f"{item['error_pct']:+.2f} %, bound {item['bound_ff']:.4f} fF")
 
 
-def model_file(build, corner_name, cell_name):
-    return Path(build) / "model" / corner_name / f"{cell_name}.json"
-
-
-def library_path(build, corner_name, cell_name):
-    return Path(build) / "lib" / "cells" / corner_name / f"{cell_name}.lib"
-
-
 def verdict_file(build, corner_name, cell_name):
     return Path(build) / "checks" / "unseen" / corner_name / f"{cell_name}.json"
 
 
+def judged_files(build, corner_name, cell_name):
+    """Hash the model and cell library of a cell at a corner."""
+    paths = {"model": model_path(build, corner_name, cell_name),
+             "library": cell_library_path(build, corner_name, cell_name)}
+    return {part: {"path": str(path), "sha256": sha256(path)} for part, path in paths.items()}
+
+
 def binding(build, corner_name, cell_name):
     """Name the commit and hash the model and cell library a verdict judges."""
-    return {
-        "commit": commit(),
-        "model": {"path": str(model_file(build, corner_name, cell_name)),
-                  "sha256": sha256(model_file(build, corner_name, cell_name))},
-        "library": {"path": str(library_path(build, corner_name, cell_name)),
-                    "sha256": sha256(library_path(build, corner_name, cell_name))},
-    }
+    return {"commit": commit(), **judged_files(build, corner_name, cell_name)}
 
 
 def merge_verdict(build, corner_name, cell_name):
@@ -121,7 +116,7 @@ def merge_verdict(build, corner_name, cell_name):
         raise CheckError(f"unseen-point verdict {path} says passed {passed} with {failed} of {items} items failed")
 
     # Check it judged the files merge takes
-    current = binding(build, corner_name, cell_name)
+    current = judged_files(build, corner_name, cell_name)
     for part in ("model", "library"):
         recorded = verdict.get(part)
         if not isinstance(recorded, dict) or "sha256" not in recorded:
@@ -142,14 +137,14 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     bounds = limits("pin_capacitance")
     rel, abs_ff = bounds["unseen_rel"], bounds["unseen_abs_ff"]
     summary, cell, pins = cell_and_pins(kit, corner, cell_name, pin, build)
-    model_path = model_file(build, corner.name, cell.name)
-    if not model_path.is_file():
-        raise CheckError(f"model {model_path} is missing")
-    if not library_path(build, corner.name, cell.name).is_file():
-        raise CheckError(f"written Liberty {library_path(build, corner.name, cell.name)} is missing")
+    model_file = model_path(build, corner.name, cell.name)
+    library_file = cell_library_path(build, corner.name, cell.name)
+    for what, path in (("model", model_file), ("written Liberty", library_file)):
+        if not path.is_file():
+            raise CheckError(f"{what} {path} is missing")
     judged = binding(build, corner.name, cell.name)
-    model = read_json(model_path, "model", CheckError)
-    written = read_written(library_path(build, corner.name, cell.name), cell.name)
+    model = read_json(model_file, "model", CheckError)
+    written = read_written(library_file, cell.name)
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
     targets = check_points(cell, corner.name, slews, loads) + [(ref_slew, ref_load)]
