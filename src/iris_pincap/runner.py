@@ -214,7 +214,7 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
         except DeckError as error:
             with lock:
                 tally["failed"] += 1
-                count = tally["ran"] + tally["cached"] + tally["failed"]
+                count = sum(tally.values())
                 log(f"  failed  {deck.label} ({count} of {total}): {str(error).removeprefix(deck.label + ': ')}")
             raise
         finally:
@@ -222,7 +222,7 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
         now = time.monotonic()
         with lock:
             tally["cached" if cached else "ran"] += 1
-            count = tally["ran"] + tally["cached"] + tally["failed"]
+            count = sum(tally.values())
             if cached:
                 log(f"  cached  {deck.label} ({count} of {total})")
             else:
