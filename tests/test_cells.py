@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from iris_pincap.cells import Function, cell_names, load_cells
+from iris_pincap.cells import INTERFACE, MAPPING, Function, cell_names, load_cells
 from iris_pincap.kit import KitError
 
 pytestmark = pytest.mark.usefixtures("at_root")
@@ -222,6 +222,35 @@ def test_cells_toml_syntax_error(tmp_path, say):
         with pytest.raises(KitError, match=f"^{path} is not valid TOML: .*at line {line}, column") as error:
             reader(path)
     say(f"a syntax error fails naming the file and line: {error.value}")
+
+
+def test_roles_of_cells(tmp_path, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(HAND_CELLS.replace('name = "ebufn_2"', 'name = "ebufn_2"\nrole = "mapping"'))
+    assert cell_names(path) == ["mux2i_1", "ebufn_2"]
+    assert cell_names(path, role=INTERFACE) == ["mux2i_1"]
+    assert cell_names(path, role=MAPPING) == ["ebufn_2"]
+    roles = {name: cell.role for name, cell in load_cells(HAND_SUMMARY, path).items()}
+    assert roles == {"mux2i_1": INTERFACE, "ebufn_2": MAPPING}
+    say(f"a cell without a role is an interface cell, role = \"mapping\" marks a mapping cell: {roles}")
+
+
+def test_unknown_role_fails(tmp_path, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(HAND_CELLS.replace('name = "ebufn_2"', 'name = "ebufn_2"\nrole = "maping"'))
+    for reader in (cell_names, lambda path: load_cells(HAND_SUMMARY, path)):
+        with pytest.raises(KitError, match=f"^{path}: cell ebufn_2 has role 'maping'; known: interface, mapping$"):
+            reader(path)
+    with pytest.raises(KitError, match="^unknown cell role 'nokind'; known: interface, mapping$"):
+        cell_names(path, role="nokind")
+    say("a misspelt role fails naming the cell and the known roles")
+
+
+def test_project_cells_by_role(at_root, say):
+    interface = cell_names(role=INTERFACE)
+    assert interface == ["clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1"]
+    assert cell_names(role=MAPPING) == ["inv_1", "nand2_1"]
+    say(f"cells.toml: interface cells {', '.join(interface)}; mapping cells inv_1 and nand2_1")
 
 
 def test_cells_toml_entry_without_key(tmp_path, say):

@@ -411,7 +411,7 @@ def test_merge_unknown_cell(at_root, summary, kit_build, tmp_path, capsys, say):
 
     assert cli.main(["--build", str(tmp_path), "merge", "tt", "nocell"]) == 2
     merged = capsys.readouterr().err
-    assert merged.startswith("pincap: cell 'nocell' is not an interface cell of cells.toml; known: clkbuf_8, ")
+    assert merged.startswith("pincap: cell 'nocell' is not a cell of cells.toml; known: clkbuf_8, ")
     assert len(merged.splitlines()) == 1
     say(f"merge tt nocell: exit 2, {merged.strip()}")
 

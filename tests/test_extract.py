@@ -10,7 +10,7 @@ import pytest
 from iris_pincap import netlist
 from iris_pincap.kit import PREFIX, KitError
 
-CELLS = ("clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1")
+CELLS = ("clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1", "inv_1", "nand2_1")
 VARIANTS = ("full", "device", "plain")
 EXPECTED = Path(__file__).parent / "cases" / "netlists.toml"
 

@@ -16,7 +16,7 @@ from iris_pincap.liberty import (
 )
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1"]
+CELLS = ["clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1", "inv_1", "nand2_1"]
 
 
 def figure(rise, fall, below, above):
@@ -47,6 +47,8 @@ TEST_FIGURES = {
         "SCD": figure(1.875, 1.75, 0.25, 0.125),
         "SCE": figure(3.5, 3.25, 0.25, 0.25),
     },
+    "inv_1": {"A": figure(2.5, 2.25, 0.125, 0.25)},
+    "nand2_1": {"A": figure(2.5, 2.375, 0.5, 0.125), "B": figure(2.625, 2.25, 0.25, 0.125)},
 }
 
 

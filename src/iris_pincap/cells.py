@@ -10,6 +10,10 @@ from .kit import PREFIX, KitError
 
 CELLS = Path("cells.toml")
 EDGES = ("rise", "fall")
+# Roles of a cell. The specification's population holds the interface cells only.
+INTERFACE = "interface"
+MAPPING = "mapping"
+ROLES = (INTERFACE, MAPPING)
 
 
 # Liberty boolean functions
@@ -191,6 +195,7 @@ class Cell:
     side_ns: float = 0.0
     load_through: list = field(default_factory=list)
     pull: dict | None = None
+    role: str = INTERFACE
 
     @property
     def full_name(self):
@@ -306,6 +311,8 @@ def _entries(path):
         missing = [key for key in CELL_KEYS if key not in entry]
         if missing:
             raise KitError(f"{path}: cell {entry.get('name', f'number {number}')} lacks {', '.join(missing)}")
+        if entry.get("role", INTERFACE) not in ROLES:
+            raise KitError(f"{path}: cell {entry['name']} has role {entry['role']!r}; known: {', '.join(ROLES)}")
     return entries
 
 
@@ -333,6 +340,7 @@ def load_cells(summary, path=CELLS):
             side_ns=float(entry.get("side_ns", entry.get("preamble_ns", 0.0))),
             load_through=list(entry.get("load_through", [])),
             pull=entry.get("pull"),
+            role=entry.get("role", INTERFACE),
         )
         if cell.pull is not None:
             missing = {"pin", "kohm", "to", "pins"} - set(cell.pull)
@@ -379,6 +387,8 @@ def settle_factors(path=CELLS):
     return {name: float(value) for name, value in data["settle"].items()}
 
 
-def cell_names(path=CELLS):
-    """List the cells of cells.toml, in order, without reading the kit."""
-    return [entry["name"] for entry in _entries(path)]
+def cell_names(path=CELLS, role=None):
+    """List the cells of cells.toml, or those of one role, in order, without reading the kit."""
+    if role is not None and role not in ROLES:
+        raise KitError(f"unknown cell role {role!r}; known: {', '.join(ROLES)}")
+    return [entry["name"] for entry in _entries(path) if role is None or entry.get("role", INTERFACE) == role]

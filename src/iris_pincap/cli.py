@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import kit as kits
-from .cells import cell_names, load_cells
+from .cells import INTERFACE, cell_names, load_cells
 from .decks import DeckError
 from .lef import LefError
 from .liberty import LibertyError
@@ -29,7 +29,7 @@ def _context(args):
 
 
 def _unknown_cell(name, known):
-    return kits.KitError(f"cell '{name}' is not an interface cell of cells.toml; known: {', '.join(known)}")
+    return kits.KitError(f"cell '{name}' is not a cell of cells.toml; known: {', '.join(known)}")
 
 
 def known_cells(names):
@@ -65,7 +65,7 @@ def command_kpex(args):
     from . import kpex
 
     kit = kits.open_kit(args.kit)
-    for name in args.cells or cell_names():
+    for name in args.cells or cell_names(role=INTERFACE):
         kpex.extract(kit, name, build=args.build, log=_log)
 
 
@@ -151,7 +151,7 @@ def command_kpex_report(args):
 
     for name in args.corners:
         kits.corner(name)
-    report.kpex_report(args.corners, args.cells or cell_names(), build=args.build, out=args.reports)
+    report.kpex_report(args.corners, args.cells or cell_names(role=INTERFACE), build=args.build, out=args.reports)
 
 
 def command_signoff_report(args):
@@ -161,8 +161,8 @@ def command_signoff_report(args):
 
 
 # Help texts of the positional arguments shared by several commands.
-CELL_HELP = "interface cell of cells.toml, such as clkbuf_8"
-CELLS_HELP = "interface cells of cells.toml (default: every one)"
+CELL_HELP = "cell of cells.toml, such as clkbuf_8"
+CELLS_HELP = "cells of cells.toml (default: every one)"
 CORNER_HELP = "corner of the specification: tt, ss or ff"
 VARIANTS_HELP = ("netlists to run, comma separated (default full,plain,device). full is Magic's extraction "
                  "with the wiring capacitance, device is Magic's extraction without it, and plain is the kit's "
@@ -217,7 +217,7 @@ def global_options(parser, defaults):
 
 
 def build_parser():
-    parser = Parser(prog="pincap", description="Pin capacitance of interface cells, by the energy method.")
+    parser = Parser(prog="pincap", description="Pin capacitance of interface and mapping cells, by the energy method.")
     parser.add_argument("--version", action=Version, help="print the version and commit, then exit")
     global_options(parser, defaults=True)
     # Accept the global options after a command too. Their defaults there are suppressed, so that a value
@@ -234,7 +234,7 @@ def build_parser():
     extract.set_defaults(run=command_extract)
 
     peer = command("kpex", "extract with klayout-pex's 2.5D engine and write the kpex netlists")
-    peer.add_argument("cells", nargs="*", help=CELLS_HELP)
+    peer.add_argument("cells", nargs="*", help="cells of cells.toml (default: the interface cells)")
     peer.set_defaults(run=command_kpex)
 
     measure = command("measure", "measure every pin of a cell at a corner")
@@ -267,7 +267,7 @@ def build_parser():
     report.set_defaults(run=command_report)
 
     peer_report = command("kpex-report", "write kpex.md, kpex against the full pass")
-    peer_report.add_argument("cells", nargs="*", help=CELLS_HELP)
+    peer_report.add_argument("cells", nargs="*", help="cells of cells.toml (default: the interface cells)")
     peer_report.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"], help="corners (default tt ss ff)")
     peer_report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     peer_report.set_defaults(run=command_kpex_report)

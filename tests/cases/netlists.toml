@@ -92,3 +92,33 @@ nets = ["CLK", "D", "Q", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "a_1026_413
 [sdfxtp_1.plain]
 devices = 32
 nets = ["CLK", "D", "Q", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "a_1026_413#", "a_1030_47#", "a_1092_183#", "a_1349_413#", "a_1433_413#", "a_1478_47#", "a_1520_315#", "a_193_47#", "a_27_47#", "a_299_47#", "a_467_369#", "a_483_47#", "a_556_369#", "a_640_369#", "a_657_47#", "a_933_413#"]
+
+[inv_1]
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+[inv_1.full]
+devices = 2
+nets = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+[inv_1.device]
+devices = 2
+nets = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+[inv_1.plain]
+devices = 2
+nets = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+[nand2_1]
+ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+[nand2_1.full]
+devices = 4
+nets = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "a_113_47#"]
+
+[nand2_1.device]
+devices = 4
+nets = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "a_113_47#"]
+
+[nand2_1.plain]
+devices = 4
+nets = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "a_113_47#"]

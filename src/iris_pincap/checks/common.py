@@ -54,7 +54,7 @@ def cell_and_pins(kit, corner, cell_name, pin=None, build="build"):
     summary = kit_library(kit, corner, cell_names(), build=build)
     cells = load_cells(summary)
     if cell_name not in cells:
-        raise KitError(f"cell '{cell_name}' is not an interface cell of cells.toml; known: {', '.join(cells)}")
+        raise KitError(f"cell '{cell_name}' is not a cell of cells.toml; known: {', '.join(cells)}")
     cell = cells[cell_name]
     if pin is not None:
         cell.check_pin(pin)
