@@ -12,7 +12,11 @@ from iris_pincap.checks.common import CheckError
 from iris_pincap.decks import DeckError
 
 ROOT = Path(__file__).resolve().parents[1]
-INPUTS = {entry["name"]: entry["inputs"] for entry in tomllib.loads((ROOT / "cells.toml").read_text())["cell"]}
+ENTRIES = tomllib.loads((ROOT / "cells.toml").read_text())["cell"]
+INPUTS = {entry["name"]: entry["inputs"] for entry in ENTRIES}
+# Roles of the cells: the interface cells make the population, the mapping cells stay apart.
+INTERFACE = [entry["name"] for entry in ENTRIES if entry.get("role", "interface") == "interface"]
+MAPPING = [entry["name"] for entry in ENTRIES if entry.get("role") == "mapping"]
 
 # Made-up figures in fF, not measurements.
 KIT = {
@@ -220,7 +224,17 @@ KIT_FF = 2.0
 LIBRARY_FF = 2.2
 MODEL_FF = 1.6
 OWN_FF = {"full": 2.6, "plain": 1.2}
-PINS = sum(len(inputs) for inputs in INPUTS.values())
+PINS = sum(len(INPUTS[name]) for name in INTERFACE)
+
+# Made-up figures in fF of the mapping pins, rise and fall unequal: the kit's,
+# the written library's with its model files', and the own decks'. Ours are far
+# above the kit's, so every mapping error is several hundred percent.
+MAPPING_KIT_FF = {"capacitance": 0.25, "rise_capacitance": 0.3, "fall_capacitance": 0.2}
+MAPPING_LIBRARY_FF = {"capacitance": 2.45, "rise_capacitance": 2.7, "fall_capacitance": 2.2}
+MAPPING_OWN_FF = {"capacitance": 1.8, "rise_capacitance": 1.9, "fall_capacitance": 1.7}
+# Errors of the library's and the own decks' against the kit, in percent.
+MAPPING_LIBRARY_PCT = {"capacitance": 880.0, "rise_capacitance": 800.0, "fall_capacitance": 1000.0}
+MAPPING_OWN_PCT = {"capacitance": 620.0, "rise_capacitance": 533.333333, "fall_capacitance": 750.0}
 
 
 def kit_summary(drop=None):
@@ -236,32 +250,39 @@ def kit_summary(drop=None):
     return {"header": {"capacitive_load_unit": [1.0, "pf"]}, "cells": cells}
 
 
-def library_text(names):
-    """Make a merged library of the named cells, every input at LIBRARY_FF."""
-    value = LIBRARY_FF / 1000
+def library_text(names, figures=None):
+    """Make a merged library of the named cells, every input at LIBRARY_FF unless figures gives (cell, pin)."""
     cells = []
     for name in names:
-        pins = "".join(
-            f'    pin ("{pin}") {{\n      direction : input;\n      capacitance : {value};\n'
-            f"      rise_capacitance : {value};\n      fall_capacitance : {value};\n"
-            f"      rise_capacitance_range ({value}, {value});\n      fall_capacitance_range ({value}, {value});\n"
-            "    }\n"
-            for pin in INPUTS.get(name, ["A"])
-        )
+        pins = ""
+        for pin in INPUTS.get(name, ["A"]):
+            found = (figures or {}).get((name, pin), dict.fromkeys(kit_median.ATTRIBUTES, LIBRARY_FF))
+            value, rise, fall = (found[attribute] / 1000 for attribute in kit_median.ATTRIBUTES)
+            pins += (f'    pin ("{pin}") {{\n      direction : input;\n      capacitance : {value};\n'
+                     f"      rise_capacitance : {rise};\n      fall_capacitance : {fall};\n"
+                     f"      rise_capacitance_range ({rise}, {rise});\n      fall_capacitance_range ({fall}, {fall});\n"
+                     "    }\n")
         cells.append(f'  cell ("sky130_fd_sc_hd__{name}") {{\n{pins}  }}\n')
     return 'library ("iris_pincap__tt") {\n  capacitive_load_unit (1, "pf");\n' + "".join(cells) + "}\n"
 
 
-def make_build(tmp_path, names, models=None, text=None):
-    """Write a merged library at tt and the model files of its cells."""
+def make_build(tmp_path, names, models=None, text=None, figures=None):
+    """Write a merged library at tt and the model files of its cells.
+
+    figures gives some (cell, pin) their own figures, in the library and as the model's plain rise and fall.
+    """
     build = tmp_path / "build"
     path = kit_median.merged_path(build, "tt")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(library_text(names) if text is None else text)
+    path.write_text(library_text(names, figures) if text is None else text)
     for name in names if models is None else models:
         model = kit_median.model_path(build, "tt", name)
         model.parent.mkdir(parents=True, exist_ok=True)
-        plain = {pin: {"rise": MODEL_FF, "fall": MODEL_FF} for pin in INPUTS[name]}
+        plain = {}
+        for pin in INPUTS[name]:
+            found = (figures or {}).get((name, pin))
+            plain[pin] = ({"rise": MODEL_FF, "fall": MODEL_FF} if found is None else
+                          {"rise": found["rise_capacitance"], "fall": found["fall_capacitance"]})
         model.write_text(json.dumps({"figures": {"plain": plain}}))
     return build
 
@@ -275,6 +296,8 @@ class FakeDecks:
         self.runs = 0
         self.error = None
         self.failing = set()
+        self.dropped = set()
+        self.figures = {}
 
     def own_decks(self, kit, corner, summary, cells, build="build"):
         jobs = []
@@ -294,8 +317,13 @@ class FakeDecks:
         if stats is not None:
             stats.update(decks=len(decks), ran=len(decks) - min(2, len(decks)), cached=min(2, len(decks)),
                          seconds=12.0)
-        return [[row(pin, "-", edge, True, OWN_FF[deck.variant]) for pin in deck.cell.inputs
-                 for edge in ("rise", "fall")] for deck in decks]
+        return [[row(pin, "-", edge, True, self.value(deck, pin, edge)) for pin in deck.cell.inputs
+                 for edge in ("rise", "fall") if (deck.cell.name, pin) not in self.dropped] for deck in decks]
+
+    def value(self, deck, pin, edge):
+        """Return a pin's figure, OWN_FF unless figures gives the cell and pin their own."""
+        found = self.figures.get((deck.cell.name, pin))
+        return OWN_FF[deck.variant] if found is None else found[f"{edge}_capacitance"]
 
     def own_rows(self, cell, corner, deck, points, readings):
         failures = [{"cell": cell.name, "pin": pin, "state": "A=0", "reason": "input current has not settled",
@@ -327,10 +355,31 @@ def written(build):
     return kit_median.run_written(None, ["tt"], build=build, log=quiet, command="pincap check kit-median")["tt"]
 
 
-def ours(result, variant, cell_name):
+def ours(result, variant, cell_name, group="variants"):
     """Return the set of our figures, to 1e-6 fF, and sources of one cell's items."""
-    return {(round(item["ours_ff"], 6), item["source"]) for item in result["variants"][variant]["items"]
+    return {(round(item["ours_ff"], 6), item["source"]) for item in result[group][variant]["items"]
             if item["cell"] == cell_name}
+
+
+def unequal_mapping(fake):
+    """Give the kit and the own decks the mapping figures; return the library's, for make_build."""
+    for name in MAPPING:
+        for pin in INPUTS[name]:
+            kit = fake.summary["cells"][name]["pins"][pin]
+            kit.update({attribute: value / 1000 for attribute, value in MAPPING_KIT_FF.items()})
+            fake.figures[(name, pin)] = MAPPING_OWN_FF
+    return {(name, pin): MAPPING_LIBRARY_FF for name in MAPPING for pin in INPUTS[name]}
+
+
+def both_gates(build):
+    return {"written": written(build),
+            "own": kit_median.run_own(None, ["tt"], build=build, log=quiet, command="pincap own")["tt"]}
+
+
+def errors(result, variant, cell_name):
+    """Return the error in percent and source of each attribute of one mapping cell's items."""
+    return {(item["pin"], item["attribute"]): (100.0 * item["error"], item["source"])
+            for item in result["mapping"][variant]["items"] if item["cell"] == cell_name}
 
 
 def test_population_size(fake, tmp_path, say):
@@ -353,13 +402,14 @@ def test_library_cells_from_library(fake, tmp_path, say):
     assert ours(result, "plain", "mux2i_1") == {(MODEL_FF, "written")}
     assert ours(result, "full", "ebufn_2") == {(OWN_FF["full"], "own decks")}
     assert ours(result, "plain", "sdfxtp_1") == {(OWN_FF["plain"], "own decks")}
-    assert sorted(set(fake.rendered)) == ["a2bb2o_4", "ebufn_2", "fa_1", "sdfxtp_1"]
+    assert sorted(set(fake.rendered)) == ["a2bb2o_4", "ebufn_2", "fa_1", "inv_1", "nand2_1", "sdfxtp_1"]
     assert result["sources"] == {"clkbuf_8": "written", "mux2i_1": "written", "ebufn_2": "own decks",
                                  "a2bb2o_4": "own decks", "fa_1": "own decks", "sdfxtp_1": "own decks"}
     # 4 pins at +10 % and 13 at +30 %; 4 pins at -20 % and 13 at -40 %.
     assert result["variants"]["full"]["median_pct"] == pytest.approx(30.0)
     assert result["variants"]["plain"]["median_pct"] == pytest.approx(40.0)
-    say("clkbuf_8 and mux2i_1 come from the library and model files, only the other four cells' decks run")
+    say("clkbuf_8 and mux2i_1 come from the library and model files, only the other four cells' decks run, "
+        "with the mapping cells'")
 
 
 def test_lacking_cells_from_own_decks(fake, tmp_path, say):
@@ -368,7 +418,7 @@ def test_lacking_cells_from_own_decks(fake, tmp_path, say):
     assert ours(result, "plain", "mux2i_1") == {(OWN_FF["plain"], "own decks")}
     assert ours(result, "full", "fa_1") == {(LIBRARY_FF, "written")}
     assert ours(result, "plain", "ebufn_2") == {(MODEL_FF, "written")}
-    assert sorted(set(fake.rendered)) == ["clkbuf_8", "mux2i_1"]
+    assert sorted(set(fake.rendered)) == ["clkbuf_8", "inv_1", "mux2i_1", "nand2_1"]
     # 4 pins at +30 % and 13 at +10 %.
     assert result["variants"]["full"]["median_pct"] == pytest.approx(10.0)
     say("the other way round: clkbuf_8 and mux2i_1 come from the own decks, the four others from the library")
@@ -398,7 +448,7 @@ def test_cell_medians_by_hand(fake, tmp_path, say):
     say("per-cell medians 20 % and 4 % as by hand, in both orders, a cell without figures has none")
     result = written(make_build(tmp_path, ["clkbuf_8", "mux2i_1"]))
     cells = {entry["cell"]: entry for entry in result["variants"]["full"]["cells"]}
-    assert list(cells) == list(INPUTS)
+    assert list(cells) == INTERFACE
     assert cells["mux2i_1"]["median_pct"] == pytest.approx(10.0) and cells["mux2i_1"]["pins"] == 3
     assert cells["sdfxtp_1"]["median_pct"] == pytest.approx(30.0) and cells["sdfxtp_1"]["pins"] == 4
     say("the written gate reports each cell of cells.toml with its median and source")
@@ -416,12 +466,12 @@ def test_missing_model_fails(fake, tmp_path, say):
 
 
 def test_cell_outside_cells_toml_fails(fake, tmp_path, say):
-    with pytest.raises(CheckError, match="holds inv_1, which cells.toml does not name"):
-        written(make_build(tmp_path / "unknown", ["clkbuf_8", "inv_1"], models=["clkbuf_8"]))
+    with pytest.raises(CheckError, match="holds and2_1, which cells.toml does not name"):
+        written(make_build(tmp_path / "unknown", ["clkbuf_8", "and2_1"], models=["clkbuf_8"]))
     with pytest.raises(CheckError, match="holds clkbuf_8 more than once"):
         written(make_build(tmp_path / "twice", ["clkbuf_8", "clkbuf_8"]))
     assert fake.runs == 0
-    say("a library holding inv_1, or clkbuf_8 twice, fails the written gate")
+    say("a library holding and2_1, which cells.toml does not list, or clkbuf_8 twice, fails the written gate")
 
 
 def test_kit_summary_without_cell_fails(fake, tmp_path, say):
@@ -460,6 +510,124 @@ def test_failed_point_fails_gate(fake, tmp_path, say):
     say("a failed point of the own decks fails the written gate and is listed")
 
 
+# Mapping cells, apart from the population
+
+
+def test_population_leaves_out_mapping_cells(fake, tmp_path, say):
+    assert MAPPING == ["inv_1", "nand2_1"]
+    names, mapping, summary, figures = kit_median.population(None, SimpleNamespace(name="tt"))
+    assert names == INTERFACE and mapping == MAPPING
+    assert sum(len(figures[name]) for name in names) == 17
+    say("population() gives the six interface cells, 17 pins, and inv_1 and nand2_1 apart")
+
+    # Hold every cell in the library, mapping cells included
+    result = written(make_build(tmp_path, list(INPUTS), figures=unequal_mapping(fake)))
+    assert list(result["sources"]) == INTERFACE and result["population"] == 17
+    for variant in kit_median.VARIANTS:
+        entry, apart = result["variants"][variant], result["mapping"][variant]
+        assert entry["pins"] == 17 and len(entry["items"]) == 51
+        assert not {item["cell"] for item in entry["items"]} & set(MAPPING)
+        assert apart["pins"] == 3 and len(apart["items"]) == 9 and apart["gated"] is False
+    say("with inv_1 and nand2_1 in cells.toml and the library, the median stays over 17 pins, "
+        "the 3 mapping pins reported apart")
+
+
+def test_huge_mapping_error_moves_no_verdict(fake, tmp_path, say):
+    before = both_gates(make_build(tmp_path / "before", list(INPUTS)))
+    build = make_build(tmp_path / "after", list(INPUTS), figures=unequal_mapping(fake))
+    after = both_gates(build)
+
+    # Compare each gate's median, bound and verdict
+    for gate in kit_median.GATES:
+        assert after[gate]["passed"] == before[gate]["passed"]
+        for variant in kit_median.VARIANTS:
+            for key in ("median_pct", "bound_pct", "passed", "pins"):
+                assert after[gate]["variants"][variant][key] == before[gate]["variants"][variant][key]
+    assert after["written"]["passed"] and not after["own"]["passed"]
+    say("mapping errors of several hundred percent leave both gates' medians and verdicts as they were")
+
+    # Find the errors in the stored verdicts and the report
+    expected = {"written": ("written", MAPPING_LIBRARY_PCT), "own": ("own decks", MAPPING_OWN_PCT)}
+    for gate, (source, pct) in expected.items():
+        stored = kit_median.read_verdict(kit_median.verdict_path(build, "tt", gate))
+        for variant in kit_median.VARIANTS:
+            found = errors(stored, variant, "inv_1")
+            assert found == {("A", attribute): (pytest.approx(value), source) for attribute, value in pct.items()}
+            assert stored["mapping"][variant]["gated"] is False
+        say(f"{gate} gate: {gate}.json holds inv_1 A at {pct['rise_capacitance']:+.1f} % rise and "
+            f"{pct['fall_capacitance']:+.1f} % fall under mapping, not gated")
+    text = kit_median.report_text("tt", after)
+    assert "| inv_1 | A | rise_capacitance | written | 2.7000 | 0.3000 | +800.00 |" in text
+    assert "| inv_1 | A | fall_capacitance | own decks | 1.7000 | 0.2000 | +750.00 |" in text
+    population_part = text[:text.index("## Mapping cells")]
+    assert "| inv_1 |" not in population_part and "| nand2_1 |" not in population_part
+    say("the report tables the mapping errors in their own section and nowhere in the population's")
+
+
+def test_mapping_cell_sources(fake, tmp_path, say):
+    library = unequal_mapping(fake)
+    for held, lacking in (("inv_1", "nand2_1"), ("nand2_1", "inv_1")):
+        fake.rendered = []
+        lines = []
+        build = make_build(tmp_path / held, INTERFACE + [held], figures=library)
+        result = kit_median.run_written(None, ["tt"], build=build, log=lines.append, command="pincap")["tt"]
+        assert kit_median.mapping_sources_of(result) == {held: "written", lacking: "own decks"}
+        for variant in kit_median.VARIANTS:
+            assert ours(result, variant, held, "mapping") == {(value, "written")
+                                                              for value in MAPPING_LIBRARY_FF.values()}
+            assert ours(result, variant, lacking, "mapping") == {(value, "own decks")
+                                                                 for value in MAPPING_OWN_FF.values()}
+        assert sorted(set(fake.rendered)) == [lacking]
+        assert any(line.endswith("6 interface cells from " + str(kit_median.merged_path(build, "tt"))
+                                 + " and 0 from the own decks, 1 mapping cells from the library and 1 from "
+                                 "the own decks") for line in lines)
+        say(f"{held} comes from the library and its model file, {lacking}, which the library lacks, "
+            "from the own decks, and the log counts them")
+
+
+def test_mapping_failed_point_fails_gate(fake, tmp_path, say):
+    fake.failing = {("nand2_1", "B", "plain")}
+    build = make_build(tmp_path, INTERFACE + ["inv_1"], figures=unequal_mapping(fake))
+    results = both_gates(build)
+    for gate, result in results.items():
+        assert not result["passed"]
+        assert [(failure["cell"], failure["pin"], failure["variant"]) for failure in result["failures"]] == \
+            [("nand2_1", "B", "plain")]
+        assert [result["variants"][variant]["pins"] for variant in kit_median.VARIANTS] == [17, 17]
+        assert [result["mapping"][variant]["pins"] for variant in kit_median.VARIANTS] == [3, 2]
+        with pytest.raises(CheckError, match=f"{gate} tt: 1 points failed"):
+            kit_median.fail_on([{"tt": result}])
+        say(f"{gate} gate: a failed point of nand2_1 B fails the gate, the population's 17 pins untouched")
+    text = kit_median.report_text("tt", results)
+    assert "| Written library | plain | 17 of 17 | 20.00 | 25 | FAIL, 1 points failed |" in text
+    assert "| nand2_1 | B | plain | A=0 | input current has not settled |" in text
+    say("the report lists the failed point and fails the written gate's plain row")
+
+
+def test_mapping_pin_without_figures_fails(fake, tmp_path, monkeypatch, say):
+    # Drop a pin's rows from its decks
+    library = unequal_mapping(fake)
+    for name, pin in (("ebufn_2", "TE_B"), ("nand2_1", "B")):
+        fake.dropped = {(name, pin)}
+        with pytest.raises(CheckError, match=f"{name}: no figures of ours for kit input pins {pin}"):
+            written(make_build(tmp_path / f"rows-{name}", ["clkbuf_8"], figures=library))
+        say(f"{name} {pin} without rows and without a failed point fails the written gate")
+    fake.dropped = set()
+
+    # Drop a cell's items after the comparison
+    own_items = kit_median.own_items
+    for name in ("ebufn_2", "nand2_1"):
+        def without(corner_name, cell_name, found, kit, name=name):
+            items, failures = own_items(corner_name, cell_name, found, kit)
+            return ({variant: [] for variant in items} if cell_name == name else items), failures
+
+        monkeypatch.setattr(kit_median, "own_items", without)
+        pins = ", ".join(f"{name} {pin}" for pin in INPUTS[name])
+        with pytest.raises(CheckError, match=f"kit median, own, tt full: no figures and no failed point for {pins}"):
+            kit_median.run_own(None, ["tt"], build=tmp_path / f"items-{name}", log=quiet, command="pincap own")
+        say(f"{name} with neither figures nor failed points fails the own-decks gate: {pins}")
+
+
 # Reports
 
 
@@ -480,10 +648,10 @@ def test_report(fake, tmp_path, say):
     say("the report marks each figure's source, says which cells came from where, and tables each cell")
 
     # Give the deck counts beside each gate's time
-    assert results["written"]["decks"] == {"decks": 8, "ran": 6, "cached": 2, "seconds": 12.0}
-    assert text.count("Its 8 decks took 12 s, 6 run in ngspice and 2 taken from the cache.") == 1
+    assert results["written"]["decks"] == {"decks": 12, "ran": 10, "cached": 2, "seconds": 12.0}
     assert text.count("Its 12 decks took 12 s, 10 run in ngspice and 2 taken from the cache.") == 1
-    say("each gate's time comes with its deck counts: 8 decks, 6 run, 2 cached and 12 decks, 10 run, 2 cached")
+    assert text.count("Its 16 decks took 12 s, 14 run in ngspice and 2 taken from the cache.") == 1
+    say("each gate's time comes with its deck counts: 12 decks, 10 run, 2 cached and 16 decks, 14 run, 2 cached")
 
     # Draw both panels, or the own decks alone
     both = kit_median.plot("tt", results, tmp_path / "both.png")
@@ -536,6 +704,31 @@ def test_each_gate_reads_its_own_verdict(fake, tmp_path, say):
                  "| Own decks | plain | 17 of 17 | 40.00 | 25 | FAIL |"):
         assert line in text, line
     say("the report tables the written gate at 10 % and 20 %, the own decks at 30 % and 40 %, each from its file")
+
+
+def test_report_mapping_section(fake, tmp_path, say):
+    build = make_build(tmp_path, INTERFACE + ["inv_1"], figures=unequal_mapping(fake))
+    both_gates(build)
+    kit_median.write_reports(["tt"], build=build, reports=tmp_path / "reports", log=quiet)
+    text = (tmp_path / "reports" / "kit-median-tt.md").read_text()
+
+    # Find the section after both gates' own
+    assert text.index("## Mapping cells, not in the population") > text.index("## Own decks")
+    assert ("Their pins are reported only and stay out of the specification's median and its verdict."
+            in " ".join(text.split()))
+    assert "The written-library gate took inv_1 from the written library and nand2_1 from its own decks." in text
+    say("the report ends with the mapping section, which says its pins are reported only")
+
+    # Find a table a gate and variant
+    for gate, median in (("written library", "750.00"), ("own decks", "620.00")):
+        for variant in kit_median.VARIANTS:
+            heading = f"### Mapping cells, {gate}, {variant} netlists"
+            part = text[text.index(heading):]
+            assert part.split("\n")[2] == f"Median of abs(error) {median} % over 3 pins, not gated."
+            assert part.split("\n")[4] == "| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |"
+    assert "| inv_1 | A | capacitance | written | 2.4500 | 0.2500 | +880.00 |" in text
+    assert "| nand2_1 | B | rise_capacitance | own decks | 1.9000 | 0.3000 | +533.33 |" in text
+    say("each gate and netlist has its mapping table, medians 750 % written and 620 % own, not gated")
 
 
 def test_stale_verdict_fails(tmp_path, say):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import kit as kits
 from .. import runner
-from ..cells import EDGES, cell_names, load_cells
+from ..cells import EDGES, INTERFACE, MAPPING, cell_names, load_cells
 from ..decks import DeckError, Point, evaluate, grid, make_deck, reference
 from ..files import read_json, read_liberty
 from ..fit import model_path
@@ -187,12 +187,15 @@ def written_cells(path):
 
 
 def library_cells(path, names):
-    """List the cells a merged library holds; fail on a cell that is not in names or is held twice."""
+    """List the cells a merged library holds; fail on a cell that is not in names or is held twice.
+
+    names are every cell of cells.toml, interface and mapping cells alike.
+    """
     held = written_cells(path)
     unknown = [name for name in held if name not in names]
     if unknown:
         raise CheckError(f"{path} holds {', '.join(unknown)}, which cells.toml does not name; "
-                         f"its interface cells are {', '.join(names)}")
+                         f"its cells are {', '.join(names)}")
     twice = sorted({name for name in held if held.count(name) > 1})
     if twice:
         raise CheckError(f"{path} holds {', '.join(twice)} more than once")
@@ -242,17 +245,37 @@ def _corner_list(corners):
 
 
 def population(kit, corner, build="build"):
-    """Return the cells of cells.toml, the kit summary of a corner and the kit figures of every cell.
+    """Return the interface and mapping cells, the kit summary of a corner and the kit figures of every cell.
 
-    The population of the median is fixed: every input pin of every cell of
-    cells.toml. A cell the kit summary lacks fails here.
+    The population of the median is fixed: every input pin of every interface
+    cell of cells.toml (finding R19). The mapping cells are compared apart and
+    never enter the median (finding R24). A cell the kit summary lacks fails here.
     """
-    names = cell_names()
+    names = cell_names(role=INTERFACE)
     if not names:
-        raise CheckError("cells.toml names no cell")
-    summary = kits.kit_library(kit, corner, names, build=build)
-    figures = {name: kit_pins(summary, name) for name in names}
-    return names, summary, figures
+        raise CheckError("cells.toml names no interface cell")
+    mapping = cell_names(role=MAPPING)
+    summary = kits.kit_library(kit, corner, names + mapping, build=build)
+    figures = {name: kit_pins(summary, name) for name in names + mapping}
+    return names, mapping, summary, figures
+
+
+def gather(corner_name, sources, per_cell, found, kit_figures):
+    """Compare some cells, each from its source; return the items of each variant and the failed points.
+
+    per_cell holds the items of the cells the library gives, found the figures of the own decks.
+    """
+    items = {variant: [] for variant in VARIANTS}
+    failures = []
+    for name, source in sources.items():
+        if source == WRITTEN:
+            cell_items, cell_failures = per_cell[name], []
+        else:
+            cell_items, cell_failures = own_items(corner_name, name, found, kit_figures[name])
+        for variant in VARIANTS:
+            items[variant] += cell_items[variant]
+        failures += cell_failures
+    return items, failures
 
 
 def run_written(kit, corners=None, build="build", jobs=None, log=print, command=None):
@@ -260,9 +283,10 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
 
     A cell the merged library holds is taken from the library (full netlists)
     and its model file (plain netlists). A cell it lacks is taken from the
-    check's own reference-point decks, both netlists. With no corners, run
-    every corner whose merged library exists. A corner named but without its
-    merged library fails.
+    check's own reference-point decks, both netlists. The mapping cells follow
+    the same rule and are reported apart from the population. With no corners,
+    run every corner whose merged library exists. A corner named but without
+    its merged library fails.
     """
     if corners is None:
         corners = [name for name in kits.corners() if merged_path(build, name).is_file()]
@@ -284,14 +308,17 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
     wanted = []
     for corner in corners:
         path = merged_path(build, corner.name)
-        names, summary, kit_figures = population(kit, corner, build)
-        held = library_cells(path, names)
+        names, mapping, summary, kit_figures = population(kit, corner, build)
+        held = library_cells(path, names + mapping)
         sources = {name: WRITTEN if name in held else OWN for name in names}
-        lacking = [name for name in names if sources[name] == OWN]
+        mapping_sources = {name: WRITTEN if name in held else OWN for name in mapping}
+        lacking = [name for name in names + mapping if name not in held]
         per_cell = {name: written_items(path, build, corner.name, name, kit_figures[name]) for name in held}
-        log(f"kit median, written, {corner.name}: {len(held)} cells from {path}, "
-            f"{len(lacking)} from the own decks")
-        plans[corner.name] = (path, kit_figures, sources, per_cell)
+        interface_own, mapping_own = len(_of(sources, OWN)), len(_of(mapping_sources, OWN))
+        log(f"kit median, written, {corner.name}: {len(names) - interface_own} interface cells from {path} "
+            f"and {interface_own} from the own decks, {len(mapping) - mapping_own} mapping cells from the library "
+            f"and {mapping_own} from the own decks")
+        plans[corner.name] = (path, kit_figures, sources, mapping_sources, per_cell)
         wanted.append((corner, summary, lacking))
 
     # Run the own decks of the cells the libraries lack
@@ -303,19 +330,11 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
     # Compare every cell of each corner from its source
     results = {}
     for corner in corners:
-        path, kit_figures, sources, per_cell = plans[corner.name]
-        items = {variant: [] for variant in VARIANTS}
-        failures = []
-        for name, source in sources.items():
-            if source == WRITTEN:
-                for variant in VARIANTS:
-                    items[variant] += per_cell[name][variant]
-                continue
-            cell_items, cell_failures = own_items(corner.name, name, found, kit_figures[name])
-            for variant in VARIANTS:
-                items[variant] += cell_items[variant]
-            failures += cell_failures
-        result = _result("written", corner, run, items, limit, failures, seconds, decks, sources, kit_figures)
+        path, kit_figures, sources, mapping_sources, per_cell = plans[corner.name]
+        population_group = gather(corner.name, sources, per_cell, found, kit_figures)
+        mapping_group = gather(corner.name, mapping_sources, per_cell, found, kit_figures)
+        result = _result("written", corner, run, population_group, mapping_group, limit, seconds, decks, sources,
+                         mapping_sources, kit_figures)
         result["library"] = str(path)
         results[corner.name] = _finish(result, build, log)
     return results
@@ -425,7 +444,8 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
     """Run the own-decks gate at each corner on every cell of cells.toml; return each corner's result.
 
     A pin with a point that fails its settle or logic check gets no figures,
-    and the gate fails; the other pins are still compared and reported.
+    and the gate fails; the other pins are still compared and reported. The
+    mapping cells are reported apart from the population.
     """
     corners = _corner_list(corners or list(kits.corners()))
     limit = bounds()
@@ -436,9 +456,9 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
     plans = {}
     wanted = []
     for corner in corners:
-        names, summary, kit_figures = population(kit, corner, build)
-        plans[corner.name] = (names, kit_figures)
-        wanted.append((corner, summary, names))
+        names, mapping, summary, kit_figures = population(kit, corner, build)
+        plans[corner.name] = (names, mapping, kit_figures)
+        wanted.append((corner, summary, names + mapping))
 
     # Run every deck on one pool
     decks = {}
@@ -449,16 +469,13 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
     # Compare each corner
     results = {}
     for corner in corners:
-        names, kit_figures = plans[corner.name]
-        items = {variant: [] for variant in VARIANTS}
-        failures = []
-        for name in names:
-            cell_items, cell_failures = own_items(corner.name, name, found, kit_figures[name])
-            for variant in VARIANTS:
-                items[variant] += cell_items[variant]
-            failures += cell_failures
+        names, mapping, kit_figures = plans[corner.name]
         sources = {name: OWN for name in names}
-        result = _result("own", corner, run, items, limit, failures, seconds, decks, sources, kit_figures)
+        mapping_sources = {name: OWN for name in mapping}
+        population_group = gather(corner.name, sources, {}, found, kit_figures)
+        mapping_group = gather(corner.name, mapping_sources, {}, found, kit_figures)
+        result = _result("own", corner, run, population_group, mapping_group, limit, seconds, decks, sources,
+                         mapping_sources, kit_figures)
         results[corner.name] = _finish(result, build, log)
     return results
 
@@ -470,16 +487,43 @@ def _run_record(command):
     return {"command": command or command_line(), "commit": commit()}
 
 
-def _result(gate, corner, run, items, limit, failures, seconds, decks, sources, kit_figures):
-    """Judge each variant over the population; fail on a pin that is neither compared nor failed."""
+def unaccounted(items, failures, sources, kit_figures):
+    """List the pins of some cells that have neither figures nor a failed point, in one variant."""
+    compared = {(item["cell"], item["pin"]) for item in items}
+    failed = {(failure["cell"], failure["pin"]) for failure in failures}
+    return [f"{name} {pin}" for name in sources for pin in kit_figures[name] if (name, pin) not in compared | failed]
+
+
+def mapping_entry(items, sources):
+    """Report the mapping cells of one variant apart from the population, with their median, not gated."""
+    return {
+        "gated": False,
+        "median_pct": median_pct(items) if items else None,
+        "pins": len({(item["cell"], item["pin"]) for item in items}),
+        "items": items,
+        "cells": cell_medians(items, sources),
+    }
+
+
+def _result(gate, corner, run, population_group, mapping_group, limit, seconds, decks, sources, mapping_sources,
+            kit_figures):
+    """Judge each variant over the population and report the mapping cells apart.
+
+    Each group is the items of each variant and the failed points. A failed
+    point of either group fails the gate, and a pin of either that is neither
+    compared nor failed fails the check.
+    """
+    items, failures = population_group
+    mapping_items, mapping_failures = mapping_group
+    failures = failures + mapping_failures
     size = sum(len(kit_figures[name]) for name in sources)
     variants = {}
+    mapping = {}
     for variant in VARIANTS:
-        # Account for every pin of the population
-        compared = {(item["cell"], item["pin"]) for item in items[variant]}
-        failed = {(failure["cell"], failure["pin"]) for failure in failures if failure["variant"] == variant}
-        lost = [f"{name} {pin}" for name in sources for pin in kit_figures[name]
-                if (name, pin) not in compared | failed]
+        # Account for every pin of both groups
+        failed = [failure for failure in failures if failure["variant"] == variant]
+        lost = (unaccounted(items[variant], failed, sources, kit_figures)
+                + unaccounted(mapping_items[variant], failed, mapping_sources, kit_figures))
         if lost:
             raise CheckError(f"kit median, {gate}, {corner.name} {variant}: no figures and no failed point "
                              f"for {', '.join(lost)}")
@@ -489,11 +533,12 @@ def _result(gate, corner, run, items, limit, failures, seconds, decks, sources, 
             entry = {"median_pct": None, "bound_pct": limit[variant], "passed": False, "pins": 0, "items": []}
         entry["cells"] = cell_medians(items[variant], sources)
         variants[variant] = entry
+        mapping[variant] = mapping_entry(mapping_items[variant], mapping_sources)
     passed = not failures and all(entry["passed"] for entry in variants.values())
     return {
         "gate": gate, "corner": corner.name, "command": run["command"], "commit": run["commit"],
         "seconds": seconds, "decks": dict(decks), "population": size, "sources": sources, "variants": variants,
-        "failures": failures, "passed": passed,
+        "mapping": mapping, "failures": failures, "passed": passed,
     }
 
 
@@ -509,6 +554,11 @@ def _finish(result, build, log):
         state = "passed" if entry["passed"] else "FAILED"
         log(f"kit median, {result['gate']}, {result['corner']} {variant}: median |error| {median} "
             f"over {entry['pins']} pins, bound {entry['bound_pct']:g} %: {state}")
+    for variant, entry in result["mapping"].items():
+        if entry["cells"]:
+            median = "none" if entry["median_pct"] is None else f"{entry['median_pct']:.2f} %"
+            log(f"kit median, {result['gate']}, {result['corner']} {variant}: mapping cells median |error| "
+                f"{median} over {entry['pins']} pins, not gated")
     if result["failures"]:
         log(f"kit median, {result['gate']}, {result['corner']}: {len(result['failures'])} points failed")
     return result
@@ -527,18 +577,31 @@ def _names(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def _of(sources, source):
+    return [name for name, found in sources.items() if found == source]
+
+
 def _cells_of(result, source):
-    return [name for name, found in result["sources"].items() if found == source]
+    return _of(result["sources"], source)
 
 
-def source_line(result):
-    """Say which cells of a gate came from the written library and which from the own decks."""
-    written, own = _cells_of(result, WRITTEN), _cells_of(result, OWN)
+def mapping_sources_of(result):
+    """Return the source of each mapping cell of a gate result."""
+    return {cell["cell"]: cell["source"] for cell in result["mapping"]["full"]["cells"]}
+
+
+def source_line(result, sources=None, kind="cell"):
+    """Say which cells of a gate came from the written library and which from the own decks.
+
+    With no sources, name the population's cells.
+    """
+    sources = result["sources"] if sources is None else sources
+    written, own = _of(sources, WRITTEN), _of(sources, OWN)
     name = GATE_NAMES[result["gate"]]
     if not own:
-        return f"The {name} took every cell from the written library."
+        return f"The {name} took every {kind} from the written library."
     if not written:
-        return f"The {name} took every cell from its own decks."
+        return f"The {name} took every {kind} from its own decks."
     return f"The {name} took {_names(written)} from the written library and {_names(own)} from its own decks."
 
 
@@ -557,18 +620,20 @@ def report_text(corner_name, results):
         f"# Kit median check, corner {corner_name}",
         "",
         "This report compares the pin capacitance of the interface cells with the kit's",
-        f"Liberty of corner {corner_name}. For each input pin of the cells of `cells.toml` and",
-        "each of `capacitance`, `rise_capacitance` and `fall_capacitance` the check takes",
-        "error = (ours - kit) / kit, and it judges the median of abs(error) over that fixed",
-        "population against the bounds of `spec/accuracy.toml`. Both gates cover the same",
-        "population. The written-library gate takes a cell the merged library holds from the",
-        "library (full netlists) and the cell's model file (plain netlists), and a cell the",
+        f"Liberty of corner {corner_name}. For each input pin of the interface cells of",
+        "`cells.toml` and each of `capacitance`, `rise_capacitance` and `fall_capacitance` the",
+        "check takes error = (ours - kit) / kit, and it judges the median of abs(error) over",
+        "that fixed population against the bounds of `spec/accuracy.toml`. Both gates cover the",
+        "same population. The written-library gate takes a cell the merged library holds from",
+        "the library (full netlists) and the cell's model file (plain netlists), and a cell the",
         "library lacks from the check's own reference-point decks. The own-decks gate runs",
         "those decks on every cell, every side state of every pin. The Source column of each",
         "table says where a figure comes from.",
         "",
         "You read the verdict first, then any failed points, then the median of each cell,",
         "then each pin in the tables. You make a gate's part again with the command it names.",
+        "The mapping cells of `cells.toml` are compared the same way and reported last, apart",
+        "from the population.",
         "",
         "## Verdict",
         "",
@@ -603,7 +668,54 @@ def report_text(corner_name, results):
         lines += ["## Written library", "",
                   f"The written-library gate has not run at {corner_name}: it needs the merged library",
                   f"`lib/{corner_name}/iris_pincap__{corner_name}.lib` in the build folder.", ""]
+
+    # Add the mapping cells apart from the population
+    lines += mapping_lines(results)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def mapping_lines(results):
+    """Return the report section of the mapping cells, each gate and variant in a table of its own."""
+    names = list(dict.fromkeys(name for result in results.values() for name in mapping_sources_of(result)))
+    if not names:
+        return []
+    lines = [
+        "## Mapping cells, not in the population",
+        "",
+        f"`cells.toml` lists {_names(names)} as mapping cells, which every library carries so that",
+        "Yosys's abc can map a design with it. Their pins are reported only and stay out of the",
+        "specification's median and its verdict. Each gate takes them by the same rule as the",
+        "interface cells, and a failed point of theirs still fails the gate, listed with the",
+        "gate's failed points.",
+        "",
+    ]
+    for gate in GATES:
+        if gate not in results:
+            continue
+        result = results[gate]
+        if gate == "written":
+            lines += [source_line(result, mapping_sources_of(result), "mapping cell"), ""]
+        for variant, entry in result["mapping"].items():
+            lines += [
+                f"### Mapping cells, {GATE_TITLES[gate].lower()}, {variant} netlists",
+                "",
+                f"Median of abs(error) {_median_text(entry)} % over {entry['pins']} pins, not gated.",
+                "",
+            ]
+            lines += pin_table(entry["items"])
+    return lines
+
+
+def pin_table(items):
+    """Table each pin and attribute against the kit."""
+    lines = [
+        "| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for item in items:
+        lines.append(f"| {item['cell']} | {item['pin']} | {item['attribute']} | {item['source']} | "
+                     f"{item['ours_ff']:.4f} | {item['kit_ff']:.4f} | {_pct(100.0 * item['error'])} |")
+    return lines + [""]
 
 
 def _gate_lines(result):
@@ -656,15 +768,8 @@ def _gate_lines(result):
         ]
         for cell in entry["cells"]:
             lines.append(f"| {cell['cell']} | {cell['source']} | {cell['pins']} | {_median_text(cell)} |")
-        lines += [
-            "",
-            "| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |",
-            "|---|---|---|---|---|---|---|",
-        ]
-        for item in entry["items"]:
-            lines.append(f"| {item['cell']} | {item['pin']} | {item['attribute']} | {item['source']} | "
-                         f"{item['ours_ff']:.4f} | {item['kit_ff']:.4f} | {_pct(100.0 * item['error'])} |")
         lines.append("")
+        lines += pin_table(entry["items"])
     return lines
 
 
@@ -703,6 +808,7 @@ def plot(corner_name, results, path):
     from matplotlib import pyplot
 
     gates = [gate for gate in GATES if gate in results]
+    # Draw the population only, leaving the mapping cells out
     every = [100.0 * item["error"] for gate in gates for entry in results[gate]["variants"].values()
              for item in entry["items"]]
     if not every:
@@ -731,7 +837,7 @@ def plot(corner_name, results, path):
 def read_verdict(path):
     """Read a stored gate result; fail on one without the population's fields."""
     result = read_json(path, "kit median verdict", CheckError)
-    missing = [key for key in ("population", "sources", "decks") if key not in result]
+    missing = [key for key in ("population", "sources", "decks", "mapping") if key not in result]
     if missing:
         raise CheckError(f"{path} lacks {', '.join(missing)}, so an earlier version of the check wrote it; "
                          f"run that gate again")
