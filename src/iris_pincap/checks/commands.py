@@ -5,7 +5,7 @@ from pathlib import Path
 from .. import kit as kits
 
 # Help texts of the positional arguments.
-CELL_HELP = "interface cell of cells.toml, such as clkbuf_8"
+CELL_HELP = "cell of cells.toml, such as clkbuf_8"
 CORNER_HELP = "corner of the specification: tt, ss or ff"
 
 
@@ -50,6 +50,15 @@ def _kit_median(args):
                    reports=args.reports)
 
 
+def _map(args):
+    from . import mapping
+
+    kit = kits.open_kit(args.kit)
+    corner = kits.corner(args.corner)
+    mapping.run(kit, corner, library=args.library, design=args.design, top=args.top, build=args.build,
+                reports=args.reports)
+
+
 def add(commands, common):
     """Add the check subcommands, each taking the global options of common."""
     check = commands.add_parser("check", help="run one of the project's own checks", parents=[common])
@@ -85,4 +94,13 @@ def add(commands, common):
     method.add_argument("corner", help=CORNER_HELP)
     method.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     method.set_defaults(run=_method)
+
+    mapped = kind("map", "map a small design with a written library in Yosys, prove it against its RTL "
+                         "and read one net's pin capacitance in OpenSTA")
+    mapped.add_argument("corner", help=CORNER_HELP)
+    mapped.add_argument("--library", help="library to map with (default BUILD/lib/CORNER/iris_pincap__CORNER.lib)")
+    mapped.add_argument("--design", default="tests/cases/map/small.v", help="Verilog design (default tests/cases/map/small.v)")
+    mapped.add_argument("--top", default="small", help="top module of the design (default small)")
+    mapped.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
+    mapped.set_defaults(run=_map)
     return kinds
