@@ -18,7 +18,7 @@ SEPARATORS = {";", "||", "&&", "|", "&", "(", ")"}
 CORNERS = ["tt", "ss", "ff"]
 # Reports of make with its default variables, which make publish copies.
 PUBLISHED = sorted(
-    [f"{kind}-{corner}.md" for kind in ("unseen", "pins", "split", "method", "kit-median") for corner in CORNERS]
+    [f"{kind}-{corner}.md" for kind in ("unseen", "pins", "split", "method", "map", "kit-median") for corner in CORNERS]
     + [f"{kind}-{corner}.png" for kind in ("split", "kit-error") for corner in CORNERS]
     + ["kpex.md"]
 )

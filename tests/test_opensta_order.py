@@ -15,8 +15,9 @@ CASES = "tests/cases/sta"
 SAMPLE = "lib/iris_pincap__tt.lib"
 # Each load pin of two_cells.v, by instance pin, with its cell and pin.
 LOADS = {"buffer/A": ("clkbuf_8", "A"), "mux/A0": ("mux2i_1", "A0"), "mux/S": ("mux2i_1", "S")}
-# Each of the five timing groups of the kit's two cells is warned of twice.
-WARNINGS = 10
+# Each of the eight timing groups of the sample's four cells is warned of twice: clkbuf_8 one,
+# mux2i_1 four, inv_1 one and nand2_1 two.
+WARNINGS = 16
 # OpenSTA rounds to the six digits asked of report_net, in pF.
 ROUNDING = 0.5e-6
 
