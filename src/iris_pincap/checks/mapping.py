@@ -10,7 +10,6 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from .. import kit as kits
 from ..files import read_liberty
 from ..provenance import command_line, commit
 from .common import CheckError, write_json
@@ -22,7 +21,7 @@ DESIGN = Path("tests/cases/map/small.v")
 TOP = "small"
 REPORTS = Path("reports")
 # Fail a hung tool after this long; no run of a small design comes near it.
-TIMEOUT_S = 600
+TIMEOUT_SECONDS = 600
 # ABC's own notes on a combinational design, printed and passed.
 EXPECTED_WARNINGS = (
     re.compile(r'^ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.$'),
@@ -139,9 +138,9 @@ def _run(command, folder, environment, log, what):
     # Set TMPDIR short, because Yosys's abc hangs where TMPDIR is long and TERM is unset.
     env = dict(os.environ, TMPDIR="/tmp", **environment)
     try:
-        done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
+        done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
     except subprocess.TimeoutExpired:
-        raise CheckError(f"{what} ran over {TIMEOUT_S} s; see {log}") from None
+        raise CheckError(f"{what} ran over {TIMEOUT_SECONDS} s; see {log}") from None
     output = done.stdout + done.stderr
     if not Path(log).is_file():
         Path(log).write_text(output)
