@@ -1,7 +1,8 @@
 # Map a design with one Liberty library
 #
 # Run as yosys -c sta/map.tcl with IRIS_LIBERTY, IRIS_DESIGN, IRIS_TOP,
-# IRIS_MAPPED and IRIS_JSON set. pincap check map reads the log and both outputs.
+# IRIS_MAPPED, IRIS_JSON and IRIS_DONT_USE set. pincap check map reads the log
+# and both outputs.
 
 # Read the library's cells as black boxes
 yosys read_liberty -lib $::env(IRIS_LIBERTY)
@@ -11,7 +12,13 @@ yosys read_verilog $::env(IRIS_DESIGN)
 yosys synth -top $::env(IRIS_TOP)
 
 # Map with the library's cells
-yosys abc -liberty $::env(IRIS_LIBERTY)
+# Keep ABC off the cells of IRIS_DONT_USE, the library's multi-output cells, because
+# ABC maps with single-output cells only and warns of the others.
+set dont_use {}
+foreach cell $::env(IRIS_DONT_USE) {
+    lappend dont_use -dont_use $cell
+}
+yosys abc -liberty $::env(IRIS_LIBERTY) {*}$dont_use
 yosys opt_clean
 
 # Report the cells and area

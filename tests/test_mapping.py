@@ -142,6 +142,34 @@ def test_missing_tool_fails(tmp_path, monkeypatch, say):
     say(f"no yosys: {error.value}")
 
 
+def twin_library(path):
+    """Write the tt sample with one more, made-up cell of two outputs: nand2_1 with its AND beside it."""
+    header, cells = blocks(SAMPLE.read_text())
+    twin = "\n".join(cells[PREFIX + "nand2_1"]).replace(PREFIX + "nand2_1", PREFIX + "twin_1")
+    output = twin[twin.index('    pin ("Y") {'):twin.rindex("    }") + 5]
+    twin = twin.replace(output, output + "\n" + output.replace('pin ("Y")', 'pin ("Z")').replace(
+        'function : "(!A) | (!B)"', 'function : "(A&B)"'))
+    lines = header + [line for block in cells.values() for line in block] + twin.splitlines() + ["}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_multi_output_cell_is_left_to_dont_use(tmp_path, say):
+    library = twin_library(tmp_path / "twin.lib")
+    result = check(tmp_path, library)
+    assert result["passed"] and result["dont_use"] == [PREFIX + "twin_1"]
+    assert PREFIX + "twin_1" not in result["cells"]
+    say(f"a cell of two outputs is passed to abc -dont_use and the mapping passes: {result['dont_use']}")
+
+
+def test_multi_output_warning_fails_without_dont_use(tmp_path, monkeypatch, say):
+    library = twin_library(tmp_path / "twin.lib")
+    monkeypatch.setattr(mapping, "multi_output", lambda cells: [])
+    with pytest.raises(CheckError, match=r'warned: ABC: Warning: Detected 1 multi-output cells') as error:
+        check(tmp_path, library)
+    say(f"without -dont_use ABC's warning of the library fails the check: {error.value}")
+
+
 # A wrong function
 
 
@@ -273,7 +301,14 @@ def test_equivalence_reader(lines, says, say):
 def test_warnings_split(say):
     lines = ['ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").',
              "ABC: Warning: Templates are not defined.", "Warning: Replacing memory \\x with list of registers.",
-             "3.1. Executing CHECK pass"]
+             "3.1. Executing CHECK pass", "1. Executing Liberty frontend: build/test_warning_fail0/a.lib"]
     expected, unexpected = mapping.warnings_of(lines)
     assert expected == lines[:1] and unexpected == lines[1:3]
-    say(f"expected: {expected}; unexpected: {unexpected}")
+    say(f"expected: {expected}; unexpected: {unexpected}; a path holding the word is no warning")
+
+
+def test_error_lines(say):
+    lines = ["ABC: Error: Current library is not available.", "ERROR: ABC script did not complete successfully",
+             "1. Executing Liberty frontend: build/test_error_fail0/a.lib", "Found and reported 0 problems."]
+    assert mapping.error_lines(lines) == lines[:2]
+    say(f"error lines: {mapping.error_lines(lines)}")

@@ -111,6 +111,11 @@ def _input_load(path, cell, pin_name, pin):
     return {"min": min(least), "max": max(greatest)}
 
 
+def multi_output(cells):
+    """List the cells with more than one output, which ABC can't map with."""
+    return sorted(name for name, entry in cells.items() if len(entry["outputs"]) > 1)
+
+
 def cell_classes(cells):
     """Group the combinational cells by their output functions, as ABC's classes do."""
     classes = {}
@@ -150,14 +155,14 @@ def _run(command, folder, environment, log, what):
 
 def error_lines(lines):
     """Return the error lines of a Yosys or ABC log."""
-    return [line.strip() for line in lines if re.search(r"\berror\b", line, re.IGNORECASE)]
+    return [line.strip() for line in lines if re.search(r"\berror:", line, re.IGNORECASE)]
 
 
 def warnings_of(lines):
     """Split the warning lines of a log into expected and unexpected ones."""
     expected, unexpected = [], []
     for line in lines:
-        if not re.search(r"warning", line, re.IGNORECASE):
+        if not re.search(r"\bwarning:", line, re.IGNORECASE):
             continue
         text = line.strip()
         (expected if any(pattern.match(text) for pattern in EXPECTED_WARNINGS) else unexpected).append(text)
@@ -375,7 +380,8 @@ def prove(design, top, mapped, models, folder, outputs, what, options=""):
 def map_design(library, design, top, folder, cells):
     """Map the design with the library; return the counts, area, expected notes and outputs."""
     environment = {"IRIS_LIBERTY": str(library), "IRIS_DESIGN": str(design), "IRIS_TOP": top,
-                   "IRIS_MAPPED": str(folder / "mapped.v"), "IRIS_JSON": str(folder / "mapped.json")}
+                   "IRIS_MAPPED": str(folder / "mapped.v"), "IRIS_JSON": str(folder / "mapped.json"),
+                   "IRIS_DONT_USE": " ".join(multi_output(cells))}
     try:
         lines, expected = yosys(SCRIPTS / "map.tcl", folder, environment, f"Yosys mapping with {library}", "map")
     except CheckError as error:
@@ -416,7 +422,10 @@ def run(kit, corner, library=None, design=DESIGN, top=TOP, build="build", report
     library, design = library.resolve(), design.resolve()
     try:
         cells = read_library(library)
+        result["dont_use"] = multi_output(cells)
         log(f"map {corner.name}: {library} holds {len(cells)} cells")
+        if result["dont_use"]:
+            log(f"map {corner.name}: ABC leaves out the multi-output cells {', '.join(result['dont_use'])}")
 
         # Map and count
         counts, stat_area, expected, outputs = map_design(library, design, top, folder, cells)
@@ -494,6 +503,9 @@ def report_text(result):
                          f"{entry['count'] * entry['area_each']:.4f} |")
         lines += ["", f"Chip area from Yosys `stat -liberty` {result['area_yosys']:.6f} um2, the library's areas "
                       f"added up {result['area_sum']:.6f} um2.", ""]
+        if result["dont_use"]:
+            lines += [f"ABC is told not to use {', '.join(result['dont_use'])}, as it maps with single-output "
+                      "cells only.", ""]
         if result["expected_warnings"]:
             lines += ["ABC's notes, expected for a combinational design:", ""]
             lines += [f"- `{line}`" for line in result["expected_warnings"]]
