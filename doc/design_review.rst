@@ -117,6 +117,11 @@ Review of the plan
      - medium
      - Add 10 fF behind 10 kOhm. The hand values are 5.74 fF (edge) and 10.00 fF (energy) at the tt reference slew.
      - ``pincap check method tt``, ``test_hand.py::test_edge_charge_formula``. ``test_second_run.py::test_edge_charge_matches_by_edge`` compares each edge with a second simulation, where rise and fall differ by 8 %.
+   * - R24
+     - Yosys's ``abc -liberty`` can't map with the interface cells alone. The review saw this on cuts of the kit's tt Liberty. Here, ``pincap check map tt`` on a cut of the written tt sample holding inv_1 alone, and on one holding clkbuf_8 and mux2i_1, stopped in ABC with ``ABC: Error: Current library is not available.``
+     - high
+     - inv_1 and nand2_1 are mapping cells (``role = "mapping"`` in ``cells.toml``), characterised by the same method at tt, ss and ff and written into every library, the CI sample's included. Their kit comparison is a table of its own, outside the 17-pin population. ``pincap check map`` maps ``tests/cases/map/small.v`` with each written library, proves the result against its RTL with the written functions and with the kit's, and reads one net's loads back in OpenSTA.
+     - ``test_mapping.py::test_one_cell_class_fails_clearly``, ``test_two_cell_classes_fail`` (the failing runs), ``test_sample_maps_proves_and_reads_back`` (the fix, on the committed tt sample), ``test_wrong_mux_function_fails``, ``test_garbled_library_fails``, ``test_design_needing_a_missing_cell_fails``, ``test_kit_median.py::test_population_leaves_out_mapping_cells``, and ``pincap check map`` at tt, ss and ff in ``make`` and ``make ci``.
 
 Bad input touched here
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -3,7 +3,9 @@
 iris-pincap measures the input pin capacitance of a macro's interface cells
 (sky130_fd_sc_hd clkbuf_8, mux2i_1, ebufn_2, a2bb2o_4, fa_1 and sdfxtp_1) with
 ngspice on sky130A, and writes it as Liberty that OpenSTA and Yosys read. You hand
-that Liberty to the integrators of your macro, whose timing depends on it.
+that Liberty to the integrators of your macro, whose timing depends on it. Each
+library also holds two mapping cells, inv_1 and nand2_1, measured the same way, so
+that Yosys can map a design with it.
 
 ## Quick start
 
@@ -21,6 +23,7 @@ Today it holds these.
 | part | in the written library |
 |---|---|
 | cells and corners | clkbuf_8, mux2i_1, fa_1, a2bb2o_4 and sdfxtp_1, at tt, ss and ff |
+| mapping cells | inv_1 and nand2_1, at tt, ss and ff, outside the specification's population of 17 pins |
 | held cell | ebufn_2 is measured and checked but held out, until its three-state output has its own capacitance |
 | input pins | `capacitance`, `rise_capacitance`, `fall_capacitance` and the two ranges, from the project's own runs |
 | output pins | the kit's `function` |
@@ -32,7 +35,7 @@ The Makefile's variables choose what `make` builds.
 
 | variable | default | meaning |
 |---|---|---|
-| `CELLS` | `clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1` | cells measured, checked and written to the merged library |
+| `CELLS` | `clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1` | cells measured, checked and written to the merged library |
 | `HELD` | `ebufn_2` | cells measured and checked like the others but held out of the written library |
 | `CORNERS` | `tt ss ff` | corners of the written libraries |
 | `CHECK_CORNERS` | `tt ss ff` | corners of the kit-median check's own decks |
@@ -140,8 +143,9 @@ in `signoff/pending`.
 ## Normal operation
 
 The written library of each corner, `build/lib/CORNER/iris_pincap__CORNER.lib`, holds
-the five cells of `CELLS`. The committed samples in `lib/` hold the CI sample of
-`ci/sample.toml` (clkbuf_8 and mux2i_1), which CI builds again and compares.
+the seven cells of `CELLS`. The committed samples in `lib/` hold the CI sample of
+`ci/sample.toml` (clkbuf_8, mux2i_1, inv_1 and nand2_1), which CI builds again and
+compares.
 
 `make` runs `.venv/bin/pincap` step by step. You can run the steps yourself, from the
 top of the work tree, where the command reads `cells.toml`. A command that writes a
@@ -159,10 +163,13 @@ report goes to `reports/`, the committed reports.
 | `.venv/bin/pincap merge CORNER` | `build/lib/CORNER/iris_pincap__CORNER.lib`, the cells that passed |
 | `.venv/bin/pincap check method CORNER` | `method-CORNER.md`, method checks against hand values |
 | `.venv/bin/pincap check kit-median ...` | `kit-median-CORNER.md` and `kit-error-CORNER.png`, comparison with the kit's Liberty |
+| `.venv/bin/pincap check map CORNER` | `map-CORNER.md` and `build/checks/map/CORNER.json`, the mapping check of the corner's library |
 | `.venv/bin/pincap report CORNER` | `unseen-CORNER.md`, `pins-CORNER.md`, `split-CORNER.md` and its plot |
 | `.venv/bin/pincap signoff-report LOG --status N` | `signoff-full.md`, from what `signoff run signoff/pincap.toml` printed |
 
-A cell is one of the interface cells of `cells.toml` and a corner is tt, ss or ff.
+A cell is one of the cells of `cells.toml` and a corner is tt, ss or ff. `cells.toml`
+marks inv_1 and nand2_1 with `role = "mapping"`. They run every step as the interface
+cells do, and only the kit-median check treats them apart.
 `pincap measure` runs three netlists, which `--variants` chooses (default
 `full,plain,device`). The full netlist is Magic's extraction with the wiring
 capacitance and runs the whole slew and load grid. The device netlist is Magic's
@@ -212,14 +219,14 @@ read_liberty build/lib/tt/iris_pincap__tt.lib
 
 The order decides which cells are linked and which loads OpenSTA takes. OpenSTA 3.1.0
 read the kit's tt library and the committed tt sample, `lib/iris_pincap__tt.lib`
-(clkbuf_8 and mux2i_1), in each order, and timed a netlist in which clkbuf_8 drives
+(clkbuf_8, mux2i_1, inv_1 and nand2_1), in each order, and timed a netlist in which clkbuf_8 drives
 mux2i_1 A0. The runs were `sta -no_init -no_splash -exit tests/cases/sta/kit_first.tcl`
 and `tests/cases/sta/pincap_first.tcl` from the top of the work tree, and
 `tests/test_opensta_order.py` repeats them. Loads are from `report_net`, in pF.
 
 | result | kit's library first | written library first |
 |---|---|---|
-| warnings | ten, each `Warning 1111` | the same ten |
+| warnings | sixteen, each `Warning 1111` | the same sixteen |
 | instances linked to | the kit's cells | the written cells |
 | load of clkbuf_8 A | 0.004248, the written figure | 0.003677 to 0.004157, the kit's fall and rise |
 | load of mux2i_1 A0 | 0.001624 to 0.002443, the written ranges | 0.002099 to 0.002315, the kit's fall and rise |
@@ -228,8 +235,8 @@ and `tests/cases/sta/pincap_first.tcl` from the top of the work tree, and
 Each warning names a timing group of the kit's cell that the written cell lacks, such
 as `Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 A -> X
 timing group combinational not found in cell iris_pincap__tt/sky130_fd_sc_hd__clkbuf_8.`
-OpenSTA prints them while it reads the second library, each of the five timing groups
-of clkbuf_8 and mux2i_1 twice. The library of clkbuf_8 alone from the first run of
+OpenSTA prints them while it reads the second library, each of the eight timing groups
+of clkbuf_8, mux2i_1, inv_1 and nand2_1 twice. The library of clkbuf_8 alone from the first run of
 section "Quick start" gave two.
 
 Read the kit's library first. The kit's arcs then time every path, and the loads on
@@ -246,9 +253,10 @@ The limits are the specification's, in `spec/accuracy.toml` and
 |---|---|---|
 | unseen points | each pin's model, every state and edge, and its written figures, against direct runs at each corner's own points off its grid | 5 % or 0.1 fF |
 | split | each pin's device and interconnect parts, by edge, against direct runs on the device and full netlists | 5 % or 0.1 fF |
-| kit median | all 17 input pins of the six interface cells, three attributes each, against the kit's Liberty, per corner. The written gate takes a pin from the written library where its cell is built and from the check's own reference-point runs where it is not | median 10 % full, 25 % plain |
+| kit median | all 17 input pins of the six interface cells, three attributes each, against the kit's Liberty, per corner. The written gate takes a pin from the written library where its cell is built and from the check's own reference-point runs where it is not. The mapping cells are reported in a table of their own, outside the median | median 10 % full, 25 % plain |
 | method | an ideal 10 fF capacitor, and 10 fF behind 10 kOhm, against hand values, at each corner | 0.5 % |
 | gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card, at each corner | factor 1.5 |
+| mapping | Yosys maps `tests/cases/map/small.v` with each written library and proves it against its RTL with the written functions and the kit's. OpenSTA's `report_net` loads on one net against the written figures, and the chip area against the library's areas | no error or unexpected warning, every output proven, 6-digit rounding |
 | sign-off | `signoff run`: logic, Liberty, capacitance by charge over swing | the locked limits |
 
 A cell whose model misses the unseen-point bound is left out of the merged library
@@ -409,7 +417,7 @@ ngspice on PATH run `pincap` itself.
 | input | exit | the line says |
 |---|---|---|
 | `--kit nokit` | 2 | `unknown kit 'nokit'; known: sky130A` |
-| a cell that cells.toml does not list, for `measure`, `check` or `merge` (`merge tt nocell`) | 2 | `cell 'nocell' is not an interface cell of cells.toml; known: clkbuf_8, mux2i_1, ...` |
+| a cell that cells.toml does not list, for `measure`, `check` or `merge` (`merge tt nocell`) | 2 | `cell 'nocell' is not a cell of cells.toml; known: clkbuf_8, mux2i_1, ...` |
 | a pin not in the cell, an unknown corner | 2 | names the pin or corner and the known ones |
 | `-j 0`, `-j -3`, `-j x` | 2 | `pincap measure: argument -j/--jobs: must be 1 or more workers, not 0 (see pincap measure --help)` |
 | `merge` of a named cell without its cell library | 1 | `mux2i_1 at tt has no cell library (FILE); run pincap lib mux2i_1 tt` |
@@ -428,6 +436,10 @@ ngspice on PATH run `pincap` itself.
 | a deck that ngspice fails, such as one on a truncated netlist | 1 | `LABEL: ngspice exit 1, first error: Error: Mismatch of .subckt ... .ends statements! (log BUILD/run/failed/LABEL/deck.log)` |
 | ngspice's error line in a run that exits 0, a failed or missing measure, a value that is not finite | 1 | the deck's label, the cause and the kept log |
 | a point that has not settled | 1 | the deck, point and the reading that still moves |
+| `check map` with a library ABC can't map with, such as inv_1 alone | 1 | `Yosys mapping with FILE failed with exit 1: ABC: Error: Current library is not available.; ... The library holds 1 combinational cell class: sky130_fd_sc_hd__inv_1` |
+| `check map` with a garbled library, such as `area : 3.75#36;` | 1 | `FILE: cell sky130_fd_sc_hd__inv_1 area reads '3.75#36', not a finite number` |
+| `check map` with a design that needs a cell the library lacks, such as a flop | 1 | `the design mapped with FILE holds cells the library lacks: 1 $_DFF_P_` |
+| `check map` with a wrong `function`, such as mux2i_1 with its select inverted | 1 | `equivalence with the kit library failed with exit 1: ERROR: Found 1 unproven $equiv cells ...` |
 
 A deck that fails is not cached. The runner keeps its deck and log under
 `BUILD/run/failed/`, because the worker's next deck overwrites its own folder, and

@@ -2,6 +2,8 @@
 
 iris-pincap writes one Liberty library for each corner. The library is named `iris_pincap__CORNER` (for example `iris_pincap__tt`) and holds the `sky130_fd_sc_hd` cells you characterised. It carries pin capacitance and cell logic only. Timing arcs are not written yet.
 
+Besides the interface cells, every library holds the mapping cells inv_1 and nand2_1, written the same way. Yosys's `abc -liberty` can't map a design with the interface cells alone, and `pincap check map` maps a small design with each library.
+
 You write each cell to its own file with `write_cell`, and then join the files of one corner with `merge`. The merged file reads cleanly in OpenSTA and Yosys.
 
 ## Where each part comes from
