@@ -132,4 +132,92 @@ library ("iris_pincap__ff") {
       related_ground_pin : "VGND";
     }
   }
+  cell ("sky130_fd_sc_hd__inv_1") {
+    area : 3.7536;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002463006732;
+      rise_capacitance : 0.002463011545;
+      fall_capacitance : 0.00246300192;
+      rise_capacitance_range (0.002463011545, 0.002463011545);
+      fall_capacitance_range (0.00246300192, 0.00246300192);
+    }
+    pin ("Y") {
+      direction : output;
+      function : "(!A)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
+  cell ("sky130_fd_sc_hd__nand2_1") {
+    area : 3.7536;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002523631421;
+      rise_capacitance : 0.002523634623;
+      fall_capacitance : 0.00252362822;
+      rise_capacitance_range (0.001762330103, 0.002523634623);
+      fall_capacitance_range (0.001830760249, 0.00252362822);
+    }
+    pin ("B") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002455038476;
+      rise_capacitance : 0.002462466043;
+      fall_capacitance : 0.002447610908;
+      rise_capacitance_range (0.0022102423, 0.002462466043);
+      fall_capacitance_range (0.002191128205, 0.002447610908);
+    }
+    pin ("Y") {
+      direction : output;
+      function : "(!A) | (!B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
 }

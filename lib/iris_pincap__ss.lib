@@ -133,4 +133,92 @@ library ("iris_pincap__ss") {
       related_ground_pin : "VGND";
     }
   }
+  cell ("sky130_fd_sc_hd__inv_1") {
+    area : 3.7536;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002371744035;
+      rise_capacitance : 0.002371748297;
+      fall_capacitance : 0.002371739774;
+      rise_capacitance_range (0.002371748297, 0.002371748297);
+      fall_capacitance_range (0.002371739774, 0.002371739774);
+    }
+    pin ("Y") {
+      direction : output;
+      function : "(!A)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
+  cell ("sky130_fd_sc_hd__nand2_1") {
+    area : 3.7536;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002432388321;
+      rise_capacitance : 0.002432397696;
+      fall_capacitance : 0.002432378946;
+      rise_capacitance_range (0.001732328608, 0.002432397696);
+      fall_capacitance_range (0.001797915786, 0.002432378946);
+    }
+    pin ("B") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002367845071;
+      rise_capacitance : 0.002378689804;
+      fall_capacitance : 0.002357000339;
+      rise_capacitance_range (0.00213824375, 0.002378689804);
+      fall_capacitance_range (0.002117121054, 0.002357000339);
+    }
+    pin ("Y") {
+      direction : output;
+      function : "(!A) | (!B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
 }

@@ -133,4 +133,92 @@ library ("iris_pincap__tt") {
       related_ground_pin : "VGND";
     }
   }
+  cell ("sky130_fd_sc_hd__inv_1") {
+    area : 3.7536;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002423047891;
+      rise_capacitance : 0.002423047891;
+      fall_capacitance : 0.002423047891;
+      rise_capacitance_range (0.002423047891, 0.002423047891);
+      fall_capacitance_range (0.002423047891, 0.002423047891);
+    }
+    pin ("Y") {
+      direction : output;
+      function : "(!A)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
+  cell ("sky130_fd_sc_hd__nand2_1") {
+    area : 3.7536;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002483690607;
+      rise_capacitance : 0.0024837;
+      fall_capacitance : 0.002483681215;
+      rise_capacitance_range (0.001751323261, 0.0024837);
+      fall_capacitance_range (0.001818093645, 0.002483681215);
+    }
+    pin ("B") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002416945903;
+      rise_capacitance : 0.002426379896;
+      fall_capacitance : 0.002407511911;
+      rise_capacitance_range (0.002180297882, 0.002426379896);
+      fall_capacitance_range (0.002159792326, 0.002407511911);
+    }
+    pin ("Y") {
+      direction : output;
+      function : "(!A) | (!B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
 }

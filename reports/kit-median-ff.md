@@ -1,18 +1,20 @@
 # Kit median check, corner ff
 
 This report compares the pin capacitance of the interface cells with the kit's
-Liberty of corner ff. For each input pin of the cells of `cells.toml` and
-each of `capacitance`, `rise_capacitance` and `fall_capacitance` the check takes
-error = (ours - kit) / kit, and it judges the median of abs(error) over that fixed
-population against the bounds of `spec/accuracy.toml`. Both gates cover the same
-population. The written-library gate takes a cell the merged library holds from the
-library (full netlists) and the cell's model file (plain netlists), and a cell the
+Liberty of corner ff. For each input pin of the interface cells of
+`cells.toml` and each of `capacitance`, `rise_capacitance` and `fall_capacitance` the
+check takes error = (ours - kit) / kit, and it judges the median of abs(error) over
+that fixed population against the bounds of `spec/accuracy.toml`. Both gates cover the
+same population. The written-library gate takes a cell the merged library holds from
+the library (full netlists) and the cell's model file (plain netlists), and a cell the
 library lacks from the check's own reference-point decks. The own-decks gate runs
 those decks on every cell, every side state of every pin. The Source column of each
 table says where a figure comes from.
 
 You read the verdict first, then any failed points, then the median of each cell,
 then each pin in the tables. You make a gate's part again with the command it names.
+The mapping cells of `cells.toml` are compared the same way and reported last, apart
+from the population.
 
 ## Verdict
 
@@ -27,8 +29,8 @@ The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 fro
 
 ## Written library
 
-Made by `pincap --build build -j 6 check kit-median --gates written --reports build/reports tt ss ff` at commit e4ab279.
-The gate took 2 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit c9cca45.
+The gate took 3 s over all corners of that run, its decks included.
 Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
 Source `written` is the merged library `build/lib/ff/iris_pincap__ff.lib`
 on the full netlists and the cell's model file on the plain ones.
@@ -171,9 +173,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 6 check kit-median --gates own --reports build/reports tt ss ff` at commit e4ab279.
-The gate took 2 s over all corners of that run, its decks included.
-Its 36 decks took 2 s, 0 run in ngspice and 36 taken from the cache.
+Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit c9cca45.
+The gate took 5 s over all corners of that run, its decks included.
+Its 48 decks took 4 s, 0 run in ngspice and 48 taken from the cache.
 
 ### Own decks, full netlists
 
@@ -310,3 +312,77 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 | sdfxtp_1 | SCE | capacitance | own decks | 2.4469 | 3.8390 | -36.26 |
 | sdfxtp_1 | SCE | rise_capacitance | own decks | 2.4383 | 3.9710 | -38.60 |
 | sdfxtp_1 | SCE | fall_capacitance | own decks | 2.4555 | 3.7060 | -33.74 |
+
+## Mapping cells, not in the population
+
+`cells.toml` lists inv_1 and nand2_1 as mapping cells, which every library carries so that
+Yosys's abc can map a design with it. Their pins are reported only and stay out of the
+specification's median and its verdict. Each gate takes them by the same rule as the
+interface cells, and a failed point of theirs still fails the gate, listed with the
+gate's failed points.
+
+The written-library gate took every mapping cell from the written library.
+
+### Mapping cells, written library, full netlists
+
+Median of abs(error) 6.95 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | written | 2.4630 | 2.3030 | +6.95 |
+| inv_1 | A | rise_capacitance | written | 2.4630 | 2.3920 | +2.97 |
+| inv_1 | A | fall_capacitance | written | 2.4630 | 2.2140 | +11.25 |
+| nand2_1 | A | capacitance | written | 2.5236 | 2.3230 | +8.64 |
+| nand2_1 | A | rise_capacitance | written | 2.5236 | 2.3870 | +5.72 |
+| nand2_1 | A | fall_capacitance | written | 2.5236 | 2.2590 | +11.71 |
+| nand2_1 | B | capacitance | written | 2.4550 | 2.3210 | +5.78 |
+| nand2_1 | B | rise_capacitance | written | 2.4625 | 2.4220 | +1.67 |
+| nand2_1 | B | fall_capacitance | written | 2.4476 | 2.2190 | +10.30 |
+
+### Mapping cells, written library, plain netlists
+
+Median of abs(error) 9.76 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | written | 2.0963 | 2.3030 | -8.98 |
+| inv_1 | A | rise_capacitance | written | 2.0963 | 2.3920 | -12.36 |
+| inv_1 | A | fall_capacitance | written | 2.0963 | 2.2140 | -5.32 |
+| nand2_1 | A | capacitance | written | 2.0963 | 2.3230 | -9.76 |
+| nand2_1 | A | rise_capacitance | written | 2.0963 | 2.3870 | -12.18 |
+| nand2_1 | A | fall_capacitance | written | 2.0963 | 2.2590 | -7.20 |
+| nand2_1 | B | capacitance | written | 2.0507 | 2.3210 | -11.65 |
+| nand2_1 | B | rise_capacitance | written | 2.0578 | 2.4220 | -15.04 |
+| nand2_1 | B | fall_capacitance | written | 2.0435 | 2.2190 | -7.91 |
+
+### Mapping cells, own decks, full netlists
+
+Median of abs(error) 6.95 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | own decks | 2.4630 | 2.3030 | +6.95 |
+| inv_1 | A | rise_capacitance | own decks | 2.4630 | 2.3920 | +2.97 |
+| inv_1 | A | fall_capacitance | own decks | 2.4630 | 2.2140 | +11.25 |
+| nand2_1 | A | capacitance | own decks | 2.5237 | 2.3230 | +8.64 |
+| nand2_1 | A | rise_capacitance | own decks | 2.5237 | 2.3870 | +5.73 |
+| nand2_1 | A | fall_capacitance | own decks | 2.5236 | 2.2590 | +11.72 |
+| nand2_1 | B | capacitance | own decks | 2.4550 | 2.3210 | +5.77 |
+| nand2_1 | B | rise_capacitance | own decks | 2.4624 | 2.4220 | +1.67 |
+| nand2_1 | B | fall_capacitance | own decks | 2.4476 | 2.2190 | +10.30 |
+
+### Mapping cells, own decks, plain netlists
+
+Median of abs(error) 9.76 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | own decks | 2.0963 | 2.3030 | -8.98 |
+| inv_1 | A | rise_capacitance | own decks | 2.0963 | 2.3920 | -12.36 |
+| inv_1 | A | fall_capacitance | own decks | 2.0963 | 2.2140 | -5.32 |
+| nand2_1 | A | capacitance | own decks | 2.0963 | 2.3230 | -9.76 |
+| nand2_1 | A | rise_capacitance | own decks | 2.0963 | 2.3870 | -12.18 |
+| nand2_1 | A | fall_capacitance | own decks | 2.0963 | 2.2590 | -7.20 |
+| nand2_1 | B | capacitance | own decks | 2.0507 | 2.3210 | -11.65 |
+| nand2_1 | B | rise_capacitance | own decks | 2.0578 | 2.4220 | -15.04 |
+| nand2_1 | B | fall_capacitance | own decks | 2.0435 | 2.2190 | -7.91 |

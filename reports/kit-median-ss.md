@@ -1,18 +1,20 @@
 # Kit median check, corner ss
 
 This report compares the pin capacitance of the interface cells with the kit's
-Liberty of corner ss. For each input pin of the cells of `cells.toml` and
-each of `capacitance`, `rise_capacitance` and `fall_capacitance` the check takes
-error = (ours - kit) / kit, and it judges the median of abs(error) over that fixed
-population against the bounds of `spec/accuracy.toml`. Both gates cover the same
-population. The written-library gate takes a cell the merged library holds from the
-library (full netlists) and the cell's model file (plain netlists), and a cell the
+Liberty of corner ss. For each input pin of the interface cells of
+`cells.toml` and each of `capacitance`, `rise_capacitance` and `fall_capacitance` the
+check takes error = (ours - kit) / kit, and it judges the median of abs(error) over
+that fixed population against the bounds of `spec/accuracy.toml`. Both gates cover the
+same population. The written-library gate takes a cell the merged library holds from
+the library (full netlists) and the cell's model file (plain netlists), and a cell the
 library lacks from the check's own reference-point decks. The own-decks gate runs
 those decks on every cell, every side state of every pin. The Source column of each
 table says where a figure comes from.
 
 You read the verdict first, then any failed points, then the median of each cell,
 then each pin in the tables. You make a gate's part again with the command it names.
+The mapping cells of `cells.toml` are compared the same way and reported last, apart
+from the population.
 
 ## Verdict
 
@@ -27,8 +29,8 @@ The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 fro
 
 ## Written library
 
-Made by `pincap --build build -j 6 check kit-median --gates written --reports build/reports tt ss ff` at commit e4ab279.
-The gate took 2 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit c9cca45.
+The gate took 3 s over all corners of that run, its decks included.
 Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
 Source `written` is the merged library `build/lib/ss/iris_pincap__ss.lib`
 on the full netlists and the cell's model file on the plain ones.
@@ -171,9 +173,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 6 check kit-median --gates own --reports build/reports tt ss ff` at commit e4ab279.
-The gate took 2 s over all corners of that run, its decks included.
-Its 36 decks took 2 s, 0 run in ngspice and 36 taken from the cache.
+Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit c9cca45.
+The gate took 5 s over all corners of that run, its decks included.
+Its 48 decks took 4 s, 0 run in ngspice and 48 taken from the cache.
 
 ### Own decks, full netlists
 
@@ -310,3 +312,77 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 | sdfxtp_1 | SCE | capacitance | own decks | 2.3182 | 3.5750 | -35.15 |
 | sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3103 | 3.7050 | -37.64 |
 | sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3262 | 3.4450 | -32.48 |
+
+## Mapping cells, not in the population
+
+`cells.toml` lists inv_1 and nand2_1 as mapping cells, which every library carries so that
+Yosys's abc can map a design with it. Their pins are reported only and stay out of the
+specification's median and its verdict. Each gate takes them by the same rule as the
+interface cells, and a failed point of theirs still fails the gate, listed with the
+gate's failed points.
+
+The written-library gate took every mapping cell from the written library.
+
+### Mapping cells, written library, full netlists
+
+Median of abs(error) 5.03 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | written | 2.3717 | 2.2400 | +5.88 |
+| inv_1 | A | rise_capacitance | written | 2.3717 | 2.3060 | +2.85 |
+| inv_1 | A | fall_capacitance | written | 2.3717 | 2.1740 | +9.10 |
+| nand2_1 | A | capacitance | written | 2.4324 | 2.3160 | +5.03 |
+| nand2_1 | A | rise_capacitance | written | 2.4324 | 2.3670 | +2.76 |
+| nand2_1 | A | fall_capacitance | written | 2.4324 | 2.2660 | +7.34 |
+| nand2_1 | B | capacitance | written | 2.3678 | 2.3270 | +1.76 |
+| nand2_1 | B | rise_capacitance | written | 2.3787 | 2.4210 | -1.75 |
+| nand2_1 | B | fall_capacitance | written | 2.3570 | 2.2320 | +5.60 |
+
+### Mapping cells, written library, plain netlists
+
+Median of abs(error) 13.05 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | written | 2.0051 | 2.2400 | -10.49 |
+| inv_1 | A | rise_capacitance | written | 2.0051 | 2.3060 | -13.05 |
+| inv_1 | A | fall_capacitance | written | 2.0051 | 2.1740 | -7.77 |
+| nand2_1 | A | capacitance | written | 2.0051 | 2.3160 | -13.43 |
+| nand2_1 | A | rise_capacitance | written | 2.0051 | 2.3670 | -15.29 |
+| nand2_1 | A | fall_capacitance | written | 2.0051 | 2.2660 | -11.52 |
+| nand2_1 | B | capacitance | written | 1.9640 | 2.3270 | -15.60 |
+| nand2_1 | B | rise_capacitance | written | 1.9745 | 2.4210 | -18.44 |
+| nand2_1 | B | fall_capacitance | written | 1.9535 | 2.2320 | -12.48 |
+
+### Mapping cells, own decks, full netlists
+
+Median of abs(error) 5.02 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | own decks | 2.3717 | 2.2400 | +5.88 |
+| inv_1 | A | rise_capacitance | own decks | 2.3718 | 2.3060 | +2.85 |
+| inv_1 | A | fall_capacitance | own decks | 2.3717 | 2.1740 | +9.10 |
+| nand2_1 | A | capacitance | own decks | 2.4324 | 2.3160 | +5.02 |
+| nand2_1 | A | rise_capacitance | own decks | 2.4324 | 2.3670 | +2.76 |
+| nand2_1 | A | fall_capacitance | own decks | 2.4323 | 2.2660 | +7.34 |
+| nand2_1 | B | capacitance | own decks | 2.3678 | 2.3270 | +1.76 |
+| nand2_1 | B | rise_capacitance | own decks | 2.3787 | 2.4210 | -1.75 |
+| nand2_1 | B | fall_capacitance | own decks | 2.3570 | 2.2320 | +5.60 |
+
+### Mapping cells, own decks, plain netlists
+
+Median of abs(error) 13.05 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | own decks | 2.0051 | 2.2400 | -10.49 |
+| inv_1 | A | rise_capacitance | own decks | 2.0051 | 2.3060 | -13.05 |
+| inv_1 | A | fall_capacitance | own decks | 2.0051 | 2.1740 | -7.77 |
+| nand2_1 | A | capacitance | own decks | 2.0051 | 2.3160 | -13.43 |
+| nand2_1 | A | rise_capacitance | own decks | 2.0051 | 2.3670 | -15.29 |
+| nand2_1 | A | fall_capacitance | own decks | 2.0051 | 2.2660 | -11.52 |
+| nand2_1 | B | capacitance | own decks | 1.9640 | 2.3270 | -15.60 |
+| nand2_1 | B | rise_capacitance | own decks | 1.9745 | 2.4210 | -18.44 |
+| nand2_1 | B | fall_capacitance | own decks | 1.9535 | 2.2320 | -12.48 |

@@ -1,18 +1,20 @@
 # Kit median check, corner tt
 
 This report compares the pin capacitance of the interface cells with the kit's
-Liberty of corner tt. For each input pin of the cells of `cells.toml` and
-each of `capacitance`, `rise_capacitance` and `fall_capacitance` the check takes
-error = (ours - kit) / kit, and it judges the median of abs(error) over that fixed
-population against the bounds of `spec/accuracy.toml`. Both gates cover the same
-population. The written-library gate takes a cell the merged library holds from the
-library (full netlists) and the cell's model file (plain netlists), and a cell the
+Liberty of corner tt. For each input pin of the interface cells of
+`cells.toml` and each of `capacitance`, `rise_capacitance` and `fall_capacitance` the
+check takes error = (ours - kit) / kit, and it judges the median of abs(error) over
+that fixed population against the bounds of `spec/accuracy.toml`. Both gates cover the
+same population. The written-library gate takes a cell the merged library holds from
+the library (full netlists) and the cell's model file (plain netlists), and a cell the
 library lacks from the check's own reference-point decks. The own-decks gate runs
 those decks on every cell, every side state of every pin. The Source column of each
 table says where a figure comes from.
 
 You read the verdict first, then any failed points, then the median of each cell,
 then each pin in the tables. You make a gate's part again with the command it names.
+The mapping cells of `cells.toml` are compared the same way and reported last, apart
+from the population.
 
 ## Verdict
 
@@ -27,8 +29,8 @@ The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 fro
 
 ## Written library
 
-Made by `pincap --build build -j 6 check kit-median --gates written --reports build/reports tt ss ff` at commit e4ab279.
-The gate took 2 s over all corners of that run, its decks included.
+Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit c9cca45.
+The gate took 3 s over all corners of that run, its decks included.
 Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
 Source `written` is the merged library `build/lib/tt/iris_pincap__tt.lib`
 on the full netlists and the cell's model file on the plain ones.
@@ -171,9 +173,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 6 check kit-median --gates own --reports build/reports tt ss ff` at commit e4ab279.
-The gate took 2 s over all corners of that run, its decks included.
-Its 36 decks took 2 s, 0 run in ngspice and 36 taken from the cache.
+Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit c9cca45.
+The gate took 5 s over all corners of that run, its decks included.
+Its 48 decks took 4 s, 0 run in ngspice and 48 taken from the cache.
 
 ### Own decks, full netlists
 
@@ -310,3 +312,77 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 | sdfxtp_1 | SCE | capacitance | own decks | 2.3881 | 3.3870 | -29.49 |
 | sdfxtp_1 | SCE | rise_capacitance | own decks | 2.3797 | 3.5830 | -33.58 |
 | sdfxtp_1 | SCE | fall_capacitance | own decks | 2.3966 | 3.1920 | -24.92 |
+
+## Mapping cells, not in the population
+
+`cells.toml` lists inv_1 and nand2_1 as mapping cells, which every library carries so that
+Yosys's abc can map a design with it. Their pins are reported only and stay out of the
+specification's median and its verdict. Each gate takes them by the same rule as the
+interface cells, and a failed point of theirs still fails the gate, listed with the
+gate's failed points.
+
+The written-library gate took every mapping cell from the written library.
+
+### Mapping cells, written library, full netlists
+
+Median of abs(error) 5.26 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | written | 2.4230 | 2.3020 | +5.26 |
+| inv_1 | A | rise_capacitance | written | 2.4230 | 2.3900 | +1.38 |
+| inv_1 | A | fall_capacitance | written | 2.4230 | 2.2140 | +9.44 |
+| nand2_1 | A | capacitance | written | 2.4837 | 2.3150 | +7.29 |
+| nand2_1 | A | rise_capacitance | written | 2.4837 | 2.3750 | +4.58 |
+| nand2_1 | A | fall_capacitance | written | 2.4837 | 2.2540 | +10.19 |
+| nand2_1 | B | capacitance | written | 2.4169 | 2.3240 | +4.00 |
+| nand2_1 | B | rise_capacitance | written | 2.4264 | 2.4280 | -0.07 |
+| nand2_1 | B | fall_capacitance | written | 2.4075 | 2.2200 | +8.45 |
+
+### Mapping cells, written library, plain netlists
+
+Median of abs(error) 11.17 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | written | 2.0564 | 2.3020 | -10.67 |
+| inv_1 | A | rise_capacitance | written | 2.0564 | 2.3900 | -13.96 |
+| inv_1 | A | fall_capacitance | written | 2.0563 | 2.2140 | -7.12 |
+| nand2_1 | A | capacitance | written | 2.0564 | 2.3150 | -11.17 |
+| nand2_1 | A | rise_capacitance | written | 2.0564 | 2.3750 | -13.42 |
+| nand2_1 | A | fall_capacitance | written | 2.0564 | 2.2540 | -8.77 |
+| nand2_1 | B | capacitance | written | 2.0127 | 2.3240 | -13.40 |
+| nand2_1 | B | rise_capacitance | written | 2.0217 | 2.4280 | -16.73 |
+| nand2_1 | B | fall_capacitance | written | 2.0037 | 2.2200 | -9.74 |
+
+### Mapping cells, own decks, full netlists
+
+Median of abs(error) 5.26 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | own decks | 2.4230 | 2.3020 | +5.26 |
+| inv_1 | A | rise_capacitance | own decks | 2.4230 | 2.3900 | +1.38 |
+| inv_1 | A | fall_capacitance | own decks | 2.4230 | 2.2140 | +9.44 |
+| nand2_1 | A | capacitance | own decks | 2.4837 | 2.3150 | +7.29 |
+| nand2_1 | A | rise_capacitance | own decks | 2.4837 | 2.3750 | +4.58 |
+| nand2_1 | A | fall_capacitance | own decks | 2.4837 | 2.2540 | +10.19 |
+| nand2_1 | B | capacitance | own decks | 2.4169 | 2.3240 | +4.00 |
+| nand2_1 | B | rise_capacitance | own decks | 2.4264 | 2.4280 | -0.07 |
+| nand2_1 | B | fall_capacitance | own decks | 2.4075 | 2.2200 | +8.45 |
+
+### Mapping cells, own decks, plain netlists
+
+Median of abs(error) 11.17 % over 3 pins, not gated.
+
+| Cell | Pin | Attribute | Source | Ours fF | Kit fF | Error % |
+|---|---|---|---|---|---|---|
+| inv_1 | A | capacitance | own decks | 2.0564 | 2.3020 | -10.67 |
+| inv_1 | A | rise_capacitance | own decks | 2.0564 | 2.3900 | -13.96 |
+| inv_1 | A | fall_capacitance | own decks | 2.0563 | 2.2140 | -7.12 |
+| nand2_1 | A | capacitance | own decks | 2.0564 | 2.3150 | -11.17 |
+| nand2_1 | A | rise_capacitance | own decks | 2.0564 | 2.3750 | -13.42 |
+| nand2_1 | A | fall_capacitance | own decks | 2.0564 | 2.2540 | -8.77 |
+| nand2_1 | B | capacitance | own decks | 2.0127 | 2.3240 | -13.40 |
+| nand2_1 | B | rise_capacitance | own decks | 2.0217 | 2.4280 | -16.73 |
+| nand2_1 | B | fall_capacitance | own decks | 2.0037 | 2.2200 | -9.74 |

@@ -1,6 +1,6 @@
 # Method checks at ff
 
-Made by `pincap --build build -j 6 check method ff --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 check method ff --reports build/reports` at commit c9cca45.
 
 Each figure compares the charge the project's own decks measure with a hand value. Capacitances are in fF.
 The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card.

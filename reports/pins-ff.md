@@ -23,6 +23,9 @@ all side states.
 | sdfxtp_1 | D | 1.592 | 1.588 | 1.596 | 1.306 to 1.833 | 1.293 to 1.833 | 1.124 / 1.129 | 1.409 / 1.417 |
 | sdfxtp_1 | SCD | 1.850 | 1.854 | 1.845 | 1.718 to 1.993 | 1.707 to 1.983 | 1.259 / 1.248 | 1.517 / 1.507 |
 | sdfxtp_1 | SCE | 3.932 | 3.922 | 3.943 | 3.567 to 4.289 | 3.609 to 4.289 | 2.438 / 2.455 | 2.967 / 2.988 |
+| inv_1 | A | 2.463 | 2.463 | 2.463 | 2.463 to 2.463 | 2.463 to 2.463 | 2.096 / 2.096 | 2.262 / 2.262 |
+| nand2_1 | A | 2.524 | 2.524 | 2.524 | 1.762 to 2.524 | 1.831 to 2.524 | 2.096 / 2.096 | 2.283 / 2.283 |
+| nand2_1 | B | 2.455 | 2.462 | 2.448 | 2.210 to 2.462 | 2.191 to 2.448 | 2.058 / 2.043 | 2.247 / 2.233 |
 | ebufn_2 *held* | A | 2.039 | 2.039 | 2.039 | 2.039 to 2.039 | 2.039 to 2.039 | 1.366 / 1.366 | 1.614 / 1.614 |
 | ebufn_2 *held* | TE_B | 4.268 | 4.268 | 4.268 | 4.181 to 4.355 | 4.181 to 4.355 | 3.296 / 3.296 | 3.763 / 3.763 |
 
@@ -39,9 +42,11 @@ of rise and fall in the writer shows in the unseen-point check only where the sh
 | cell | pin | figure | rise | fall | rise - fall | of bound |
 |---|---|---|---|---|---|---|
 | a2bb2o_4 | B2 | range min | 3.3401 | 3.4986 | -0.1585 | 0.95 |
+| nand2_1 | A | range min | 1.7623 | 1.8308 | -0.0684 | 0.68 |
 | sdfxtp_1 | SCE | range min | 3.5674 | 3.6094 | -0.0421 | 0.24 |
 | fa_1 | CIN | range min | 4.7743 | 4.8293 | -0.0550 | 0.23 |
 | mux2i_1 | A0 | range min | 1.6634 | 1.6443 | +0.0190 | 0.19 |
+| nand2_1 | B | range min | 2.2102 | 2.1911 | +0.0191 | 0.17 |
 | mux2i_1 | A1 | range min | 1.7862 | 1.7698 | +0.0164 | 0.16 |
 | a2bb2o_4 | B1 | capacitance | 5.1402 | 5.1061 | +0.0341 | 0.13 |
 | sdfxtp_1 | D | range min | 1.3059 | 1.2929 | +0.0130 | 0.13 |
@@ -55,6 +60,7 @@ of rise and fall in the writer shows in the unseen-point check only where the sh
 | clkbuf_8 | A | capacitance | 4.3096 | 4.3095 | +0.0000 | 0.00 |
 | ebufn_2 | A | capacitance | 2.0393 | 2.0393 | -0.0000 | 0.00 |
 | sdfxtp_1 | CLK | capacitance | 2.0719 | 2.0719 | +0.0000 | 0.00 |
+| inv_1 | A | capacitance | 2.4630 | 2.4630 | +0.0000 | 0.00 |
 
 The largest is a2bb2o_4 B2 range min, -0.1585 fF, 0.95 of the bound, which is under the bound.
 
@@ -149,6 +155,28 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | SCE | fall | C | 3.937 | 3.940 | 3.942 | 3.943 | 3.943 | 3.944 | 3.944 |
 | SCE | fall | C_e | 3.209 | 3.315 | 3.477 | 3.720 | 3.906 | 3.934 | 3.941 |
 
+### inv_1
+
+| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.463 | 2.463 | 2.463 | 2.463 | 2.463 | 2.463 | 2.463 |
+| A | rise | C_e | 2.174 | 2.364 | 2.460 | 2.461 | 2.462 | 2.463 | 2.463 |
+| A | fall | C | 2.463 | 2.463 | 2.463 | 2.463 | 2.463 | 2.463 | 2.463 |
+| A | fall | C_e | 2.055 | 2.127 | 2.241 | 2.421 | 2.457 | 2.460 | 2.462 |
+
+### nand2_1
+
+| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.524 | 2.524 | 2.524 | 2.524 | 2.524 | 2.524 | 2.524 |
+| A | rise | C_e | 2.038 | 2.187 | 2.450 | 2.516 | 2.520 | 2.522 | 2.523 |
+| A | fall | C | 2.524 | 2.524 | 2.524 | 2.524 | 2.524 | 2.524 | 2.524 |
+| A | fall | C_e | 2.061 | 2.138 | 2.260 | 2.459 | 2.517 | 2.521 | 2.522 |
+| B | rise | C | 2.462 | 2.462 | 2.462 | 2.462 | 2.462 | 2.462 | 2.462 |
+| B | rise | C_e | 2.211 | 2.300 | 2.424 | 2.461 | 2.462 | 2.462 | 2.462 |
+| B | fall | C | 2.448 | 2.448 | 2.448 | 2.448 | 2.448 | 2.448 | 2.448 |
+| B | fall | C_e | 2.089 | 2.131 | 2.201 | 2.338 | 2.428 | 2.435 | 2.438 |
+
 ### ebufn_2
 
 | pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
@@ -162,4 +190,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | TE_B | fall | C | 4.254 | 4.260 | 4.265 | 4.268 | 4.269 | 4.271 | 4.272 |
 | TE_B | fall | C_e | 3.645 | 3.717 | 3.843 | 4.012 | 4.234 | 4.263 | 4.269 |
 
-Made by `pincap --build build -j 6 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

@@ -23,6 +23,9 @@ all side states.
 | sdfxtp_1 | D | 1.536 | 1.533 | 1.540 | 1.267 to 1.754 | 1.255 to 1.754 | 1.068 / 1.071 | 1.354 / 1.361 |
 | sdfxtp_1 | SCD | 1.776 | 1.781 | 1.771 | 1.649 to 1.918 | 1.638 to 1.904 | 1.184 / 1.172 | 1.444 / 1.433 |
 | sdfxtp_1 | SCE | 3.806 | 3.796 | 3.816 | 3.471 to 4.133 | 3.510 to 4.133 | 2.310 / 2.326 | 2.840 / 2.860 |
+| inv_1 | A | 2.372 | 2.372 | 2.372 | 2.372 to 2.372 | 2.372 to 2.372 | 2.005 / 2.005 | 2.171 / 2.171 |
+| nand2_1 | A | 2.432 | 2.432 | 2.432 | 1.732 to 2.432 | 1.798 to 2.432 | 2.005 / 2.005 | 2.192 / 2.192 |
+| nand2_1 | B | 2.368 | 2.379 | 2.357 | 2.138 to 2.379 | 2.117 to 2.357 | 1.975 / 1.954 | 2.164 / 2.142 |
 | ebufn_2 *held* | A | 1.961 | 1.961 | 1.961 | 1.961 to 1.961 | 1.961 to 1.961 | 1.287 / 1.287 | 1.535 / 1.535 |
 | ebufn_2 *held* | TE_B | 4.149 | 4.149 | 4.149 | 4.063 to 4.235 | 4.063 to 4.235 | 3.172 / 3.172 | 3.644 / 3.644 |
 
@@ -39,9 +42,11 @@ of rise and fall in the writer shows in the unseen-point check only where the sh
 | cell | pin | figure | rise | fall | rise - fall | of bound |
 |---|---|---|---|---|---|---|
 | a2bb2o_4 | B2 | range min | 3.2829 | 3.4293 | -0.1464 | 0.89 |
+| nand2_1 | A | range min | 1.7323 | 1.7979 | -0.0656 | 0.66 |
 | fa_1 | CIN | range min | 4.6282 | 4.6835 | -0.0553 | 0.24 |
 | sdfxtp_1 | SCE | range min | 3.4708 | 3.5102 | -0.0394 | 0.23 |
 | a2bb2o_4 | B1 | capacitance | 4.9798 | 4.9299 | +0.0500 | 0.20 |
+| nand2_1 | B | range min | 2.1382 | 2.1171 | +0.0211 | 0.20 |
 | mux2i_1 | A0 | range min | 1.6194 | 1.6011 | +0.0183 | 0.18 |
 | mux2i_1 | A1 | range min | 1.7429 | 1.7271 | +0.0158 | 0.16 |
 | sdfxtp_1 | SCD | range max | 1.9178 | 1.9039 | +0.0139 | 0.14 |
@@ -52,6 +57,7 @@ of rise and fall in the writer shows in the unseen-point check only where the sh
 | a2bb2o_4 | A2_N | range max | 4.6566 | 4.6564 | +0.0001 | 0.00 |
 | ebufn_2 | TE_B | range max | 4.2347 | 4.2347 | +0.0000 | 0.00 |
 | a2bb2o_4 | A1_N | range min | 4.4694 | 4.4694 | +0.0000 | 0.00 |
+| inv_1 | A | capacitance | 2.3717 | 2.3717 | +0.0000 | 0.00 |
 | sdfxtp_1 | CLK | range min | 1.9935 | 1.9935 | +0.0000 | 0.00 |
 | ebufn_2 | A | range min | 1.9608 | 1.9608 | -0.0000 | 0.00 |
 | clkbuf_8 | A | capacitance | 4.1640 | 4.1640 | +0.0000 | 0.00 |
@@ -149,6 +155,28 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | SCE | fall | C | 3.810 | 3.812 | 3.814 | 3.816 | 3.817 | 3.817 | 3.818 |
 | SCE | fall | C_e | 3.058 | 3.129 | 3.265 | 3.536 | 3.788 | 3.811 | 3.816 |
 
+### inv_1
+
+| pin | edge | figure | 0.01 ns | 0.0281727 ns | 0.0793701 ns | 0.223607 ns | 0.629961 ns | 1.77477 ns | 5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.372 | 2.372 | 2.372 | 2.372 | 2.372 | 2.372 | 2.372 |
+| A | rise | C_e | 2.015 | 2.115 | 2.316 | 2.369 | 2.371 | 2.371 | 2.372 |
+| A | fall | C | 2.372 | 2.372 | 2.372 | 2.372 | 2.372 | 2.372 | 2.372 |
+| A | fall | C_e | 1.932 | 1.986 | 2.092 | 2.312 | 2.367 | 2.370 | 2.371 |
+
+### nand2_1
+
+| pin | edge | figure | 0.01 ns | 0.0281727 ns | 0.0793701 ns | 0.223607 ns | 0.629961 ns | 1.77477 ns | 5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.432 | 2.432 | 2.432 | 2.432 | 2.432 | 2.432 | 2.432 |
+| A | rise | C_e | 1.914 | 1.981 | 2.141 | 2.413 | 2.429 | 2.431 | 2.432 |
+| A | fall | C | 2.432 | 2.432 | 2.432 | 2.432 | 2.432 | 2.432 | 2.432 |
+| A | fall | C_e | 1.934 | 1.995 | 2.107 | 2.344 | 2.427 | 2.431 | 2.432 |
+| B | rise | C | 2.379 | 2.379 | 2.379 | 2.379 | 2.379 | 2.379 | 2.379 |
+| B | rise | C_e | 2.086 | 2.155 | 2.240 | 2.371 | 2.378 | 2.378 | 2.379 |
+| B | fall | C | 2.357 | 2.357 | 2.357 | 2.357 | 2.357 | 2.357 | 2.357 |
+| B | fall | C_e | 1.983 | 2.011 | 2.070 | 2.215 | 2.334 | 2.343 | 2.348 |
+
 ### ebufn_2
 
 | pin | edge | figure | 0.01 ns | 0.0281727 ns | 0.0793701 ns | 0.223607 ns | 0.629961 ns | 1.77477 ns | 5 ns |
@@ -162,4 +190,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | TE_B | fall | C | 4.134 | 4.138 | 4.144 | 4.149 | 4.151 | 4.154 | 4.157 |
 | TE_B | fall | C_e | 3.510 | 3.560 | 3.677 | 3.893 | 4.125 | 4.149 | 4.155 |
 
-Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

@@ -23,6 +23,9 @@ all side states.
 | sdfxtp_1 | D | 1.567 | 1.563 | 1.571 | 1.289 to 1.798 | 1.276 to 1.798 | 1.098 / 1.102 | 1.384 / 1.391 |
 | sdfxtp_1 | SCD | 1.818 | 1.822 | 1.813 | 1.689 to 1.960 | 1.677 to 1.948 | 1.225 / 1.213 | 1.485 / 1.475 |
 | sdfxtp_1 | SCE | 3.876 | 3.866 | 3.886 | 3.523 to 4.220 | 3.564 to 4.220 | 2.380 / 2.397 | 2.910 / 2.931 |
+| inv_1 | A | 2.423 | 2.423 | 2.423 | 2.423 to 2.423 | 2.423 to 2.423 | 2.056 / 2.056 | 2.222 / 2.222 |
+| nand2_1 | A | 2.484 | 2.484 | 2.484 | 1.751 to 2.484 | 1.818 to 2.484 | 2.056 / 2.056 | 2.243 / 2.243 |
+| nand2_1 | B | 2.417 | 2.426 | 2.408 | 2.180 to 2.426 | 2.160 to 2.408 | 2.022 / 2.004 | 2.211 / 2.192 |
 | ebufn_2 *held* | A | 2.005 | 2.005 | 2.005 | 2.005 to 2.005 | 2.005 to 2.005 | 1.331 / 1.331 | 1.579 / 1.579 |
 | ebufn_2 *held* | TE_B | 4.220 | 4.220 | 4.220 | 4.134 to 4.307 | 4.134 to 4.307 | 3.244 / 3.244 | 3.716 / 3.716 |
 
@@ -39,9 +42,11 @@ of rise and fall in the writer shows in the unseen-point check only where the sh
 | cell | pin | figure | rise | fall | rise - fall | of bound |
 |---|---|---|---|---|---|---|
 | a2bb2o_4 | B2 | range min | 3.3194 | 3.4711 | -0.1517 | 0.91 |
+| nand2_1 | A | range min | 1.7513 | 1.8181 | -0.0668 | 0.67 |
 | fa_1 | CIN | range min | 4.7063 | 4.7619 | -0.0556 | 0.24 |
 | sdfxtp_1 | SCE | range min | 3.5232 | 3.5640 | -0.0408 | 0.23 |
 | mux2i_1 | A0 | range min | 1.6436 | 1.6240 | +0.0196 | 0.20 |
+| nand2_1 | B | range min | 2.1803 | 2.1598 | +0.0205 | 0.19 |
 | a2bb2o_4 | B1 | capacitance | 5.0693 | 5.0262 | +0.0431 | 0.17 |
 | mux2i_1 | A1 | range min | 1.7670 | 1.7500 | +0.0169 | 0.17 |
 | sdfxtp_1 | D | range min | 1.2895 | 1.2764 | +0.0130 | 0.13 |
@@ -55,6 +60,7 @@ of rise and fall in the writer shows in the unseen-point check only where the sh
 | ebufn_2 | A | range min | 2.0047 | 2.0047 | +0.0000 | 0.00 |
 | sdfxtp_1 | CLK | range max | 2.0373 | 2.0373 | +0.0000 | 0.00 |
 | clkbuf_8 | A | capacitance | 4.2483 | 4.2483 | +0.0000 | 0.00 |
+| inv_1 | A | capacitance | 2.4230 | 2.4230 | +0.0000 | 0.00 |
 
 The largest is a2bb2o_4 B2 range min, -0.1517 fF, 0.91 of the bound, which is under the bound.
 
@@ -149,6 +155,28 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | SCE | fall | C | 3.881 | 3.882 | 3.885 | 3.886 | 3.887 | 3.887 | 3.888 |
 | SCE | fall | C_e | 3.137 | 3.216 | 3.342 | 3.554 | 3.808 | 3.872 | 3.884 |
 
+### inv_1
+
+| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.423 | 2.423 | 2.423 | 2.423 | 2.423 | 2.423 | 2.423 |
+| A | rise | C_e | 2.091 | 2.219 | 2.393 | 2.420 | 2.422 | 2.423 | 2.423 |
+| A | fall | C | 2.423 | 2.423 | 2.423 | 2.423 | 2.423 | 2.423 | 2.423 |
+| A | fall | C_e | 1.996 | 2.053 | 2.150 | 2.330 | 2.415 | 2.420 | 2.422 |
+
+### nand2_1
+
+| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.484 | 2.484 | 2.484 | 2.484 | 2.484 | 2.484 | 2.484 |
+| A | rise | C_e | 1.973 | 2.062 | 2.248 | 2.466 | 2.479 | 2.482 | 2.483 |
+| A | fall | C | 2.484 | 2.484 | 2.484 | 2.484 | 2.484 | 2.484 | 2.484 |
+| A | fall | C_e | 1.997 | 2.062 | 2.166 | 2.352 | 2.474 | 2.480 | 2.482 |
+| B | rise | C | 2.426 | 2.426 | 2.426 | 2.426 | 2.426 | 2.426 | 2.426 |
+| B | rise | C_e | 2.156 | 2.222 | 2.311 | 2.420 | 2.425 | 2.426 | 2.426 |
+| B | fall | C | 2.407 | 2.408 | 2.408 | 2.408 | 2.408 | 2.408 | 2.408 |
+| B | fall | C_e | 2.036 | 2.067 | 2.123 | 2.230 | 2.380 | 2.392 | 2.396 |
+
 ### ebufn_2
 
 | pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
@@ -162,4 +190,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | TE_B | fall | C | 4.206 | 4.211 | 4.217 | 4.220 | 4.222 | 4.224 | 4.225 |
 | TE_B | fall | C_e | 3.585 | 3.640 | 3.742 | 3.907 | 4.126 | 4.214 | 4.221 |
 
-Made by `pincap --build build -j 6 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

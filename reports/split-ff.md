@@ -40,6 +40,12 @@ part with the same mean of its direct runs. "of bound" and "verdict" show the wo
 | sdfxtp_1 | SCD | fall | 1.8450 | 1.5073 | 0.3377 | 18.3 % | 1.5073 | +0.00 % | 0.00 | pass |
 | sdfxtp_1 | SCE | rise | 3.9220 | 2.9666 | 0.9554 | 24.4 % | 2.9666 | +0.00 % | 0.00 | pass |
 | sdfxtp_1 | SCE | fall | 3.9428 | 2.9875 | 0.9553 | 24.2 % | 2.9875 | -0.00 % | 0.00 | pass |
+| inv_1 | A | rise | 2.4630 | 2.2625 | 0.2006 | 8.1 % | 2.2625 | -0.00 % | 0.00 | pass |
+| inv_1 | A | fall | 2.4630 | 2.2624 | 0.2006 | 8.1 % | 2.2624 | +0.00 % | 0.00 | pass |
+| nand2_1 | A | rise | 2.5236 | 2.2830 | 0.2406 | 9.5 % | 2.2830 | +0.00 % | 0.00 | pass |
+| nand2_1 | A | fall | 2.5236 | 2.2831 | 0.2406 | 9.5 % | 2.2831 | +0.00 % | 0.00 | pass |
+| nand2_1 | B | rise | 2.4625 | 2.2474 | 0.2150 | 8.7 % | 2.2474 | +0.00 % | 0.00 | pass |
+| nand2_1 | B | fall | 2.4476 | 2.2326 | 0.2150 | 8.8 % | 2.2326 | +0.00 % | 0.00 | pass |
 | ebufn_2 *held* | A | rise | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
 | ebufn_2 *held* | A | fall | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
 | ebufn_2 *held* | TE_B | rise | 4.2679 | 3.7633 | 0.5047 | 11.8 % | 3.7633 | +0.00 % | 0.00 | pass |
@@ -51,4 +57,4 @@ Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at ff](split-ff.png)
 
-Made by `pincap --build build -j 6 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

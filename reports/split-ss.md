@@ -40,6 +40,12 @@ part with the same mean of its direct runs. "of bound" and "verdict" show the wo
 | sdfxtp_1 | SCD | fall | 1.7712 | 1.4334 | 0.3377 | 19.1 % | 1.4334 | +0.00 % | 0.00 | pass |
 | sdfxtp_1 | SCE | rise | 3.7961 | 2.8404 | 0.9556 | 25.2 % | 2.8404 | +0.00 % | 0.00 | pass |
 | sdfxtp_1 | SCE | fall | 3.8157 | 2.8602 | 0.9555 | 25.0 % | 2.8602 | +0.00 % | 0.00 | pass |
+| inv_1 | A | rise | 2.3717 | 2.1712 | 0.2006 | 8.5 % | 2.1712 | +0.00 % | 0.00 | pass |
+| inv_1 | A | fall | 2.3717 | 2.1712 | 0.2006 | 8.5 % | 2.1712 | +0.00 % | 0.00 | pass |
+| nand2_1 | A | rise | 2.4324 | 2.1918 | 0.2406 | 9.9 % | 2.1918 | +0.00 % | 0.00 | pass |
+| nand2_1 | A | fall | 2.4324 | 2.1918 | 0.2406 | 9.9 % | 2.1918 | +0.00 % | 0.00 | pass |
+| nand2_1 | B | rise | 2.3787 | 2.1636 | 0.2151 | 9.0 % | 2.1636 | +0.00 % | 0.00 | pass |
+| nand2_1 | B | fall | 2.3570 | 2.1420 | 0.2150 | 9.1 % | 2.1420 | +0.00 % | 0.00 | pass |
 | ebufn_2 *held* | A | rise | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
 | ebufn_2 *held* | A | fall | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
 | ebufn_2 *held* | TE_B | rise | 4.1487 | 3.6445 | 0.5042 | 12.2 % | 3.6445 | -0.00 % | 0.00 | pass |
@@ -51,4 +57,4 @@ Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at ss](split-ss.png)
 
-Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

@@ -40,6 +40,12 @@ part with the same mean of its direct runs. "of bound" and "verdict" show the wo
 | sdfxtp_1 | SCD | fall | 1.8126 | 1.4748 | 0.3378 | 18.6 % | 1.4748 | +0.00 % | 0.00 | pass |
 | sdfxtp_1 | SCE | rise | 3.8656 | 2.9100 | 0.9556 | 24.7 % | 2.9100 | -0.00 % | 0.00 | pass |
 | sdfxtp_1 | SCE | fall | 3.8859 | 2.9306 | 0.9554 | 24.6 % | 2.9306 | -0.00 % | 0.00 | pass |
+| inv_1 | A | rise | 2.4230 | 2.2225 | 0.2006 | 8.3 % | 2.2225 | +0.00 % | 0.00 | pass |
+| inv_1 | A | fall | 2.4230 | 2.2225 | 0.2006 | 8.3 % | 2.2225 | +0.00 % | 0.00 | pass |
+| nand2_1 | A | rise | 2.4837 | 2.2431 | 0.2406 | 9.7 % | 2.2431 | -0.00 % | 0.00 | pass |
+| nand2_1 | A | fall | 2.4837 | 2.2431 | 0.2406 | 9.7 % | 2.2431 | -0.00 % | 0.00 | pass |
+| nand2_1 | B | rise | 2.4264 | 2.2113 | 0.2151 | 8.9 % | 2.2113 | +0.00 % | 0.00 | pass |
+| nand2_1 | B | fall | 2.4075 | 2.1925 | 0.2150 | 8.9 % | 2.1925 | +0.00 % | 0.00 | pass |
 | ebufn_2 *held* | A | rise | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
 | ebufn_2 *held* | A | fall | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
 | ebufn_2 *held* | TE_B | rise | 4.2203 | 3.7159 | 0.5044 | 12.0 % | 3.7159 | +0.00 % | 0.00 | pass |
@@ -51,4 +57,4 @@ Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at tt](split-tt.png)
 
-Made by `pincap --build build -j 6 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

@@ -22,6 +22,9 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | sdfxtp_1 | D | pass | model edge, fall, SCD=1 SCE=0 CLK=0 Q=1, 1 ns, 0.1 pF | 1.7903 | 1.8142 | -1.32 % | 0.24 |
 | sdfxtp_1 | SCD | pass | model edge, fall, D=1 SCE=1 CLK=0 Q=0, 1 ns, 0.1 pF | 1.9537 | 1.9685 | -0.75 % | 0.15 |
 | sdfxtp_1 | SCE | pass | model edge, rise, D=1 SCD=0 CLK=1 Q=0, 0.2 ns, 0.015 pF | 3.6834 | 3.6356 | +1.32 % | 0.26 |
+| inv_1 | A | pass | model edge, rise, -, 0.2 ns, 0.015 pF | 2.4112 | 2.4452 | -1.39 % | 0.28 |
+| nand2_1 | A | pass | model edge, rise, B=1, 1 ns, 0.1 pF | 2.3285 | 2.2797 | +2.14 % | 0.43 |
+| nand2_1 | B | pass | model edge, fall, A=1, 1 ns, 0.1 pF | 2.2088 | 2.1935 | +0.70 % | 0.14 |
 | ebufn_2 *held* | A | pass | model edge, fall, TE_B=0, 0.2 ns, 0.016 pF | 1.8851 | 1.8717 | +0.72 % | 0.13 |
 | ebufn_2 *held* | TE_B | pass | model edge, fall, A=1, 1 ns, 0.1 pF | 4.2208 | 4.1857 | +0.84 % | 0.17 |
 
@@ -29,4 +32,4 @@ Cells marked *held* are measured and checked but not in the written library: ebu
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 6 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

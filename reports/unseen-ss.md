@@ -22,6 +22,9 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | sdfxtp_1 | D | pass | model edge, fall, SCD=1 SCE=0 CLK=1 Q=0, 0.4 ns, 0.02 pF | 1.6069 | 1.5745 | +2.06 % | 0.32 |
 | sdfxtp_1 | SCD | pass | model edge, rise, D=0 SCE=1 CLK=1 Q=0, 0.4 ns, 0.02 pF | 1.8603 | 1.8967 | -1.92 % | 0.36 |
 | sdfxtp_1 | SCE | pass | model edge, fall, D=1 SCD=0 CLK=1 Q=1, 0.4 ns, 0.02 pF | 3.4602 | 3.5439 | -2.36 % | 0.47 |
+| inv_1 | A | pass | model edge, rise, -, 3 ns, 0.2 pF | 2.2350 | 2.1937 | +1.88 % | 0.38 |
+| nand2_1 | A | pass | model edge, rise, B=1, 3 ns, 0.2 pF | 2.1448 | 2.0750 | +3.36 % | 0.67 |
+| nand2_1 | B | pass | model edge, rise, A=1, 3 ns, 0.2 pF | 2.2696 | 2.2410 | +1.28 % | 0.26 |
 | ebufn_2 *held* | A | pass | model edge, rise, TE_B=0, 0.4 ns, 0.02 pF | 1.9234 | 1.9553 | -1.64 % | 0.32 |
 | ebufn_2 *held* | TE_B | pass | model edge, fall, A=1, 0.05 ns, 0.005 pF | 3.6016 | 3.5816 | +0.56 % | 0.11 |
 
@@ -29,4 +32,4 @@ Cells marked *held* are measured and checked but not in the written library: ebu
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.

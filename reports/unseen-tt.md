@@ -22,6 +22,9 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | sdfxtp_1 | D | pass | model edge, fall, SCD=1 SCE=0 CLK=1 Q=0, 0.2 ns, 0.015 pF | 1.5937 | 1.5709 | +1.45 % | 0.23 |
 | sdfxtp_1 | SCD | pass | model edge, rise, D=0 SCE=1 CLK=1 Q=0, 0.2 ns, 0.015 pF | 1.9150 | 1.9422 | -1.40 % | 0.27 |
 | sdfxtp_1 | SCE | pass | model edge, fall, D=1 SCD=0 CLK=1 Q=0, 0.2 ns, 0.015 pF | 3.4871 | 3.5428 | -1.57 % | 0.31 |
+| inv_1 | A | pass | model edge, rise, -, 1 ns, 0.1 pF | 2.2898 | 2.2550 | +1.54 % | 0.31 |
+| nand2_1 | A | pass | model edge, rise, B=1, 1 ns, 0.1 pF | 2.2000 | 2.1353 | +3.03 % | 0.61 |
+| nand2_1 | B | pass | model edge, rise, A=1, 1 ns, 0.1 pF | 2.3202 | 2.2935 | +1.16 % | 0.23 |
 | ebufn_2 *held* | A | pass | model edge, rise, TE_B=0, 0.2 ns, 0.016 pF | 1.9723 | 1.9990 | -1.34 % | 0.27 |
 | ebufn_2 *held* | TE_B | pass | model edge, fall, A=1, 0.2 ns, 0.016 pF | 4.0149 | 3.9888 | +0.66 % | 0.13 |
 
@@ -29,4 +32,4 @@ Cells marked *held* are measured and checked but not in the written library: ebu
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 6 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit e4ab279.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.
