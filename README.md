@@ -198,7 +198,7 @@ hash of the deck, the ngspice version, the model files and the netlist.
 `make ci` writes its reports to `build/ci/reports/`, so that `make publish` never
 copies the reports of the CI sample.
 
-`make signoff` at commit e4ab279 gave SIGNOFF OPEN. Its only open items are ebufn_2's
+`make signoff` at commit c9cca45 gave SIGNOFF OPEN. Its only open items are ebufn_2's
 three corners, which `signoff/pending` holds (`reports/signoff-full.md`).
 
 CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
@@ -243,6 +243,49 @@ Read the kit's library first. The kit's arcs then time every path, and the loads
 each net are the written figures. The warnings say only that the written cells have
 no arcs. Read the other way round, the linked cells have no arcs, so no path is
 timed, and the loads are the kit's, as if you had not read the written library.
+
+## Mapping a design with the library
+
+A library that only OpenSTA reads could hold the interface cells alone, but Yosys's
+`abc -liberty` can't map with them. A cut of the written tt sample holding inv_1
+alone, or clkbuf_8 with mux2i_1, stops ABC with `ABC: Error: Current library is not
+available.` (finding R24 of the design review). Every library therefore holds the
+mapping cells inv_1 and nand2_1 too, and `pincap check map CORNER` tries it as a
+synthesis user would, on the small design `tests/cases/map/small.v`: an inverting mux,
+an and-or with inverted inputs and a three-input XOR. `make` runs it on the library of
+every corner, and `make ci` on the CI sample's.
+
+| step | what runs | fails on |
+|---|---|---|
+| map | Yosys `sta/map.tcl`: `read_liberty -lib`, `synth`, `abc -liberty`, `stat -liberty` | an error, a warning other than ABC's note "The network is combinational", a mapped cell that the library lacks, a chip area other than the library's areas added up |
+| prove | Yosys `sta/prove.tcl`: `read_liberty` without `-lib`, then `equiv_make`, `equiv_simple` and `equiv_status -assert`, once with the written library's functions and once with the kit's Liberty of the corner | an output that is not proven |
+| read back | OpenSTA `sta/report_net.tcl`: `report_net` on the net with the most cell loads | a load, or the net's pin capacitance, further from the written figures than the six digits printed |
+
+ABC maps with single-output cells only, so the check passes the library's multi-output
+cells (fa_1) to `abc -dont_use`. The proof runs twice because a wrong `function` in
+the written library misleads ABC and the proof with the same library alike. Mapped
+with a copy whose mux2i_1 select is inverted, ABC swaps A0 and A1, the proof with the
+written functions passes, and the proof with the kit's fails
+(`tests/test_mapping.py::test_wrong_mux_function_fails`).
+
+`make` at commit c9cca45 gave the same mapping with the library of each corner
+(`reports/map-CORNER.md`). The libraries hold seven cells, the CI sample's four.
+
+| corner | cells | area | outputs proven, written and kit functions | net read back |
+|---|---|---|---|---|
+| tt | 6 inv_1, 1 mux2i_1, 12 nand2_1 | 77.5744 um2 | 3 of 3, 3 of 3 | x1, 3 loads, 0.005926 to 0.007390 pF |
+| ss | 6 inv_1, 1 mux2i_1, 12 nand2_1 | 77.5744 um2 | 3 of 3, 3 of 3 | x1, 3 loads, 0.005836 to 0.007237 pF |
+| ff | 6 inv_1, 1 mux2i_1, 12 nand2_1 | 77.5744 um2 | 3 of 3, 3 of 3 | x1, 3 loads, 0.005988 to 0.007510 pF |
+
+The mapping cells are compared with the kit's Liberty in a table of their own in
+`reports/kit-median-CORNER.md`, outside the specification's population. From the same
+`make`, the median of abs(error) over their three pins is this.
+
+| corner | full netlists | plain netlists | largest error, full |
+|---|---|---|---|
+| tt | 5.26 % | 11.17 % | nand2_1 A fall, +10.19 % |
+| ss | 5.03 % | 13.05 % | inv_1 A fall, +9.10 % |
+| ff | 6.95 % | 9.76 % | nand2_1 A fall, +11.71 % |
 
 ## Checks
 
@@ -384,8 +427,8 @@ three corners, while the energy charge is equal for both edges, so the fall figu
 carry most of the error against the kit.
 The kit medians over the specification's 17 pins, with the five written cells taken
 from the written libraries and ebufn_2 from the check's own decks, are these
-(`reports/kit-median-CORNER.md`, made by `make` at commit e4ab279, every deck from the
-run cache of the build at 68e193f).
+(`reports/kit-median-CORNER.md`, made by `make` at commit c9cca45, every deck taken
+from the run cache that earlier runs of the same decks had filled).
 
 | corner | full netlists | plain netlists | largest single error, full |
 |---|---|---|---|
