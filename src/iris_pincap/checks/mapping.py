@@ -140,6 +140,11 @@ def _run(command, folder, environment, log, what):
 
     A tool that writes no log of its own gets its output as the log.
     """
+    # Remove the log of an earlier run
+    log = Path(log)
+    if log.exists():
+        log.unlink()
+
     # Set TMPDIR short, because Yosys's abc hangs where TMPDIR is long and TERM is unset.
     env = dict(os.environ, TMPDIR="/tmp", **environment)
     try:
@@ -147,9 +152,9 @@ def _run(command, folder, environment, log, what):
     except subprocess.TimeoutExpired:
         raise CheckError(f"{what} ran over {TIMEOUT_SECONDS} s; see {log}") from None
     output = done.stdout + done.stderr
-    if not Path(log).is_file():
-        Path(log).write_text(output)
-    lines = Path(log).read_text(errors="replace").splitlines()
+    if not log.is_file():
+        log.write_text(output)
+    lines = log.read_text(errors="replace").splitlines()
     return done.returncode, lines, output
 
 
@@ -174,8 +179,6 @@ def yosys(script, folder, environment, what, name):
     _tool(YOSYS)
     folder = Path(folder)
     log = folder / f"{name}.log"
-    if log.exists():
-        log.unlink()
     code, lines, output = _run([YOSYS, "-q", "-l", str(log), "-c", str(script)], folder, environment, log, what)
     errors = error_lines(lines) or error_lines(output.splitlines())
     if code != 0 or errors:
@@ -338,8 +341,6 @@ def opensta_net(library, mapped, top, net, folder):
     """Run report_net on one net in OpenSTA; fail on an error or a warning."""
     _tool(STA)
     log = Path(folder) / "report_net.log"
-    if log.exists():
-        log.unlink()
     environment = {"IRIS_LIBERTY": str(library), "IRIS_MAPPED": str(mapped), "IRIS_TOP": top, "IRIS_NET": net}
     code, lines, _ = _run([STA, "-no_init", "-no_splash", "-exit", str(SCRIPTS / "report_net.tcl")], folder,
                           environment, log, "OpenSTA report_net")
@@ -377,11 +378,11 @@ def prove(design, top, mapped, models, folder, outputs, what, options=""):
 # The check
 
 
-def map_design(library, design, top, folder, cells):
-    """Map the design with the library; return the counts, area, expected notes and outputs."""
+def map_design(library, design, top, folder, cells, dont_use):
+    """Map the design with the library, keeping ABC off dont_use; return the counts, area, expected notes and outputs."""
     environment = {"IRIS_LIBERTY": str(library), "IRIS_DESIGN": str(design), "IRIS_TOP": top,
                    "IRIS_MAPPED": str(folder / "mapped.v"), "IRIS_JSON": str(folder / "mapped.json"),
-                   "IRIS_DONT_USE": " ".join(multi_output(cells))}
+                   "IRIS_DONT_USE": " ".join(dont_use)}
     try:
         lines, expected = yosys(SCRIPTS / "map.tcl", folder, environment, f"Yosys mapping with {library}", "map")
     except CheckError as error:
@@ -428,7 +429,7 @@ def run(kit, corner, library=None, design=DESIGN, top=TOP, build="build", report
             log(f"map {corner.name}: ABC leaves out the multi-output cells {', '.join(result['dont_use'])}")
 
         # Map and count
-        counts, stat_area, expected, outputs = map_design(library, design, top, folder, cells)
+        counts, stat_area, expected, outputs = map_design(library, design, top, folder, cells, result["dont_use"])
         area = hand_area(counts, cells)
         result.update(cells={name: {"count": count, "area_each": cells[name]["area"]}
                              for name, count in sorted(counts.items())},
