@@ -368,7 +368,7 @@ def test_merge_to_a_named_file(at_root, summary, kit_build, tmp_path, say):
     text = write_cell(summary, kits.corner("tt"), "clkbuf_8", figures, read_lef(kits.open_kit().lef, ["clkbuf_8"]))
     write_cell_file(build / "lib" / "cells" / "tt" / "clkbuf_8.lib", text)
     from iris_pincap.checks import unseen
-    from iris_pincap.fit import model_path
+    from iris_pincap.paths import model_path
 
     model = model_path(build, "tt", "clkbuf_8")
     model.parent.mkdir(parents=True, exist_ok=True)

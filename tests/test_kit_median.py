@@ -272,7 +272,7 @@ def make_build(tmp_path, names, models=None, text=None, figures=None):
     figures gives some (cell, pin) their own figures, in the library and as the model's plain rise and fall.
     """
     build = tmp_path / "build"
-    path = kit_median.merged_path(build, "tt")
+    path = kit_median.library_path(build, "tt")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(library_text(names, figures) if text is None else text)
     for name in names if models is None else models:
@@ -578,7 +578,7 @@ def test_mapping_cell_sources(fake, tmp_path, say):
             assert ours(result, variant, lacking, "mapping") == {(value, "own decks")
                                                                  for value in MAPPING_OWN_FF.values()}
         assert sorted(set(fake.rendered)) == [lacking]
-        assert any(line.endswith("6 interface cells from " + str(kit_median.merged_path(build, "tt"))
+        assert any(line.endswith("6 interface cells from " + str(kit_median.library_path(build, "tt"))
                                  + " and 0 from the own decks, 1 mapping cells from the library and 1 from "
                                  "the own decks") for line in lines)
         say(f"{held} comes from the library and its model file, {lacking}, which the library lacks, "

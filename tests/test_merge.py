@@ -8,9 +8,9 @@ import pytest
 from iris_pincap import cli
 from iris_pincap import kit as kits
 from iris_pincap.checks import unseen
-from iris_pincap.fit import model_path
 from iris_pincap.lef import read_lef
-from iris_pincap.liberty import cell_library_path, write_cell, write_cell_file
+from iris_pincap.liberty import write_cell, write_cell_file
+from iris_pincap.paths import cell_library_path, model_path
 
 pytestmark = pytest.mark.usefixtures("at_root")
 

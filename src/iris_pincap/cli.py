@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from . import kit as kits
+from . import paths
 from .cells import INTERFACE, cell_names, load_cells
 from .decks import DeckError
 from .lef import LefError
@@ -89,7 +90,7 @@ def command_fit(args):
     kit, corner = _context(args)
     summary = _summary(kit, corner, args.build)
     cell = _cell(args, summary)
-    rows = Path(args.build) / "measure" / corner.name / f"{cell.name}.csv"
+    rows = paths.rows_path(args.build, corner.name, cell.name)
     if not rows.is_file():
         raise DeckError(f"measurement {rows} is missing; run pincap measure first")
     out = fit.fit_cell(cell, corner, summary, rows, build=args.build)
@@ -102,11 +103,11 @@ def command_lib(args):
     kit, corner = _context(args)
     summary = _summary(kit, corner, args.build)
     cell = _cell(args, summary)
-    model = fit.read_model(fit.model_path(args.build, corner.name, cell.name))
+    model = fit.read_model(paths.model_path(args.build, corner.name, cell.name))
     figures = model["figures"]["full"]
     cell_lef = lef.read_lef(kit.lef, [cell.name])
     text = liberty.write_cell(summary, corner, cell.name, figures, cell_lef)
-    out = liberty.cell_library_path(args.build, corner.name, cell.name)
+    out = paths.cell_library_path(args.build, corner.name, cell.name)
     liberty.write_cell_file(out, text)
     _log(f"wrote {out}")
 
@@ -122,7 +123,7 @@ def command_merge(args):
     left_out = []
     for name in names:
         # Fail on a named cell without its cell library
-        cell_file = liberty.cell_library_path(args.build, corner.name, name)
+        cell_file = paths.cell_library_path(args.build, corner.name, name)
         if not cell_file.is_file():
             raise DeckError(f"{name} at {corner.name} has no cell library ({cell_file}); run pincap lib {name} {corner.name}")
         passed, worst = merge_verdict(args.build, corner.name, name)
@@ -132,7 +133,7 @@ def command_merge(args):
             left_out.append((name, worst))
     if not files:
         raise DeckError(f"none of {', '.join(names)} at {corner.name} has passed its unseen-point check")
-    out = Path(args.out) if args.out else Path(args.build) / "lib" / corner.name / f"iris_pincap__{corner.name}.lib"
+    out = Path(args.out) if args.out else paths.library_path(args.build, corner.name)
     liberty.merge(files, out)
     _log(f"wrote {out} with {len(files)} cells")
     for name, worst in left_out:

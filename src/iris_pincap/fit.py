@@ -12,6 +12,7 @@ from .cells import EDGES
 from .decks import DeckError, grid, reference
 from .files import read_json
 from .measure import VARIANTS
+from .paths import model_path
 from .table import Table
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
@@ -202,11 +203,6 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
     temporary.write_text(json.dumps(model, indent=1))
     temporary.replace(out)
     return out
-
-
-def model_path(build, corner_name, cell_name):
-    """Name the model file of one cell at one corner."""
-    return Path(build) / "model" / corner_name / f"{cell_name}.json"
 
 
 def read_model(path):

@@ -8,8 +8,8 @@ from itertools import zip_longest
 from pathlib import Path
 
 from .kit import HEADER_SIMPLE, PREFIX
+from .paths import LIBRARY_PREFIX
 
-LIBRARY_PREFIX = "iris_pincap__"
 INDENT = "  "
 FARADS = {"ff": 1e-15, "pf": 1e-12}
 CONDITIONS = ("process", "temperature", "voltage", "tree_type")
@@ -265,11 +265,6 @@ def _braces(line):
 def _comment(line):
     """Tell whether a line belongs to a comment block of the writer."""
     return line.startswith("/*") or line.startswith("   ") or line.rstrip().endswith("*/")
-
-
-def cell_library_path(build, corner_name, cell_name):
-    """Name the library of one cell at one corner that pincap lib writes."""
-    return Path(build) / "lib" / "cells" / corner_name / f"{cell_name}.lib"
 
 
 def split_library(path):

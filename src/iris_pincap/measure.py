@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import runner
 from .decks import Point, grid, make_deck, reference, rows_of
+from .paths import rows_path
 
 VARIANTS = ("full", "plain", "device")
 COLUMNS = [
@@ -75,7 +76,7 @@ def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build
     rows = []
     for (deck, variant, points), readings in zip(jobs_list, results, strict=True):
         rows += rows_of(deck, cell, corner, variant, points, readings)
-    out = Path(build) / "measure" / corner.name / f"{cell.name}.csv"
+    out = rows_path(build, corner.name, cell.name)
     write_rows(out, rows)
     log(f"measured {cell.name} at {corner.name}: {len(rows)} rows")
     return out

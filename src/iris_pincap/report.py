@@ -7,7 +7,7 @@ from .cells import EDGES
 from .checks.common import limits
 from .decks import DeckError
 from .files import read_json
-from .fit import model_path
+from .paths import model_path
 from .provenance import command_line, commit, made_by
 from .table import Table
 

@@ -11,7 +11,7 @@ from .. import runner
 from ..cells import EDGES, INTERFACE, MAPPING, cell_names, load_cells
 from ..decks import DeckError, Point, evaluate, grid, make_deck, reference
 from ..files import read_json, read_liberty
-from ..fit import model_path
+from ..paths import library_path, model_path
 from ..provenance import command_line, commit
 from .common import CheckError, limits, read_written, write_json
 
@@ -167,10 +167,6 @@ def pin_figures(rows):
 # Written library
 
 
-def merged_path(build, corner_name):
-    return Path(build) / "lib" / corner_name / f"iris_pincap__{corner_name}.lib"
-
-
 def written_cells(path):
     """List the short names of the cells a written Liberty file holds."""
     path = Path(path)
@@ -289,7 +285,7 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
     its merged library fails.
     """
     if corners is None:
-        corners = [name for name in kits.corners() if merged_path(build, name).is_file()]
+        corners = [name for name in kits.corners() if library_path(build, name).is_file()]
         if not corners:
             raise CheckError(f"no merged library under {Path(build) / 'lib'}; run pincap merge first")
     corners = _corner_list(corners)
@@ -299,7 +295,7 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
 
     # Refuse a named corner without its library before any work
     for corner in corners:
-        path = merged_path(build, corner.name)
+        path = library_path(build, corner.name)
         if not path.is_file():
             raise CheckError(f"merged library {path} is missing; run pincap merge {corner.name} first")
 
@@ -307,7 +303,7 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
     plans = {}
     wanted = []
     for corner in corners:
-        path = merged_path(build, corner.name)
+        path = library_path(build, corner.name)
         names, mapping, summary, kit_figures = population(kit, corner, build)
         held = library_cells(path, names + mapping)
         sources = {name: WRITTEN if name in held else OWN for name in names}

@@ -11,6 +11,7 @@ from collections import Counter
 from pathlib import Path
 
 from ..files import read_liberty
+from ..paths import library_path
 from ..provenance import command_line, commit
 from .common import CheckError, write_json
 
@@ -407,7 +408,7 @@ def run(kit, corner, library=None, design=DESIGN, top=TOP, build="build", report
         command=None):
     """Map the design with a written library, prove it, read one net in OpenSTA and write the report."""
     started = time.monotonic()
-    library = Path(library) if library else Path(build) / "lib" / corner.name / f"iris_pincap__{corner.name}.lib"
+    library = Path(library) if library else library_path(build, corner.name)
     design = Path(design)
     if not library.is_file():
         raise CheckError(f"library {library} is missing; run pincap merge {corner.name} first")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..cells import EDGES
 from ..decks import grid, netlist_path, reference
-from ..fit import model_path
+from ..paths import model_path
 from .common import CheckError, cell_and_pins, compare, limits, reference_runs, worst_item, write_json
 
 VARIANTS = ("device", "full")

@@ -8,9 +8,8 @@ from .. import runner
 from ..cells import EDGES
 from ..decks import Point, grid, make_deck, reference, rows_of
 from ..files import read_json
-from ..fit import model_path
 from ..kit import sha256
-from ..liberty import cell_library_path
+from ..paths import cell_library_path, model_path
 from ..provenance import commit
 from ..table import Table
 from .common import CheckError, cell_and_pins, compare, limits, read_written, worst_item, write_json
