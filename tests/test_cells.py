@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import re
 
 import pytest
 
@@ -261,6 +262,69 @@ def test_cells_toml_entry_without_key(tmp_path, say):
     say(f"an entry without a needed key fails: {error.value}")
 
 
+# Preamble times of a flop
+
+FLOP_CELL = """
+[settle]
+tt = 1.0
+
+[[cell]]
+name = "sdfxtp_1"
+inputs = ["CLK", "D", "SCD", "SCE"]
+outputs = ["Q"]
+settle_ns = 4.0
+settle_kohm = 12.0
+clock = "CLK"
+preamble_ns = 4.0
+side_ns = 16.0
+load_through = ["D", "SCD"]
+"""
+FLOP_LINES = {"preamble_ns": "preamble_ns = 4.0\n", "side_ns": "side_ns = 16.0\n"}
+
+
+def test_flop_times_read(summary, tmp_path, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(FLOP_CELL.replace("preamble_ns = 4.0", "preamble_ns = 3"))
+    cell = load_cells(summary, path)["sdfxtp_1"]
+    assert (cell.preamble_ns, cell.side_ns) == (3.0, 16.0)
+    assert isinstance(cell.preamble_ns, float)
+    say(f"sdfxtp_1 alone: preamble_ns {cell.preamble_ns}, side_ns {cell.side_ns}, a whole number read as ns")
+
+
+@pytest.mark.parametrize("key", list(FLOP_LINES))
+def test_flop_without_a_time_fails(summary, tmp_path, key, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(FLOP_CELL.replace(FLOP_LINES[key], ""))
+    with pytest.raises(KitError, match=f"^{re.escape(str(path))}: cell sdfxtp_1 is a flop and lacks {key}, ") as error:
+        load_cells(summary, path)
+    say(f"sdfxtp_1 without {key} fails: {error.value}")
+
+
+@pytest.mark.parametrize("key", list(FLOP_LINES))
+@pytest.mark.parametrize("text, value", [
+    ('"4.0"', "'4.0'"), ('"4 ns"', "'4 ns'"), ("0.0", "0.0"), ("-4.0", "-4.0"), ("true", "True"), ("nan", "nan"),
+    ("inf", "inf"), ("[4.0]", "[4.0]"),
+])
+def test_flop_with_a_garbled_time_fails(summary, tmp_path, key, text, value, say):
+    path = tmp_path / "cells.toml"
+    path.write_text(FLOP_CELL.replace(FLOP_LINES[key], f"{key} = {text}\n"))
+    expected = f"{path}: cell sdfxtp_1 {key} is {value}, not a number of ns above 0"
+    with pytest.raises(KitError, match=f"^{re.escape(expected)}$"):
+        load_cells(summary, path)
+    say(f"sdfxtp_1 {key} = {text} fails: {expected}")
+
+
+@pytest.mark.parametrize("keys", [["preamble_ns"], ["side_ns"], ["preamble_ns", "side_ns"]])
+def test_combinational_cell_with_a_flop_time_fails(tmp_path, keys, say):
+    path = tmp_path / "cells.toml"
+    lines = "".join(f"{key} = 4.0\n" for key in keys)
+    path.write_text(HAND_CELLS.replace("settle_kohm = 12.0\n", "settle_kohm = 12.0\n" + lines))
+    expected = f"{path}: cell mux2i_1 is not a flop in the kit and has no use for {' or '.join(keys)}"
+    with pytest.raises(KitError, match=f"^{re.escape(expected)}$"):
+        load_cells(HAND_SUMMARY, path)
+    say(f"mux2i_1 with {' and '.join(keys)} fails: {expected}")
+
+
 # States and arcs on the kit summary
 
 
@@ -311,6 +375,14 @@ def test_kit_scan_flop(kit_cells, say):
 def test_kit_every_cell_loads(kit_cells, summary, say):
     assert sorted(kit_cells) == sorted(summary["cells"])
     say(f"cells.toml joins the kit summary: {', '.join(kit_cells)}")
+
+
+def test_kit_flop_times(kit_cells, say):
+    # Read the times of cells.toml by hand: only the flop has any.
+    times = {name: (cell.preamble_ns, cell.side_ns) for name, cell in kit_cells.items()}
+    assert times.pop("sdfxtp_1") == (4.0, 16.0)
+    assert set(times.values()) == {(None, None)}
+    say(f"cells.toml: sdfxtp_1 preamble_ns 4.0 and side_ns 16.0, none for {', '.join(times)}")
 
 
 @pytest.mark.parametrize("cell_name, pin_name", [("mux2i_1", "Y"), ("ebufn_2", "Z"), ("sdfxtp_1", "Q"), ("clkbuf_8", "B")])

@@ -52,6 +52,19 @@ def test_flop_decks_split_by_states(kit_cells, summary, say):
     say(f"sdfxtp_1 D: {len(points)} points in {len(groups)} decks of 4 states")
 
 
+def test_flop_full_decks_labelled_from_part_one(kit_cells, summary, tt, tmp_path, monkeypatch, say):
+    monkeypatch.setattr(measure, "make_deck", lambda kit, cell, corner, summary, variant, points, label, build:
+                        SimpleNamespace(label=label))
+    planned = measure.plan_decks(None, kit_cells["sdfxtp_1"], tt, summary, build=tmp_path)
+
+    # Find the full decks of D among every deck of the cell
+    prefix = "sdfxtp_1/D/tt/full/"
+    labels = [deck.label for deck, variant, points in planned if deck.label.startswith(prefix)]
+    assert labels == [f"{prefix}part{number}of4" for number in range(1, 5)]
+    assert {variant for deck, variant, points in planned if deck.label in labels} == {"full"}
+    say(f"sdfxtp_1 D full decks: {', '.join(label.removeprefix(prefix) for label in labels)}")
+
+
 @pytest.mark.parametrize("size, expected", [(3, [3, 1]), (4, [4]), (5, [4])])
 def test_split_just_under_and_past_the_size(kit_cells, summary, size, expected, say):
     # Split mux2i_1 A0's four states in decks of 3, 4 and 5 states.

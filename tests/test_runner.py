@@ -298,6 +298,29 @@ def test_good_point_lines_parse(say):
     say("point lines in any order, with spaces around, parse")
 
 
+@pytest.mark.parametrize(
+    "text, point, what",
+    [
+        ("point=0 vout=1\npoint=0 vout=1", 0, "equal values"),
+        ("point=0 vout=1\npoint=0 vout=2", 0, "a larger value second"),
+        ("point=0 vout=2\npoint=0 vout=1", 0, "a smaller value second"),
+        ("point=1 vout=1\npoint=0 vout=1\n  point=1 vout=1  ", 1, "another point between"),
+    ],
+)
+def test_point_printed_twice_fails(text, point, what, say):
+    label = "cell/A/tt/full"
+    with pytest.raises(DeckError) as error:
+        runner.parse_output(text + "\n", [["vout"], ["vout"]], label)
+    assert str(error.value) == f"{label}: point {point} printed twice"
+    say(f"{what} fails: {error.value}")
+
+
+def test_points_printed_once_parse(say):
+    text = "point=0 vout=1\npoint=1 vout=2\n"
+    assert runner.parse_output(text, [["vout"], ["vout"]], "once") == [{"vout": 1.0}, {"vout": 2.0}]
+    say("two points printed once each parse")
+
+
 # Timing with the kit models
 
 

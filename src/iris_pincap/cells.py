@@ -1,6 +1,7 @@
 """Cells, side states and arcs."""
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -191,8 +192,9 @@ class Cell:
     three_state: dict = field(default_factory=dict)
     clock: str | None = None
     next_state: Function | None = None
-    preamble_ns: float = 0.0
-    side_ns: float = 0.0
+    # Phases of a flop's preamble, None on a combinational cell
+    preamble_ns: float | None = None
+    side_ns: float | None = None
     load_through: list = field(default_factory=list)
     pull: dict | None = None
     role: str = INTERFACE
@@ -298,6 +300,11 @@ class Cell:
 
 
 CELL_KEYS = ("name", "inputs", "outputs", "settle_ns", "settle_kohm")
+# Times of a flop's preamble, in ns before the corner factor, which cells.toml must give.
+FLOP_TIMES = {
+    "preamble_ns": "the length in ns of its load and clock phases",
+    "side_ns": "the wait in ns from its side state to the pre-edge check",
+}
 
 
 def _entries(path):
@@ -336,8 +343,6 @@ def load_cells(summary, path=CELLS):
             settle_kohm=float(entry["settle_kohm"]),
             unseen=_unseen(name, entry.get("unseen", {})),
             clock=entry.get("clock"),
-            preamble_ns=float(entry.get("preamble_ns", 0.0)),
-            side_ns=float(entry.get("side_ns", entry.get("preamble_ns", 0.0))),
             load_through=list(entry.get("load_through", [])),
             pull=entry.get("pull"),
             role=entry.get("role", INTERFACE),
@@ -363,8 +368,26 @@ def load_cells(summary, path=CELLS):
             cell.next_state = Function(ff["next_state"], f"{source}: cell {name} ff next_state")
             if not cell.load_through or any(name not in cell.inputs or name == cell.clock for name in cell.load_through):
                 raise KitError(f"{name} load_through must list data inputs of the cell")
+            cell.preamble_ns = _flop_time(path, entry, "preamble_ns")
+            cell.side_ns = _flop_time(path, entry, "side_ns")
+        else:
+            # Refuse a flop's times on a combinational cell, as its decks have no preamble to read them.
+            given = [key for key in FLOP_TIMES if key in entry]
+            if given:
+                raise KitError(f"{path}: cell {name} is not a flop in the kit and has no use for {' or '.join(given)}")
         cells[name] = cell
     return cells
+
+
+def _flop_time(path, entry, key):
+    """Read one time of a flop's preamble; fail where cells.toml gives none or no number above 0."""
+    name = entry["name"]
+    if key not in entry:
+        raise KitError(f"{path}: cell {name} is a flop and lacks {key}, {FLOP_TIMES[key]}")
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise KitError(f"{path}: cell {name} {key} is {value!r}, not a number of ns above 0")
+    return float(value)
 
 
 def _unseen(name, table):

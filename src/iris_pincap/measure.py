@@ -51,13 +51,13 @@ def reference_points(cell, pin, slews, loads):
     return [Point(pin, state, slew, load) for state in cell.states(pin)]
 
 
+def plan_decks(kit, cell, corner, summary, variants=VARIANTS, build="build"):
+    """Render every deck of a cell; return a (deck, variant, points) triple for each.
 
-
-
-def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build="build", log=print):
-    """Measure every pin of a cell: the fitting set on the full netlist, the reference point on the others."""
+    The full decks of a pin split into parts are labelled from part1ofN.
+    """
     slews, loads = grid(summary, cell)
-    jobs_list = []
+    planned = []
     for variant in variants:
         for pin in cell.inputs:
             if variant == "full":
@@ -69,12 +69,18 @@ def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build
                 if len(groups) > 1:
                     label += f"/part{number}of{len(groups)}"
                 deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
-                jobs_list.append((deck, variant, points))
-    total = sum(len(points) for _, _, points in jobs_list)
-    log(f"measure {cell.name} at {corner.name}: {len(jobs_list)} decks, {total} points")
-    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
+                planned.append((deck, variant, points))
+    return planned
+
+
+def measure_cell(kit, cell, corner, summary, variants=VARIANTS, jobs=None, build="build", log=print):
+    """Measure every pin of a cell: the fitting set on the full netlist, the reference point on the others."""
+    planned = plan_decks(kit, cell, corner, summary, variants, build)
+    total = sum(len(points) for _, _, points in planned)
+    log(f"measure {cell.name} at {corner.name}: {len(planned)} decks, {total} points")
+    results = runner.run_decks([deck for deck, _, _ in planned], kit, jobs=jobs, build=build, log=log)
     rows = []
-    for (deck, variant, points), readings in zip(jobs_list, results, strict=True):
+    for (deck, variant, points), readings in zip(planned, results, strict=True):
         rows += rows_of(deck, cell, corner, variant, points, readings)
     out = rows_path(build, corner.name, cell.name)
     write_rows(out, rows)

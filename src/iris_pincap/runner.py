@@ -50,6 +50,12 @@ def cache_key(deck, kit):
     return digest.hexdigest()
 
 
+def cache_entry(deck, kit, cache_dir):
+    """Name the cache entry of a deck."""
+    key = cache_key(deck, kit)
+    return Path(cache_dir) / key[:2] / f"{key}.json"
+
+
 def first_error(text):
     """Return ngspice's first error line, or None."""
     for line in text.splitlines():
@@ -59,7 +65,7 @@ def first_error(text):
 
 
 def parse_output(text, expected, label):
-    """Read the point lines of one run; fail on any error or missing measure."""
+    """Read the point lines of one run; fail on any error, missing measure or point printed twice."""
     error = first_error(text)
     if error:
         raise DeckError(f"{label}: ngspice says: {error}")
@@ -69,6 +75,9 @@ def parse_output(text, expected, label):
         if not matched:
             continue
         index = int(matched.group(1))
+        # Reject a point printed twice rather than keep the last copy, which would hide a fault of the deck.
+        if index in found:
+            raise DeckError(f"{label}: point {index} printed twice")
         values = {}
         for pair in matched.group(2).split():
             name, _, value = pair.partition("=")
@@ -144,8 +153,7 @@ def _keep_failed(folder, label, build):
 
 
 def _run_one(deck, kit, folder, use_cache, cache_dir):
-    key = cache_key(deck, kit)
-    entry = cache_dir / key[:2] / f"{key}.json"
+    entry = cache_entry(deck, kit, cache_dir)
     if use_cache and entry.is_file():
         return read_entry(entry, deck.expected, deck.label), True
     folder.mkdir(parents=True, exist_ok=True)
