@@ -421,21 +421,48 @@ def test_merge_unknown_cell(at_root, summary, kit_build, tmp_path, capsys, say):
     say("measure nocell tt gives the same line")
 
 
+def kit_with_liberty(tmp_path, text):
+    """Make a kit of its own under tmp_path/pdk whose tt Liberty is the text; return the file."""
+    from iris_pincap import kit as kits
+
+    name = f"{kits.PREFIX}{kits.corner('tt').tag}.lib"
+    target = tmp_path / "pdk" / "sky130A" / "libs.ref" / kits.LIBRARY / "lib" / name
+    target.parent.mkdir(parents=True)
+    target.write_text(text)
+    return target
+
+
 def test_truncated_kit_liberty(at_root, kit_build, tmp_path, say):
     # Copy the first 300 kB of the kit's tt Liberty into a kit of its own.
     from iris_pincap import kit as kits
 
     source = kits.open_kit().liberty(kits.corner("tt"))
-    root = tmp_path / "pdk"
-    target = root / "sky130A" / "libs.ref" / kits.LIBRARY / "lib" / source.name
-    target.parent.mkdir(parents=True)
     text = source.read_bytes()[:300_000].decode()
-    target.write_text(text)
+    target = kit_with_liberty(tmp_path, text)
+    assert target.name == source.name
     code, line = one_line("--build", str(tmp_path / "build"), "measure", "clkbuf_8", "tt", cwd=at_root,
-                          PDK_ROOT=str(root))
+                          PDK_ROOT=str(tmp_path / "pdk"))
     assert code == 2
     assert line == f"pincap: kit Liberty {target} can't be parsed at line {text.count(chr(10)) + 1}: the file ends early"
     say(f"truncated kit Liberty: exit {code}, {line}")
+
+
+HEADER = Path(__file__).parent / "cases" / "kit" / "header_complete.lib"
+
+
+@pytest.mark.parametrize("name", ["nom_voltage", "capacitive_load_unit", "voltage_map"])
+@pytest.mark.parametrize("words", [["measure", "clkbuf_8", "tt"], ["check", "unseen", "clkbuf_8", "tt"]],
+                         ids=["measure", "check unseen"])
+def test_kit_header_without_attribute(at_root, tmp_path, say, name, words):
+    # Drop every line of the attribute from the complete header and make it the kit's tt Liberty
+    text = HEADER.read_text()
+    short = "".join(line for line in text.splitlines(keepends=True) if not line.strip().startswith(f"{name} "))
+    assert short != text, f"{HEADER.name} has no {name} line"
+    target = kit_with_liberty(tmp_path, short)
+    code, line = one_line("--build", str(tmp_path / "build"), *words, cwd=at_root, PDK_ROOT=str(tmp_path / "pdk"))
+    assert code == 2
+    assert line == f"pincap: {target}: header lacks {name}"
+    say(f"{' '.join(words)} on a kit header without {name}: exit {code}, {line}")
 
 
 def test_unbalanced_kit_function(at_root, kit_build, tmp_path, say):

@@ -171,9 +171,64 @@ def test_ports_follow_kit_order(extracted, build, sky130):
 # Tech copy
 
 
+# Wiring capacitance rules of the kit's tech file, read from it today. Its extract
+# section holds three blocks of variants, each with 105 rules removed and 8 kept.
+# Change these counts only with the kit.
+REMOVED_RULES = 315
+KEPT_RULES = 24
+REMOVED_BY_KEYWORD = {
+    "defaultareacap": 18,
+    "defaultperimeter": 18,
+    "defaultoverlap": 99,
+    "defaultsideoverlap": 162,
+    "defaultsidewall": 18,
+}
+KEPT_BY_KEYWORD = {
+    "defaultareacap": 9,
+    "defaultperimeter": 3,
+    "defaultoverlap": 6,
+    "defaultsideoverlap": 3,
+    "defaultsidewall": 3,
+}
+# Removed rules naming each wiring layer, alias or plane. allpolynonres counts
+# because it holds xpc, a contact, and it appears only beside a metal.
+REMOVED_BY_LAYER = {
+    "locali": 75, "allli": 75,
+    "metal1": 75, "allm1": 75,
+    "metal2": 75, "allm2": 75,
+    "metal3": 75, "allm3": 75,
+    "metal4": 75, "allm4": 75,
+    "metal5": 75, "allm5": 75,
+    "allpolynonres": 36,
+}
+
+
 def test_tech_copy_rules(sky130, build, say):
     removed, kept = netlist.capacitance_rules(sky130.tech)
-    say(f"kit tech: {len(removed)} wiring capacitance rules removed, {len(kept)} kept")
+    say(f"kit tech {sky130.tech}: {len(removed)} wiring capacitance rules removed, {len(kept)} kept")
+
+    # Count the rules removed and kept
+    assert (len(removed), len(kept)) == (REMOVED_RULES, KEPT_RULES)
+    bare = [rule.text for rule in removed if not rule.wiring]
+    assert not bare, f"removed rules that name no wiring layer: {bare}"
+    wired = [f"{rule.text} ({', '.join(rule.wiring)})" for rule in kept if rule.wiring]
+    assert not wired, f"kept rules that name a wiring layer: {wired}"
+
+    # Count them by keyword
+    removed_by_keyword = Counter(rule.keyword for rule in removed)
+    kept_by_keyword = Counter(rule.keyword for rule in kept)
+    for keyword in netlist.CAPACITANCE_KEYWORDS:
+        say(f"  {keyword}: {removed_by_keyword[keyword]} removed, {kept_by_keyword[keyword]} kept")
+    assert dict(removed_by_keyword) == REMOVED_BY_KEYWORD
+    assert dict(kept_by_keyword) == KEPT_BY_KEYWORD
+
+    # Count the removed rules naming each wiring layer
+    by_layer = Counter(name for rule in removed for name in set(rule.wiring))
+    for name, count in sorted(by_layer.items()):
+        say(f"  {name}: named by {count} removed rules")
+    assert dict(by_layer) == REMOVED_BY_LAYER
+    assert all(set(rule.wiring) - {"allpolynonres"} for rule in removed), "a rule removed for allpolynonres alone"
+
     copy = netlist.device_tech(sky130, build)
     left, still_kept = netlist.capacitance_rules(copy)
     assert removed and kept

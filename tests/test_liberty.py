@@ -2,6 +2,7 @@
 
 import copy
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -16,6 +17,7 @@ from iris_pincap.liberty import (
 )
 
 ROOT = Path(__file__).resolve().parents[1]
+HEADER = ROOT / "tests" / "cases" / "kit" / "header_complete.lib"
 CELLS = ["clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1", "inv_1", "nand2_1"]
 
 
@@ -252,6 +254,82 @@ def test_missing_header_attribute_fails(summary, corner, layout, name):
     del broken["header"][name]
     with pytest.raises(LibertyError, match=f"summary header lacks {name}"):
         write_mux(broken, corner, layout, TEST_FIGURES["mux2i_1"])
+
+
+# Kit Liberty header
+
+# Attributes the kit reader needs at the library level, and inside operating_conditions.
+HEADER_NEEDS = [*kit.HEADER_SIMPLE, "capacitive_load_unit", "operating_conditions", "voltage_map"]
+CONDITION_NEEDS = ["voltage", "process", "temperature", "tree_type"]
+
+
+def without(text, name):
+    """Drop every statement of one attribute or group from Liberty text, a line at a time."""
+    kept, skipping = [], False
+    for line in text.splitlines(keepends=True):
+        if skipping:
+            skipping = line.strip() != "}"
+            continue
+        if re.split(r"[\s:(]+", line.strip(), maxsplit=1)[0] == name:
+            skipping = line.rstrip().endswith("{")
+            continue
+        kept.append(line)
+    return "".join(kept)
+
+
+def header_kit(folder, corner, text):
+    """Place Liberty text as the Liberty of a corner in a kit of its own; return the kit and the file."""
+    root = folder / "pdk" / "sky130A"
+    path = root / "libs.ref" / kit.LIBRARY / "lib" / f"{kit.PREFIX}{corner.tag}.lib"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return kit.Kit("sky130A", root), path
+
+
+def test_kit_header_complete_reads(corner, tmp_path, say):
+    sky130, path = header_kit(tmp_path, corner, HEADER.read_text())
+    header = kit.kit_library(sky130, corner, [], build=tmp_path / "build")["header"]
+    assert set(header) == set(HEADER_NEEDS)
+    assert header["nom_voltage"] == "1.8" and header["slew_upper_threshold_pct_rise"] == "80.0"
+    assert header["capacitive_load_unit"] == [1.0, "pf"]
+    assert header["operating_conditions"] == {"name": "tt_025C_1v80", "voltage": "1.8", "process": "1.0",
+                                              "temperature": "25.0", "tree_type": "balanced_tree"}
+    assert header["voltage_map"] == [["VPWR", 1.8], ["VGND", 0.0]]
+    say(f"{HEADER.name} reads through the kit reader with its {len(header)} attributes")
+
+
+@pytest.mark.parametrize("name, holder", [(name, "header") for name in HEADER_NEEDS]
+                         + [(name, "operating_conditions") for name in CONDITION_NEEDS])
+def test_kit_header_without_attribute_fails(corner, tmp_path, say, name, holder):
+    # Drop the attribute from the complete header and read it as the kit's
+    text = HEADER.read_text()
+    short = without(text, name)
+    assert short != text, f"{HEADER.name} has no {name} to drop"
+    sky130, path = header_kit(tmp_path, corner, short)
+    with pytest.raises(kit.KitError) as error:
+        kit.kit_library(sky130, corner, [], build=tmp_path / "build")
+    assert str(error.value) == f"{path}: {holder} lacks {name}"
+    assert not (tmp_path / "build" / "kit").exists(), "a failed read stored a kit summary"
+    say(f"without {name}: {error.value}")
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('capacitive_load_unit (1.0, "pf");', "capacitive_load_unit (1.0);",
+     "header capacitive_load_unit (1.0) does not hold two values"),
+    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (one, "pf");',
+     "header capacitive_load_unit (one, pf) has no number where one belongs"),
+    ('voltage_map ("VGND", 0.0);', 'voltage_map ("VGND");', "header voltage_map (VGND) does not hold two values"),
+    ('voltage_map ("VGND", 0.0);', 'voltage_map ("VGND", low);',
+     "header voltage_map (VGND, low) has no number where one belongs"),
+])
+def test_kit_header_malformed_pair_fails(corner, tmp_path, say, old, new, says):
+    text = HEADER.read_text()
+    assert old in text
+    sky130, path = header_kit(tmp_path, corner, text.replace(old, new))
+    with pytest.raises(kit.KitError) as error:
+        kit.kit_library(sky130, corner, [], build=tmp_path / "build")
+    assert str(error.value) == f"{path}: {says}"
+    say(f"{new}: {error.value}")
 
 
 def test_wrong_corner_fails(summary, layout):

@@ -211,6 +211,19 @@ def _text(value):
     return str(getattr(value, "value", value))
 
 
+def _header_values(path, name, values, number_at):
+    """Return the two values of a header attribute, one a number; fail naming the file and attribute."""
+    values = list(values) if isinstance(values, (list, tuple)) else [values]
+    shown = ", ".join(_text(value) for value in values)
+    if len(values) != 2:
+        raise KitError(f"{path}: header {name} ({shown}) does not hold two values")
+    try:
+        values[number_at] = float(_text(values[number_at]))
+    except ValueError:
+        raise KitError(f"{path}: header {name} ({shown}) has no number where one belongs") from None
+    return [value if index == number_at else _text(value) for index, value in enumerate(values)]
+
+
 def _summarise(path, cells):
     """Read the header and the named cells of a kit Liberty file."""
     library = read_liberty(path, "kit Liberty", KitError)
@@ -223,7 +236,7 @@ def _summarise(path, cells):
     load_unit = library["capacitive_load_unit"]
     if load_unit is None:
         raise KitError(f"{path}: header lacks capacitive_load_unit")
-    header["capacitive_load_unit"] = [float(load_unit[0]), _text(load_unit[1])]
+    header["capacitive_load_unit"] = _header_values(path, "capacitive_load_unit", load_unit, 0)
     conditions = library.get_groups("operating_conditions")
     if not conditions:
         raise KitError(f"{path}: header lacks operating_conditions")
@@ -233,7 +246,8 @@ def _summarise(path, cells):
         if condition[name] is None:
             raise KitError(f"{path}: operating_conditions lacks {name}")
         header["operating_conditions"][name] = _text(condition[name])
-    header["voltage_map"] = [[_text(n), float(v)] for n, v in library.get_attributes("voltage_map")]
+    header["voltage_map"] = [_header_values(path, "voltage_map", values, 1)
+                             for values in library.get_attributes("voltage_map")]
     if not header["voltage_map"]:
         raise KitError(f"{path}: header lacks voltage_map")
 
