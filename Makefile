@@ -58,9 +58,11 @@ $(KPEX_VENV)/installed: requirements-kpex.txt
 	$(KPEX_VENV)/bin/pip install --quiet -r requirements-kpex.txt
 	touch $@
 
+# Extract, then stop on a pin whose gate area differs from the kit's SPICE netlist.
 netlists: venv
 	@echo "== extracting netlists"
 	$(RUN) extract
+	$(RUN) check extraction --reports $(REPORTS)
 
 # Measure, fit, write and check each cell at each corner, then merge the cells that passed.
 # A miss of the split check stops the build; a miss of the unseen check leaves the cell out at merge.
@@ -130,7 +132,7 @@ samples: lib
 	done
 
 # Reports of make, which publish copies. The kit-median reports cover the corners of both gates.
-PUBLISHED = $(foreach corner,$(CORNERS),unseen-$(corner).md pins-$(corner).md split-$(corner).md split-$(corner).png) \
+PUBLISHED = extraction.md $(foreach corner,$(CORNERS),unseen-$(corner).md pins-$(corner).md split-$(corner).md split-$(corner).png) \
   $(foreach corner,$(CORNERS),method-$(corner).md map-$(corner).md) \
   $(foreach corner,$(sort $(CORNERS) $(CHECK_CORNERS)),kit-median-$(corner).md kit-error-$(corner).png) \
   $(if $(filter kpex,$(PEERS)),kpex.md)

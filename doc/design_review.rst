@@ -36,7 +36,7 @@ Review of the plan
      - The kit's tech file writes its capacitance rules as ``default...`` forms, so a device pass that removes rules by the plan's names removes nothing.
      - high
      - Select rules by the layers they name, under every capacitance keyword. Compare full minus device of one li wire with the tech values.
-     - ``test_extract.py::test_tech_copy_rules`` (315 removed, 24 kept, the rest byte-equal), ``test_tech_copy_planes``, ``test_classifier_explicit_forms``, ``test_li_wire_hand_check`` (2.0386 fF from the tech lines against 2.0386 fF extracted), ``test_full_and_device_passes_agree``.
+     - ``test_extract.py::test_tech_copy_rules`` (the kit's tech file gives 315 rules removed and 24 kept, each removed rule names a wiring layer and no kept rule names one, the counts by keyword and by wiring layer are pinned, and the rest of the copy is byte-equal), ``test_extract.py::test_tech_copy_planes``, ``test_extract.py::test_classifier_explicit_forms``, ``test_extract.py::test_li_wire_hand_check`` (2.0386 fF from the tech lines against 2.0386 fF extracted), ``test_extract.py::test_full_and_device_passes_agree``.
    * - R4
      - Layer data read in the wrong unit passes every boundary-net check, and settled rise equal to settled fall holds whatever the scale.
      - medium
@@ -46,7 +46,7 @@ Review of the plan
      - A CI sample with some cells at one corner fails signoff's liberty check at the others, and a library short of one pin disagrees with the other views.
      - high
      - Leave out only whole cells at a corner, list them as ``NAME:liberty:CELL/CORNER/present``, and build each library's STA design from the cells it holds.
-     - ``pincap merge`` leaves out a cell that missed its unseen points, ``signoff/pending`` lists each cell and corner not built. The STA design comes with step 7.
+     - ``test_merge.py::test_failed_cell_is_left_out``, and ``test_merge.py::test_corner_short_of_a_cell``, where mux2i_1 misses its unseen points at tt alone. The merged tt library lacks it and the ss library holds it. Yosys and OpenSTA read each library with a design of one instance of each cell it holds, which ``iris_pincap.sta_design`` writes, and the ss design fails to link against the tt library in both. ``test_sta_design.py::test_sample_design`` writes the design of the committed tt sample. ``signoff/pending`` lists each cell and corner not built. No ``make`` target writes the design yet. It joins the path check of step 7.
    * - R6
      - The pi model's SPEF puts the far capacitor first, and a net with no resistance divides by zero.
      - medium
@@ -122,6 +122,21 @@ Review of the plan
      - high
      - inv_1 and nand2_1 are mapping cells (``role = "mapping"`` in ``cells.toml``), characterised by the same method at tt, ss and ff and written into every library, the CI sample's included. Their kit comparison is a table of its own, outside the 17-pin population. ``pincap check map`` maps ``tests/cases/map/small.v`` with each written library, proves the result against its RTL with the written functions and with the kit's, and reads one net's loads back in OpenSTA.
      - ``test_mapping.py::test_one_cell_class_fails_clearly``, ``test_two_cell_classes_fail`` (the failing runs), ``test_sample_maps_proves_and_reads_back`` (the fix, on the committed tt sample), ``test_wrong_mux_function_fails``, ``test_garbled_library_fails``, ``test_design_needing_a_missing_cell_fails``, ``test_kit_median.py::test_population_leaves_out_mapping_cells``, and ``pincap check map`` at tt, ss and ff in ``make`` and ``make ci``.
+   * - R25
+     - The checks render their direct runs through the same deck code as ``measure``, so a transistor length doubled in the DUT, in the renderer or in the extracted netlist that both read, moves the fitted figure and the check's direct run together, and the unseen-point check can't catch it.
+     - high
+     - An extraction check: the gate area (sum of W x L x m) of the transistors each input pin drives, in Magic's full and device passes, against the kit's SPICE netlist, within ``gate_area_rel`` (1 %) of ``spec/accuracy.toml``. ``make`` and ``make ci`` run it after ``pincap extract`` and stop on a miss, naming the cell, pin and both areas. The gate-capacitance hand check reads W and L from the kit's SPICE netlist, and both its bounds (``method_rel``, ``gate_factor``) from ``spec/accuracy.toml``. A fault in the deck renderer itself is guarded by the second simulation and the method checks. The gate-length fault, planted in the full pass as extraction writes it, comes with issue 10.
+     - ``pincap check extraction`` in ``make`` and ``make ci`` (``reports/extraction.md``, all 20 pins of the eight cells at 0.00 %), ``test_extraction_check.py::test_bound_inside_and_past`` (+0.99 % and -0.99 % pass, +1.01 % and -1.01 % miss), ``test_kit_and_magic_unit_forms`` (``w=1e+06u`` against ``w=1``, 0.213 um^2 worked by hand), ``test_pin_that_drives_no_transistor``, ``test_netlist_without_the_pin``, ``test_bad_device_values``, ``test_garbled_width_fails``, ``test_unequal_counts_miss``, ``test_multiplier_counts_and_fingers_do_not``, ``test_run_stops_on_a_doubled_length`` (clkbuf_8 A 0.5760 against 0.4260 um^2), ``test_hand.py::test_gate_hand_reads_w_and_l_from_the_kit``, ``test_bounds_come_from_the_specification``, ``test_bad_bounds_fail`` and ``test_gate_check_judges_with_the_bound_it_is_given``.
+   * - R26
+     - The split check's device run renders the same deck text as ``measure``'s device deck, so it is a cache hit of the reading ``fit`` used, and every device row of the split reports reads 0.00 %.
+     - medium
+     - The split check stays at the reference point and says what it is, in the report, the README and its docstring: a check of how ``fit`` splits and labels the parts, on readings taken from the run cache. Its verdict and ``reports/split-CORNER.md`` count the readings of each netlist and how many the cache held. The device netlist itself is checked by the extraction check (R25) and the hand check of one li wire (R3).
+     - ``test_split.py::test_real_check_catches_a_wrong_device_part`` (0 of 2 readings cached on each netlist on a first run, 2 of 2 on the second), ``test_report_tables_the_split`` (the count in the report, and a verdict without a count or with more cached than read fails), the ``split_exchanged`` fault.
+   * - R27
+     - ``checks/`` imported ``fit.model_path`` and ``liberty.cell_library_path``, so a path helper that dropped the corner would send the fit and the check to the same wrong file.
+     - low
+     - ``src/iris_pincap/paths.py`` builds the paths of the measurement rows, models, cell libraries and merged libraries, and ``measure``, ``fit``, ``liberty``, ``cli`` and ``checks/`` import it.
+     - ``test_independence.py::test_checks_import_no_judged_code`` (every module under ``checks/``), ``test_detector_finds_both_import_forms`` (``import iris_pincap.fit`` and ``from .. import fit`` forms, at any depth of the code), ``test_detector_passes_neutral_imports``, ``test_fit_and_liberty_name_the_neutral_paths``.
 
 Bad input touched here
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -145,8 +160,8 @@ Bad input touched here
      - fails, writing nothing
      - ``test_extract.py::test_device_count_mismatch_writes_nothing``
    * - a kit Liberty header without a needed attribute
-     - fails naming it
-     - ``test_liberty.py::test_missing_header_attribute_fails``
+     - exit 2, naming the attribute and the file
+     - ``test_liberty.py::test_kit_header_without_attribute_fails`` (each of the 26 attributes the kit reader needs, dropped from ``tests/cases/kit/header_complete.lib``), ``test_liberty.py::test_kit_header_complete_reads``, ``test_liberty.py::test_kit_header_malformed_pair_fails`` (a ``capacitive_load_unit`` or ``voltage_map`` short of a value or a number), ``test_cli.py::test_kit_header_without_attribute`` (``pincap measure`` and ``pincap check unseen`` on a kit whose tt Liberty lacks an attribute)
 
 Second review
 -------------

@@ -11,10 +11,15 @@ from scipy.constants import epsilon_0
 
 from iris_pincap.checks import hand
 from iris_pincap.checks.common import CheckError
+from iris_pincap.netlist import kit_subckt_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "hand"
 CARD_FILES = ("card.lib.spice", "card_fet.spice", "inverter.spice")
+ACCURACY = ROOT / "spec" / "accuracy.toml"
+BOUNDS = hand.bounds(ACCURACY)
+METHOD_REL = BOUNDS["method_rel"]
+GATE_FACTOR = BOUNDS["gate_factor"]
 
 
 def copy_card(folder, changes=()):
@@ -49,7 +54,7 @@ def test_edge_charge_formula(say):
 
 @pytest.mark.parametrize("measured, passed", [(10.06, False), (9.94, False), (10.04, True), (9.96, True)])
 def test_relative_bound(measured, passed, say):
-    error, share, held = hand.relative(measured, 10.0, hand.METHOD_REL)
+    error, share, held = hand.relative(measured, 10.0, METHOD_REL)
     say(f"{measured} fF against 10 fF: {100 * error / 10:+.2f} %, {share:.2f} of the bound")
     assert held is passed
     assert (share <= 1.0) is passed
@@ -58,13 +63,13 @@ def test_relative_bound(measured, passed, say):
 @pytest.mark.parametrize("ratio, passed", [(1.6, False), (1 / 1.6, False), (1.4, True), (1 / 1.4, True)])
 def test_factor_bound(ratio, passed, say):
     measured, hand_value = 4.0 * ratio, 4.0
-    found, share, held = hand.within_factor(measured, hand_value, hand.GATE_FACTOR)
-    say(f"ratio {ratio:.3f} against a factor of {hand.GATE_FACTOR}: {share:.2f} of the bound")
+    found, share, held = hand.within_factor(measured, hand_value, GATE_FACTOR)
+    say(f"ratio {ratio:.3f} against a factor of {GATE_FACTOR}: {share:.2f} of the bound")
     assert found == pytest.approx(ratio)
     assert held is passed
 
     # Swap measured and hand: the share of the bound stays
-    _, swapped, held_swapped = hand.within_factor(hand_value, measured, hand.GATE_FACTOR)
+    _, swapped, held_swapped = hand.within_factor(hand_value, measured, GATE_FACTOR)
     assert swapped == pytest.approx(share)
     assert held_swapped is passed
 
@@ -73,11 +78,11 @@ def test_factor_bound(ratio, passed, say):
 def test_factor_just_inside_and_past(direction, say):
     # Take the ratio 0.999 and 1.001 of the factor, above the hand value and below it.
     for share, passed in ((0.999, True), (1.001, False)):
-        ratio = (hand.GATE_FACTOR * share) ** (1 if direction == "above" else -1)
-        found, used, held = hand.within_factor(4.0 * ratio, 4.0, hand.GATE_FACTOR)
+        ratio = (GATE_FACTOR * share) ** (1 if direction == "above" else -1)
+        found, used, held = hand.within_factor(4.0 * ratio, 4.0, GATE_FACTOR)
         assert found == pytest.approx(ratio) and held is passed
         assert (used < 1.0) is passed
-        say(f"{direction}: ratio {ratio:.5f} against x{hand.GATE_FACTOR:g} uses {used:.5f} of the bound, "
+        say(f"{direction}: ratio {ratio:.5f} against x{GATE_FACTOR:g} uses {used:.5f} of the bound, "
             f"{'passes' if passed else 'fails'}")
 
 
@@ -96,12 +101,12 @@ def test_factor_just_above_one_holds_equal_values(say):
 
 
 def test_worst_in_either_order(say):
-    good = hand.relative_item("capacitor", "good", 10.04, 10.0, hand.METHOD_REL)
-    bad = hand.relative_item("capacitor", "bad", 10.06, 10.0, hand.METHOD_REL)
+    good = hand.relative_item("capacitor", "good", 10.04, 10.0, METHOD_REL)
+    bad = hand.relative_item("capacitor", "bad", 10.06, 10.0, METHOD_REL)
     assert hand.worst([good, bad]) is bad
     assert hand.worst([bad, good]) is bad
-    low = hand.factor_item("gate", "low", 4.0 / 1.6, 4.0, hand.GATE_FACTOR)
-    high = hand.factor_item("gate", "high", 4.0 * 1.4, 4.0, hand.GATE_FACTOR)
+    low = hand.factor_item("gate", "low", 4.0 / 1.6, 4.0, GATE_FACTOR)
+    high = hand.factor_item("gate", "high", 4.0 * 1.4, 4.0, GATE_FACTOR)
     assert hand.worst([low, high]) is low
     assert hand.worst([high, low]) is low
     say("worst picks the failing figure in either order")
@@ -115,14 +120,14 @@ BAD_PAIRS = [(0.0, 4.0), (4.0, 0.0), (-1.0, 4.0), (math.nan, 4.0), (4.0, math.in
 @pytest.mark.parametrize("measured, hand_value", BAD_PAIRS)
 def test_factor_refuses_bad_numbers(measured, hand_value):
     with pytest.raises(CheckError, match="can't take the ratio"):
-        hand.within_factor(measured, hand_value, hand.GATE_FACTOR)
+        hand.within_factor(measured, hand_value, GATE_FACTOR)
 
 
 def test_relative_refuses_bad_numbers():
     with pytest.raises(CheckError):
-        hand.relative(math.nan, 10.0, hand.METHOD_REL)
+        hand.relative(math.nan, 10.0, METHOD_REL)
     with pytest.raises(CheckError, match="can't bound"):
-        hand.relative(1.0, 0.0, hand.METHOD_REL)
+        hand.relative(1.0, 0.0, METHOD_REL)
 
 
 # Gate figure over the arc states
@@ -138,7 +143,7 @@ GATE_ROWS = [
 @pytest.mark.parametrize("order", ["given", "reversed"])
 def test_gate_figure_is_the_mean_of_its_arcs(order, say):
     rows = GATE_ROWS if order == "given" else list(reversed(GATE_ROWS))
-    items = {item["edge"]: item for item in hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001)}
+    items = {item["edge"]: item for item in hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001, GATE_FACTOR)}
     # Average the arc states B=0 and B=2 only; over all three states the mean would be 5.33 fF.
     expected = {"rise": (3.0 + 4.0) / 2, "fall": (3.25 + 4.25) / 2}
     states = "B=0, B=2" if order == "given" else "B=2, B=0"
@@ -152,7 +157,7 @@ def test_gate_figure_is_the_mean_of_its_arcs(order, say):
 
 def test_gate_figure_of_one_arc_names_it(say):
     rows = [row for row in GATE_ROWS if row["state"] != "B=2"]
-    items = hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001)
+    items = hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001, GATE_FACTOR)
     assert [item["figure"] for item in items] == [
         "energy rise, mean of 1 arc state (B=0), device netlist",
         "energy fall, mean of 1 arc state (B=0), device netlist",
@@ -164,7 +169,7 @@ def test_gate_figure_of_one_arc_names_it(say):
 def test_gate_without_an_arc_fails(say):
     rows = [row | {"arc": row["edge"] == "rise"} for row in GATE_ROWS]
     with pytest.raises(CheckError, match="test_1 A has no arc on a fall edge") as error:
-        hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001)
+        hand.gate_items(rows, 4.0, "test_1 A", 0.122474, 0.001, GATE_FACTOR)
     say(f"no fall arc: {error.value}")
 
 
@@ -173,7 +178,7 @@ def test_gate_without_an_arc_fails(say):
 
 def test_card_hand_value(tmp_path, say):
     models, netlist = copy_card(tmp_path)
-    found = hand.gate_hand(models, "tt", netlist, "A", log=lambda text: None)
+    found = hand.gate_hand(models, "tt", hand.read_netlist(netlist), "A", log=lambda text: None)
     say(f"test card: {found['hand_ff']:.4f} fF over {len(found['devices'])} transistors")
 
     # Work out each device by hand from the test card
@@ -216,7 +221,7 @@ def test_garbled_card_fails(case, tmp_path, say):
     changes, message = GARBLED[case]
     models, netlist = copy_card(tmp_path, changes)
     with pytest.raises(CheckError, match=message) as raised:
-        hand.gate_hand(models, "tt", netlist, "A", log=lambda text: None)
+        hand.gate_hand(models, "tt", hand.read_netlist(netlist), "A", log=lambda text: None)
     say(f"{case}: {raised.value}")
 
 
@@ -242,27 +247,27 @@ def test_kit_card_sources(sky130, tt, say):
 def test_missing_netlist_fails(tmp_path, say):
     models, _ = copy_card(tmp_path)
     with pytest.raises(CheckError, match="is missing") as raised:
-        hand.gate_hand(models, "tt", tmp_path / "none.spice", "A", log=lambda text: None)
+        hand.gate_hand(models, "tt", hand.read_netlist(tmp_path / "none.spice"), "A", log=lambda text: None)
     say(f"missing netlist: {raised.value}")
 
 
 def test_missing_device_netlist_fails(sky130, tt, summary, tmp_path, at_root, say):
     with pytest.raises(CheckError, match="extract clkbuf_8") as raised:
-        hand.gate_check(sky130, tt, summary, build=tmp_path, log=lambda text: None)
+        hand.gate_check(sky130, tt, summary, GATE_FACTOR, build=tmp_path, log=lambda text: None)
     say(f"missing device netlist: {raised.value}")
 
 
 def test_pin_without_gate_fails(tmp_path):
     models, netlist = copy_card(tmp_path)
     with pytest.raises(CheckError, match="no transistor has its gate on Y"):
-        hand.gate_hand(models, "tt", netlist, "Y", log=lambda text: None)
+        hand.gate_hand(models, "tt", hand.read_netlist(netlist), "Y", log=lambda text: None)
 
 
 # Ideal capacitor through the decks
 
 
 def test_ideal_capacitor_reads_10ff(sky130, tt, summary, tmp_path, at_root, say):
-    check = hand.capacitor_check(sky130, tt, summary, build=tmp_path)
+    check = hand.capacitor_check(sky130, tt, summary, METHOD_REL, build=tmp_path)
     started = time.monotonic()
     # Skip the run cache so that ngspice really runs.
     [(rows, items)] = hand.measure([check], sky130, tt, jobs=1, build=tmp_path, use_cache=False, log=say)
@@ -273,3 +278,76 @@ def test_ideal_capacitor_reads_10ff(sky130, tt, summary, tmp_path, at_root, say)
     assert {item["edge"] for item in items} == {"rise", "fall"}
     assert {item["window"] for item in items} == {"energy", "edge"}
     assert all(item["passed"] for item in items), hand.worst(items)
+
+
+# Bounds and sources of the specification
+
+
+def test_bounds_come_from_the_specification(say):
+    import tomllib
+
+    section = tomllib.loads(ACCURACY.read_text())["pin_capacitance"]
+    assert BOUNDS == {"method_rel": section["method_rel"], "gate_factor": section["gate_factor"]}
+    assert not hasattr(hand, "METHOD_REL") and not hasattr(hand, "GATE_FACTOR")
+    say(f"method_rel {METHOD_REL:g} and gate_factor {GATE_FACTOR:g} from {ACCURACY.name}")
+
+
+BAD_BOUNDS = {
+    "no method_rel": ("method_rel = 0.005", "", "gives no method_rel"),
+    "no gate_factor": ("gate_factor = 1.5", "", "gives no gate_factor"),
+    "text factor": ("gate_factor = 1.5", 'gate_factor = "1.5"', "gate_factor = '1.5' is not a number"),
+    "zero rel": ("method_rel = 0.005", "method_rel = 0.0", "method_rel 0 is not above 0"),
+    "factor of one": ("gate_factor = 1.5", "gate_factor = 1.0", "gate_factor 1 is not above 1"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_BOUNDS))
+def test_bad_bounds_fail(case, tmp_path, say):
+    old, new, message = BAD_BOUNDS[case]
+    text = ACCURACY.read_text()
+    assert old in text
+    path = tmp_path / "accuracy.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CheckError, match=message) as raised:
+        hand.bounds(path)
+    say(f"{case}: {raised.value}")
+
+
+def test_gate_check_judges_with_the_bound_it_is_given(sky130, tt, summary, tmp_path, at_root, say):
+    # Put the kit's own subcircuit in place of the device pass
+    device = tmp_path / "netlists" / "device" / "sky130_fd_sc_hd__clkbuf_8.spice"
+    device.parent.mkdir(parents=True)
+    device.write_text(kit_subckt_text(sky130, "clkbuf_8"))
+    verdicts = {}
+    for factor in (GATE_FACTOR, 1.1):
+        check = hand.gate_check(sky130, tt, summary, factor, build=tmp_path, log=lambda text: None)
+        # Put rise 1.2 times above the hand value and fall 1.2 times below it
+        value = check.hand["hand_ff"]
+        rows = [{"state": "-", "edge": "rise", "arc": True, "energy_charge_ff": value * 1.2},
+                {"state": "-", "edge": "fall", "arc": True, "energy_charge_ff": value / 1.2}]
+        verdicts[factor] = [(item["edge"], item["passed"]) for item in check.judge(rows)]
+        say(f"factor {factor:g}: hand {value:.4f} fF, verdicts {verdicts[factor]}")
+    assert verdicts[GATE_FACTOR] == [("rise", True), ("fall", True)]
+    assert verdicts[1.1] == [("rise", False), ("fall", False)]
+
+
+def test_gate_hand_reads_w_and_l_from_the_kit(sky130, tt, summary, tmp_path, at_root, say):
+    # Double L of every transistor that A drives in the device pass
+    text = kit_subckt_text(sky130, "clkbuf_8")
+    lines = [line.replace("l=150000u", "l=300000u") if line.split()[2:3] == ["A"] else line
+             for line in text.splitlines()]
+    assert lines != text.splitlines()
+    device = tmp_path / "netlists" / "device" / "sky130_fd_sc_hd__clkbuf_8.spice"
+    device.parent.mkdir(parents=True)
+    device.write_text("\n".join(lines) + "\n")
+
+    # Work out the hand value as the check does, and from the doubled netlist
+    check = hand.gate_check(sky130, tt, summary, GATE_FACTOR, build=tmp_path, log=lambda text: None)
+    doubled = hand.gate_hand(sky130.models, tt.process, hand.read_netlist(device), "A", log=lambda text: None)
+    lengths = sorted({round(entry["l_m"] * 1e6, 6) for entry in check.hand["devices"]})
+    widths = sorted(round(entry["w_m"] * 1e6, 6) for entry in check.hand["devices"])
+    say(f"hand check of clkbuf_8 A: {check.hand['hand_ff']:.4f} fF from {check.hand['netlist']}, "
+        f"{doubled['hand_ff']:.4f} fF from the doubled device pass")
+    assert check.hand["netlist"].endswith("sky130_fd_sc_hd.spice (clkbuf_8)")
+    assert lengths == [0.15] and widths == [0.42, 0.42, 1.0, 1.0]
+    assert doubled["hand_ff"] > 1.5 * check.hand["hand_ff"]

@@ -20,7 +20,7 @@ CORNERS = ["tt", "ss", "ff"]
 PUBLISHED = sorted(
     [f"{kind}-{corner}.md" for kind in ("unseen", "pins", "split", "method", "map", "kit-median") for corner in CORNERS]
     + [f"{kind}-{corner}.png" for kind in ("split", "kit-error") for corner in CORNERS]
-    + ["kpex.md"]
+    + ["kpex.md", "extraction.md"]
 )
 
 

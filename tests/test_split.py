@@ -188,6 +188,14 @@ def test_real_check_catches_a_wrong_device_part(sky130, tt, summary, kit_build, 
     for line in misses:
         say(line)
 
+    # Count the readings of a first run and of a second, which the cache holds
+    assert verdict["cached"] == {"device": {"readings": 2, "cached": 0}, "full": {"readings": 2, "cached": 0}}
+    with pytest.raises(CheckError, match="2 of 4 items past the bound"):
+        split.run(sky130, tt, "clkbuf_8", build=tmp_path, jobs=2, log=lambda line: None)
+    again = json.loads((tmp_path / "checks" / "split" / "tt" / "clkbuf_8.json").read_text())
+    assert again["cached"] == {"device": {"readings": 2, "cached": 2}, "full": {"readings": 2, "cached": 2}}
+    say("first run: 0 of 2 readings cached on each netlist, second run: 2 of 2")
+
 
 def test_report_tables_the_split(tmp_path, say):
     from iris_pincap import report
@@ -209,7 +217,9 @@ def test_report_tables_the_split(tmp_path, say):
                         {"A": {"rise": ["-"], "fall": ["-"]}}, 0.05, 0.1)
     verdict = tmp_path / "checks" / "split" / "tt" / "clkbuf_8.json"
     verdict.parent.mkdir(parents=True)
-    verdict.write_text(json.dumps({"passed": False, "bound": {"rel": 0.05, "abs_ff": 0.1}, "items": items}))
+    cached = {"device": {"readings": 2, "cached": 2}, "full": {"readings": 2, "cached": 0}}
+    verdict.write_text(json.dumps({"passed": False, "bound": {"rel": 0.05, "abs_ff": 0.1}, "items": items,
+                                   "cached": cached}))
 
     # Write the report and read its rows back
     out = tmp_path / "reports"
@@ -218,8 +228,22 @@ def test_report_tables_the_split(tmp_path, say):
     assert "| clkbuf_8 | A | rise | 4.0000 | 2.5000 | 1.5000 | 37.5 % | 2.5000 | +0.00 % | 0.00 | pass |" in text
     assert "| clkbuf_8 | A | fall | 3.7500 | 2.2500 | 1.5000 | 40.0 % | 2.0000 | +12.50 % | 2.50 | MISS |" in text
     assert "Made by `" in text
+    assert "| clkbuf_8 | 2 | 2 | 2 | 0 |" in text
+    assert "not the device netlist" in text and "pincap check extraction" in text
     assert (out / "split-tt.png").stat().st_size > 0
     say("split-tt.md holds a passing rise row and a fall row 0.25 fF off, split-tt.png is drawn")
+
+    # Fail on a verdict without its cache count, or with a garbled one
+    saved = json.loads(verdict.read_text())
+    for counts, message in ((None, "has no count of cached readings"),
+                            ({"device": {"readings": 2, "cached": 3}, "full": cached["full"]},
+                             "the device count of cached readings reads")):
+        verdict.write_text(json.dumps({key: value for key, value in saved.items() if key != "cached"}
+                                      | ({"cached": counts} if counts else {})))
+        with pytest.raises(DeckError, match=message):
+            report.split_report("tt", ["clkbuf_8"], build=tmp_path, out=out)
+    verdict.write_text(json.dumps(saved))
+    say("the report fails on a verdict without a count of cached readings or with more cached than read")
 
     # Fail on a verdict of another fit
     refit = json.loads(model.read_text())

@@ -180,6 +180,18 @@ def rise_fall_lines(models):
     return lines
 
 
+def _cached(verdict, path):
+    """Read a split verdict's count of readings by variant and how many came from the run cache."""
+    counts = verdict.get("cached")
+    if not isinstance(counts, dict) or set(counts) != {"device", "full"}:
+        raise DeckError(f"split verdict {path} has no count of cached readings; run pincap check split again")
+    for variant, entry in counts.items():
+        if not (isinstance(entry, dict) and all(isinstance(entry.get(key), int) for key in ("readings", "cached"))
+                and 0 <= entry["cached"] <= entry["readings"]):
+            raise DeckError(f"split verdict {path}: the {variant} count of cached readings reads {entry!r}")
+    return counts
+
+
 def _split_rows(corner, cells, build):
     """Join each pin and edge of the models' split sections with its items in the split verdicts."""
     rows = []
@@ -203,7 +215,7 @@ def _split_rows(corner, cells, build):
                         raise DeckError(f"split verdict {verdict_path} judged a {part} part of {item['written_ff']} fF "
                                         f"for {pin} {edge}, the model holds {parts[part]} fF; run the check again")
                 rows.append({"cell": cell, "pin": pin, "edge": edge, "parts": parts, "items": items,
-                             "bound": verdict["bound"]})
+                             "bound": verdict["bound"], "cached": _cached(verdict, verdict_path)})
     if not rows:
         raise DeckError(f"no split to report at {corner}")
     return rows
@@ -254,8 +266,14 @@ def split_report(corner, cells, build="build", out=REPORTS, held=()):
         "full figure minus the device part (*On the Design of Ultra-High Density 14nm FinFET",
         "based Transistor-Level Monolithic 3D ICs*, section III). You read each at the reference",
         "point, as the mean over the edge's arc states, or over all states where it has none.",
-        "`pincap check split CELL CORNER` runs its own decks on both netlists and compares each",
-        "part with the same mean of its direct runs. \"of bound\" and \"verdict\" show the worse part.",
+        "",
+        "`pincap check split CELL CORNER` reads both netlists at the reference point and compares",
+        "each part with the same mean of those readings. \"of bound\" and \"verdict\" show the worse part.",
+        "Its decks are `measure`'s own, so its device readings are `measure`'s reference-point",
+        "readings taken from the run cache, as the table of cached readings below counts. It checks",
+        "how `fit` splits and labels the parts, not the device netlist. The device netlist itself is",
+        "checked by the hand check of one li wire (`tests/test_extract.py::test_li_wire_hand_check`)",
+        "and by the extraction gate-area check (`pincap check extraction`, `extraction.md`).",
         "",
         "| cell | pin | edge | full fF | device fF | interconnect fF | interconnect share | "
         "direct device fF | device error | of bound | verdict |",
@@ -276,6 +294,15 @@ def split_report(corner, cells, build="build", out=REPORTS, held=()):
     command, made_at = command_line(), commit()
     plot = split_plot(corner, rows, Path(out) / f"split-{corner}.png", command, made_at)
     lines += held_lines(held)
+
+    # Count the readings the run cache held
+    lines += ["", "| cell | device readings | from the cache | full readings | from the cache |", "|---|---|---|---|---|"]
+    counted = {}
+    for row in rows:
+        counted.setdefault(row["cell"], row["cached"])
+    for cell, counts in counted.items():
+        lines.append(f"| {_label(cell, held)} | {counts['device']['readings']} | {counts['device']['cached']} "
+                     f"| {counts['full']['readings']} | {counts['full']['cached']} |")
     lines += ["", f"Bound: {bound['rel'] * 100:g} % or {bound['abs_ff']:g} fF, whichever is larger.", "",
               f"![Device and interconnect parts at {corner}]({plot.name})", "",
               made_by(command)]

@@ -50,6 +50,13 @@ def _kit_median(args):
                    reports=args.reports)
 
 
+def _extraction(args):
+    from . import extraction
+
+    kit = kits.open_kit(args.kit)
+    extraction.run(kit, args.cells, build=args.build, reports=args.reports)
+
+
 def _map(args):
     from . import mapping
 
@@ -94,6 +101,12 @@ def add(commands, common):
     method.add_argument("corner", help=CORNER_HELP)
     method.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     method.set_defaults(run=_method)
+
+    extracted = kind("extraction", "gate area each input pin drives, Magic's full and device passes against the "
+                                   "kit's SPICE netlist")
+    extracted.add_argument("cells", nargs="*", help="cells of cells.toml (default every cell)")
+    extracted.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
+    extracted.set_defaults(run=_extraction)
 
     mapped = kind("map", "map a small design with a written library in Yosys, prove it against its RTL "
                          "and read one net's pin capacitance in OpenSTA")

@@ -102,10 +102,13 @@ def write_json(path, payload):
     temporary.replace(path)
 
 
-def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="build", jobs=None, log=print):
+def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="build", jobs=None, log=print,
+                   cached=None):
     """Run every side state of each pin at the reference point on each netlist variant.
 
-    Return the rows, the state labels of each pin and its arc states by edge.
+    Return the rows, the state labels of each pin and its arc states by edge. cached, where
+    given, is filled with the count of readings of each variant and how many of them the run
+    cache held before the run.
     """
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
@@ -119,10 +122,17 @@ def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="bu
             deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
             jobs_list.append((deck, variant, points))
     log(f"{prefix} {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, _, p in jobs_list)} points")
+    # Note which decks the cache holds before they run
+    held = [runner.cache_entry(deck, kit, Path(build) / "cache").is_file() for deck, _, _ in jobs_list]
     results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
     rows = []
-    for (deck, variant, points), readings in zip(jobs_list, results, strict=True):
-        rows += rows_of(deck, cell, corner, variant, points, readings)
+    for (deck, variant, points), readings, hit in zip(jobs_list, results, held, strict=True):
+        found = rows_of(deck, cell, corner, variant, points, readings)
+        rows += found
+        if cached is not None:
+            counts = cached.setdefault(variant, {"readings": 0, "cached": 0})
+            counts["readings"] += len(found)
+            counts["cached"] += len(found) if hit else 0
 
     # Name the states and arcs of each pin
     states = {name: [state.label for state in cell.states(name)] for name in pins}

@@ -14,9 +14,9 @@ from .. import kit as kits
 from .. import runner
 from ..cells import Cell, Function, cell_names, load_cells
 from ..decks import Point, Thresholds, grid, make_deck, netlist_path, reference, rows_of
-from ..netlist import NetlistError, read_subckt
+from ..netlist import NetlistError, kit_subckt_text, parse_subckt, read_subckt
 from ..provenance import command_line, commit
-from .common import CheckError, compare, write_json
+from .common import ACCURACY, CheckError, compare, limits, write_json
 
 # Method circuits
 CAPACITANCE_FF = 10.0
@@ -32,11 +32,6 @@ SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 GATE_CELL = "clkbuf_8"
 GATE_PIN = "A"
 GATE_VARIANT = "device"
-
-# Bounds
-METHOD_REL = 0.005
-# Hold the measured gate part within a factor of 1.5 either way of the hand value, the architecture's bound.
-GATE_FACTOR = 1.5
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
 CARD_VALUES = ("toxe", "epsrox", "cgso", "cgdo")
@@ -60,6 +55,24 @@ def time_constant_ns():
 
 
 # Comparisons
+
+
+def bounds(path=ACCURACY):
+    """Read the method and gate bounds of the specification."""
+    section = limits("pin_capacitance", path)
+    found = {}
+    for name in ("method_rel", "gate_factor"):
+        if name not in section:
+            raise CheckError(f"{path} gives no {name} in [pin_capacitance]")
+        value = section[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CheckError(f"{path}: {name} = {value!r} is not a number")
+        found[name] = float(value)
+    if found["method_rel"] <= 0:
+        raise CheckError(f"{path}: method_rel {found['method_rel']:g} is not above 0")
+    if found["gate_factor"] <= 1:
+        raise CheckError(f"{path}: gate_factor {found['gate_factor']:g} is not above 1")
+    return found
 
 
 def relative(measured, hand, rel):
@@ -437,15 +450,32 @@ class ModelCard:
                 "l_m": length, "scale": vars(scale), "card": card}
 
 
-def gate_hand(models, section, netlist, pin, log=print):
-    """Return the hand gate capacitance of a pin from one section of a model library, with each value's source."""
+def read_netlist(path):
+    """Read a netlist file for the hand check."""
     try:
-        subckt = read_subckt(netlist)
+        return read_subckt(path), str(path)
     except NetlistError as error:
         raise CheckError(str(error)) from None
+
+
+def kit_netlist(kit, cell):
+    """Read a cell's subcircuit from the kit's SPICE library, the source of the hand check's W and L."""
+    source = f"{shown(kit.spice)} ({cell})"
+    try:
+        return parse_subckt(kit_subckt_text(kit, cell), source), source
+    except (NetlistError, kits.KitError) as error:
+        raise CheckError(str(error)) from None
+
+
+def gate_hand(models, section, netlist, pin, log=print):
+    """Return the hand gate capacitance of a pin from one section of a model library, with each value's source.
+
+    netlist is a subcircuit and the name of its source, as read_netlist and kit_netlist give them.
+    """
+    subckt, source = netlist
     devices = subckt.gates(pin)
     if not devices:
-        raise CheckError(f"{netlist}: no transistor has its gate on {pin}")
+        raise CheckError(f"{source}: no transistor has its gate on {pin}")
     card = ModelCard(models, section)
     log(f"hand gate capacitance of {pin} from model section '{section}' of {shown(models)}")
     total = 0.0
@@ -457,7 +487,8 @@ def gate_hand(models, section, netlist, pin, log=print):
         if values["toxe"] <= 0 or values["epsrox"] <= 0:
             raise CheckError(f"{entry['bin']}: toxe {values['toxe']} and epsrox {values['epsrox']} must be positive")
         oxide = values["epsrox"] * epsilon_0 / values["toxe"]
-        multiplier = device.params.get("m", device.params.get("mult", 1.0))
+        # Take m alone, because the kit's fet subcircuits pass mult to no model.
+        multiplier = device.params.get("m", 1.0)
         channel = oxide * entry["w_m"] * entry["l_m"] * multiplier
         overlap = (values["cgso"] + values["cgdo"]) * entry["w_m"] * multiplier
         entry.update(name=device.name, cox_f_per_m2=oxide, channel_ff=channel * 1e15, overlap_ff=overlap * 1e15,
@@ -473,12 +504,13 @@ def gate_hand(models, section, netlist, pin, log=print):
             for name in CARD_VALUES:
                 value = entry["card"][name]
                 log(f"    {name} {value['value']:.6g} = {value['text']} from {value['where']}")
-                for source in value["parameters"]:
-                    log(f"      {source['name']} {source['value']:.6g} = {source['text']} from {source['where']}")
+                for parameter in value["parameters"]:
+                    log(f"      {parameter['name']} {parameter['value']:.6g} = {parameter['text']} "
+                        f"from {parameter['where']}")
         log(f"  {device.name} W {entry['w_m'] * 1e6:g} um L {entry['l_m'] * 1e6:g} um, bin {entry['bin']}: "
             f"Cox {oxide * 1e3:.4f} fF/um2, channel {channel * 1e15:.4f} fF, overlap {overlap * 1e15:.4f} fF")
     log(f"  hand gate capacitance of {pin}: {total * 1e15:.4f} fF over {len(found)} transistors")
-    return {"pin": pin, "netlist": str(netlist), "hand_ff": total * 1e15, "devices": found}
+    return {"pin": pin, "netlist": source, "hand_ff": total * 1e15, "devices": found}
 
 
 # Method decks
@@ -539,7 +571,7 @@ def _index(summary):
     return grid(summary, cells[INDEX_CELL])
 
 
-def capacitor_check(kit, corner, summary, build="build"):
+def capacitor_check(kit, corner, summary, rel, build="build"):
     """Render the ideal capacitor deck: 10 fF from A to VGND at the fastest, reference and slowest slew."""
     cell = method_cell("method_capacitor")
     path = write_method_netlist(out_folder(build) / "netlists" / "method_capacitor.spice", cell,
@@ -556,7 +588,7 @@ def capacitor_check(kit, corner, summary, build="build"):
         for row in rows:
             for window, column in WINDOWS.items():
                 figure = f"{window} {row['edge']}, slew {row['slew_ns']:g} ns"
-                items.append(relative_item("capacitor", figure, row[column], CAPACITANCE_FF, METHOD_REL,
+                items.append(relative_item("capacitor", figure, row[column], CAPACITANCE_FF, rel,
                                            edge=row["edge"], window=window, slew_ns=row["slew_ns"]))
         return items
 
@@ -564,7 +596,7 @@ def capacitor_check(kit, corner, summary, build="build"):
                {"capacitance_ff": CAPACITANCE_FF})
 
 
-def rc_check(kit, corner, summary, build="build"):
+def rc_check(kit, corner, summary, rel, build="build"):
     """Render the RC deck: 10 fF behind 10 kOhm at the reference slew."""
     cell = method_cell("method_rc")
     path = write_method_netlist(
@@ -587,7 +619,7 @@ def rc_check(kit, corner, summary, build="build"):
             hands = {"energy": CAPACITANCE_FF, "edge": edge_charge_ff(CAPACITANCE_FF, time_constant, ramp)}
             for window, column in WINDOWS.items():
                 figure = f"{window} {row['edge']}, ramp {ramp:.4f} ns"
-                items.append(relative_item("rc", figure, row[column], hands[window], METHOD_REL, edge=row["edge"],
+                items.append(relative_item("rc", figure, row[column], hands[window], rel, edge=row["edge"],
                                            window=window, slew_ns=row["slew_ns"], ramp_ns=ramp))
         return items
 
@@ -595,7 +627,7 @@ def rc_check(kit, corner, summary, build="build"):
                {"capacitance_ff": CAPACITANCE_FF, "resistance_kohm": RESISTANCE_KOHM, "tau_ns": time_constant})
 
 
-def gate_items(rows, hand_ff, pin, slew, load):
+def gate_items(rows, hand_ff, pin, slew, load, factor):
     """Judge the mean energy charge of each edge's arc states against the hand gate capacitance.
 
     The figure's label names the states of the mean.
@@ -609,13 +641,13 @@ def gate_items(rows, hand_ff, pin, slew, load):
         figure = (f"energy {edge}, mean of {len(arcs)} arc state{'s' if len(arcs) > 1 else ''} ({states}), "
                   f"device netlist")
         measured = statistics.fmean(row["energy_charge_ff"] for row in arcs)
-        items.append(factor_item("gate", figure, measured, hand_ff, GATE_FACTOR, edge=edge, window="energy",
+        items.append(factor_item("gate", figure, measured, hand_ff, factor, edge=edge, window="energy",
                                  slew_ns=slew, load_pf=load))
     return items
 
 
-def gate_check(kit, corner, summary, build="build", log=print):
-    """Work out the hand gate capacitance, then render the device-pass deck at the reference point."""
+def gate_check(kit, corner, summary, factor, build="build", log=print):
+    """Work out the hand gate capacitance from the kit's W and L, then render the device-pass deck at the reference point."""
     cells = load_cells(summary)
     if GATE_CELL not in cells:
         raise CheckError(f"{GATE_CELL} is not in cells.toml")
@@ -623,7 +655,7 @@ def gate_check(kit, corner, summary, build="build", log=print):
     path = netlist_path(GATE_VARIANT, cell, build)
     if not path.is_file():
         raise CheckError(f"device-pass netlist {path} is missing; run pincap --build {build} extract {cell.name}")
-    hand = gate_hand(kit.models, corner.process, path, GATE_PIN, log=log)
+    hand = gate_hand(kit.models, corner.process, kit_netlist(kit, cell.name), GATE_PIN, log=log)
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
     points = [Point(GATE_PIN, state, ref_slew, ref_load) for state in cell.states(GATE_PIN)]
@@ -631,7 +663,7 @@ def gate_check(kit, corner, summary, build="build", log=print):
                      netlist=path)
 
     def judge(rows):
-        return gate_items(rows, hand["hand_ff"], f"{cell.name} {GATE_PIN}", ref_slew, ref_load)
+        return gate_items(rows, hand["hand_ff"], f"{cell.name} {GATE_PIN}", ref_slew, ref_load, factor)
 
     return Check("gate", f"{cell.name} {GATE_PIN} gate", deck, cell, GATE_VARIANT, points, judge, hand)
 
@@ -658,7 +690,9 @@ def write_report(path, corner, results, command, revision):
         f"Made by `{command}` at commit {revision}.",
         "",
         "Each figure compares the charge the project's own decks measure with a hand value. Capacitances are in fF.",
-        "The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card.",
+        "The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card,",
+        "with W and L read from the kit's SPICE netlist. The bounds are `method_rel` and `gate_factor` of",
+        "`spec/accuracy.toml`.",
         "",
         "| Check | Figure | Hand | Measured | Error | Bound | Pass |",
         "| --- | --- | --- | --- | --- | --- | --- |",
@@ -705,8 +739,10 @@ def run(kit, corner, build="build", jobs=None, log=print, report=None, command=N
     revision = commit()
 
     # Work out the hand values and render the decks
-    checks = [capacitor_check(kit, corner, summary, build), rc_check(kit, corner, summary, build),
-              gate_check(kit, corner, summary, build, log=log)]
+    limit = bounds()
+    checks = [capacitor_check(kit, corner, summary, limit["method_rel"], build),
+              rc_check(kit, corner, summary, limit["method_rel"], build),
+              gate_check(kit, corner, summary, limit["gate_factor"], build, log=log)]
     log(f"method checks at {corner.name}: {len(checks)} decks, {sum(len(check.points) for check in checks)} points")
     judged = measure(checks, kit, corner, jobs, build, log=log)
 

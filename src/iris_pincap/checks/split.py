@@ -109,6 +109,11 @@ def item_text(item):
 def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     """Run the split check of one cell at one corner and write its verdict.
 
+    The direct readings are taken at the reference point through the same decks as
+    measure's, so the device readings are measure's own, from the run cache. The check
+    judges how fit splits and labels the parts, not the device netlist (review finding R26);
+    the verdict counts the readings the cache held.
+
     With a pin, judge that pin alone and write its verdict beside the cell's, as
     CELL-PIN.json, which the report does not read.
     """
@@ -128,7 +133,12 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     ref_slew, ref_load = reference(slews, loads)
 
     # Run the reference point on both netlists and compare the written parts with the direct means
-    rows, states, arcs = reference_runs(kit, corner, summary, cell, pins, VARIANTS, "split", build, jobs, log)
+    cached = {}
+    rows, states, arcs = reference_runs(kit, corner, summary, cell, pins, VARIANTS, "split", build, jobs, log,
+                                        cached=cached)
+    log(f"split {cell.name} at {corner.name}: " + ", ".join(
+        f"{counts['cached']} of {counts['readings']} {variant} readings from the run cache"
+        for variant, counts in cached.items()))
     items = judge(cell.name, split, direct_values(rows, states), arcs, rel, abs_ff, where=str(model_file))
     for name in pins:
         mine = [item for item in items if item["pin"] == name]
@@ -143,7 +153,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     verdict = {
         "cell": cell.name, "corner": corner.name, "passed": not failed, "pins": pins,
         "reference": {"slew_ns": ref_slew, "load_pf": ref_load}, "bound": {"rel": rel, "abs_ff": abs_ff},
-        "failed": len(failed), "worst": worst, "worst_text": item_text(worst), "items": items,
+        "cached": cached, "failed": len(failed), "worst": worst, "worst_text": item_text(worst), "items": items,
     }
     stem = cell.name if pin is None else f"{cell.name}-{pin}"
     out = Path(build) / "checks" / "split" / corner.name / f"{stem}.json"

@@ -1,0 +1,6 @@
+* iris-pincap test case: the inverter with a port B that no transistor's gate is on
+.subckt sky130_fd_sc_hd__caseinv A B VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 B Y VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends

@@ -14,7 +14,7 @@ the work tree.
 
 | command | what it does |
 |---|---|
-| `make` | installs the pinned Python packages into `.venv` and klayout-pex into `.venv-kpex`, extracts the netlists, characterises the cells and corners built so far, writes and checks their Liberty, runs the klayout-pex peer, and writes the reports, all under `build/` |
+| `make` | installs the pinned Python packages into `.venv` and klayout-pex into `.venv-kpex`, extracts the netlists and checks their gate areas against the kit's SPICE netlist, characterises the cells and corners built so far, writes and checks their Liberty, runs the klayout-pex peer, and writes the reports, all under `build/` |
 | `make test` | runs the tests, without a full characterisation |
 
 `make` writes the library of each corner to `build/lib/CORNER/iris_pincap__CORNER.lib`.
@@ -155,6 +155,7 @@ report goes to `reports/`, the committed reports.
 | command | writes |
 |---|---|
 | `.venv/bin/pincap extract [CELL...]` | `build/netlists/{full,device,plain}/sky130_fd_sc_hd__CELL.spice` |
+| `.venv/bin/pincap check extraction [CELL...]` | `extraction.md` and `build/checks/extraction.json`, the gate area of every input pin in both Magic passes against the kit's SPICE netlist |
 | `.venv/bin/pincap measure CELL CORNER` | `build/measure/CORNER/CELL.csv`, a row for each point and edge |
 | `.venv/bin/pincap fit CELL CORNER` | `build/model/CORNER/CELL.json`, tables and figures |
 | `.venv/bin/pincap lib CELL CORNER` | `build/lib/cells/CORNER/CELL.lib` |
@@ -295,12 +296,21 @@ The limits are the specification's, in `spec/accuracy.toml` and
 | check | compares | bound |
 |---|---|---|
 | unseen points | each pin's model, every state and edge, and its written figures, against direct runs at each corner's own points off its grid | 5 % or 0.1 fF |
-| split | each pin's device and interconnect parts, by edge, against direct runs on the device and full netlists | 5 % or 0.1 fF |
+| split | each pin's device and interconnect parts, by edge, as `fit` writes them, against the reference-point readings of the device and full netlists. The device readings are `measure`'s own, from the run cache, so this checks how `fit` splits and labels the parts, not the device netlist. `split-CORNER.md` counts the cached readings | 5 % or 0.1 fF |
+| extraction | gate area (sum of W x L x m) of the transistors each input pin drives, in Magic's full and device passes, against the kit's SPICE netlist, for every extracted cell. `make` runs it after `pincap extract` and stops on a miss | 1 % |
 | kit median | all 17 input pins of the six interface cells, three attributes each, against the kit's Liberty, per corner. The written gate takes a pin from the written library where its cell is built and from the check's own reference-point runs where it is not. The mapping cells are reported in a table of their own, outside the median | median 10 % full, 25 % plain |
 | method | an ideal 10 fF capacitor, and 10 fF behind 10 kOhm, against hand values, at each corner | 0.5 % |
-| gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card, at each corner | factor 1.5 |
+| gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card, with W and L read from the kit's SPICE netlist, at each corner | factor 1.5 |
 | mapping | Yosys maps `tests/cases/map/small.v` with each written library and proves it against its RTL with the written functions and the kit's. OpenSTA's `report_net` loads on one net against the written figures, and the chip area against the library's areas | no error or unexpected warning, every output proven, 6-digit rounding |
 | sign-off | `signoff run`: logic, Liberty, capacitance by charge over swing | the locked limits |
+
+The device netlist itself is checked twice, by the extraction check and by the hand
+check of one li wire (`tests/test_extract.py::test_li_wire_hand_check`), which compares
+full minus device capacitance with the kit's tech values. The checks under
+`src/iris_pincap/checks/` never import `measure`, `fit` or `liberty`, the code they
+judge (`tests/test_independence.py`). Every check still renders its direct runs through
+the same deck code as `measure`, so a fault in that code is guarded by the second
+simulation, a deck written by hand under `tests/cases/second/`, and by the method checks.
 
 A cell whose model misses the unseen-point bound is left out of the merged library
 and stands in `signoff/pending` with its measured error until it passes. A miss of
