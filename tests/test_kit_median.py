@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from iris_pincap.cells import EDGES
 from iris_pincap.checks import kit_median
 from iris_pincap.checks.common import CheckError
 from iris_pincap.decks import DeckError
@@ -18,15 +19,18 @@ INPUTS = {entry["name"]: entry["inputs"] for entry in ENTRIES}
 INTERFACE = [entry["name"] for entry in ENTRIES if entry.get("role", "interface") == "interface"]
 MAPPING = [entry["name"] for entry in ENTRIES if entry.get("role") == "mapping"]
 
-# Made-up figures in fF, not measurements.
+# Made-up figures in fF, not measurements. The kit's rise lies above its fall on
+# A and below it on B, so that ours read from the wrong edge moves the median.
 KIT = {
-    "A": {"capacitance": 2.0, "rise_capacitance": 2.0, "fall_capacitance": 2.0},
-    "B": {"capacitance": 4.0, "rise_capacitance": 4.0, "fall_capacitance": 4.0},
+    "A": {"capacitance": 2.0, "rise_capacitance": 2.1, "fall_capacitance": 1.9},
+    "B": {"capacitance": 4.0, "rise_capacitance": 3.8, "fall_capacitance": 4.2},
 }
 OURS = {
-    "A": {"capacitance": 2.2, "rise_capacitance": 1.9, "fall_capacitance": 2.06},
-    "B": {"capacitance": 4.8, "rise_capacitance": 4.0, "fall_capacitance": 3.6},
+    "A": {"capacitance": 2.2, "rise_capacitance": 1.995, "fall_capacitance": 1.957},
+    "B": {"capacitance": 4.8, "rise_capacitance": 3.8, "fall_capacitance": 3.78},
 }
+# Kit figures of one pin in both orders of its edges.
+EDGE_ORDERS = {"rise above fall": (2.4, 2.0), "fall above rise": (2.0, 2.4)}
 
 WRITTEN = """library ("iris_pincap__tt") {
   capacitive_load_unit (1, "pf");
@@ -63,6 +67,13 @@ def test_median_by_hand(say):
     assert kit_median.median_pct(items) == pytest.approx(7.5)
     say("median of |error| over two pins and three attributes is 7.5 %, as by hand")
 
+    # Check each item against its own edge
+    errors = {(item["pin"], item["attribute"]): 100.0 * item["error"] for item in items}
+    assert errors == pytest.approx({("A", "capacitance"): 10.0, ("A", "rise_capacitance"): -5.0,
+                                    ("A", "fall_capacitance"): 3.0, ("B", "capacitance"): 20.0,
+                                    ("B", "rise_capacitance"): 0.0, ("B", "fall_capacitance"): -10.0})
+    say("A rise -5 % and fall +3 %, B rise 0 % and fall -10 %, each against the kit's own edge")
+
 
 def test_median_of_nothing_fails(say):
     with pytest.raises(CheckError, match="no pin to take a median over") as error:
@@ -80,6 +91,30 @@ def test_error_sign(say):
     say("ours above the kit gives a positive error, below a negative one")
 
 
+@pytest.mark.parametrize("missed", EDGES)
+@pytest.mark.parametrize("order", EDGE_ORDERS)
+def test_compare_keeps_edges_apart(order, missed, say):
+    rise, fall = EDGE_ORDERS[order]
+    kit = {"A": {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}}
+    # Miss one edge by +10 % and match the other
+    ours = {"A": dict(kit["A"])}
+    ours["A"][f"{missed}_capacitance"] *= 1.1
+    ours["A"]["capacitance"] = (ours["A"]["rise_capacitance"] + ours["A"]["fall_capacitance"]) / 2
+    items = {item["attribute"]: item for item in kit_median.compare("test_1", ours, kit, kit_median.OWN)}
+
+    # Check each attribute against its own kit figure
+    other = "fall" if missed == "rise" else "rise"
+    for attribute in kit_median.ATTRIBUTES:
+        assert items[attribute]["ours_ff"] == ours["A"][attribute]
+        assert items[attribute]["kit_ff"] == kit["A"][attribute]
+    assert items[f"{missed}_capacitance"]["error"] == pytest.approx(0.1)
+    assert items[f"{other}_capacitance"]["error"] == pytest.approx(0.0, abs=1e-12)
+    assert items["capacitance"]["error"] == pytest.approx(ours["A"]["capacitance"] / kit["A"]["capacitance"] - 1)
+    say(f"kit {order} ({rise:g} and {fall:g} fF), ours {missed} +10 %: "
+        f"{missed}_capacitance +10.00 %, {other}_capacitance +0.00 %, "
+        f"capacitance {100.0 * items['capacitance']['error']:+.2f} %")
+
+
 def test_largest_error_in_either_order(say):
     items = [{"pin": "A", "error": 0.12}, {"pin": "B", "error": -0.15}, {"pin": "C", "error": 0.05}]
     for order in (items, list(reversed(items))):
@@ -89,7 +124,7 @@ def test_largest_error_in_either_order(say):
 
 def test_bound_edges(say):
     def items(error_pct):
-        ours = {"A": {name: 2.0 * (1 + error_pct / 100) for name in kit_median.ATTRIBUTES}}
+        ours = {"A": {name: KIT["A"][name] * (1 + error_pct / 100) for name in kit_median.ATTRIBUTES}}
         return kit_median.compare("test_1", ours, {"A": KIT["A"]}, kit_median.OWN)
 
     over = kit_median.judge(items(10.001), 10.0)
@@ -100,7 +135,7 @@ def test_bound_edges(say):
 
 
 def test_failed_median_raises(say):
-    ours = {"A": {name: 2.5 for name in kit_median.ATTRIBUTES}}
+    ours = {"A": {name: KIT["A"][name] * 1.25 for name in kit_median.ATTRIBUTES}}
     entry = kit_median.judge(kit_median.compare("test_1", ours, {"A": KIT["A"]}, kit_median.OWN), 10.0)
     result = {"gate": "own", "corner": "tt", "variants": {"full": entry}, "failures": []}
     with pytest.raises(CheckError, match="own tt full median 25.00 %"):
@@ -131,10 +166,13 @@ def test_mean_over_arcs(say):
 
 def test_pin_with_no_arcs(say):
     rows = [row("D", state, edge, False, value)
-            for state, value in (("Q=0", 1.5), ("Q=1", 1.7)) for edge in ("rise", "fall")]
+            for edge, values in (("rise", (1.5, 1.7)), ("fall", (1.3, 1.5)))
+            for state, value in zip(("Q=0", "Q=1"), values)]
     figures = kit_median.pin_figures(rows)["D"]
     assert figures["rise_basis"] == figures["fall_basis"] == "all states"
-    assert figures["capacitance"] == pytest.approx(1.6)
+    assert figures["rise_capacitance"] == pytest.approx(1.6)
+    assert figures["fall_capacitance"] == pytest.approx(1.4)
+    assert figures["capacitance"] == pytest.approx(1.5)
     say("a data pin with no arc on either edge takes the mean over all its states")
 
 
@@ -149,7 +187,7 @@ def test_missing_kit_pin(say):
     summary = {
         "header": {"capacitive_load_unit": [1.0, "pf"]},
         "cells": {"test_1": {"pins": {"A": {"direction": "input", "capacitance": 0.002,
-                                            "rise_capacitance": 0.002}}}},
+                                            "rise_capacitance": 0.0021}}}},
     }
     with pytest.raises(CheckError, match="no fall_capacitance for test_1 A"):
         kit_median.kit_pins(summary, "test_1")
@@ -167,6 +205,7 @@ def test_kit_units(say):
     pins = kit_median.kit_pins(summary, "test_1")
     assert list(pins) == ["A"]
     assert pins["A"]["rise_capacitance"] == pytest.approx(2.1)
+    assert pins["A"]["fall_capacitance"] == pytest.approx(1.9)
     say("kit figures in pF come out in fF, inputs only")
 
 
@@ -176,6 +215,7 @@ def test_written_library(tmp_path, say):
     assert kit_median.written_cells(path) == ["test_1"]
     figures = kit_median.written_figures(path, "test_1")
     assert figures["A"]["capacitance"] == pytest.approx(2.1)
+    assert figures["A"]["rise_capacitance"] == pytest.approx(2.2)
     assert figures["A"]["fall_capacitance"] == pytest.approx(2.0)
     say("a written library lists its cells and gives its figures in fF")
 
@@ -205,7 +245,7 @@ def test_garbled_liberty(tmp_path, say):
 
 def test_model_without_plain(tmp_path, say):
     path = tmp_path / "test_1.json"
-    path.write_text(json.dumps({"figures": {"full": {"A": {"rise": 2.0, "fall": 2.0}}}}))
+    path.write_text(json.dumps({"figures": {"full": {"A": {"rise": 2.1, "fall": 1.9}}}}))
     with pytest.raises(CheckError, match="has no plain-netlist figures"):
         kit_median.plain_figures(path)
     path.write_text(json.dumps({"figures": {"plain": {"A": {"rise": 2.0, "fall": 1.0}}}}))
@@ -213,17 +253,30 @@ def test_model_without_plain(tmp_path, say):
     say("plain figures come from the model, capacitance the mean of rise and fall")
 
 
+@pytest.mark.parametrize("order", EDGE_ORDERS)
+def test_plain_figures_keep_edges_apart(order, tmp_path, say):
+    rise, fall = EDGE_ORDERS[order]
+    path = tmp_path / "test_1.json"
+    path.write_text(json.dumps({"figures": {"plain": {"A": {"rise": rise, "fall": fall}}}}))
+    figures = kit_median.plain_figures(path)["A"]
+    assert figures == {"capacitance": pytest.approx(2.2), "rise_capacitance": rise, "fall_capacitance": fall}
+    say(f"plain {order}: rise_capacitance {rise:g} fF and fall_capacitance {fall:g} fF, each from its own edge")
 
 
 # The population of the written gate
 
-# Made-up figures in fF for every pin of cells.toml: the kit 2.0, the written
-# library 2.2 (+10 %), the model files 1.6 (-20 %), and the own decks 2.6 (+30 %)
-# on the full netlists and 1.2 (-40 %) on the plain ones.
-KIT_FF = 2.0
-LIBRARY_FF = 2.2
-MODEL_FF = 1.6
-OWN_FF = {"full": 2.6, "plain": 1.2}
+# Made-up figures in fF for every pin of cells.toml: the kit 2.0 (rise 2.1, fall
+# 1.9), the written library +10 %, the model files -20 %, and the own decks +30 %
+# on the full netlists and -40 % on the plain ones. Each attribute is off the
+# kit's own by the same share, so a figure read from the wrong edge shows in the
+# items and the report.
+KIT_FF = {"capacitance": 2.0, "rise_capacitance": 2.1, "fall_capacitance": 1.9}
+LIBRARY_FF = {"capacitance": 2.2, "rise_capacitance": 2.31, "fall_capacitance": 2.09}
+MODEL_FF = {"capacitance": 1.6, "rise_capacitance": 1.68, "fall_capacitance": 1.52}
+OWN_FF = {
+    "full": {"capacitance": 2.6, "rise_capacitance": 2.73, "fall_capacitance": 2.47},
+    "plain": {"capacitance": 1.2, "rise_capacitance": 1.26, "fall_capacitance": 1.14},
+}
 PINS = sum(len(INPUTS[name]) for name in INTERFACE)
 
 # Made-up figures in fF of the mapping pins, rise and fall unequal: the kit's,
@@ -243,7 +296,7 @@ def kit_summary(drop=None):
     for name, inputs in INPUTS.items():
         if name == drop:
             continue
-        pins = {pin: {"direction": "input"} | {attribute: KIT_FF / 1000 for attribute in kit_median.ATTRIBUTES}
+        pins = {pin: {"direction": "input"} | {attribute: value / 1000 for attribute, value in KIT_FF.items()}
                 for pin in inputs}
         pins["Y"] = {"direction": "output"}
         cells[name] = {"pins": pins}
@@ -256,7 +309,7 @@ def library_text(names, figures=None):
     for name in names:
         pins = ""
         for pin in INPUTS.get(name, ["A"]):
-            found = (figures or {}).get((name, pin), dict.fromkeys(kit_median.ATTRIBUTES, LIBRARY_FF))
+            found = (figures or {}).get((name, pin), LIBRARY_FF)
             value, rise, fall = (found[attribute] / 1000 for attribute in kit_median.ATTRIBUTES)
             pins += (f'    pin ("{pin}") {{\n      direction : input;\n      capacitance : {value};\n'
                      f"      rise_capacitance : {rise};\n      fall_capacitance : {fall};\n"
@@ -280,9 +333,8 @@ def make_build(tmp_path, names, models=None, text=None, figures=None):
         model.parent.mkdir(parents=True, exist_ok=True)
         plain = {}
         for pin in INPUTS[name]:
-            found = (figures or {}).get((name, pin))
-            plain[pin] = ({"rise": MODEL_FF, "fall": MODEL_FF} if found is None else
-                          {"rise": found["rise_capacitance"], "fall": found["fall_capacitance"]})
+            found = (figures or {}).get((name, pin), MODEL_FF)
+            plain[pin] = {"rise": found["rise_capacitance"], "fall": found["fall_capacitance"]}
         model.write_text(json.dumps({"figures": {"plain": plain}}))
     return build
 
@@ -323,7 +375,7 @@ class FakeDecks:
     def value(self, deck, pin, edge):
         """Return a pin's figure, OWN_FF unless figures gives the cell and pin their own."""
         found = self.figures.get((deck.cell.name, pin))
-        return OWN_FF[deck.variant] if found is None else found[f"{edge}_capacitance"]
+        return (OWN_FF[deck.variant] if found is None else found)[f"{edge}_capacitance"]
 
     def own_rows(self, cell, corner, deck, points, readings):
         failures = [{"cell": cell.name, "pin": pin, "state": "A=0", "reason": "input current has not settled",
@@ -356,9 +408,14 @@ def written(build):
 
 
 def ours(result, variant, cell_name, group="variants"):
-    """Return the set of our figures, to 1e-6 fF, and sources of one cell's items."""
-    return {(round(item["ours_ff"], 6), item["source"]) for item in result[group][variant]["items"]
+    """Return the set of attributes, our figures to 1e-6 fF and sources of one cell's items."""
+    return {(item["attribute"], round(item["ours_ff"], 6), item["source"]) for item in result[group][variant]["items"]
             if item["cell"] == cell_name}
+
+
+def expected(figures, source):
+    """Return the set ours() gives for a cell whose every pin has these figures."""
+    return {(attribute, value, source) for attribute, value in figures.items()}
 
 
 def unequal_mapping(fake):
@@ -398,10 +455,10 @@ def test_population_size(fake, tmp_path, say):
 
 def test_library_cells_from_library(fake, tmp_path, say):
     result = written(make_build(tmp_path, ["clkbuf_8", "mux2i_1"]))
-    assert ours(result, "full", "clkbuf_8") == {(LIBRARY_FF, "written")}
-    assert ours(result, "plain", "mux2i_1") == {(MODEL_FF, "written")}
-    assert ours(result, "full", "ebufn_2") == {(OWN_FF["full"], "own decks")}
-    assert ours(result, "plain", "sdfxtp_1") == {(OWN_FF["plain"], "own decks")}
+    assert ours(result, "full", "clkbuf_8") == expected(LIBRARY_FF, "written")
+    assert ours(result, "plain", "mux2i_1") == expected(MODEL_FF, "written")
+    assert ours(result, "full", "ebufn_2") == expected(OWN_FF["full"], "own decks")
+    assert ours(result, "plain", "sdfxtp_1") == expected(OWN_FF["plain"], "own decks")
     assert sorted(set(fake.rendered)) == ["a2bb2o_4", "ebufn_2", "fa_1", "inv_1", "nand2_1", "sdfxtp_1"]
     assert result["sources"] == {"clkbuf_8": "written", "mux2i_1": "written", "ebufn_2": "own decks",
                                  "a2bb2o_4": "own decks", "fa_1": "own decks", "sdfxtp_1": "own decks"}
@@ -414,10 +471,10 @@ def test_library_cells_from_library(fake, tmp_path, say):
 
 def test_lacking_cells_from_own_decks(fake, tmp_path, say):
     result = written(make_build(tmp_path, ["ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1"]))
-    assert ours(result, "full", "clkbuf_8") == {(OWN_FF["full"], "own decks")}
-    assert ours(result, "plain", "mux2i_1") == {(OWN_FF["plain"], "own decks")}
-    assert ours(result, "full", "fa_1") == {(LIBRARY_FF, "written")}
-    assert ours(result, "plain", "ebufn_2") == {(MODEL_FF, "written")}
+    assert ours(result, "full", "clkbuf_8") == expected(OWN_FF["full"], "own decks")
+    assert ours(result, "plain", "mux2i_1") == expected(OWN_FF["plain"], "own decks")
+    assert ours(result, "full", "fa_1") == expected(LIBRARY_FF, "written")
+    assert ours(result, "plain", "ebufn_2") == expected(MODEL_FF, "written")
     assert sorted(set(fake.rendered)) == ["clkbuf_8", "inv_1", "mux2i_1", "nand2_1"]
     # 4 pins at +30 % and 13 at +10 %.
     assert result["variants"]["full"]["median_pct"] == pytest.approx(10.0)
@@ -573,10 +630,8 @@ def test_mapping_cell_sources(fake, tmp_path, say):
         result = kit_median.run_written(None, ["tt"], build=build, log=lines.append, command="pincap")["tt"]
         assert kit_median.mapping_sources_of(result) == {held: "written", lacking: "own decks"}
         for variant in kit_median.VARIANTS:
-            assert ours(result, variant, held, "mapping") == {(value, "written")
-                                                              for value in MAPPING_LIBRARY_FF.values()}
-            assert ours(result, variant, lacking, "mapping") == {(value, "own decks")
-                                                                 for value in MAPPING_OWN_FF.values()}
+            assert ours(result, variant, held, "mapping") == expected(MAPPING_LIBRARY_FF, "written")
+            assert ours(result, variant, lacking, "mapping") == expected(MAPPING_OWN_FF, "own decks")
         assert sorted(set(fake.rendered)) == [lacking]
         assert any(line.endswith("6 interface cells from " + str(kit_median.library_path(build, "tt"))
                                  + " and 0 from the own decks, 1 mapping cells from the library and 1 from "
@@ -641,7 +696,8 @@ def test_report(fake, tmp_path, say):
     assert ("The written-library gate took clkbuf_8 and mux2i_1 from the written library and ebufn_2, "
             "a2bb2o_4, fa_1 and sdfxtp_1 from its own decks.") in text
     assert "| clkbuf_8 | A | capacitance | written | 2.2000 | 2.0000 | +10.00 |" in text
-    assert "| ebufn_2 | TE_B | fall_capacitance | own decks | 2.6000 | 2.0000 | +30.00 |" in text
+    assert "| clkbuf_8 | A | rise_capacitance | written | 2.3100 | 2.1000 | +10.00 |" in text
+    assert "| ebufn_2 | TE_B | fall_capacitance | own decks | 2.4700 | 1.9000 | +30.00 |" in text
     assert "| mux2i_1 | written | 3 | 20.00 |" in text
     assert "| fa_1 | own decks | 3 | 40.00 |" in text
     assert "pincap check kit-median" in text and "pincap own" in text
