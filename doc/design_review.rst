@@ -126,7 +126,7 @@ Review of the plan
      - The checks render their direct runs through the same deck code as ``measure``, so a transistor length doubled in the DUT, in the renderer or in the extracted netlist that both read, moves the fitted figure and the check's direct run together, and the unseen-point check can't catch it.
      - high
      - An extraction check: the gate area (sum of W x L x m) of the transistors each input pin drives, in Magic's full and device passes, against the kit's SPICE netlist, within ``gate_area_rel`` (1 %) of ``spec/accuracy.toml``. ``make`` and ``make ci`` run it after ``pincap extract`` and stop on a miss, naming the cell, pin and both areas. The gate-capacitance hand check reads W and L from the kit's SPICE netlist, and both its bounds (``method_rel``, ``gate_factor``) from ``spec/accuracy.toml``. A fault in the deck renderer itself is guarded by the second simulation and the method checks. The gate-length fault, planted in the full pass as extraction writes it, comes with issue 10.
-     - ``pincap check extraction`` in ``make`` and ``make ci`` (``reports/extraction.md``, all 20 pins of the eight cells at 0.00 %), ``test_extraction_check.py::test_bound_inside_and_past`` (+0.99 % and -0.99 % pass, +1.01 % and -1.01 % miss), ``test_kit_and_magic_unit_forms`` (``w=1e+06u`` against ``w=1``, 0.213 um^2 worked by hand), ``test_pin_that_drives_no_transistor``, ``test_netlist_without_the_pin``, ``test_bad_device_values``, ``test_garbled_width_fails``, ``test_unequal_counts_miss``, ``test_multiplier_counts_and_fingers_do_not``, ``test_run_stops_on_a_doubled_length`` (clkbuf_8 A 0.5760 against 0.4260 um^2), ``test_hand.py::test_gate_hand_reads_w_and_l_from_the_kit``, ``test_bounds_come_from_the_specification``, ``test_bad_bounds_fail`` and ``test_gate_check_judges_with_the_bound_it_is_given``.
+     - ``pincap check extraction`` in ``make`` and ``make ci`` (``reports/extraction.md``, made by ``make`` at commit 1bb59af, all 20 pins of the eight cells at 0.00 %), ``test_extraction_check.py::test_bound_inside_and_past`` (+0.99 % and -0.99 % pass, +1.01 % and -1.01 % miss), ``test_kit_and_magic_unit_forms`` (``w=1e+06u`` against ``w=1``, 0.213 um^2 worked by hand), ``test_pin_that_drives_no_transistor``, ``test_netlist_without_the_pin``, ``test_bad_device_values``, ``test_garbled_width_fails``, ``test_unequal_counts_miss``, ``test_multiplier_counts_and_fingers_do_not``, ``test_run_stops_on_a_doubled_length`` (clkbuf_8 A 0.5760 against 0.4260 um^2), ``test_hand.py::test_gate_hand_reads_w_and_l_from_the_kit``, ``test_bounds_come_from_the_specification``, ``test_bad_bounds_fail`` and ``test_gate_check_judges_with_the_bound_it_is_given``.
    * - R26
      - The split check's device run renders the same deck text as ``measure``'s device deck, so it is a cache hit of the reading ``fit`` used, and every device row of the split reports reads 0.00 %.
      - medium
@@ -137,6 +137,11 @@ Review of the plan
      - low
      - ``src/iris_pincap/paths.py`` builds the paths of the measurement rows, models, cell libraries and merged libraries, and ``measure``, ``fit``, ``liberty``, ``cli`` and ``checks/`` import it.
      - ``test_independence.py::test_checks_import_no_judged_code`` (every module under ``checks/``), ``test_detector_finds_both_import_forms`` (``import iris_pincap.fit`` and ``from .. import fit`` forms, at any depth of the code), ``test_detector_passes_neutral_imports``, ``test_fit_and_liberty_name_the_neutral_paths``.
+   * - R28
+     - The made-up figures of the unseen-point and kit-median tests had rise equal to fall, so code that read ``rise_capacitance`` for both edges passed them.
+     - medium
+     - Every made-up figure of both test files has rise and fall apart, and each comparison is tested with rise above fall and with fall above rise. Each of eight edits that read one edge for both (in ``compare``, ``plain_figures``, ``kit_pins``, the written-against-direct comparison and the unseen check's direct runs) fails these tests, run on a copy of the tree.
+     - ``test_unseen.py::test_written_figures_against_direct_runs`` and ``test_one_edge_miss_on_its_own_item`` (both orders, each edge missed alone), ``test_kit_median.py::test_compare_keeps_edges_apart`` (both orders, each edge missed alone), ``test_plain_figures_keep_edges_apart`` and ``test_median_by_hand``.
 
 Bad input touched here
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -93,13 +93,19 @@ def read_written(path, cell_name, prefix="sky130_fd_sc_hd__"):
     return figures
 
 
-def write_json(path, payload):
-    """Write a JSON result atomically."""
+def write_text(path, text):
+    """Write a result or report atomically."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(payload, indent=1))
+    temporary.write_text(text)
     temporary.replace(path)
+    return path
+
+
+def write_json(path, payload):
+    """Write a JSON result atomically."""
+    return write_text(path, json.dumps(payload, indent=1))
 
 
 def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="build", jobs=None, log=print,

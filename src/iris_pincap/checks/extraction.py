@@ -1,14 +1,13 @@
 """Extraction gate-area check."""
 
 import math
-import os
 from pathlib import Path
 
 from .. import kit as kits
 from ..cells import cell_names, load_cells
 from ..netlist import NetlistError, kit_subckt_text, netlist_file, parse_subckt, read_subckt
 from ..provenance import made_by
-from .common import CheckError, limits, write_json
+from .common import CheckError, limits, write_json, write_text
 from .hand import ModelCard
 
 # Magic's passes, each compared with the kit's SPICE netlist.
@@ -130,12 +129,7 @@ def write_report(path, items, rel, scale, command=None):
                      f"| {device['error']:+.2%} | {'yes' if passed else 'NO'} |")
     missed = [item for item in items if not item["passed"]]
     lines += ["", "All pins pass." if not missed else f"Missed: {len(missed)} of {len(items)} figures.", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text("\n".join(lines))
-    temporary.replace(path)
-    return path
+    return write_text(path, "\n".join(lines))
 
 
 def describe(item):

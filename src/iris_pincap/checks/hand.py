@@ -16,7 +16,7 @@ from ..cells import Cell, Function, cell_names, load_cells
 from ..decks import Point, Thresholds, grid, make_deck, netlist_path, reference, rows_of
 from ..netlist import NetlistError, kit_subckt_text, parse_subckt, read_subckt
 from ..provenance import command_line, commit
-from .common import ACCURACY, CheckError, compare, limits, write_json
+from .common import ACCURACY, CheckError, compare, limits, write_json, write_text
 
 # Method circuits
 CAPACITANCE_FF = 10.0
@@ -725,12 +725,7 @@ def write_report(path, corner, results, command, revision):
             lines.append(f"- `{name}` in `{device['bin_where'].rsplit(':', 1)[0]}`, {wheres}")
     missed = [f"{result['title']}" for result in results.values() if not result["passed"]]
     lines += ["", "All figures pass." if not missed else f"Missed: {', '.join(missed)}.", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text("\n".join(lines))
-    temporary.replace(path)
-    return path
+    return write_text(path, "\n".join(lines))
 
 
 def run(kit, corner, build="build", jobs=None, log=print, report=None, command=None):

@@ -199,7 +199,7 @@ hash of the deck, the ngspice version, the model files and the netlist.
 `make ci` writes its reports to `build/ci/reports/`, so that `make publish` never
 copies the reports of the CI sample.
 
-`make signoff` at commit c9cca45 gave SIGNOFF OPEN. Its only open items are ebufn_2's
+`make signoff` at commit 1bb59af gave SIGNOFF OPEN. Its only open items are ebufn_2's
 three corners, which `signoff/pending` holds (`reports/signoff-full.md`).
 
 CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
@@ -269,7 +269,7 @@ with a copy whose mux2i_1 select is inverted, ABC swaps A0 and A1, the proof wit
 written functions passes, and the proof with the kit's fails
 (`tests/test_mapping.py::test_wrong_mux_function_fails`).
 
-`make` at commit c9cca45 gave the same mapping with the library of each corner
+`make` at commit 1bb59af gave the same mapping with the library of each corner
 (`reports/map-CORNER.md`). The libraries hold seven cells, the CI sample's four.
 
 | corner | cells | area | outputs proven, written and kit functions | net read back |
@@ -437,7 +437,7 @@ three corners, while the energy charge is equal for both edges, so the fall figu
 carry most of the error against the kit.
 The kit medians over the specification's 17 pins, with the five written cells taken
 from the written libraries and ebufn_2 from the check's own decks, are these
-(`reports/kit-median-CORNER.md`, made by `make` at commit c9cca45, every deck taken
+(`reports/kit-median-CORNER.md`, made by `make` at commit 1bb59af, every deck taken
 from the run cache that earlier runs of the same decks had filled).
 
 | corner | full netlists | plain netlists | largest single error, full |

@@ -29,7 +29,7 @@ The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 fro
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit c9cca45.
+Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit 1bb59af.
 The gate took 3 s over all corners of that run, its decks included.
 Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
 Source `written` is the merged library `build/lib/ss/iris_pincap__ss.lib`
@@ -173,9 +173,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit c9cca45.
-The gate took 5 s over all corners of that run, its decks included.
-Its 48 decks took 4 s, 0 run in ngspice and 48 taken from the cache.
+Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit 1bb59af.
+The gate took 4 s over all corners of that run, its decks included.
+Its 48 decks took 3 s, 0 run in ngspice and 48 taken from the cache.
 
 ### Own decks, full netlists
 

@@ -1,9 +1,11 @@
 # Method checks at ss
 
-Made by `pincap --build build -j 8 check method ss --reports build/reports` at commit c9cca45.
+Made by `pincap --build build -j 8 check method ss --reports build/reports` at commit 1bb59af.
 
 Each figure compares the charge the project's own decks measure with a hand value. Capacitances are in fF.
-The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card.
+The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card,
+with W and L read from the kit's SPICE netlist. The bounds are `method_rel` and `gate_factor` of
+`spec/accuracy.toml`.
 
 | Check | Figure | Hand | Measured | Error | Bound | Pass |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -30,10 +32,10 @@ Model-card values of the gate check, section `ss`:
 
 | Transistor | Model bin | W um | L um | toxe m | epsrox | cgso F/m | cgdo F/m | Gate fF |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| X0 | phighvt_model.32 | 1 | 0.15 | 4.23e-09 | 3.9 | 5.722e-11 | 5.722e-11 | 1.339 |
+| X1 | phighvt_model.32 | 1 | 0.15 | 4.23e-09 | 3.9 | 5.722e-11 | 5.722e-11 | 1.339 |
 | X3 | phighvt_model.32 | 1 | 0.15 | 4.23e-09 | 3.9 | 5.722e-11 | 5.722e-11 | 1.339 |
-| X8 | nshort_model.48 | 0.42 | 0.15 | 4.148e-09 | 3.9 | 2.362e-10 | 2.362e-10 | 0.723 |
-| X10 | nshort_model.48 | 0.42 | 0.15 | 4.148e-09 | 3.9 | 2.362e-10 | 2.362e-10 | 0.723 |
+| X5 | nshort_model.48 | 0.42 | 0.15 | 4.148e-09 | 3.9 | 2.362e-10 | 2.362e-10 | 0.723 |
+| X17 | nshort_model.48 | 0.42 | 0.15 | 4.148e-09 | 3.9 | 2.362e-10 | 2.362e-10 | 0.723 |
 
 The values come from these lines of the kit:
 

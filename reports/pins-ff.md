@@ -190,4 +190,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | TE_B | fall | C | 4.254 | 4.260 | 4.265 | 4.268 | 4.269 | 4.271 | 4.272 |
 | TE_B | fall | C_e | 3.645 | 3.717 | 3.843 | 4.012 | 4.234 | 4.263 | 4.269 |
 
-Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.
+Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.

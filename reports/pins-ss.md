@@ -190,4 +190,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | TE_B | fall | C | 4.134 | 4.138 | 4.144 | 4.149 | 4.151 | 4.154 | 4.157 |
 | TE_B | fall | C_e | 3.510 | 3.560 | 3.677 | 3.893 | 4.125 | 4.149 | 4.155 |
 
-Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.
+Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.

@@ -190,4 +190,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | TE_B | fall | C | 4.206 | 4.211 | 4.217 | 4.220 | 4.222 | 4.224 | 4.225 |
 | TE_B | fall | C_e | 3.585 | 3.640 | 3.742 | 3.907 | 4.126 | 4.214 | 4.221 |
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.

@@ -10,11 +10,11 @@ Verdict: **SIGNOFF OPEN pincap (not signed off): 3 passed; open: liberty; not ap
 |---|---|---|
 | spec | N/A | the configuration has no [[spec]] row or [[bench]] |
 | rebuilt | N/A | no [[rebuilt]] view is listed |
-| lock | PASS | 2 of 2 items passed, 0 s |
-| liberty | OPEN | 75 of 78 items passed, 4 s |
+| lock | PASS | 2 of 2 items passed, 1 s |
+| liberty | OPEN | 75 of 78 items passed, 2 s |
 | reference | N/A | corner tt: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2i_1 and 2 more; corner ss: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2i_1 and 2 more; corner ff: not compared, for want of a shipped table of the same arc and range: sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2i_1 and 2 more; no table was compared with the kit's |
-| arcs | PASS | 54 of 54 items passed, 16 s |
-| logic | PASS | 24 of 24 items passed, 20 s |
+| arcs | PASS | 54 of 54 items passed, 8 s |
+| logic | PASS | 24 of 24 items passed, 13 s |
 | goals | N/A | no [[goal]] has a bound |
 | faults | N/A | no [[fault]] is listed for this run |
 
@@ -31,4 +31,4 @@ Each line as the command printed it under its check.
 - logic: note: run with the configured netlist: sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a2bb2o_4, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1
 - logic: note: not simulated, as the lib lacks them (the check liberty fails on that): sky130_fd_sc_hd__ebufn_2/tt, sky130_fd_sc_hd__ebufn_2/ss, sky130_fd_sc_hd__ebufn_2/ff
 
-Made by `signoff run signoff/pincap.toml` through `make signoff` at commit c9cca45.
+Made by `signoff run signoff/pincap.toml` through `make signoff` at commit 1bb59af.

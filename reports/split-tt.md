@@ -5,8 +5,14 @@ Magic extracts with every wiring capacitance removed, and the interconnect part 
 full figure minus the device part (*On the Design of Ultra-High Density 14nm FinFET
 based Transistor-Level Monolithic 3D ICs*, section III). You read each at the reference
 point, as the mean over the edge's arc states, or over all states where it has none.
-`pincap check split CELL CORNER` runs its own decks on both netlists and compares each
-part with the same mean of its direct runs. "of bound" and "verdict" show the worse part.
+
+`pincap check split CELL CORNER` reads both netlists at the reference point and compares
+each part with the same mean of those readings. "of bound" and "verdict" show the worse part.
+Its decks are `measure`'s own, so its device readings are `measure`'s reference-point
+readings taken from the run cache, as the table of cached readings below counts. It checks
+how `fit` splits and labels the parts, not the device netlist. The device netlist itself is
+checked by the hand check of one li wire (`tests/test_extract.py::test_li_wire_hand_check`)
+and by the extraction gate-area check (`pincap check extraction`, `extraction.md`).
 
 | cell | pin | edge | full fF | device fF | interconnect fF | interconnect share | direct device fF | device error | of bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -53,8 +59,19 @@ part with the same mean of its direct runs. "of bound" and "verdict" show the wo
 
 Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
+| cell | device readings | from the cache | full readings | from the cache |
+|---|---|---|---|---|
+| clkbuf_8 | 2 | 2 | 2 | 2 |
+| mux2i_1 | 24 | 24 | 24 | 24 |
+| fa_1 | 24 | 24 | 24 | 24 |
+| a2bb2o_4 | 64 | 64 | 64 | 64 |
+| sdfxtp_1 | 128 | 128 | 128 | 128 |
+| inv_1 | 2 | 2 | 2 | 2 |
+| nand2_1 | 8 | 8 | 8 | 8 |
+| ebufn_2 *held* | 8 | 8 | 8 | 8 |
+
 Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at tt](split-tt.png)
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit c9cca45.
+Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
