@@ -36,7 +36,7 @@ WRITTEN = written_of("rise above fall")
 DIRECT = {edge: entry["direct"] for edge, entry in ORDERS["rise above fall"].items()}
 
 # Made-up direct runs in fF of pin A of an and2, the same at every point. B=1 is
-# the arc state; the heavier edge lies about 17 % above the lighter.
+# the arc state. The heavier edge lies about 17 % above the lighter.
 AND2_HEAVY = {"B=0": 2.20, "B=1": 2.60}
 AND2_LIGHT = {"B=0": 1.90, "B=1": 2.20}
 AND2_ORDERS = {"rise above fall": {"rise": AND2_HEAVY, "fall": AND2_LIGHT},

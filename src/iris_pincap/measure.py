@@ -52,7 +52,7 @@ def reference_points(cell, pin, slews, loads):
 
 
 def plan_decks(kit, cell, corner, summary, variants=VARIANTS, build="build"):
-    """Render every deck of a cell; return a (deck, variant, points) triple for each.
+    """Render every deck of a cell and return a (deck, variant, points) triple for each.
 
     The full decks of a pin split into parts are labelled from part1ofN.
     """

@@ -111,8 +111,8 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
 
     The direct readings are taken at the reference point through the same decks as
     measure's, so the device readings are measure's own, from the run cache. The check
-    judges how fit splits and labels the parts, not the device netlist (review finding R26);
-    the verdict counts the readings the cache held.
+    judges how fit splits and labels the parts, not the device netlist (review finding R26).
+    The verdict counts the readings the cache held.
 
     With a pin, judge that pin alone and write its verdict beside the cell's, as
     CELL-PIN.json, which the report does not read.
