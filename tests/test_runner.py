@@ -197,7 +197,13 @@ def test_progress_counts_run_and_cached(sky130, rc_file, tmp_path, say):
     assert len(ran) == 1 and ran[0].startswith("ran     second (2 of 2, 1 point, ") and ", elapsed " in ran[0]
     assert log.lines[-1].startswith("2 decks, 1 run, 1 from the cache, ")
     assert stats["decks"] == 2 and stats["ran"] == 1 and stats["cached"] == 1 and stats["seconds"] > 0
+    assert stats["from_cache"] == [True, False]
     say(f"stats: {stats}")
+
+    # Mark each deck by its place, with the new deck first
+    runner.run_decks([rc_deck("third", GOOD + "* newer\n", ["vout"], rc_file), decks[0]], sky130, jobs=1,
+                     build=tmp_path, log=log, stats=stats)
+    assert stats["from_cache"] == [False, True]
 
 
 # Deck failures

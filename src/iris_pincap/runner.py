@@ -50,12 +50,6 @@ def cache_key(deck, kit):
     return digest.hexdigest()
 
 
-def cache_entry(deck, kit, cache_dir):
-    """Name the cache entry of a deck."""
-    key = cache_key(deck, kit)
-    return Path(cache_dir) / key[:2] / f"{key}.json"
-
-
 def first_error(text):
     """Return ngspice's first error line, or None."""
     for line in text.splitlines():
@@ -153,7 +147,8 @@ def _keep_failed(folder, label, build):
 
 
 def _run_one(deck, kit, folder, use_cache, cache_dir):
-    entry = cache_entry(deck, kit, cache_dir)
+    key = cache_key(deck, kit)
+    entry = cache_dir / key[:2] / f"{key}.json"
     if use_cache and entry.is_file():
         return read_entry(entry, deck.expected, deck.label), True
     folder.mkdir(parents=True, exist_ok=True)
@@ -192,8 +187,8 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
     """Run decks on a pool of workers, each in its own folder; return each deck's point readings.
 
     Log each finished deck as n of N, and fill stats, where given, with the
-    number of decks, how many ran and how many came from the cache, and the
-    wall time in seconds.
+    number of decks, how many ran and how many came from the cache, whether
+    each deck came from the cache, in the order given, and the wall time in seconds.
     """
     if log is None:
         def log(message):
@@ -201,6 +196,7 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
     started = time.monotonic()
     total = len(decks)
     tally = {"ran": 0, "cached": 0, "failed": 0}
+    from_cache = [None] * total
 
     # Check for ngspice once, before any deck is submitted
     if decks:
@@ -214,7 +210,8 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
         folders.put(build / "run" / f"w{number}")
     lock = threading.Lock()
 
-    def work(deck):
+    def work(number):
+        deck = decks[number]
         folder = folders.get()
         begun = time.monotonic()
         try:
@@ -230,6 +227,7 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
         now = time.monotonic()
         with lock:
             tally["cached" if cached else "ran"] += 1
+            from_cache[number] = cached
             count = sum(tally.values())
             if cached:
                 log(f"  cached  {deck.label} ({count} of {total})")
@@ -241,7 +239,7 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
     results = [None] * total
     failures = []
     with ThreadPoolExecutor(max_workers=folders.qsize()) as pool:
-        futures = {pool.submit(work, deck): number for number, deck in enumerate(decks)}
+        futures = {pool.submit(work, number): number for number in range(total)}
         for future in as_completed(futures):
             # Skip a deck cancelled after another failed; its result() would raise CancelledError.
             if future.cancelled():
@@ -255,7 +253,7 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
                 other.cancel()
     seconds = time.monotonic() - started
     if stats is not None:
-        stats.update(decks=total, ran=tally["ran"], cached=tally["cached"], seconds=seconds)
+        stats.update(decks=total, ran=tally["ran"], cached=tally["cached"], from_cache=from_cache, seconds=seconds)
 
     # Raise the first failure, naming the other failed decks
     if failures:

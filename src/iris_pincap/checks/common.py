@@ -113,8 +113,8 @@ def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="bu
     """Run every side state of each pin at the reference point on each netlist variant.
 
     Return the rows, the state labels of each pin and its arc states by edge. cached, where
-    given, is filled with the count of readings of each variant and how many of them the run
-    cache held before the run.
+    given, is filled with the count of readings of each variant and how many of them came
+    from the run cache.
     """
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
@@ -128,11 +128,10 @@ def reference_runs(kit, corner, summary, cell, pins, variants, prefix, build="bu
             deck = make_deck(kit, cell, corner, summary, variant, points, label, build)
             jobs_list.append((deck, variant, points))
     log(f"{prefix} {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, _, p in jobs_list)} points")
-    # Note which decks the cache holds before they run
-    held = [runner.cache_entry(deck, kit, Path(build) / "cache").is_file() for deck, _, _ in jobs_list]
-    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
+    stats = {}
+    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log, stats=stats)
     rows = []
-    for (deck, variant, points), readings, hit in zip(jobs_list, results, held, strict=True):
+    for (deck, variant, points), readings, hit in zip(jobs_list, results, stats["from_cache"], strict=True):
         found = rows_of(deck, cell, corner, variant, points, readings)
         rows += found
         if cached is not None:

@@ -5,10 +5,10 @@ from pathlib import Path
 
 from .. import kit as kits
 from ..cells import cell_names, load_cells
-from ..netlist import NetlistError, kit_subckt_text, netlist_file, parse_subckt, read_subckt
+from ..netlist import netlist_file
 from ..provenance import made_by
 from .common import CheckError, limits, write_json, write_text
-from .hand import ModelCard
+from .hand import ModelCard, kit_netlist, read_netlist
 
 # Magic's passes, each compared with the kit's SPICE netlist.
 VARIANTS = ("full", "device")
@@ -86,18 +86,14 @@ def model_scale_um(kit, corner):
 
 
 def read_netlists(kit, cell, build):
-    """Read a cell's kit SPICE netlist and its full and device passes."""
-    try:
-        kit_subckt = parse_subckt(kit_subckt_text(kit, cell), f"{kit.spice} ({cell})")
-        subckts = {}
-        for variant in VARIANTS:
-            path = netlist_file(variant, cell, build)
-            if not path.is_file():
-                raise CheckError(f"{variant}-pass netlist {path} is missing; run pincap --build {build} extract {cell}")
-            subckts[variant] = (read_subckt(path), str(path))
-    except NetlistError as error:
-        raise CheckError(str(error)) from None
-    return (kit_subckt, f"{kit.spice} ({cell})"), subckts
+    """Read a cell's kit SPICE netlist and its full and device passes, each with its source."""
+    subckts = {}
+    for variant in VARIANTS:
+        path = netlist_file(variant, cell, build)
+        if not path.is_file():
+            raise CheckError(f"{variant}-pass netlist {path} is missing; run pincap --build {build} extract {cell}")
+        subckts[variant] = read_netlist(path)
+    return kit_netlist(kit, cell), subckts
 
 
 # Report
