@@ -56,6 +56,11 @@ def _parser_cause(problem):
     return text.splitlines()[0] if text else type(problem).__name__
 
 
+def liberty_text(value):
+    """Return a parsed Liberty value as plain text, unquoted."""
+    return str(getattr(value, "value", value))
+
+
 def read_liberty(path, what, error):
     """Parse a Liberty file; fail with one line naming the file and, where the parser gives it, the line."""
     from liberty.parser import ExceptionWithLineNum, parse_liberty

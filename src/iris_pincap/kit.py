@@ -6,7 +6,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from .files import read_json, read_liberty, read_toml
+from .files import liberty_text, read_json, read_liberty, read_toml
 
 KNOWN_KITS = ("sky130A",)
 LIBRARY = "sky130_fd_sc_hd"
@@ -206,22 +206,17 @@ def open_kit(name="sky130A"):
     return Kit(name, path)
 
 
-def _text(value):
-    """Return a Liberty value as plain text."""
-    return str(getattr(value, "value", value))
-
-
 def _header_values(path, name, values, number_at):
     """Return the two values of a header attribute, one a number; fail naming the file and attribute."""
     values = list(values) if isinstance(values, (list, tuple)) else [values]
-    shown = ", ".join(_text(value) for value in values)
+    shown = ", ".join(liberty_text(value) for value in values)
     if len(values) != 2:
         raise KitError(f"{path}: header {name} ({shown}) does not hold two values")
     try:
-        values[number_at] = float(_text(values[number_at]))
+        values[number_at] = float(liberty_text(values[number_at]))
     except ValueError:
         raise KitError(f"{path}: header {name} ({shown}) has no number where one belongs") from None
-    return [value if index == number_at else _text(value) for index, value in enumerate(values)]
+    return [value if index == number_at else liberty_text(value) for index, value in enumerate(values)]
 
 
 def _summarise(path, cells):
@@ -232,7 +227,7 @@ def _summarise(path, cells):
         value = library[name]
         if value is None:
             raise KitError(f"{path}: header lacks {name}")
-        header[name] = _text(value)
+        header[name] = liberty_text(value)
     load_unit = library["capacitive_load_unit"]
     if load_unit is None:
         raise KitError(f"{path}: header lacks capacitive_load_unit")
@@ -241,11 +236,11 @@ def _summarise(path, cells):
     if not conditions:
         raise KitError(f"{path}: header lacks operating_conditions")
     condition = conditions[0]
-    header["operating_conditions"] = {"name": _text(condition.args[0])}
+    header["operating_conditions"] = {"name": liberty_text(condition.args[0])}
     for name in ("voltage", "process", "temperature", "tree_type"):
         if condition[name] is None:
             raise KitError(f"{path}: operating_conditions lacks {name}")
-        header["operating_conditions"][name] = _text(condition[name])
+        header["operating_conditions"][name] = liberty_text(condition[name])
     header["voltage_map"] = [_header_values(path, "voltage_map", values, 1)
                              for values in library.get_attributes("voltage_map")]
     if not header["voltage_map"]:
@@ -258,25 +253,25 @@ def _summarise(path, cells):
             raise KitError(f"cell '{short}' is not in {path}")
         cell = {"area": float(group["area"]), "pins": {}, "pg_pins": {}, "ff": None}
         for pg_pin in group.get_groups("pg_pin"):
-            cell["pg_pins"][_text(pg_pin.args[0])] = {
-                name: _text(pg_pin[name])
+            cell["pg_pins"][liberty_text(pg_pin.args[0])] = {
+                name: liberty_text(pg_pin[name])
                 for name in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
                 if pg_pin[name] is not None
             }
         for ff in group.get_groups("ff"):
             cell["ff"] = {
-                "state": [_text(a) for a in ff.args],
-                "clocked_on": _text(ff["clocked_on"]),
-                "next_state": _text(ff["next_state"]),
+                "state": [liberty_text(a) for a in ff.args],
+                "clocked_on": liberty_text(ff["clocked_on"]),
+                "next_state": liberty_text(ff["next_state"]),
             }
         for pin in group.get_groups("pin"):
-            entry = {"direction": _text(pin["direction"])}
+            entry = {"direction": liberty_text(pin["direction"])}
             for name in ("related_power_pin", "related_ground_pin"):
                 if pin[name] is not None:
-                    entry[name] = _text(pin[name])
+                    entry[name] = liberty_text(pin[name])
             for name in ("function", "three_state", "clock"):
                 if pin[name] is not None:
-                    entry[name] = _text(pin[name])
+                    entry[name] = liberty_text(pin[name])
             for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if pin[name] is not None:
                     entry[name] = float(pin[name])
@@ -287,7 +282,7 @@ def _summarise(path, cells):
                     break
                 if "load_index" in entry:
                     break
-            cell["pins"][_text(pin.args[0])] = entry
+            cell["pins"][liberty_text(pin.args[0])] = entry
         summary["cells"][short] = cell
     return summary
 

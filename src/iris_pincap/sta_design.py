@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from .files import read_liberty
+from .files import liberty_text, read_liberty
 
 TOP = "cells"
 # Pin directions the design wires to a port of the same direction.
@@ -16,10 +16,6 @@ class DesignError(Exception):
     """A library whose cells can't be written as a design."""
 
 
-def _text(value):
-    return str(getattr(value, "value", value))
-
-
 def library_cells(path):
     """Read the cells of a Liberty library and the direction of each pin, in the file's order.
 
@@ -29,13 +25,13 @@ def library_cells(path):
     library = read_liberty(path, "library", DesignError)
     cells = {}
     for group in library.get_groups("cell"):
-        name = _text(group.args[0])
+        name = liberty_text(group.args[0])
         if name in cells:
             raise DesignError(f"{path} holds cell {name} twice")
         pins = {}
         for pin in group.get_groups("pin"):
-            pin_name = _text(pin.args[0])
-            direction = _text(pin["direction"]) if pin["direction"] is not None else None
+            pin_name = liberty_text(pin.args[0])
+            direction = liberty_text(pin["direction"]) if pin["direction"] is not None else None
             if direction not in DIRECTIONS:
                 raise DesignError(f"{path}: cell {name} pin {pin_name} has direction {direction}")
             pins[pin_name] = direction

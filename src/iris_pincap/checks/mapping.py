@@ -10,7 +10,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from ..files import read_liberty
+from ..files import liberty_text, read_liberty
 from ..paths import library_path
 from ..provenance import command_line, commit
 from .common import CheckError, write_json
@@ -53,10 +53,6 @@ def _number(path, where, value):
     return parsed
 
 
-def _text(value):
-    return str(getattr(value, "value", value))
-
-
 def read_library(path):
     """Read the cells of a Liberty library: area, input loads and output functions.
 
@@ -67,7 +63,7 @@ def read_library(path):
     library = read_liberty(path, "library", CheckError)
     cells = {}
     for group in library.get_groups("cell"):
-        name = _text(group.args[0])
+        name = liberty_text(group.args[0])
         if name in cells:
             raise CheckError(f"{path} holds cell {name} twice")
         if group["area"] is None:
@@ -78,14 +74,14 @@ def read_library(path):
         entry = {"area": area, "inputs": {}, "outputs": {}, "sequential": bool(group.get_groups("ff")),
                  "three_state": False}
         for pin in group.get_groups("pin"):
-            pin_name = _text(pin.args[0])
-            direction = _text(pin["direction"]) if pin["direction"] is not None else None
+            pin_name = liberty_text(pin.args[0])
+            direction = liberty_text(pin["direction"]) if pin["direction"] is not None else None
             if direction == "input":
                 entry["inputs"][pin_name] = _input_load(path, name, pin_name, pin)
             elif direction == "output":
                 if pin["function"] is None:
                     raise CheckError(f"{path}: cell {name} output {pin_name} has no function")
-                entry["outputs"][pin_name] = _text(pin["function"])
+                entry["outputs"][pin_name] = liberty_text(pin["function"])
                 entry["three_state"] |= pin["three_state"] is not None
             else:
                 raise CheckError(f"{path}: cell {name} pin {pin_name} has direction {direction}")
