@@ -19,10 +19,9 @@ PUBLISH ?= reports
 
 # Cells and corners built so far; ci/sample.toml names the CI sample. inv_1 and nand2_1 are
 # the mapping cells, which let Yosys's abc map a design with the library.
-CELLS ?= clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1
-# Cells measured, fitted and checked, but held out of the written library. ebufn_2
-# waits for its three-state output's own capacitance.
-HELD ?= ebufn_2
+CELLS ?= clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1
+# Cells measured, fitted and checked, but held out of the written library. None is held now.
+HELD ?=
 CORNERS ?= tt ss ff
 # The kit-median check runs its own decks on every interface and mapping cell at every corner.
 CHECK_CORNERS ?= tt ss ff
@@ -36,7 +35,7 @@ KPEX_CELLS ?= clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1
 # Peers that make runs after the build; make ci leaves them out.
 PEERS ?= kpex
 
-.PHONY: all venv netlists characterise lib checks method kit-median map report samples publish publish-reports test ci signoff clean
+.PHONY: all venv netlists characterise lib checks method kit-median map miller report samples publish publish-reports test ci signoff clean
 .PHONY: kpex-venv kpex-netlists kpex-checks kpex
 
 all: lib checks report $(PEERS)
@@ -102,7 +101,14 @@ map: lib
 	  $(RUN) check map $$corner --reports $(REPORTS) || exit 1; \
 	done
 
-checks: method kit-median map
+# Check the written Miller parts against direct free and held-output runs, and tabulate and plot every arc's.
+miller: lib
+	@for corner in $(CORNERS); do \
+	  echo "== Miller check at $$corner"; \
+	  $(RUN) check miller $$corner $(CELLS) $(HELD) --reports $(REPORTS) || exit 1; \
+	done
+
+checks: method kit-median map miller
 
 report: lib
 	@echo "== reports"
@@ -133,7 +139,7 @@ samples: lib
 
 # Reports of make, which publish copies. The kit-median reports cover the corners of both gates.
 PUBLISHED = extraction.md $(foreach corner,$(CORNERS),unseen-$(corner).md pins-$(corner).md split-$(corner).md split-$(corner).png) \
-  $(foreach corner,$(CORNERS),method-$(corner).md map-$(corner).md) \
+  $(foreach corner,$(CORNERS),method-$(corner).md map-$(corner).md miller-$(corner).md miller-$(corner).png) \
   $(foreach corner,$(sort $(CORNERS) $(CHECK_CORNERS)),kit-median-$(corner).md kit-error-$(corner).png) \
   $(if $(filter kpex,$(PEERS)),kpex.md)
 

@@ -26,12 +26,12 @@ Review of the plan
      - sdfxtp_1 D, SCD, SCE, CLK falling and ebufn_2 TE_B have no toggling state, so a mean over arcs is a mean over nothing.
      - high
      - An arc is a state whose edge causes an output event (toggle, enable or disable). An edge with no arc takes the mean over all its states.
-     - ``test_cells.py::test_kit_scan_flop`` and ``test_kit_ebufn`` (arcs of each pin kind), ``test_fit.py::test_no_arc_uses_all_states``, and ``test_no_arc.py::test_written_figure_is_the_stated_mean``, which fits and writes made-up rows of a flop data pin, the scan enable, the clock (rise over its 8 arcs, fall over all 16 states), ebufn_2 TE_B and a2bb2o_4 B1 and reads each written figure back against the mean of the states named by hand. ``make`` writes sdfxtp_1 at tt, ss and ff.
+     - ``test_cells.py::test_kit_scan_flop`` and ``test_kit_ebufn`` (arcs of each pin kind), ``test_fit.py::test_no_arc_uses_all_states``, and ``test_no_arc.py::test_written_figure_is_the_stated_mean``, which fits and writes made-up rows of a flop data pin, the scan enable, the clock (rise over its 8 arcs, fall over all 16 states), ebufn_2 TE_B and a2bb2o_4 B1 and reads each written figure back against the mean of the states named by hand. ``test_held.py::test_floating_output_held_at_its_pull_level`` holds Z of the TE_B enable at its pull level. ``make`` writes sdfxtp_1 and ebufn_2 at tt, ss and ff, and ``reports/pins-CORNER.md`` gives every figure of ebufn_2 A and TE_B with the driver on and off.
    * - R2
      - ebufn_2 Z carries its own capacitance, and OpenSTA adds it to the net again.
      - high
      - Simulate each load index point less the written Z capacitance.
-     - Not built yet. Step 5 (timing arcs), with the path check of step 7.
+     - Z's own capacitance, the figure the offset needs, is measured with the driver off and written with the kit's ``three_state`` function: ``test_output_pin.py::test_output_view``, ``test_output_model``, ``test_liberty_writes_output_capacitance``, ``test_read_written_outputs`` and ``test_driven_z_in_ngspice``, and the unseen-point check of Z in ``make`` and ``make ci``. The offset itself belongs to the timing arcs (step 7, ``iris:arcs`` in ``signoff/pending``). The written Z capacitance lies above the kit's first load index point at every corner (``reports/pins-CORNER.md``), so index less C_Z is negative there and the plan's offset needs another form before the arcs are built.
    * - R3
      - The kit's tech file writes its capacitance rules as ``default...`` forms, so a device pass that removes rules by the plan's names removes nothing.
      - high
@@ -96,7 +96,7 @@ Review of the plan
      - A Miller fault planted by swapping the arc's transient kills its delay measure, and a crash is no catch.
      - high
      - Held-output runs are decks of their own. The fault swaps the arc's result set in ``fit``.
-     - Not built yet. Step 4 (Miller part).
+     - ``decks/held.sp`` and the ``held`` decks of ``pincap measure`` (``test_held.py::test_held_deck_clamps_and_spaces_the_edges``, ``test_clamp_moves_between_the_levels_before_each_edge``, ``test_held_output_does_not_feel_its_load``, ``test_miller_of_at_the_reference_point``). The Miller check ``pincap check miller`` in ``make`` and ``make ci`` (``test_miller.py``, ``reports/miller-CORNER.md``), the ideal inverting stage of the method checks (``test_miller.py::test_ideal_stage_reads_its_miller_part``, free 2, held 1, Miller part 1 fF), and the ``miller_replaced`` fault of ``signoff/ci.toml``, which the unseen-point check and the Miller check catch.
    * - R16
      - Z tables simulated at index less C_Z read about 30 % slow in signoff's arcs check.
      - high
@@ -125,7 +125,7 @@ Review of the plan
    * - R25
      - The checks render their direct runs through the same deck code as ``measure``, so a transistor length doubled in the DUT, in the renderer or in the extracted netlist that both read, moves the fitted figure and the check's direct run together, and the unseen-point check can't catch it.
      - high
-     - An extraction check: the gate area (sum of W x L x m) of the transistors each input pin drives, in Magic's full and device passes, against the kit's SPICE netlist, within ``gate_area_rel`` (1 %) of ``spec/accuracy.toml``. ``make`` and ``make ci`` run it after ``pincap extract`` and stop on a miss, naming the cell, pin and both areas. The gate-capacitance hand check reads W and L from the kit's SPICE netlist, and both its bounds (``method_rel``, ``gate_factor``) from ``spec/accuracy.toml``. A fault in the deck renderer itself is guarded by the second simulation and the method checks. The gate-length fault, planted in the full pass as extraction writes it, comes with issue 10.
+     - An extraction check: the gate area (sum of W x L x m) of the transistors each input pin drives, in Magic's full and device passes, against the kit's SPICE netlist, within ``gate_area_rel`` (1 %) of ``spec/accuracy.toml``. ``make`` and ``make ci`` run it after ``pincap extract`` and stop on a miss, naming the cell, pin and both areas. The gate-capacitance hand check reads W and L from the kit's SPICE netlist, and both its bounds (``method_rel``, ``gate_factor``) from ``spec/accuracy.toml``. A fault in the deck renderer itself is guarded by the second simulation and the method checks. The gate-length fault is planted in the full pass as extraction writes it (``gate_length_doubled`` of ``signoff/ci.toml``).
      - ``pincap check extraction`` in ``make`` and ``make ci`` (``reports/extraction.md``, made by ``make`` at commit 1bb59af, all 20 pins of the eight cells at 0.00 %), ``test_extraction_check.py::test_bound_inside_and_past`` (+0.99 % and -0.99 % pass, +1.01 % and -1.01 % miss), ``test_kit_and_magic_unit_forms`` (``w=1e+06u`` against ``w=1``, 0.213 um^2 worked by hand), ``test_pin_that_drives_no_transistor``, ``test_netlist_without_the_pin``, ``test_bad_device_values``, ``test_garbled_width_fails``, ``test_unequal_counts_miss``, ``test_multiplier_counts_and_fingers_do_not``, ``test_run_stops_on_a_doubled_length`` (clkbuf_8 A 0.5760 against 0.4260 um^2), ``test_hand.py::test_gate_hand_reads_w_and_l_from_the_kit``, ``test_bounds_come_from_the_specification``, ``test_bad_bounds_fail`` and ``test_gate_check_judges_with_the_bound_it_is_given``.
    * - R26
      - The split check's device run renders the same deck text as ``measure``'s device deck, so it is a cache hit of the reading ``fit`` used, and every device row of the split reports reads 0.00 %.

@@ -132,6 +132,57 @@ library ("iris_pincap__ff") {
       related_ground_pin : "VGND";
     }
   }
+  cell ("sky130_fd_sc_hd__ebufn_2") {
+    area : 11.2608;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00203926168;
+      rise_capacitance : 0.002039253987;
+      fall_capacitance : 0.002039269372;
+      rise_capacitance_range (0.002039253987, 0.002039287179);
+      fall_capacitance_range (0.002039269372, 0.002039289885);
+    }
+    pin ("TE_B") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.004267916763;
+      rise_capacitance : 0.004267938628;
+      fall_capacitance : 0.004267894897;
+      rise_capacitance_range (0.004180631051, 0.004355246205);
+      fall_capacitance_range (0.004180551705, 0.004355238089);
+    }
+    pin ("Z") {
+      direction : output;
+      function : "(A)";
+      three_state : "(TE_B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.004490384615;
+    }
+  }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     pg_pin ("VGND") {

@@ -133,6 +133,57 @@ library ("iris_pincap__ss") {
       related_ground_pin : "VGND";
     }
   }
+  cell ("sky130_fd_sc_hd__ebufn_2") {
+    area : 11.2608;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00196084375;
+      rise_capacitance : 0.00196084375;
+      fall_capacitance : 0.00196084375;
+      rise_capacitance_range (0.0019608375, 0.00196084375);
+      fall_capacitance_range (0.00196084375, 0.00196084375);
+    }
+    pin ("TE_B") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.004148640121;
+      rise_capacitance : 0.004148651789;
+      fall_capacitance : 0.004148628453;
+      rise_capacitance_range (0.00406255625, 0.004234747329);
+      fall_capacitance_range (0.004062553328, 0.004234703579);
+    }
+    pin ("Z") {
+      direction : output;
+      function : "(A)";
+      three_state : "(TE_B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.004913834375;
+    }
+  }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     pg_pin ("VGND") {

@@ -133,6 +133,57 @@ library ("iris_pincap__tt") {
       related_ground_pin : "VGND";
     }
   }
+  cell ("sky130_fd_sc_hd__ebufn_2") {
+    area : 11.2608;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.002004691811;
+      rise_capacitance : 0.002004697367;
+      fall_capacitance : 0.002004686256;
+      rise_capacitance_range (0.002004697367, 0.002004708189);
+      fall_capacitance_range (0.002004674855, 0.002004686256);
+    }
+    pin ("TE_B") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.004220296293;
+      rise_capacitance : 0.004220322682;
+      fall_capacitance : 0.004220269904;
+      rise_capacitance_range (0.004134122512, 0.004306522851);
+      fall_capacitance_range (0.004134036546, 0.004306503262);
+    }
+    pin ("Z") {
+      direction : output;
+      function : "(A)";
+      three_state : "(TE_B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.004698315278;
+    }
+  }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     pg_pin ("VGND") {

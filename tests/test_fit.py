@@ -153,21 +153,37 @@ def test_split_without_device_figures_fails(say):
 
 # Made-up device-netlist figures of clkbuf_8 A at the reference point, in fF.
 DEVICE = {"rise": 2.25, "fall": 2.125}
+# Made-up held-output figures: the free rows at the first, middle and last load less these, in fF.
+HELD_LESS = {"rise": 0.0625, "fall": 0.125}
+
+
+def held_rows(rows):
+    """Make held-output rows of clkbuf_8 A from the free full rows at the held loads."""
+    loads = sorted(set(rows["load_pf"]))
+    kept = {loads[0], loads[len(loads) // 2], loads[-1]}
+    held = rows[(rows["variant"] == "full") & rows["load_pf"].isin(kept)].copy()
+    held["output"] = "held"
+    for column in ("energy_charge_ff", "edge_charge_ff"):
+        held[column] = held[column] - held["edge"].map(HELD_LESS)
+    return held
 
 
 def rows_with_device(tmp_path, keep=None):
-    """Write the test rows, less any dropped, with made-up device rows at the reference point."""
+    """Write the test rows, less any dropped, with made-up device rows at the reference point and held rows."""
     rows = pandas.read_csv(ROWS, dtype={"state": str})
+    rows["output"] = "free"
+    held = held_rows(rows)
     if keep is not None:
         rows = rows[keep(rows)]
     device = pandas.DataFrame([
-        {"corner": "tt", "cell": "clkbuf_8", "variant": "device", "pin": "A", "state": "-", "slew_ns": 0.122474,
-         "load_pf": math.sqrt(0.0005 * 0.00174681), "edge": edge, "arc": True, "events": f"X:{edge}",
-         "energy_charge_ff": value, "edge_charge_ff": value - 0.25, "source": "made-up test value"}
+        {"corner": "tt", "cell": "clkbuf_8", "variant": "device", "output": "free", "pin": "A", "state": "-",
+         "slew_ns": 0.122474, "load_pf": math.sqrt(0.0005 * 0.00174681), "edge": edge, "arc": True,
+         "events": f"X:{edge}", "energy_charge_ff": value, "edge_charge_ff": value - 0.25,
+         "source": "made-up test value"}
         for edge, value in DEVICE.items()
     ])
     path = tmp_path / "rows.csv"
-    pandas.concat([rows, device]).to_csv(path, index=False)
+    pandas.concat([rows, device, held]).to_csv(path, index=False)
     return path
 
 
@@ -219,8 +235,17 @@ def test_fit_reference_figure(kit_cells, tt, summary, tmp_path, say):
 
 def test_fit_without_device_rows_fails(kit_cells, tt, summary, tmp_path, say):
     with pytest.raises(DeckError, match="no device-netlist rows") as error:
-        fit_cell(kit_cells["clkbuf_8"], tt, summary, ROWS, build=tmp_path)
+        fit_cell(kit_cells["clkbuf_8"], tt, summary, free_rows(tmp_path), build=tmp_path)
     say(f"full rows alone fail: {error.value}")
+
+
+def free_rows(tmp_path):
+    """Write the test rows as free full rows alone."""
+    rows = pandas.read_csv(ROWS, dtype={"state": str})
+    rows["output"] = "free"
+    path = tmp_path / "free.csv"
+    rows.to_csv(path, index=False)
+    return path
 
 
 def write_without(tmp_path, keep):
@@ -246,8 +271,8 @@ def test_repeated_row_fails(kit_cells, tt, summary, tmp_path, say):
     # Repeat the rise row at 0.282311 ns and 0.0213205 pF with another value.
     path = rows_with_device(tmp_path)
     rows = pandas.read_csv(path, dtype={"state": str})
-    twin = rows[(rows["variant"] == "full") & (rows["edge"] == "rise") & (rows["slew_ns"] == 0.282311)
-                & (rows["load_pf"] == 0.0213205)].copy()
+    twin = rows[(rows["variant"] == "full") & (rows["output"] == "free") & (rows["edge"] == "rise")
+                & (rows["slew_ns"] == 0.282311) & (rows["load_pf"] == 0.0213205)].copy()
     assert len(twin) == 1
     twin["energy_charge_ff"] += 0.5
     pandas.concat([rows, twin]).to_csv(path, index=False)

@@ -54,6 +54,10 @@ TEST_FIGURES = {
 }
 
 
+# Made-up own capacitance of the three-state output, in fF.
+TEST_OUTPUTS = {"ebufn_2": {"Z": 4.625}}
+
+
 def value(attribute):
     """Return a parsed Liberty value as plain text or number."""
     return getattr(attribute, "value", attribute)
@@ -83,7 +87,7 @@ def cell_files(tmp_path_factory, summary, corner, layout):
     for cell in CELLS:
         print(f"writing {cell} at tt", flush=True)
         path = folder / f"{cell}.lib"
-        write_cell_file(path, write_cell(summary, corner, cell, TEST_FIGURES[cell], layout))
+        write_cell_file(path, write_cell(summary, corner, cell, TEST_FIGURES[cell], layout, TEST_OUTPUTS.get(cell)))
         files.append(path)
     return files
 
@@ -235,13 +239,16 @@ def test_nan_in_range_fails(summary, corner, layout):
 
 
 def test_output_figures_refused(summary, corner, layout, library):
-    print("writing ebufn_2 with figures for the output Z")
+    print("writing ebufn_2 with input figures for the output Z")
     figures = copy.deepcopy(TEST_FIGURES["ebufn_2"])
     figures["Z"] = figure(2.75, 2.75, 0.25, 0.25)
     with pytest.raises(LibertyError, match="pin Z is an output"):
-        write_cell(summary, corner, "ebufn_2", figures, layout)
+        write_cell(summary, corner, "ebufn_2", figures, layout, TEST_OUTPUTS["ebufn_2"])
+
+    # Check Z carries its own capacitance alone, in pF
     output = library.get_group("cell", kit.PREFIX + "ebufn_2").get_group("pin", "Z")
-    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+    assert float(output["capacitance"]) == pytest.approx(TEST_OUTPUTS["ebufn_2"]["Z"] * 1e-3)
+    for name in ("rise_capacitance", "fall_capacitance"):
         assert output[name] is None
 
 

@@ -18,8 +18,9 @@ SEPARATORS = {";", "||", "&&", "|", "&", "(", ")"}
 CORNERS = ["tt", "ss", "ff"]
 # Reports of make with its default variables, which make publish copies.
 PUBLISHED = sorted(
-    [f"{kind}-{corner}.md" for kind in ("unseen", "pins", "split", "method", "map", "kit-median") for corner in CORNERS]
-    + [f"{kind}-{corner}.png" for kind in ("split", "kit-error") for corner in CORNERS]
+    [f"{kind}-{corner}.md" for kind in ("unseen", "pins", "split", "method", "map", "kit-median", "miller")
+     for corner in CORNERS]
+    + [f"{kind}-{corner}.png" for kind in ("split", "kit-error", "miller") for corner in CORNERS]
     + ["kpex.md", "extraction.md"]
 )
 

@@ -53,15 +53,15 @@ def test_flop_decks_split_by_states(kit_cells, summary, say):
 
 
 def test_flop_full_decks_labelled_from_part_one(kit_cells, summary, tt, tmp_path, monkeypatch, say):
-    monkeypatch.setattr(measure, "make_deck", lambda kit, cell, corner, summary, variant, points, label, build:
+    monkeypatch.setattr(measure, "make_deck", lambda kit, cell, corner, summary, variant, points, label, build, **options:
                         SimpleNamespace(label=label))
     planned = measure.plan_decks(None, kit_cells["sdfxtp_1"], tt, summary, build=tmp_path)
 
     # Find the full decks of D among every deck of the cell
     prefix = "sdfxtp_1/D/tt/full/"
-    labels = [deck.label for deck, variant, points in planned if deck.label.startswith(prefix)]
+    labels = [deck.label for deck, variant, points, _ in planned if deck.label.startswith(prefix)]
     assert labels == [f"{prefix}part{number}of4" for number in range(1, 5)]
-    assert {variant for deck, variant, points in planned if deck.label in labels} == {"full"}
+    assert {variant for deck, variant, points, _ in planned if deck.label in labels} == {"full"}
     say(f"sdfxtp_1 D full decks: {', '.join(label.removeprefix(prefix) for label in labels)}")
 
 
@@ -104,7 +104,7 @@ def fake_rows(deck, cell, corner, variant, points, readings):
 
 
 def test_measure_cell_returns_its_csv(kit_cells, summary, tt, tmp_path, monkeypatch, say):
-    monkeypatch.setattr(measure, "make_deck", lambda kit, cell, corner, summary, variant, points, label, build:
+    monkeypatch.setattr(measure, "make_deck", lambda kit, cell, corner, summary, variant, points, label, build, **options:
                         SimpleNamespace(label=label, points=points))
     monkeypatch.setattr(measure.runner, "run_decks", lambda decks, kit, jobs=None, build="build", log=print:
                         [[{} for _ in deck.points] for deck in decks])
@@ -116,8 +116,9 @@ def test_measure_cell_returns_its_csv(kit_cells, summary, tt, tmp_path, monkeypa
     assert out == tmp_path / "measure" / "tt" / "clkbuf_8.csv"
     with open(out, newline="") as handle:
         rows = list(csv.DictReader(handle))
+    # Count the grid, the held-output runs at three loads and the two reference points
     slews, loads = grid(summary, kit_cells["clkbuf_8"])
-    assert len(rows) == 2 * (len(slews) * len(loads) + 2)
+    assert len(rows) == 2 * (len(slews) * len(loads) + len(slews) * 3 + 2)
     assert {row["variant"] for row in rows} == {"full", "plain", "device"}
     assert lines[-1] == f"measured clkbuf_8 at tt: {len(rows)} rows"
     say(f"measure_cell returns {out.relative_to(tmp_path)}, which holds {len(rows)} rows")

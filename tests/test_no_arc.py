@@ -9,6 +9,7 @@ from iris_pincap.decks import grid, reference
 from iris_pincap.fit import fit_cell, read_model
 from iris_pincap.lef import read_lef
 from iris_pincap.liberty import write_cell
+from iris_pincap.measure import held_loads
 
 pytestmark = pytest.mark.usefixtures("at_root")
 
@@ -21,20 +22,37 @@ def made_up_value(index, edge):
 
 
 def write_rows(cell, summary, path):
-    """Write made-up rows of every pin, state and edge, flat over the grid, with device rows."""
+    """Write made-up rows of every pin, state and edge, flat over the grid, with device and held rows.
+
+    A three-state output gets rows of its own, driven with its driver off at no load.
+    """
     slews, loads = grid(summary, cell)
     ref_slew, ref_load = reference(slews, loads)
     rows = []
     for pin in cell.inputs:
         for index, state in enumerate(cell.states(pin)):
+            arc = any(cell.is_arc(state, pin, edge) for edge in EDGES)
             for edge in EDGES:
                 charge = made_up_value(index, edge)
                 common = {"corner": "tt", "cell": cell.name, "pin": pin, "state": state.label, "edge": edge,
-                          "edge_charge_ff": charge - 0.5, "source": "made-up test value"}
+                          "edge_charge_ff": charge - 0.5, "output": "free", "source": "made-up test value"}
                 rows += [common | {"variant": "full", "slew_ns": slew, "load_pf": load, "energy_charge_ff": charge}
                          for slew in slews for load in loads]
                 rows.append(common | {"variant": "device", "slew_ns": ref_slew, "load_pf": ref_load,
                                       "energy_charge_ff": charge - 0.25})
+                if arc:
+                    rows += [common | {"variant": "full", "output": "held", "slew_ns": slew, "load_pf": load,
+                                       "energy_charge_ff": charge - 0.0625}
+                             for slew in slews for load in held_loads(loads)]
+    for output in cell.driven_outputs():
+        view = cell.output_view(output)
+        for index, state in enumerate(view.states(output)):
+            for edge in EDGES:
+                charge = 4.0 + made_up_value(index, edge)
+                rows += [{"corner": "tt", "cell": cell.name, "pin": output, "state": state.label, "edge": edge,
+                          "variant": "full", "output": "free", "slew_ns": slew, "load_pf": 0.0,
+                          "energy_charge_ff": charge, "edge_charge_ff": charge - 0.5, "source": "made-up test value"}
+                         for slew in slews]
     pandas.DataFrame(rows).to_csv(path, index=False)
 
 
@@ -87,7 +105,8 @@ def written(kit_cells, summary, tt, layout, tmp_path_factory):
             rows = folder / "rows.csv"
             write_rows(cell, summary, rows)
             model = read_model(fit_cell(cell, tt, summary, rows, build=folder))
-            text = write_cell(summary, tt, name, model["figures"]["full"], layout)
+            outputs = {output: entry["capacitance"] for output, entry in model["outputs"].items()}
+            text = write_cell(summary, tt, name, model["figures"]["full"], layout, outputs)
             (folder / f"{name}.lib").write_text(text)
             library = parse_liberty(text)
             found[name] = (cell, model, library)

@@ -198,6 +198,12 @@ class Cell:
     load_through: list = field(default_factory=list)
     pull: dict | None = None
     role: str = INTERFACE
+    # Keep only the side states in which this function is true
+    only: Function | None = None
+    # Keep the points of a three-state output whose charge creeps with its driver off, with
+    # their share of charge in the last tenth, rather than fail them (cells.toml driven_creep).
+    driven_creep: bool = False
+    creeps: bool = False
 
     @property
     def full_name(self):
@@ -222,8 +228,33 @@ class Cell:
         found = []
         for stored in stored_levels:
             for vector in itertools.product((0, 1), repeat=len(others)):
-                found.append(State(tuple(zip(others, vector, strict=True)), stored))
+                state = State(tuple(zip(others, vector, strict=True)), stored)
+                if self.only is None or self.only(state.as_dict()):
+                    found.append(state)
         return found
+
+    def driven_outputs(self):
+        """List the three-state outputs, whose own capacitance is measured with the driver off."""
+        return [output for output in self.outputs if output in self.three_state]
+
+    def output_view(self, output):
+        """Return the cell as the decks see it while a three-state output is driven from the ramp source.
+
+        The output becomes the driven pin, in the states where its driver is off,
+        with no load and no pull on it.
+        """
+        if output not in self.three_state:
+            raise KitError(f"{self.name} {output} is not a three-state output; only those are measured as pins")
+        if self.sequential:
+            raise KitError(f"{self.name}: a flop's three-state output is not measured as a pin")
+        others = [name for name in self.outputs if name != output]
+        return Cell(
+            name=self.name, inputs=self.inputs + [output], outputs=others, settle_ns=self.settle_ns,
+            settle_kohm=self.settle_kohm, unseen=self.unseen,
+            functions={name: self.functions[name] for name in others},
+            three_state={name: self.three_state[name] for name in others if name in self.three_state},
+            role=self.role, only=self.three_state[output], creeps=self.driven_creep,
+        )
 
     def outputs_at(self, levels, stored):
         """Return each output's level (0, 1 or 'z') for input levels and a stored state."""
@@ -346,7 +377,10 @@ def load_cells(summary, path=CELLS):
             load_through=list(entry.get("load_through", [])),
             pull=entry.get("pull"),
             role=entry.get("role", INTERFACE),
+            driven_creep=entry.get("driven_creep", False),
         )
+        if not isinstance(cell.driven_creep, bool):
+            raise KitError(f"{path}: cell {name} driven_creep is {cell.driven_creep!r}, not true or false")
         if cell.pull is not None:
             missing = {"pin", "kohm", "to", "pins"} - set(cell.pull)
             if missing:

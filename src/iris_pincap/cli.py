@@ -105,8 +105,9 @@ def command_lib(args):
     cell = _cell(args, summary)
     model = fit.read_model(paths.model_path(args.build, corner.name, cell.name))
     figures = model["figures"]["full"]
+    outputs = {name: entry["capacitance"] for name, entry in model.get("outputs", {}).items()}
     cell_lef = lef.read_lef(kit.lef, [cell.name])
-    text = liberty.write_cell(summary, corner, cell.name, figures, cell_lef)
+    text = liberty.write_cell(summary, corner, cell.name, figures, cell_lef, outputs)
     out = paths.cell_library_path(args.build, corner.name, cell.name)
     liberty.write_cell_file(out, text)
     _log(f"wrote {out}")

@@ -14,6 +14,8 @@ LEAD_NS = 0.1
 STEP_NS = 0.01
 SETTLED = 0.001
 ROLLOFF = 1e12
+# Move a held output's clamp between the edges with the ramp of a 0.1 ns slew.
+CLAMP_SLEW_NS = 0.1
 
 
 class DeckError(Exception):
@@ -87,6 +89,10 @@ class Plan:
     pull: tuple | None
     expected: dict
     events: dict
+    # Output events whose delay and slew the point measures, none while the outputs are held
+    timed: dict | None = None
+    # Clamp waveform of each output in a held-output run
+    clamps: dict | None = None
 
 
 def render(template, **fields):
@@ -121,8 +127,12 @@ def _wave(start_level, changes, vdd):
     return points
 
 
-def plan(cell, point, factor, vdd, thresholds):
-    """Lay out the waveforms and windows of one point."""
+def plan(cell, point, factor, vdd, thresholds, held=False):
+    """Lay out the waveforms and windows of one point.
+
+    With held, each output is clamped at its level before each edge, and a gap of
+    one window between the edges lets the clamp move to the level before the fall.
+    """
     ramp = thresholds.ramp(point.slew)
     window = window_ns(cell, factor, ramp, point.load)
     side = point.state.as_dict()
@@ -154,7 +164,7 @@ def plan(cell, point, factor, vdd, thresholds):
             if name != point.pin:
                 waves[name] = (side[name], [])
         pre = first
-    second = first + window
+    second = first + window * (2 if held else 1)
     end = second + window
     if cell.sequential:
         # Read the charge before the edge over the span of the tail check: floating
@@ -180,6 +190,16 @@ def plan(cell, point, factor, vdd, thresholds):
         before, after = cell.window(point.state, point.pin, edge)
         expected[edge] = (before, after)
         events[edge] = cell.events(point.state, point.pin, edge)
+    timed = events
+    clamps = None
+    if held:
+        levels = {edge: _clamp_levels(cell, point, expected[edge][0], pull, "start" if edge == "rise" else "rise")
+                  for edge in EDGES}
+        clamp_ramp = thresholds.ramp(CLAMP_SLEW_NS)
+        clamps = {output: _wave(levels["rise"][output], [(first + window, levels["fall"][output], clamp_ramp)], vdd)
+                  for output in cell.outputs}
+        expected = {edge: (levels[edge], levels[edge]) for edge in EDGES}
+        timed = {edge: {} for edge in EDGES}
     return Plan(
         ramp=ramp,
         window=window,
@@ -190,7 +210,23 @@ def plan(cell, point, factor, vdd, thresholds):
         pull=pull,
         expected=expected,
         events=events,
+        timed=timed,
+        clamps=clamps,
     )
+
+
+def _clamp_levels(cell, point, before, pull, phase):
+    """Return the level of each output before an edge, a floating output at its pull level."""
+    levels = {}
+    for output in cell.outputs:
+        level = before[output]
+        if level == "z":
+            if pull is None or pull["pin"] != output:
+                raise DeckError(f"{cell.name} {output} floats before the edge of {point.pin} "
+                                f"({point.state.label}) and has no pull level to hold")
+            level = pull["levels"][phase]
+        levels[output] = level
+    return levels
 
 
 def _number(value):
@@ -203,6 +239,10 @@ def _seconds(ns):
 
 def source_name(pin):
     return f"Vin_{pin}"
+
+
+def clamp_name(output):
+    return f"Vhold_{output}"
 
 
 def charge_node(pin):
@@ -230,6 +270,8 @@ def render_point(index, cell, point, plan_, vdd, thresholds):
             lines.append(f"alter @vpull[pwl] = [ {_pwl(plan_.pull['wave'], plan_.end)} ]")
         else:
             lines.append(f"alter rpull = {_number(ROLLOFF)}")
+    for output, wave in (plan_.clamps or {}).items():
+        lines.append(f"alter @{clamp_name(output).lower()}[pwl] = [ {_pwl(wave, plan_.end)} ]")
     # Run a step past the last reading: a find at the very stop time fails.
     lines.append(f"tran {_seconds(STEP_NS)} {_seconds(plan_.end + 2 * STEP_NS)} 0 {_seconds(STEP_NS)}")
     prefix = f"p{index}_"
@@ -265,7 +307,7 @@ def render_point(index, cell, point, plan_, vdd, thresholds):
         in_level = thresholds.delay_in * vdd
         out_level = thresholds.delay_out * vdd
         low, high = thresholds.slew_low * vdd, thresholds.slew_high * vdd
-        for output, event in plan_.events[edge].items():
+        for output, event in plan_.timed[edge].items():
             if event not in ("rise", "fall"):
                 continue
             delay = f"d_{edge}_{output}"
@@ -286,10 +328,12 @@ def render_point(index, cell, point, plan_, vdd, thresholds):
     return "\n".join(lines), names
 
 
-def render_deck(cell, corner, models, included, netlist, variant, points, vdd, thresholds, factor, fixtures=""):
+def render_deck(cell, corner, models, included, netlist, variant, points, vdd, thresholds, factor, fixtures="",
+                held=False):
     """Render one deck holding every point of a list; return its text, plans and expected names.
 
     included is the netlist's path as the deck names it; netlist is where it is read now.
+    With held, the deck is held.sp and each output is clamped at its level before each edge.
     """
     ports = _ports(netlist, cell.full_name)
     sources = "\n".join(f"{source_name(name)} {name} 0 pwl(0 0 1 0)" for name in cell.inputs)
@@ -306,13 +350,16 @@ def render_deck(cell, corner, models, included, netlist, variant, points, vdd, t
     plans = []
     expected = []
     for index, point in enumerate(points):
-        plan_ = plan(cell, point, factor, vdd, thresholds)
+        plan_ = plan(cell, point, factor, vdd, thresholds, held)
         block, names = render_point(index, cell, point, plan_, vdd, thresholds)
         blocks.append(block)
         plans.append(plan_)
         expected.append(names)
+    extra = {}
+    if held:
+        extra["clamps"] = "\n".join(f"{clamp_name(output)} {output} 0 pwl(0 0 1 0)" for output in cell.outputs)
     text = render(
-        "arc.sp",
+        "held.sp" if held else "arc.sp",
         cell=cell.full_name,
         pins=" ".join(sorted({point.pin for point in points})),
         corner=corner.name,
@@ -330,6 +377,7 @@ def render_deck(cell, corner, models, included, netlist, variant, points, vdd, t
         integrators="\n".join(integrators),
         initial=" ".join(f"v({charge_node(name)})=0" for name in sorted({point.pin for point in points})) + " v(nsupply)=0",
         points="\n\n".join(blocks),
+        **extra,
     )
     return text, plans, expected
 
@@ -378,7 +426,8 @@ def evaluate(cell, point, plan_, values, vdd, where):
         edge_charge = _finite(values, f"qe_{edge}", where)
         tail = _finite(values, f"qt_{edge}", where)
         supply = _finite(values, f"qs_{edge}", where)
-        if abs(tail) > SETTLED * abs(charge):
+        # Keep the creep of a driven three-state output, whose off driver charges an inner node below threshold.
+        if abs(tail) > SETTLED * abs(charge) and not cell.creeps:
             raise DeckError(f"{where} {edge}: input current has not settled "
                             f"({abs(tail / charge) * 100:.3f} % of the charge in the last tenth)")
         after = plan_.expected[edge][1]
@@ -390,16 +439,18 @@ def evaluate(cell, point, plan_, values, vdd, where):
         sign = -1.0 if edge == "rise" else 1.0
         row = {
             "edge": edge,
+            "output": "free" if plan_.clamps is None else "held",
             "arc": bool(plan_.events[edge]),
             "events": " ".join(f"{name}:{event}" for name, event in sorted(plan_.events[edge].items())),
             "energy_charge_ff": sign * charge / vdd * 1e15,
             "edge_charge_ff": sign * edge_charge / vdd * 1e15,
             "supply_energy_fj": -supply * vdd * 1e15,
             "window_ns": plan_.window,
+            "tail_pct": abs(tail / charge) * 100 if charge else math.inf,
         }
         # Leave the output slew out of the rows until the arcs set their own step: at the
         # 10 ps step the decks read it 7 to 24 % above a 1 ps second simulation (finding P10).
-        for output, event in plan_.events[edge].items():
+        for output, event in plan_.timed[edge].items():
             if event in ("rise", "fall"):
                 row[f"delay_ns_{output}"] = _finite(values, f"d_{edge}_{output}", where) * 1e9
                 _finite(values, f"s_{edge}_{output}", where)
@@ -444,8 +495,8 @@ def netlist_path(variant, cell, build="build"):
     return netlist_file(variant, cell.name, build)
 
 
-def make_deck(kit, cell, corner, summary, variant, points, label, build="build", netlist=None):
-    """Render one deck for a list of points."""
+def make_deck(kit, cell, corner, summary, variant, points, label, build="build", netlist=None, held=False):
+    """Render one deck for a list of points; with held, a held-output deck."""
     header = summary["header"]
     thresholds = Thresholds.from_header(header)
     factor = settle_factors()[corner.name]
@@ -453,7 +504,7 @@ def make_deck(kit, cell, corner, summary, variant, points, label, build="build",
     # Name the netlist from the worker folders, so that the cache holds in any clone.
     included = os.path.relpath(path, Path(build) / "run" / "w0")
     text, plans, expected = render_deck(
-        cell, corner, str(kit.models), included, path, variant, points, corner.vdd, thresholds, factor,
+        cell, corner, str(kit.models), included, path, variant, points, corner.vdd, thresholds, factor, held=held,
     )
     return Deck(label=label, text=text, expected=expected, netlist=path, section=corner.process, plans=plans)
 

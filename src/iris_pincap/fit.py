@@ -11,7 +11,7 @@ import pandas
 from .cells import EDGES
 from .decks import DeckError, grid, reference
 from .files import read_json
-from .measure import VARIANTS
+from .measure import VARIANTS, held_loads
 from .paths import model_path
 from .table import Table
 
@@ -92,8 +92,10 @@ def split_of(full_figures, device_figures, device_values):
 
 
 # Columns fit reads from a measurement file
-COLUMNS = ("corner", "cell", "variant", "pin", "state", "slew_ns", "load_pf", "edge",
+COLUMNS = ("corner", "cell", "variant", "output", "pin", "state", "slew_ns", "load_pf", "edge",
            "energy_charge_ff", "edge_charge_ff")
+# Outputs of a run: free, or clamped at their level before each edge
+OUTPUTS = ("free", "held")
 
 
 def read_rows(csv_path, cell, corner):
@@ -118,6 +120,10 @@ def read_rows(csv_path, cell, corner):
     if unknown:
         raise DeckError(f"measurement {csv_path} holds the unknown variant{'s' if len(unknown) > 1 else ''} "
                         f"{', '.join(unknown)}; known: {', '.join(VARIANTS)}")
+    unknown = sorted(set(rows["output"].astype(str)) - set(OUTPUTS))
+    if unknown:
+        raise DeckError(f"measurement {csv_path} holds the unknown output kind{'s' if len(unknown) > 1 else ''} "
+                        f"{', '.join(unknown)}; known: {', '.join(OUTPUTS)}")
 
     # Refuse a number that is missing or not finite
     for column in ("slew_ns", "load_pf", "energy_charge_ff", "edge_charge_ff"):
@@ -147,8 +153,10 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
         "states": {},
         "figures": {},
     }
-    for variant in sorted(set(rows["variant"])):
-        part = rows[rows["variant"] == variant]
+    free = rows[rows["output"] == "free"]
+    held = rows[(rows["output"] == "held") & (rows["variant"] == "full")]
+    for variant in sorted(set(free["variant"])):
+        part = free[free["variant"] == variant]
         variant_values = {}
         variant_figures = {}
         for pin in cell.inputs:
@@ -162,11 +170,12 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
                 state_rows = pin_rows[pin_rows["state"] == state.label]
                 if state_rows.empty:
                     raise DeckError(f"{cell.name} {pin} state {state.label} has no {variant} rows")
-                entry = {"arc": {}, "tables": {}}
+                entry = {"arc": {}, "tables": {}, "levels": {}}
                 for edge in EDGES:
                     edge_rows = state_rows[state_rows["edge"] == edge]
                     arc = bool(cell.is_arc(state, pin, edge))
                     entry["arc"][edge] = arc
+                    entry["levels"][edge] = list(cell.window(state, pin, edge))
                     if arc:
                         arcs[edge].add(state.label)
                     if variant == "full":
@@ -197,12 +206,82 @@ def fit_cell(cell, corner, summary, csv_path, build="build"):
 
     # Split each figure at the reference point
     model["split"] = split_of(model["figures"]["full"], model["figures"]["device"], model["states"]["device"])
+
+    # Take the Miller part of every arc, and the own capacitance of each three-state output
+    model["miller"] = miller_of(cell, model, held, slews, held_loads(loads), ref_slew, ref_load)
+    model["outputs"] = {output: output_model(cell, output, free, slews, ref_slew) for output in cell.driven_outputs()}
     out = model_path(build, corner.name, cell.name)
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_suffix(f".{os.getpid()}.tmp")
     temporary.write_text(json.dumps(model, indent=1))
     temporary.replace(out)
     return out
+
+
+def miller_of(cell, model, held, slews, loads, ref_slew, ref_load):
+    """Fit the held-output tables of every arc state and return the Miller part of each arc.
+
+    The Miller part is C(arc) - C(arc, output held) at the reference point, in the
+    energy charge and, beside it, in the edge charge. The held tables go into the
+    model beside the free ones.
+    """
+    miller = {}
+    for pin in cell.inputs:
+        pin_rows = held[held["pin"] == pin]
+        for state in cell.states(pin):
+            edges = [edge for edge in EDGES if cell.is_arc(state, pin, edge)]
+            if not edges:
+                continue
+            state_rows = pin_rows[pin_rows["state"] == state.label]
+            if state_rows.empty:
+                raise DeckError(f"{cell.name} {pin} arc state {state.label} has no held-output rows; "
+                                f"run pincap measure with the full variant")
+            entry = model["pins"][pin]["states"][state.label]
+            entry["held"] = {}
+            for edge in EDGES:
+                tables = _tables(state_rows[state_rows["edge"] == edge], slews, loads)
+                entry["held"][edge] = {window: table.as_dict() for window, table in tables.items()}
+                if edge not in edges:
+                    continue
+                readings = {}
+                for window in WINDOWS:
+                    readings[window] = (Table.from_dict(entry["tables"][edge][window])(ref_slew, ref_load),
+                                        tables[window](ref_slew, ref_load))
+                (free_energy, held_energy), (free_edge, held_edge) = readings["energy"], readings["edge"]
+                miller.setdefault(pin, {}).setdefault(edge, {})[state.label] = {
+                    "free_ff": free_energy, "held_ff": held_energy, "miller_ff": free_energy - held_energy,
+                    "free_edge_ff": free_edge, "held_edge_ff": held_edge, "edge_miller_ff": free_edge - held_edge,
+                }
+    return miller
+
+
+def output_model(cell, output, free, slews, ref_slew):
+    """Fit a three-state output driven as a pin with its driver off: tables over slew, and its figures.
+
+    Its capacitance is the mean of its rise and fall figures, each the mean over the
+    driver-off states, as for an input edge without an arc.
+    """
+    view = cell.output_view(output)
+    rows = free[(free["pin"] == output) & (free["variant"] == "full")]
+    if rows.empty:
+        raise DeckError(f"{cell.name} {output} has no rows driven with its driver off; run pincap measure "
+                        f"with the full variant")
+    loads = sorted(set(rows["load_pf"]))
+    states = {}
+    values = {edge: {} for edge in EDGES}
+    for state in view.states(output):
+        state_rows = rows[rows["state"] == state.label]
+        if state_rows.empty:
+            raise DeckError(f"{cell.name} {output} state {state.label} has no rows")
+        states[state.label] = {"tables": {}}
+        for edge in EDGES:
+            tables = _tables(state_rows[state_rows["edge"] == edge], slews, loads)
+            states[state.label]["tables"][edge] = {window: table.as_dict() for window, table in tables.items()}
+            values[edge][state.label] = tables["energy"](ref_slew, loads[0])
+    figures = figures_of(values, {edge: set() for edge in EDGES})
+    check_finite({output: figures}, f"{cell.name} {output}")
+    return {"states": states, "values": values, "figures": figures,
+            "capacitance": (figures["rise"] + figures["fall"]) / 2}
 
 
 def read_model(path):

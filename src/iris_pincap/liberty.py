@@ -149,7 +149,9 @@ def _pin_lines(name, direction, kit_pin, figures, factor):
     for attribute in ("related_power_pin", "related_ground_pin"):
         if attribute in kit_pin:
             lines.append(f'{inner}{attribute} : "{kit_pin[attribute]}";')
-    if figures is not None:
+    if figures is not None and direction == "output":
+        lines.append(f"{inner}capacitance : {number(figures * factor)};")
+    elif figures is not None:
         rise = figures["rise"] * factor
         fall = figures["fall"] * factor
         lines.append(f"{inner}capacitance : {number((rise + fall) / 2)};")
@@ -162,8 +164,12 @@ def _pin_lines(name, direction, kit_pin, figures, factor):
     return lines
 
 
-def cell_lines(summary, cell, figures, lef):
-    """Write one cell group from the kit summary, the kit LEF and the figures."""
+def cell_lines(summary, cell, figures, lef, outputs=None):
+    """Write one cell group from the kit summary, the kit LEF and the figures.
+
+    outputs holds the own capacitance in fF of each three-state output, which
+    every such output must have.
+    """
     if cell not in summary.get("cells", {}):
         raise LibertyError(f"cell {cell} is not in the kit summary")
     if cell not in lef:
@@ -206,6 +212,17 @@ def cell_lines(summary, cell, figures, lef):
         if name not in checked:
             raise LibertyError(f"cell {cell} pin {name} is an {signals[name]['direction']}; only inputs take figures")
 
+    # Check the own capacitance of each three-state output
+    outputs = outputs or {}
+    for name, pin in signals.items():
+        three_state = pin["direction"] == "output" and "three_state" in kit_cell["pins"][name]
+        if three_state and name not in outputs:
+            raise LibertyError(f"cell {cell} pin {name} is a three-state output with no capacitance of its own")
+    for name, value in outputs.items():
+        if name not in signals or "three_state" not in kit_cell["pins"][name]:
+            raise LibertyError(f"cell {cell} pin {name} is not a three-state output; only those take a capacitance")
+        checked[name] = _finite_positive(cell, name, "capacitance", value)
+
     # Write area, flop and supply pins
     lines = [f'{INDENT}cell ("{PREFIX}{cell}") {{', f"{INDENT * 2}area : {number(layout['area'])};"]
     flop = kit_cell.get("ff")
@@ -229,14 +246,15 @@ def cell_lines(summary, cell, figures, lef):
     return lines
 
 
-def write_cell(summary, corner, cell, figures, lef):
+def write_cell(summary, corner, cell, figures, lef, outputs=None):
     """Return a Liberty library of one corner holding one cell.
 
     summary is kit.kit_library's result for the corner, corner a kit.Corner,
     cell a short cell name such as mux2i_1, figures each input pin's
-    capacitance in fF and lef the result of lef.read_lef.
+    capacitance in fF, lef the result of lef.read_lef and outputs the own
+    capacitance in fF of each three-state output.
     """
-    lines = header_lines(summary, corner) + cell_lines(summary, cell, figures, lef) + ["}"]
+    lines = header_lines(summary, corner) + cell_lines(summary, cell, figures, lef, outputs) + ["}"]
     return "\n".join(lines) + "\n"
 
 

@@ -95,6 +95,7 @@ def pins_report(corner, cells, build="build", out=REPORTS, held=()):
                 f"{figures['fall_range'][0]:.3f} to {figures['fall_range'][1]:.3f} | {pair(plain)} | {pair(device)} |"
             )
     lines += held_lines(held)
+    lines += driver_lines(models)
     lines += rise_fall_lines(models)
     lines += [
         "",
@@ -122,6 +123,58 @@ def pins_report(corner, cells, build="build", out=REPORTS, held=()):
         lines.append("")
     lines.append(made_by())
     _write(Path(out) / f"pins-{corner}.md", lines)
+
+
+def driver_text(levels, output):
+    """Name a three-state driver's state over one edge from the output levels before and after it."""
+    before, after = (("off" if side[output] == "z" else "on") for side in levels)
+    return before if before == after else f"{before}, then {after}"
+
+
+def driver_lines(models):
+    """Tabulate every figure of the pins of cells with a three-state output, with the driver on and off."""
+    lines = []
+    for cell, model in models.items():
+        outputs = model.get("outputs") or {}
+        if not outputs:
+            continue
+        output = next(iter(outputs))
+        slew, load = model["reference"]["slew"], model["reference"]["load"]
+        lines += [
+            "",
+            f"## {cell} with the driver on and off",
+            "",
+            f"Every side state of every pin at the reference point, in fF. The driver of {output} is on or",
+            "off as the state and the edge leave it. C is the energy charge and C_e the edge charge over",
+            f"vdd. Held is C with {output} clamped at its level before the edge, and the Miller part is C",
+            f"less held. {', '.join(outputs)} is driven from the ramp source with the driver off, at no load.",
+            "",
+            "| pin | state | edge | driver | output event | C | C_e | held | Miller |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        miller = model.get("miller", {})
+        for pin, entry in model["pins"].items():
+            for state, data in entry["states"].items():
+                for edge in EDGES:
+                    energy = Table.from_dict(data["tables"][edge]["energy"])(slew, load)
+                    edge_charge = Table.from_dict(data["tables"][edge]["edge"])(slew, load)
+                    before, after = data["levels"][edge]
+                    event = "none" if before[output] == after[output] else f"{before[output]} to {after[output]}"
+                    held = miller.get(pin, {}).get(edge, {}).get(state)
+                    held_text = (f"{held['held_ff']:.3f} | {held['miller_ff']:+.3f}" if held else "not an arc | -")
+                    lines.append(f"| {pin} | {state} | {edge} | {driver_text(data['levels'][edge], output)} | {event} "
+                                 f"| {energy:.3f} | {edge_charge:.3f} | {held_text} |")
+        for name, entry in outputs.items():
+            for state, data in entry["states"].items():
+                for edge in EDGES:
+                    energy = Table.from_dict(data["tables"][edge]["energy"])(slew, 0.0)
+                    edge_charge = Table.from_dict(data["tables"][edge]["edge"])(slew, 0.0)
+                    lines.append(f"| {name} | {state} | {edge} | off | driven | {energy:.3f} | {edge_charge:.3f} "
+                                 f"| - | - |")
+            lines += ["", f"The written capacitance of {name} is {entry['capacitance']:.3f} fF, the mean of its rise "
+                          f"({entry['figures']['rise']:.3f} fF) and fall ({entry['figures']['fall']:.3f} fF) over "
+                          f"the driver-off states."]
+    return lines
 
 
 def rise_fall_differences(models, rel, abs_ff):

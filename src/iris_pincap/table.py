@@ -8,12 +8,14 @@ class TableError(ValueError):
     """A table that can't be built or read at a point."""
 
 
-def _axis(values, name):
+def _axis(values, name, zero=False):
+    """Check an axis: finite, increasing and above 0, or from 0 where zero is allowed."""
     values = [float(value) for value in values]
     if not values:
         raise TableError(f"{name} axis is empty")
-    if any(not math.isfinite(value) or value <= 0 for value in values):
-        raise TableError(f"{name} axis holds a value that is not finite and positive")
+    if any(not math.isfinite(value) or value < 0 or (value == 0 and not zero) for value in values):
+        wanted = "finite and not negative" if zero else "finite and positive"
+        raise TableError(f"{name} axis holds a value that is not {wanted}")
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
         raise TableError(f"{name} axis is not increasing")
     return values
@@ -36,12 +38,13 @@ class Table:
     """Values on a slew x load grid, read bilinearly in (log slew, load).
 
     A table with one load is constant in load: the output of such a state
-    does not move, so the load does not bear on the pin.
+    does not move, so the load does not bear on the pin. A load of 0 is allowed,
+    as a three-state output driven as a pin carries no load.
     """
 
     def __init__(self, slews, loads, values):
         self.slews = _axis(slews, "slew")
-        self.loads = _axis(loads, "load")
+        self.loads = _axis(loads, "load", zero=True)
         rows = [[float(value) for value in row] for row in values]
         if len(rows) != len(self.slews) or any(len(row) != len(self.loads) for row in rows):
             raise TableError(f"table is not {len(self.slews)} x {len(self.loads)}")

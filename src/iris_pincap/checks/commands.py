@@ -42,6 +42,20 @@ def _method(args):
     hand.run(kit, corner, build=args.build, jobs=args.jobs, report=report)
 
 
+def _miller(args):
+    from ..cells import cell_names
+    from . import miller
+
+    kit = kits.open_kit(args.kit)
+    corner = kits.corner(args.corner)
+    cells = args.cells or cell_names()
+    known = cell_names()
+    unknown = [name for name in cells if name not in known]
+    if unknown:
+        raise kits.KitError(f"cell '{unknown[0]}' is not a cell of cells.toml; known: {', '.join(known)}")
+    miller.run(kit, corner, cells, build=args.build, jobs=args.jobs, reports=args.reports)
+
+
 def _kit_median(args):
     from . import kit_median
 
@@ -85,6 +99,13 @@ def add(commands, common):
     split.add_argument("corner", help=CORNER_HELP)
     split.add_argument("--pin", help="judge one pin alone; its verdict goes to CELL-PIN.json, which the report does not read")
     split.set_defaults(run=_split)
+
+    held = kind("miller", "written Miller parts of mux2i_1 A0 (S = 0) and the largest one against direct "
+                          "free and held-output runs; writes the Miller table and plot of every arc")
+    held.add_argument("corner", help=CORNER_HELP)
+    held.add_argument("cells", nargs="*", help="cells of cells.toml whose models to read (default every cell)")
+    held.add_argument("--reports", default="reports", help="folder of the report and plot (default reports)")
+    held.set_defaults(run=_miller)
 
     peer = kind("kpex", "kpex netlist against Magic's full pass: net totals and pin capacitance, reported")
     peer.add_argument("cell", help=CELL_HELP)

@@ -61,23 +61,53 @@ def cell_and_pins(kit, corner, cell_name, pin=None, build="build"):
     return summary, cell, [pin] if pin is not None else list(cell.inputs)
 
 
-def read_written(path, cell_name, prefix="sky130_fd_sc_hd__"):
-    """Read the capacitance figures of one cell from a written Liberty file, in fF."""
+def _plain(value):
+    return str(getattr(value, "value", value))
+
+
+def written_cell(path, cell_name, prefix="sky130_fd_sc_hd__"):
+    """Read one cell group of a written Liberty file and the factor from its capacitance unit to fF."""
     path = Path(path)
     library = read_liberty(path, "written Liberty", CheckError)
     unit = library["capacitive_load_unit"]
     if unit is None:
         raise CheckError(f"{path} has no capacitive_load_unit")
-    name = str(getattr(unit[1], "value", unit[1])).lower()
+    name = _plain(unit[1]).lower()
     if name not in FARADS:
         raise CheckError(f"{path}: unknown capacitance unit {name}")
     to_ff = float(unit[0]) * FARADS[name] / FARADS["ff"]
     group = library.get_group("cell", prefix + cell_name)
     if group is None:
         raise CheckError(f"{path} holds no cell {prefix + cell_name}")
+    return group, to_ff
+
+
+def read_written_outputs(path, cell_name, outputs):
+    """Read the own capacitance of some three-state outputs of one cell from a written Liberty file, in fF."""
+    group, to_ff = written_cell(path, cell_name)
+    found = {}
+    for pin in group.get_groups("pin"):
+        name = _plain(pin.args[0])
+        if name not in outputs:
+            continue
+        if _plain(pin["direction"]) != "output" or pin["three_state"] is None:
+            raise CheckError(f"{path}: {cell_name} {name} is not written as a three-state output")
+        if pin["capacitance"] is None:
+            raise CheckError(f"{path}: {cell_name} {name} has no capacitance")
+        found[name] = float(pin["capacitance"]) * to_ff
+    missing = [name for name in outputs if name not in found]
+    if missing:
+        raise CheckError(f"{path}: {cell_name} has no output pin {', '.join(missing)}")
+    return found
+
+
+def read_written(path, cell_name, prefix="sky130_fd_sc_hd__"):
+    """Read the capacitance figures of one cell's input pins from a written Liberty file, in fF."""
+    path = Path(path)
+    group, to_ff = written_cell(path, cell_name, prefix)
     figures = {}
     for pin in group.get_groups("pin"):
-        if str(getattr(pin["direction"], "value", pin["direction"])) != "input":
+        if _plain(pin["direction"]) != "input":
             continue
         entry = {}
         for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):

@@ -166,6 +166,8 @@ def run(kit, cells=None, build="build", reports=REPORTS, log=print, command=None
                {"bound": rel, "scale_m": scale.value, "passed": not missed, "items": items})
     report = write_report(Path(reports) / "extraction.md", items, rel, scale, command)
     log(f"wrote {report}")
+    for item in missed:
+        log(f"MISS {describe(item)}")
     if missed:
         raise CheckError("extraction gate area missed: " + "; ".join(describe(item) for item in missed))
     log(f"extraction gate areas: all {len(items)} figures within {rel:.0%}")

@@ -20,6 +20,7 @@ from .common import ACCURACY, CheckError, compare, limits, write_json, write_tex
 
 # Method circuits
 CAPACITANCE_FF = 10.0
+MILLER_FF = 1.0
 RESISTANCE_KOHM = 10.0
 TIE_KOHM = 1.0
 # Give the method cells 2 ns to settle, 20 time constants of the RC, so that its charge is complete.
@@ -516,21 +517,22 @@ def gate_hand(models, section, netlist, pin, log=print):
 # Method decks
 
 
-def method_cell(name):
-    """Build the cell of a method netlist: input A, output X held at 0 V."""
+def method_cell(name, function="0"):
+    """Build the cell of a method netlist: input A, output X, by default held at 0 V."""
     return Cell(name=name, inputs=["A"], outputs=["X"], settle_ns=SETTLE_NS, settle_kohm=TIE_KOHM, unseen={},
-                functions={"X": Function("0")})
+                functions={"X": Function(function)})
 
 
-def write_method_netlist(path, cell, title, elements):
-    """Write a method subcircuit with the ports of a one-input cell."""
+def write_method_netlist(path, cell, title, elements, tie=True):
+    """Write a method subcircuit with the ports of a one-input cell; with tie, X sits at 0 V."""
     ports = sorted(cell.inputs + cell.outputs + SUPPLIES)
+    # Tie X to VGND through a resistor so that it sits at 0 V.
+    ties = [f"Rtie X VGND {TIE_KOHM:g}k"] if tie else []
     text = "\n".join([
         f"* iris-pincap method netlist: {title}",
         f".subckt {cell.full_name} {' '.join(ports)}",
         *elements,
-        # Tie X to VGND through a resistor so that it sits at 0 V.
-        f"Rtie X VGND {TIE_KOHM:g}k",
+        *ties,
         ".ends",
         "",
     ])
@@ -555,6 +557,8 @@ class Check:
     points: list
     judge: object
     hand: dict = field(default_factory=dict)
+    # A second deck of the same points with the outputs held; judge then takes both decks' rows
+    held: object = None
 
 
 def out_folder(build, corner=None):
@@ -627,6 +631,49 @@ def rc_check(kit, corner, summary, rel, build="build"):
                {"capacitance_ff": CAPACITANCE_FF, "resistance_kohm": RESISTANCE_KOHM, "tau_ns": time_constant})
 
 
+def miller_items(free_rows, held_rows, rel):
+    """Judge the ideal inverting stage: free 2 C, held C and their difference C, on both edges."""
+    items = []
+    hands = {"free": 2 * MILLER_FF, "held": MILLER_FF, "Miller part": MILLER_FF}
+    for edge in ("rise", "fall"):
+        free = [row for row in free_rows if row["edge"] == edge]
+        held = [row for row in held_rows if row["edge"] == edge]
+        if len(free) != 1 or len(held) != 1:
+            raise CheckError(f"the Miller method deck gave {len(free)} free and {len(held)} held {edge} rows, not one each")
+        free, held = free[0]["energy_charge_ff"], held[0]["energy_charge_ff"]
+        for figure, measured in (("free", free), ("held", held), ("Miller part", free - held)):
+            items.append(relative_item("miller", f"energy {edge}, {figure}", measured, hands[figure], rel, edge=edge,
+                                       window="energy", slew_ns=free_rows[0]["slew_ns"]))
+    return items
+
+
+def miller_check(kit, corner, summary, rel, build="build"):
+    """Render the ideal inverting stage with 1 fF from input to output, free and with X held, at the reference point.
+
+    X follows vdd - A through 1 kOhm, so a free edge moves the capacitor by twice the swing.
+    """
+    cell = method_cell("method_miller", "!A")
+    path = write_method_netlist(
+        out_folder(build) / "netlists" / "method_miller.spice", cell,
+        f"ideal inverting stage, {MILLER_FF:g} fF from A to X",
+        [f"Cmiller A X {MILLER_FF:g}f", "Einv ninv VGND VPWR A 1", f"Rout ninv X {TIE_KOHM:g}k"], tie=False,
+    )
+    slews, loads = _index(summary)
+    ref_slew, ref_load = reference(slews, loads)
+    points = [Point("A", cell.states("A")[0], ref_slew, ref_load)]
+    decks = {held: make_deck(kit, cell, corner, summary, "method", points,
+                             f"hand/miller/{corner.name}/{'held' if held else 'free'}", build=build, netlist=path,
+                             held=held)
+             for held in (False, True)}
+
+    def judge(rows, held_rows):
+        return miller_items(rows, held_rows, rel)
+
+    return Check("miller", f"{MILLER_FF:g} fF across an ideal inverting stage", decks[False], cell, "method", points,
+                 judge, {"capacitance_ff": MILLER_FF, "free_ff": 2 * MILLER_FF, "held_ff": MILLER_FF},
+                 held=decks[True])
+
+
 def gate_items(rows, hand_ff, pin, slew, load, factor):
     """Judge the mean energy charge of each edge's arc states against the hand gate capacitance.
 
@@ -670,12 +717,17 @@ def gate_check(kit, corner, summary, factor, build="build", log=print):
 
 def measure(checks, kit, corner, jobs=None, build="build", use_cache=True, log=print):
     """Run the decks of some checks on a pool of jobs workers and judge each; return each check's rows and items."""
-    results = runner.run_decks([check.deck for check in checks], kit, jobs=jobs, build=build, use_cache=use_cache,
-                               log=log)
+    decks = [check.deck for check in checks] + [check.held for check in checks if check.held]
+    results = runner.run_decks(decks, kit, jobs=jobs, build=build, use_cache=use_cache, log=log)
+    held_results = iter(results[len(checks):])
     judged = []
-    for check, readings in zip(checks, results, strict=True):
+    for check, readings in zip(checks, results[:len(checks)], strict=True):
         rows = rows_of(check.deck, check.cell, corner, check.variant, check.points, readings)
-        judged.append((rows, check.judge(rows)))
+        if check.held:
+            held_rows = rows_of(check.held, check.cell, corner, check.variant, check.points, next(held_results))
+            judged.append((rows + held_rows, check.judge(rows, held_rows)))
+        else:
+            judged.append((rows, check.judge(rows)))
     return judged
 
 
@@ -729,7 +781,7 @@ def write_report(path, corner, results, command, revision):
 
 
 def run(kit, corner, build="build", jobs=None, log=print, report=None, command=None):
-    """Run the three method checks at a corner, write their results and fail on any figure that misses."""
+    """Run the four method checks at a corner, write their results and fail on any figure that misses."""
     summary = kits.kit_library(kit, corner, cell_names(), build=build)
     revision = commit()
 
@@ -737,6 +789,7 @@ def run(kit, corner, build="build", jobs=None, log=print, report=None, command=N
     limit = bounds()
     checks = [capacitor_check(kit, corner, summary, limit["method_rel"], build),
               rc_check(kit, corner, summary, limit["method_rel"], build),
+              miller_check(kit, corner, summary, limit["method_rel"], build),
               gate_check(kit, corner, summary, limit["gate_factor"], build, log=log)]
     log(f"method checks at {corner.name}: {len(checks)} decks, {sum(len(check.points) for check in checks)} points")
     judged = measure(checks, kit, corner, jobs, build, log=log)

@@ -13,7 +13,7 @@ from ..decks import DeckError, Point, evaluate, grid, make_deck, reference
 from ..files import read_json, read_liberty
 from ..paths import library_path, model_path
 from ..provenance import command_line, commit
-from .common import CheckError, limits, read_written, write_json
+from .common import CheckError, limits, read_written, read_written_outputs, write_json
 
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 VARIANTS = ("full", "plain")
@@ -38,15 +38,19 @@ OWN = "own decks"
 # Figures and errors
 
 
-def kit_pins(summary, cell_name):
-    """Return the kit's capacitance figures of a cell's input pins, in fF."""
+def kit_scale(summary, cell_name):
+    """Check the kit summary holds a cell and return the factor from its load unit to fF."""
     if cell_name not in summary.get("cells", {}):
         raise CheckError(f"the kit summary has no cell {cell_name}")
-    # Convert from the kit's load unit
     scale, unit = summary["header"]["capacitive_load_unit"]
     if str(unit).lower() not in TO_FF:
         raise CheckError(f"kit capacitive_load_unit {unit} is not one of {', '.join(TO_FF)}")
-    to_ff = float(scale) * TO_FF[str(unit).lower()]
+    return float(scale) * TO_FF[str(unit).lower()]
+
+
+def kit_pins(summary, cell_name):
+    """Return the kit's capacitance figures of a cell's input pins, in fF."""
+    to_ff = kit_scale(summary, cell_name)
 
     # Take every input pin
     pins = {}
@@ -60,6 +64,37 @@ def kit_pins(summary, cell_name):
             entry[attribute] = float(pin[attribute]) * to_ff
         pins[name] = entry
     return pins
+
+
+def kit_outputs(summary, cell_name):
+    """Return the kit's capacitance of each three-state output of a cell, in fF."""
+    to_ff = kit_scale(summary, cell_name)
+    found = {}
+    for name, pin in summary["cells"][cell_name]["pins"].items():
+        if pin.get("direction") != "output" or "three_state" not in pin:
+            continue
+        if "capacitance" not in pin:
+            raise CheckError(f"kit Liberty gives no capacitance for the three-state output {cell_name} {name}")
+        found[name] = float(pin["capacitance"]) * to_ff
+    return found
+
+
+def output_items(path, summary, names, held):
+    """Compare each written three-state output's own capacitance with the kit's, outside the population.
+
+    A cell the library lacks is listed as such, as no own deck drives its output.
+    """
+    items = []
+    for name in names:
+        kit = kit_outputs(summary, name)
+        if not kit:
+            continue
+        written = read_written_outputs(path, name, list(kit)) if name in held else {}
+        for pin, kit_ff in kit.items():
+            ours = written.get(pin)
+            items.append({"cell": name, "pin": pin, "kit_ff": kit_ff, "written_ff": ours,
+                          "error_pct": None if ours is None else 100.0 * relative_error(ours, kit_ff)})
+    return items
 
 
 def relative_error(ours, kit):
@@ -314,7 +349,8 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
         log(f"kit median, written, {corner.name}: {len(names) - interface_own} interface cells from {path} "
             f"and {interface_own} from the own decks, {len(mapping) - mapping_own} mapping cells from the library "
             f"and {mapping_own} from the own decks")
-        plans[corner.name] = (path, kit_figures, sources, mapping_sources, per_cell)
+        outputs = output_items(path, summary, names, held)
+        plans[corner.name] = (path, kit_figures, sources, mapping_sources, per_cell, outputs)
         wanted.append((corner, summary, lacking))
 
     # Run the own decks of the cells the libraries lack
@@ -326,12 +362,18 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
     # Compare every cell of each corner from its source
     results = {}
     for corner in corners:
-        path, kit_figures, sources, mapping_sources, per_cell = plans[corner.name]
+        path, kit_figures, sources, mapping_sources, per_cell, outputs = plans[corner.name]
         population_group = gather(corner.name, sources, per_cell, found, kit_figures)
         mapping_group = gather(corner.name, mapping_sources, per_cell, found, kit_figures)
         result = _result("written", corner, run, population_group, mapping_group, limit, seconds, decks, sources,
                          mapping_sources, kit_figures)
         result["library"] = str(path)
+        result["outputs"] = outputs
+        for item in outputs:
+            if item["written_ff"] is not None:
+                log(f"kit median, written, {corner.name}: {item['cell']} {item['pin']} own capacitance "
+                    f"{item['written_ff']:.4f} fF against the kit's {item['kit_ff']:.4f} fF "
+                    f"({item['error_pct']:+.2f} %), not in the median")
         results[corner.name] = _finish(result, build, log)
     return results
 
@@ -654,6 +696,7 @@ def report_text(corner_name, results):
     # Say where the written gate's cells came from
     if "written" in results:
         lines += [source_line(results["written"]), ""]
+        lines += output_lines(results["written"])
 
     # Add each gate's failed points, cells and pins
     for gate in GATES:
@@ -668,6 +711,30 @@ def report_text(corner_name, results):
     # Add the mapping cells apart from the population
     lines += mapping_lines(results)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def output_lines(result):
+    """Return the table of three-state outputs beside the median: written own capacitance against the kit's."""
+    items = result.get("outputs") or []
+    if not items:
+        return []
+    lines = [
+        "## Three-state outputs, beside the median",
+        "",
+        "A three-state output's own capacitance is measured with its driver off, by driving the",
+        "output from the ramp source. It is compared here with the kit's and stays out of the",
+        "median of the 17 input pins. Capacitances are in fF.",
+        "",
+        "| Cell | Pin | Written | Kit | Error % |",
+        "|---|---|---|---|---|",
+    ]
+    for item in items:
+        if item["written_ff"] is None:
+            lines.append(f"| {item['cell']} | {item['pin']} | not in the library | {item['kit_ff']:.4f} | - |")
+        else:
+            lines.append(f"| {item['cell']} | {item['pin']} | {item['written_ff']:.4f} | {item['kit_ff']:.4f} "
+                         f"| {item['error_pct']:+.2f} |")
+    return lines + [""]
 
 
 def mapping_lines(results):

@@ -12,7 +12,8 @@ from ..kit import sha256
 from ..paths import cell_library_path, model_path
 from ..provenance import commit
 from ..table import Table
-from .common import CheckError, cell_and_pins, compare, limits, read_written, worst_item, write_json
+from .common import (CheckError, cell_and_pins, compare, limits, read_written, read_written_outputs, worst_item,
+                     write_json)
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff"}
 
@@ -43,6 +44,28 @@ def model_value(model, pin, state, edge, window, slew, load):
     except KeyError:
         raise CheckError(f"model has no {window} table for {pin} {state} {edge}") from None
     return Table.from_dict(data)(slew, load)
+
+
+def output_value(model, output, state, edge, window, slew):
+    """Read the model of a three-state output driven as a pin at a slew; it carries no load."""
+    try:
+        data = model["outputs"][output]["states"][state]["tables"][edge][window]
+    except KeyError:
+        raise CheckError(f"model has no {window} table for the output {output} {state} {edge}") from None
+    return Table.from_dict(data)(slew, 0.0)
+
+
+def output_mean(direct):
+    """Return the capacitance of a driven output from its direct runs: the mean of the rise and fall means.
+
+    direct[edge][state] is the energy charge in fF of each driver-off state at the reference slew.
+    """
+    means = []
+    for edge in EDGES:
+        if not direct.get(edge):
+            raise CheckError(f"no direct run of the output on the {edge} edge")
+        means.append(statistics.fmean(direct[edge].values()))
+    return statistics.fmean(means)
 
 
 def written_against_direct(written, edge, direct, arcs):
@@ -127,6 +150,21 @@ def merge_verdict(build, corner_name, cell_name):
     return passed, verdict.get("worst", "")
 
 
+def pins_and_outputs(kit, corner, cell_name, pin, build):
+    """Return the kit summary, the cell, the input pins to judge and the driven three-state outputs to judge.
+
+    A pin may name an input or a three-state output; without one, all are judged.
+    """
+    if pin is None:
+        summary, cell, pins = cell_and_pins(kit, corner, cell_name, None, build)
+        return summary, cell, pins, cell.driven_outputs()
+    summary, cell, _ = cell_and_pins(kit, corner, cell_name, None, build)
+    if pin in cell.driven_outputs():
+        return summary, cell, [], [pin]
+    cell.check_pin(pin)
+    return summary, cell, [pin], []
+
+
 def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     """Run the unseen-point check of one cell at one corner and write its verdict.
 
@@ -135,7 +173,7 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     """
     bounds = limits("pin_capacitance")
     rel, abs_ff = bounds["unseen_rel"], bounds["unseen_abs_ff"]
-    summary, cell, pins = cell_and_pins(kit, corner, cell_name, pin, build)
+    summary, cell, pins, outputs = pins_and_outputs(kit, corner, cell_name, pin, build)
     model_file = model_path(build, corner.name, cell.name)
     library_file = cell_library_path(build, corner.name, cell.name)
     for what, path in (("model", model_file), ("written Liberty", library_file)):
@@ -148,18 +186,24 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     ref_slew, ref_load = reference(slews, loads)
     targets = check_points(cell, corner.name, slews, loads) + [(ref_slew, ref_load)]
 
-    # Render direct runs, one deck a pin
+    # Render direct runs, one deck a pin, and one for each driven three-state output at no load
     jobs_list = []
     for name in pins:
         points = [Point(name, state, slew, load) for state in cell.states(name) for slew, load in targets]
         label = f"unseen/{cell.name}/{name}/{corner.name}"
         deck = make_deck(kit, cell, corner, summary, "full", points, label, build)
-        jobs_list.append((deck, points))
-    log(f"unseen {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, p in jobs_list)} points")
-    results = runner.run_decks([deck for deck, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
+        jobs_list.append((deck, points, cell))
+    output_slews = sorted({slew for slew, _ in targets})
+    for name in outputs:
+        view = cell.output_view(name)
+        points = [Point(name, state, slew, 0.0) for state in view.states(name) for slew in output_slews]
+        deck = make_deck(kit, view, corner, summary, "full", points, f"unseen/{cell.name}/{name}/{corner.name}", build)
+        jobs_list.append((deck, points, view))
+    log(f"unseen {cell.name} at {corner.name}: {len(jobs_list)} decks, {sum(len(p) for _, p, _ in jobs_list)} points")
+    results = runner.run_decks([deck for deck, _, _ in jobs_list], kit, jobs=jobs, build=build, log=log)
     rows = []
-    for (deck, points), readings in zip(jobs_list, results, strict=True):
-        rows += rows_of(deck, cell, corner, "full", points, readings)
+    for (deck, points, view), readings in zip(jobs_list, results, strict=True):
+        rows += rows_of(deck, view, corner, "full", points, readings)
 
     # Compare the model at every point
     items = []
@@ -174,9 +218,21 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
 
     for row in rows:
         for window, column in WINDOWS.items():
-            value = model_value(model, row["pin"], row["state"], row["edge"], window, row["slew_ns"], row["load_pf"])
+            if row["pin"] in outputs:
+                value = output_value(model, row["pin"], row["state"], row["edge"], window, row["slew_ns"])
+            else:
+                value = model_value(model, row["pin"], row["state"], row["edge"], window, row["slew_ns"],
+                                    row["load_pf"])
             judge(f"model {window}", row["pin"], row["edge"], row["state"], row["slew_ns"], row["load_pf"],
                   value, row[column])
+
+    # Compare each driven output's written capacitance with the mean of its direct runs at the reference slew
+    written_outputs = read_written_outputs(library_file, cell.name, outputs) if outputs else {}
+    for name in outputs:
+        direct = {edge: {row["state"]: row["energy_charge_ff"] for row in rows
+                         if row["pin"] == name and row["edge"] == edge and row["slew_ns"] == ref_slew}
+                  for edge in EDGES}
+        judge("written capacitance", name, "both", "mean", ref_slew, 0.0, written_outputs[name], output_mean(direct))
 
     # Compare the written figures at the reference point
     for name in pins:
@@ -199,9 +255,9 @@ def run(kit, corner, cell_name, build="build", jobs=None, log=print, pin=None):
     verdict = {
         "cell": cell.name, "corner": corner.name, **judged, "passed": not failed, "items": len(items),
         "failed": len(failed), "worst": text, "bound": {"rel": rel, "abs_ff": abs_ff},
-        "pins": pins,
+        "pins": pins + outputs,
         "worst_by_pin": {
-            name: worst_item([item for item in items if item["pin"] == name]) for name in pins
+            name: worst_item([item for item in items if item["pin"] == name]) for name in pins + outputs
         },
     }
     out = Path(build) / "checks" / "unseen" / corner.name

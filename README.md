@@ -22,11 +22,10 @@ Today it holds these.
 
 | part | in the written library |
 |---|---|
-| cells and corners | clkbuf_8, mux2i_1, fa_1, a2bb2o_4 and sdfxtp_1, at tt, ss and ff |
+| cells and corners | clkbuf_8, mux2i_1, ebufn_2, fa_1, a2bb2o_4 and sdfxtp_1, at tt, ss and ff |
 | mapping cells | inv_1 and nand2_1, at tt, ss and ff, outside the specification's population of 17 pins |
-| held cell | ebufn_2 is measured and checked but held out, until its three-state output has its own capacitance |
 | input pins | `capacitance`, `rise_capacitance`, `fall_capacitance` and the two ranges, from the project's own runs |
-| output pins | the kit's `function` |
+| output pins | the kit's `function`, and for ebufn_2 Z the kit's `three_state` and Z's own `capacitance`, measured with the driver off |
 | each cell | the kit's header, power pins and flop `ff` group, and the area of the kit's LEF |
 | timing arcs | none, so you read the kit's library beside it (section "Using the library with OpenSTA") |
 | power | none |
@@ -35,8 +34,8 @@ The Makefile's variables choose what `make` builds.
 
 | variable | default | meaning |
 |---|---|---|
-| `CELLS` | `clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1` | cells measured, checked and written to the merged library |
-| `HELD` | `ebufn_2` | cells measured and checked like the others but held out of the written library |
+| `CELLS` | `clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1` | cells measured, checked and written to the merged library |
+| `HELD` | none | cells measured and checked like the others but held out of the written library |
 | `CORNERS` | `tt ss ff` | corners of the written libraries |
 | `CHECK_CORNERS` | `tt ss ff` | corners of the kit-median check's own decks |
 | `PEERS` | `kpex` | peers run after the build. Give `PEERS=` to leave out klayout-pex |
@@ -85,6 +84,8 @@ Ultra-High Density 14nm FinFET based Transistor-Level Monolithic 3D ICs*, sectio
 | energy charge C | charge from the start of the edge until every node has settled, over vdd | every capacitance of the Liberty |
 | edge charge C_e | charge while the input ramp moves, over vdd | `reports/pins-CORNER.md`, a table over slew |
 | late charge | C minus C_e | the measurement rows |
+| held C | C of an arc with every output clamped by an ideal source at its level before the edge | the model, `reports/miller-CORNER.md` |
+| Miller part | C of the arc less held C, and beside it the same difference of C_e | the model, `reports/miller-CORNER.md` with a plot |
 
 Each cell is characterised at the three corners of the specification. The header,
 units, thresholds and index ranges of each corner come from the kit's own Liberty of
@@ -118,6 +119,28 @@ mean over all 16 states.
 | `capacitance` | mean of rise and fall |
 | `rise_capacitance_range`, `fall_capacitance_range` | least and greatest C over all side states of the edge |
 
+Every arc state of every pin also runs with its outputs held, on the 7 grid slews at the
+first, middle and last load, in decks of its own (`decks/held.sp`). The clamp holds each
+output at its level before the rise, then moves, between the edges, to its level before
+the fall. The Miller part is the charge the output's swing pulls through the pin. It is
+near zero where the pin gates only an inner node (clkbuf_8 A, ebufn_2 A) and about
+0.46 fF rise and 0.56 fF fall on mux2i_1 A0 with S = 0, whose transistors sit on Y.
+
+ebufn_2 has a three-state output Z. A is measured with TE_B = 0 (driver on) and
+TE_B = 1 (driver off, Z floating on its load). TE_B is measured with A = 0 and A = 1,
+its rise a disable and its fall an enable, with Z pulled through 20 kOhm to the other
+rail while the driver is off, so that a disable moves Z and an enable starts Z at the
+opposite rail. Z gets its own `capacitance`. The decks drive Z from the ramp source with
+the driver off (TE_B = 1, A = 0 and A = 1) and no load, and Z's figure is the mean of
+its rise and fall over those two states. `reports/pins-CORNER.md` gives every figure of
+A, TE_B and Z with the driver on and off.
+
+| pin | side states | arcs | written |
+|---|---|---|---|
+| ebufn_2 A | TE_B = 0 and 1 | TE_B = 0 (Z toggles) | scalars over TE_B = 0, ranges over both states |
+| ebufn_2 TE_B | A = 0 and 1 | both, rise a disable and fall an enable | scalars and ranges over both states |
+| ebufn_2 Z | A = 0 and 1, TE_B = 1 | none, Z is driven as a pin | `capacitance`, the mean over both states and edges |
+
 Each figure is split into a device part and an interconnect part, as the reference
 paper does in section III. The device part is the same figure on the device netlist,
 and the interconnect part is the full figure minus the device part. Both go to
@@ -143,9 +166,9 @@ in `signoff/pending`.
 ## Normal operation
 
 The written library of each corner, `build/lib/CORNER/iris_pincap__CORNER.lib`, holds
-the seven cells of `CELLS`. The committed samples in `lib/` hold the CI sample of
-`ci/sample.toml` (clkbuf_8, mux2i_1, inv_1 and nand2_1), which CI builds again and
-compares.
+the eight cells of `CELLS`. The committed samples in `lib/` hold the CI sample of
+`ci/sample.toml` (clkbuf_8, mux2i_1, ebufn_2, inv_1 and nand2_1), which CI builds again
+and compares.
 
 `make` runs `.venv/bin/pincap` step by step. You can run the steps yourself, from the
 top of the work tree, where the command reads `cells.toml`. A command that writes a
@@ -165,6 +188,7 @@ report goes to `reports/`, the committed reports.
 | `.venv/bin/pincap check method CORNER` | `method-CORNER.md`, method checks against hand values |
 | `.venv/bin/pincap check kit-median ...` | `kit-median-CORNER.md` and `kit-error-CORNER.png`, comparison with the kit's Liberty |
 | `.venv/bin/pincap check map CORNER` | `map-CORNER.md` and `build/checks/map/CORNER.json`, the mapping check of the corner's library |
+| `.venv/bin/pincap check miller CORNER [CELL...]` | `miller-CORNER.md` and `miller-CORNER.png`, the Miller part of every arc and the Miller check |
 | `.venv/bin/pincap report CORNER` | `unseen-CORNER.md`, `pins-CORNER.md`, `split-CORNER.md` and its plot |
 | `.venv/bin/pincap signoff-report LOG --status N` | `signoff-full.md`, from what `signoff run signoff/pincap.toml` printed |
 
@@ -173,14 +197,16 @@ marks inv_1 and nand2_1 with `role = "mapping"`. They run every step as the inte
 cells do, and only the kit-median check treats them apart.
 `pincap measure` runs three netlists, which `--variants` chooses (default
 `full,plain,device`). The full netlist is Magic's extraction with the wiring
-capacitance and runs the whole slew and load grid. The device netlist is Magic's
+capacitance and runs the whole slew and load grid, the held-output runs of every arc
+state, and each three-state output driven with its driver off. A row's `output` column
+says `free` or `held`. The device netlist is Magic's
 extraction without the wiring, and the plain netlist is the kit's own SPICE
 subcircuit. The device and plain netlists run the reference point only. `pincap fit`
 needs the rows of the full and device netlists, because the model holds the split.
 `pincap merge` takes `--out FILE` to write the merged library elsewhere, as
 `make samples` does. `pincap report` takes `--held "CELL..."` to mark held cells.
 `pincap check unseen` and `pincap check split` take `--pin PIN` to judge one pin
-alone. Such a run writes `CELL-PIN.json`, which merge and the reports do not read,
+alone, and `pincap check unseen` also takes a three-state output such as Z. Such a run writes `CELL-PIN.json`, which merge and the reports do not read,
 and exits 1 on any miss. The planted faults use it.
 
 Add `-j N` for N ngspice workers (1 or more, default the cores) and `--build DIR` for
@@ -295,11 +321,12 @@ The limits are the specification's, in `spec/accuracy.toml` and
 
 | check | compares | bound |
 |---|---|---|
-| unseen points | each pin's model, every state and edge, and its written figures, against direct runs at each corner's own points off its grid | 5 % or 0.1 fF |
+| unseen points | each pin's model, every state and edge, and its written figures, against direct runs at each corner's own points off its grid. ebufn_2 Z's model is checked at the same slews with no load, and its written capacitance against the mean of its direct runs | 5 % or 0.1 fF |
 | split | each pin's device and interconnect parts, by edge, as `fit` writes them, against the reference-point readings of the device and full netlists. The device readings are `measure`'s own, from the run cache, so this checks how `fit` splits and labels the parts, not the device netlist. `split-CORNER.md` counts the cached readings | 5 % or 0.1 fF |
 | extraction | gate area (sum of W x L x m) of the transistors each input pin drives, in Magic's full and device passes, against the kit's SPICE netlist, for every extracted cell. `make` runs it after `pincap extract` and stops on a miss | 1 % |
-| kit median | all 17 input pins of the six interface cells, three attributes each, against the kit's Liberty, per corner. The written gate takes a pin from the written library where its cell is built and from the check's own reference-point runs where it is not. The mapping cells are reported in a table of their own, outside the median | median 10 % full, 25 % plain |
-| method | an ideal 10 fF capacitor, and 10 fF behind 10 kOhm, against hand values, at each corner | 0.5 % |
+| kit median | all 17 input pins of the six interface cells, three attributes each, against the kit's Liberty, per corner. The written gate takes a pin from the written library where its cell is built and from the check's own reference-point runs where it is not. The mapping cells are reported in a table of their own, outside the median, and so is ebufn_2 Z's written capacitance against the kit's | median 10 % full, 25 % plain |
+| method | an ideal 10 fF capacitor, 10 fF behind 10 kOhm, and an ideal inverting stage (X = vdd - A through 1 kOhm) with 1 fF from A to X, against hand values, at each corner. The stage reads 2 fF free, 1 fF with X held and a Miller part of 1 fF, which a factor of 2 or a wrong sign would miss | 0.5 % |
+| Miller | the Miller part of every arc of mux2i_1 A0 with S = 0, and the largest Miller part of the corner, as `fit` writes them in the model, against a direct free run less a direct held-output run at the reference point, rendered by `checks/miller.py` | 5 % or 0.1 fF |
 | gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card, with W and L read from the kit's SPICE netlist, at each corner | factor 1.5 |
 | mapping | Yosys maps `tests/cases/map/small.v` with each written library and proves it against its RTL with the written functions and the kit's. OpenSTA's `report_net` loads on one net against the written figures, and the chip area against the library's areas | no error or unexpected warning, every output proven, 6-digit rounding |
 | sign-off | `signoff run`: logic, Liberty, capacitance by charge over swing | the locked limits |
@@ -416,6 +443,14 @@ costs seconds. A fault counts only where its check fails on a value past its bou
 | fF written as pF | `ff_as_pf.patch`, liberty writer | `.venv/bin/pincap lib clkbuf_8 tt`, `.venv/bin/pincap check unseen clkbuf_8 tt --pin A` | each written figure of A, 1000 times its direct run |
 | device and interconnect parts exchanged | `split_exchanged.patch`, fit | `.venv/bin/pincap fit mux2i_1 ss`, `.venv/bin/pincap check split mux2i_1 ss --pin A0` | the device part of A0 against its direct run on the device netlist |
 | min and max of a range swapped | `range_swapped.patch`, fit | `pytest tests/test_fit.py -k range_and_scalar` | the range test on unequal states in both orders |
+| length of the transistors that clkbuf_8 A gates doubled | `gate_length_doubled.patch`, the full pass as extraction writes it | `.venv/bin/pincap extract clkbuf_8`, `.venv/bin/pincap check extraction clkbuf_8` | the gate area of A, twice the kit's |
+| Miller run replaced by the held-output run on mux2i_1 A0 (S = 0) | `miller_replaced.patch`, fit | `.venv/bin/pincap fit mux2i_1 tt` and `lib`, then `.venv/bin/pincap check unseen mux2i_1 tt --pin A0` and `.venv/bin/pincap check miller tt mux2i_1` | A0's model and written figures against their direct runs, and its Miller part, near 0 against about 0.46 fF |
+
+The design plans the gate-length fault in the full pass as extraction writes it
+(design review finding R25), not in the deck that `measure` runs. The checks render
+their direct runs through the same deck code and read the same netlist, so a length
+doubled there moves the figure and its direct run together, and only the extraction
+check sees it.
 
 The rise and fall swap is not planted yet. Every written figure comes from the
 energy charge, whose rise and fall are equal on a closed cycle, so no written figure
@@ -425,6 +460,14 @@ at ff, 3.340 fF rise against 3.499 fF fall, 0.95 of the bound. The fault stands 
 `signoff/pending` until the CCS receiver capacitance is written.
 
 ## Known limits
+
+ebufn_2 Z, driven with its driver off, never settles within the 0.1 % that the decks
+ask of every other point. On the edge that ends at a rail the off stack passes weakly,
+an inner node charges below threshold and the charge grows with the log of time. The
+settle rule is waived for Z's points (`driven_creep` in `cells.toml`), each row keeps
+its share of charge in the last tenth in `tail_pct`, and Z's figure is the charge at the
+end of the window that the window formula gives. `signoff/pending` holds this as
+`iris:z_settle`.
 
 At the fastest slews a pin presents less than C while its net moves. At 0.01 ns the
 edge charge of clkbuf_8 A is 16 % (rise) and 19 % (fall) under C at tt, 16 % and 20 %
