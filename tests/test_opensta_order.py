@@ -15,9 +15,9 @@ CASES = "tests/cases/sta"
 SAMPLE = "lib/iris_pincap__tt.lib"
 # Each load pin of two_cells.v, by instance pin, with its cell and pin.
 LOADS = {"buffer/A": ("clkbuf_8", "A"), "mux/A0": ("mux2i_1", "A0"), "mux/S": ("mux2i_1", "S")}
-# Each of the eight timing groups of the sample's four cells is warned of twice: clkbuf_8 one,
-# mux2i_1 four, inv_1 one and nand2_1 two.
-WARNINGS = 16
+# Each of the eleven timing groups of the sample's five cells is warned of twice: clkbuf_8 one,
+# mux2i_1 four, ebufn_2 three, inv_1 one and nand2_1 two.
+WARNINGS = 22
 # OpenSTA rounds to the six digits asked of report_net, in pF.
 ROUNDING = 0.5e-6
 
@@ -58,7 +58,8 @@ def warnings(lines):
     found = [line for line in lines if line.startswith("Warning")]
     for line in found:
         assert re.fullmatch(r"Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/\S+ \S+ -> \S+ timing group "
-                            r"\S+ not found in cell iris_pincap__tt/\S+\.", line), line
+                            r"(combinational|tristate enable|tristate disable) not found in cell iris_pincap__tt/\S+\.",
+                            line), line
     return found
 
 

@@ -15,7 +15,7 @@ def test_sample_design(tmp_path, say):
     # Write the design of the committed tt sample
     design = tmp_path / "cells.v"
     cells = sta_design.write_design(SAMPLE, design)
-    assert cells == [PREFIX + name for name in ("clkbuf_8", "mux2i_1", "inv_1", "nand2_1")]
+    assert cells == [PREFIX + name for name in ("clkbuf_8", "mux2i_1", "ebufn_2", "inv_1", "nand2_1")]
     text = design.read_text()
     assert f"  {PREFIX}mux2i_1 mux2i_1 (.A0(mux2i_1_A0), .A1(mux2i_1_A1), .S(mux2i_1_S), .Y(mux2i_1_Y));" in text
     assert "  input mux2i_1_S;" in text and "  output mux2i_1_Y;" in text
