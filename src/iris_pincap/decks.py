@@ -496,7 +496,7 @@ def netlist_path(variant, cell, build="build"):
 
 
 def make_deck(kit, cell, corner, summary, variant, points, label, build="build", netlist=None, held=False):
-    """Render one deck for a list of points; with held, a held-output deck."""
+    """Render one deck for a list of points, a held-output deck where held is set."""
     header = summary["header"]
     thresholds = Thresholds.from_header(header)
     factor = settle_factors()[corner.name]

@@ -91,8 +91,7 @@ def plan_decks(kit, cell, corner, summary, variants=VARIANTS, build="build"):
     def add(groups, label, variant, view, held=False):
         for number, points in enumerate(groups, start=1):
             name = label + (f"/part{number}of{len(groups)}" if len(groups) > 1 else "")
-            options = {"held": True} if held else {}
-            deck = make_deck(kit, view, corner, summary, variant, points, name, build, **options)
+            deck = make_deck(kit, view, corner, summary, variant, points, name, build, held=held)
             planned.append(Planned(deck, variant, points, view))
 
     for variant in variants:

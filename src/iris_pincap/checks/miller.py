@@ -68,7 +68,8 @@ def chosen_arcs(models):
 
 
 def direct_runs(kit, corner, chosen, build, jobs, log):
-    """Run each chosen arc's state at the reference point, free and held; return (cell, pin, state, output) -> row by edge."""
+    """Run each chosen arc's state at the reference point, free and held, and return its rows by cell, pin, state,
+    output and edge."""
     jobs_list = []
     by_pin = {}
     for _, cell_name, pin, _, state, _ in chosen:

@@ -47,7 +47,7 @@ def model_value(model, pin, state, edge, window, slew, load):
 
 
 def output_value(model, output, state, edge, window, slew):
-    """Read the model of a three-state output driven as a pin at a slew; it carries no load."""
+    """Read the model of a three-state output driven as a pin at a slew, with no load."""
     try:
         data = model["outputs"][output]["states"][state]["tables"][edge][window]
     except KeyError:
@@ -153,12 +153,11 @@ def merge_verdict(build, corner_name, cell_name):
 def pins_and_outputs(kit, corner, cell_name, pin, build):
     """Return the kit summary, the cell, the input pins to judge and the driven three-state outputs to judge.
 
-    A pin may name an input or a three-state output; without one, all are judged.
+    A pin may name an input or a three-state output. Without one, all are judged.
     """
+    summary, cell, pins = cell_and_pins(kit, corner, cell_name, None, build)
     if pin is None:
-        summary, cell, pins = cell_and_pins(kit, corner, cell_name, None, build)
         return summary, cell, pins, cell.driven_outputs()
-    summary, cell, _ = cell_and_pins(kit, corner, cell_name, None, build)
     if pin in cell.driven_outputs():
         return summary, cell, [], [pin]
     cell.check_pin(pin)
