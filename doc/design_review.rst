@@ -31,7 +31,7 @@ Review of the plan
      - ebufn_2 Z carries its own capacitance, and OpenSTA adds it to the net again.
      - high
      - Simulate each load index point less the written Z capacitance.
-     - Z's own capacitance, the figure the offset needs, is measured with the driver off and written with the kit's ``three_state`` function: ``test_output_pin.py::test_output_view``, ``test_output_model``, ``test_liberty_writes_output_capacitance``, ``test_read_written_outputs`` and ``test_driven_z_in_ngspice``, and the unseen-point check of Z in ``make`` and ``make ci``. The offset itself belongs to the timing arcs (step 7, ``iris:arcs`` in ``signoff/pending``). The written Z capacitance lies above the kit's first load index point at every corner (``reports/pins-CORNER.md``), so index less C_Z is negative there and the plan's offset needs another form before the arcs are built.
+     - Z's own capacitance, the figure the offset needs, is measured with the driver off and written with the kit's ``three_state`` function: ``test_output_pin.py::test_output_view``, ``test_output_model``, ``test_liberty_writes_output_capacitance``, ``test_read_written_outputs`` and ``test_driven_z_in_ngspice``, and the unseen-point check of Z in ``make`` and ``make ci``. The offset itself belongs to the timing arcs (step 7, ``iris:arcs`` in ``signoff/pending``). The written Z capacitance (4.698, 4.914 and 4.490 fF at tt, ss and ff, ``make`` at commit 5c44ed7, ``reports/pins-CORNER.md``) lies above the kit's first load index point (3.254, 3.105 and 3.343 fF), so index less C_Z is negative there and the plan's offset needs another form before the arcs are built.
    * - R3
      - The kit's tech file writes its capacitance rules as ``default...`` forms, so a device pass that removes rules by the plan's names removes nothing.
      - high

@@ -123,8 +123,17 @@ Every arc state of every pin also runs with its outputs held, on the 7 grid slew
 first, middle and last load, in decks of its own (`decks/held.sp`). The clamp holds each
 output at its level before the rise, then moves, between the edges, to its level before
 the fall. The Miller part is the charge the output's swing pulls through the pin. It is
-near zero where the pin gates only an inner node (clkbuf_8 A, ebufn_2 A) and about
-0.46 fF rise and 0.56 fF fall on mux2i_1 A0 with S = 0, whose transistors sit on Y.
+near zero where the pin gates only an inner node (clkbuf_8 A, ebufn_2 A) and largest
+on mux2i_1, whose input transistors sit on Y. These are the figures of `make` at commit
+5c44ed7 (`reports/miller-CORNER.md`), in fF.
+
+| arc | tt | ss | ff |
+|---|---|---|---|
+| mux2i_1 A0 (S = 0) rise | 0.457 | 0.438 | 0.473 |
+| mux2i_1 A0 (S = 0) fall | 0.556 | 0.531 | 0.570 |
+| mux2i_1 A1 (A0 = 0, S = 1) fall, the largest of each corner | 0.667 | 0.644 | 0.680 |
+| clkbuf_8 A rise and fall | -0.002 | -0.002 | -0.002 |
+| ebufn_2 TE_B (A = 1) fall, an enable | 0.223 | 0.206 | 0.233 |
 
 ebufn_2 has a three-state output Z. A is measured with TE_B = 0 (driver on) and
 TE_B = 1 (driver off, Z floating on its load). TE_B is measured with A = 0 and A = 1,
@@ -140,6 +149,23 @@ A, TE_B and Z with the driver on and off.
 | ebufn_2 A | TE_B = 0 and 1 | TE_B = 0 (Z toggles) | scalars over TE_B = 0, ranges over both states |
 | ebufn_2 TE_B | A = 0 and 1 | both, rise a disable and fall an enable | scalars and ranges over both states |
 | ebufn_2 Z | A = 0 and 1, TE_B = 1 | none, Z is driven as a pin | `capacitance`, the mean over both states and edges |
+
+The written figures of `make` at commit 5c44ed7 (`reports/pins-CORNER.md` and
+`reports/kit-median-CORNER.md`), in fF. A reads the same with the driver on and off,
+because it gates only the inverter in front of the output stage.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| A `capacitance`, driver on and off | 2.005 | 1.961 | 2.039 |
+| TE_B `capacitance` | 4.220 | 4.149 | 4.268 |
+| TE_B range, A = 0 to A = 1 | 4.134 to 4.307 | 4.063 to 4.235 | 4.181 to 4.355 |
+| Z `capacitance` | 4.698 | 4.914 | 4.490 |
+| Z in the kit's Liberty | 2.754 | 2.605 | 2.843 |
+| Z against the kit | +70.6 % | +88.6 % | +58.0 % |
+
+Z reads well above the kit's figure, and above the kit's first load index point of the
+cell's tables (3.254, 3.105 and 3.343 fF at tt, ss and ff). `signoff/pending` keeps that
+under `iris:arcs`, as the timing tables will need it.
 
 Each figure is split into a device part and an interconnect part, as the reference
 paper does in section III. The device part is the same figure on the device netlist,
@@ -225,8 +251,8 @@ hash of the deck, the ngspice version, the model files and the netlist.
 `make ci` writes its reports to `build/ci/reports/`, so that `make publish` never
 copies the reports of the CI sample.
 
-`make signoff` at commit 1bb59af gave SIGNOFF OPEN. Its only open items are ebufn_2's
-three corners, which `signoff/pending` holds (`reports/signoff-full.md`).
+`make signoff` at commit 5c44ed7 gave SIGNOFF PASS for the whole library, ebufn_2
+included (`reports/signoff-full.md`).
 
 CI runs `.ci/run`. It installs, runs `make test` and `make ci`, signs off with
 `signoff run signoff/ci.toml`, prints each step's time against the specification's
@@ -295,8 +321,9 @@ with a copy whose mux2i_1 select is inverted, ABC swaps A0 and A1, the proof wit
 written functions passes, and the proof with the kit's fails
 (`tests/test_mapping.py::test_wrong_mux_function_fails`).
 
-`make` at commit 1bb59af gave the same mapping with the library of each corner
-(`reports/map-CORNER.md`). The libraries hold seven cells, the CI sample's four.
+`make` at commit 5c44ed7 gave the same mapping with the library of each corner
+(`reports/map-CORNER.md`). The libraries hold eight cells, the CI sample's five. ABC
+leaves ebufn_2 alone, as its Z is a three-state output.
 
 | corner | cells | area | outputs proven, written and kit functions | net read back |
 |---|---|---|---|---|
@@ -466,8 +493,9 @@ ask of every other point. On the edge that ends at a rail the off stack passes w
 an inner node charges below threshold and the charge grows with the log of time. The
 settle rule is waived for Z's points (`driven_creep` in `cells.toml`), each row keeps
 its share of charge in the last tenth in `tail_pct`, and Z's figure is the charge at the
-end of the window that the window formula gives. `signoff/pending` holds this as
-`iris:z_settle`.
+end of the window that the window formula gives. In the rows of `make` at commit 5c44ed7
+the largest share is 0.225 % at tt, 0.264 % at ss and 0.200 % at ff, against at most
+0.082 % on every other pin. `signoff/pending` holds this as `iris:z_settle`.
 
 At the fastest slews a pin presents less than C while its net moves. At 0.01 ns the
 edge charge of clkbuf_8 A is 16 % (rise) and 19 % (fall) under C at tt, 16 % and 20 %
@@ -478,10 +506,9 @@ each pin.
 The kit's rise capacitance lies 0.6 to 17.4 % above its fall over the 17 pins and
 three corners, while the energy charge is equal for both edges, so the fall figures
 carry most of the error against the kit.
-The kit medians over the specification's 17 pins, with the five written cells taken
-from the written libraries and ebufn_2 from the check's own decks, are these
-(`reports/kit-median-CORNER.md`, made by `make` at commit 1bb59af, every deck taken
-from the run cache that earlier runs of the same decks had filled).
+The kit medians over the specification's 17 pins, with all six interface cells taken
+from the written libraries, are these (`reports/kit-median-CORNER.md`, made by `make` at
+commit 5c44ed7). They equal those of the check's own decks at every corner.
 
 | corner | full netlists | plain netlists | largest single error, full |
 |---|---|---|---|

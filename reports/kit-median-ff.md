@@ -25,13 +25,23 @@ from the population.
 | Own decks | full | 17 of 17 | 7.05 | 10 | pass |
 | Own decks | plain | 17 of 17 | 19.80 | 25 | pass |
 
-The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 from the written library and ebufn_2 from its own decks.
+The written-library gate took every cell from the written library.
+
+## Three-state outputs, beside the median
+
+A three-state output's own capacitance is measured with its driver off, by driving the
+output from the ramp source. It is compared here with the kit's and stays out of the
+median of the 17 input pins. Capacitances are in fF.
+
+| Cell | Pin | Written | Kit | Error % |
+|---|---|---|---|---|
+| ebufn_2 | Z | 4.4904 | 2.8430 | +57.95 |
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit 1bb59af.
-The gate took 3 s over all corners of that run, its decks included.
-Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
+Made by `pincap --build build -j 6 check kit-median --gates written --reports build/reports tt ss ff` at commit 5c44ed7.
+The gate took 1 s over all corners of that run, its decks included.
+It ran no deck.
 Source `written` is the merged library `build/lib/ff/iris_pincap__ff.lib`
 on the full netlists and the cell's model file on the plain ones.
 
@@ -44,7 +54,7 @@ The largest error is mux2i_1 A1 fall_capacitance, +25.01 %.
 |---|---|---|---|
 | clkbuf_8 | written | 1 | 8.91 |
 | mux2i_1 | written | 3 | 12.28 |
-| ebufn_2 | own decks | 2 | 6.67 |
+| ebufn_2 | written | 2 | 6.67 |
 | a2bb2o_4 | written | 4 | 7.13 |
 | fa_1 | written | 3 | 4.71 |
 | sdfxtp_1 | written | 4 | 5.82 |
@@ -63,12 +73,12 @@ The largest error is mux2i_1 A1 fall_capacitance, +25.01 %.
 | mux2i_1 | S | capacitance | written | 4.9298 | 4.6850 | +5.22 |
 | mux2i_1 | S | rise_capacitance | written | 4.9351 | 4.8700 | +1.34 |
 | mux2i_1 | S | fall_capacitance | written | 4.9245 | 4.5000 | +9.43 |
-| ebufn_2 | A | capacitance | own decks | 2.0393 | 1.8820 | +8.36 |
-| ebufn_2 | A | rise_capacitance | own decks | 2.0393 | 1.9560 | +4.26 |
-| ebufn_2 | A | fall_capacitance | own decks | 2.0393 | 1.8080 | +12.79 |
-| ebufn_2 | TE_B | capacitance | own decks | 4.2679 | 4.0650 | +4.99 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2679 | 4.3770 | -2.49 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2679 | 3.7520 | +13.75 |
+| ebufn_2 | A | capacitance | written | 2.0393 | 1.8820 | +8.36 |
+| ebufn_2 | A | rise_capacitance | written | 2.0393 | 1.9560 | +4.26 |
+| ebufn_2 | A | fall_capacitance | written | 2.0393 | 1.8080 | +12.79 |
+| ebufn_2 | TE_B | capacitance | written | 4.2679 | 4.0650 | +4.99 |
+| ebufn_2 | TE_B | rise_capacitance | written | 4.2679 | 4.3770 | -2.49 |
+| ebufn_2 | TE_B | fall_capacitance | written | 4.2679 | 3.7520 | +13.75 |
 | a2bb2o_4 | A1_N | capacitance | written | 5.1676 | 4.9060 | +5.33 |
 | a2bb2o_4 | A1_N | rise_capacitance | written | 5.1676 | 5.1530 | +0.28 |
 | a2bb2o_4 | A1_N | fall_capacitance | written | 5.1675 | 4.6590 | +10.92 |
@@ -112,7 +122,7 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 |---|---|---|---|
 | clkbuf_8 | written | 1 | 12.09 |
 | mux2i_1 | written | 3 | 9.60 |
-| ebufn_2 | own decks | 2 | 24.58 |
+| ebufn_2 | written | 2 | 24.58 |
 | a2bb2o_4 | written | 4 | 11.45 |
 | fa_1 | written | 3 | 41.19 |
 | sdfxtp_1 | written | 4 | 33.34 |
@@ -131,12 +141,12 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 | mux2i_1 | S | capacitance | written | 4.0208 | 4.6850 | -14.18 |
 | mux2i_1 | S | rise_capacitance | written | 4.0305 | 4.8700 | -17.24 |
 | mux2i_1 | S | fall_capacitance | written | 4.0110 | 4.5000 | -10.87 |
-| ebufn_2 | A | capacitance | own decks | 1.3657 | 1.8820 | -27.43 |
-| ebufn_2 | A | rise_capacitance | own decks | 1.3657 | 1.9560 | -30.18 |
-| ebufn_2 | A | fall_capacitance | own decks | 1.3657 | 1.8080 | -24.46 |
-| ebufn_2 | TE_B | capacitance | own decks | 3.2963 | 4.0650 | -18.91 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2963 | 4.3770 | -24.69 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2963 | 3.7520 | -12.15 |
+| ebufn_2 | A | capacitance | written | 1.3657 | 1.8820 | -27.43 |
+| ebufn_2 | A | rise_capacitance | written | 1.3657 | 1.9560 | -30.18 |
+| ebufn_2 | A | fall_capacitance | written | 1.3657 | 1.8080 | -24.46 |
+| ebufn_2 | TE_B | capacitance | written | 3.2963 | 4.0650 | -18.91 |
+| ebufn_2 | TE_B | rise_capacitance | written | 3.2963 | 4.3770 | -24.69 |
+| ebufn_2 | TE_B | fall_capacitance | written | 3.2963 | 3.7520 | -12.15 |
 | a2bb2o_4 | A1_N | capacitance | written | 4.1327 | 4.9060 | -15.76 |
 | a2bb2o_4 | A1_N | rise_capacitance | written | 4.1327 | 5.1530 | -19.80 |
 | a2bb2o_4 | A1_N | fall_capacitance | written | 4.1327 | 4.6590 | -11.30 |
@@ -173,9 +183,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.98 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit 1bb59af.
-The gate took 4 s over all corners of that run, its decks included.
-Its 48 decks took 3 s, 0 run in ngspice and 48 taken from the cache.
+Made by `pincap --build build -j 6 check kit-median --gates own --reports build/reports tt ss ff` at commit 5c44ed7.
+The gate took 109 s over all corners of that run, its decks included.
+Its 48 decks took 108 s, 36 run in ngspice and 12 taken from the cache.
 
 ### Own decks, full netlists
 

@@ -25,13 +25,23 @@ from the population.
 | Own decks | full | 17 of 17 | 6.46 | 10 | pass |
 | Own decks | plain | 17 of 17 | 22.26 | 25 | pass |
 
-The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 from the written library and ebufn_2 from its own decks.
+The written-library gate took every cell from the written library.
+
+## Three-state outputs, beside the median
+
+A three-state output's own capacitance is measured with its driver off, by driving the
+output from the ramp source. It is compared here with the kit's and stays out of the
+median of the 17 input pins. Capacitances are in fF.
+
+| Cell | Pin | Written | Kit | Error % |
+|---|---|---|---|---|
+| ebufn_2 | Z | 4.9138 | 2.6050 | +88.63 |
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit 1bb59af.
-The gate took 3 s over all corners of that run, its decks included.
-Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
+Made by `pincap --build build -j 6 check kit-median --gates written --reports build/reports tt ss ff` at commit 5c44ed7.
+The gate took 1 s over all corners of that run, its decks included.
+It ran no deck.
 Source `written` is the merged library `build/lib/ss/iris_pincap__ss.lib`
 on the full netlists and the cell's model file on the plain ones.
 
@@ -44,7 +54,7 @@ The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 |---|---|---|---|
 | clkbuf_8 | written | 1 | 5.82 |
 | mux2i_1 | written | 3 | 7.47 |
-| ebufn_2 | own decks | 2 | 6.88 |
+| ebufn_2 | written | 2 | 6.88 |
 | a2bb2o_4 | written | 4 | 3.07 |
 | fa_1 | written | 3 | 8.99 |
 | sdfxtp_1 | written | 4 | 5.87 |
@@ -63,12 +73,12 @@ The largest error is sdfxtp_1 CLK fall_capacitance, +24.98 %.
 | mux2i_1 | S | capacitance | written | 4.7579 | 4.6660 | +1.97 |
 | mux2i_1 | S | rise_capacitance | written | 4.7652 | 4.8060 | -0.85 |
 | mux2i_1 | S | fall_capacitance | written | 4.7506 | 4.5250 | +4.99 |
-| ebufn_2 | A | capacitance | own decks | 1.9608 | 1.7830 | +9.97 |
-| ebufn_2 | A | rise_capacitance | own decks | 1.9608 | 1.8440 | +6.34 |
-| ebufn_2 | A | fall_capacitance | own decks | 1.9608 | 1.7220 | +13.87 |
-| ebufn_2 | TE_B | capacitance | own decks | 4.1486 | 4.1500 | -0.03 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 4.1487 | 4.4350 | -6.46 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 4.1486 | 3.8660 | +7.31 |
+| ebufn_2 | A | capacitance | written | 1.9608 | 1.7830 | +9.97 |
+| ebufn_2 | A | rise_capacitance | written | 1.9608 | 1.8440 | +6.34 |
+| ebufn_2 | A | fall_capacitance | written | 1.9608 | 1.7220 | +13.87 |
+| ebufn_2 | TE_B | capacitance | written | 4.1486 | 4.1500 | -0.03 |
+| ebufn_2 | TE_B | rise_capacitance | written | 4.1487 | 4.4350 | -6.46 |
+| ebufn_2 | TE_B | fall_capacitance | written | 4.1486 | 3.8660 | +7.31 |
 | a2bb2o_4 | A1_N | capacitance | written | 4.9912 | 4.9150 | +1.55 |
 | a2bb2o_4 | A1_N | rise_capacitance | written | 4.9912 | 5.1150 | -2.42 |
 | a2bb2o_4 | A1_N | fall_capacitance | written | 4.9912 | 4.7150 | +5.86 |
@@ -112,7 +122,7 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 |---|---|---|---|
 | clkbuf_8 | written | 1 | 15.30 |
 | mux2i_1 | written | 3 | 13.54 |
-| ebufn_2 | own decks | 2 | 26.52 |
+| ebufn_2 | written | 2 | 26.52 |
 | a2bb2o_4 | written | 4 | 15.36 |
 | fa_1 | written | 3 | 42.11 |
 | sdfxtp_1 | written | 4 | 32.69 |
@@ -131,12 +141,12 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 | mux2i_1 | S | capacitance | written | 3.8465 | 4.6660 | -17.56 |
 | mux2i_1 | S | rise_capacitance | written | 3.8578 | 4.8060 | -19.73 |
 | mux2i_1 | S | fall_capacitance | written | 3.8351 | 4.5250 | -15.25 |
-| ebufn_2 | A | capacitance | own decks | 1.2873 | 1.7830 | -27.80 |
-| ebufn_2 | A | rise_capacitance | own decks | 1.2873 | 1.8440 | -30.19 |
-| ebufn_2 | A | fall_capacitance | own decks | 1.2873 | 1.7220 | -25.24 |
-| ebufn_2 | TE_B | capacitance | own decks | 3.1719 | 4.1500 | -23.57 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 3.1720 | 4.4350 | -28.48 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 3.1719 | 3.8660 | -17.95 |
+| ebufn_2 | A | capacitance | written | 1.2873 | 1.7830 | -27.80 |
+| ebufn_2 | A | rise_capacitance | written | 1.2873 | 1.8440 | -30.19 |
+| ebufn_2 | A | fall_capacitance | written | 1.2873 | 1.7220 | -25.24 |
+| ebufn_2 | TE_B | capacitance | written | 3.1720 | 4.1500 | -23.57 |
+| ebufn_2 | TE_B | rise_capacitance | written | 3.1720 | 4.4350 | -28.48 |
+| ebufn_2 | TE_B | fall_capacitance | written | 3.1719 | 3.8660 | -17.95 |
 | a2bb2o_4 | A1_N | capacitance | written | 3.9562 | 4.9150 | -19.51 |
 | a2bb2o_4 | A1_N | rise_capacitance | written | 3.9562 | 5.1150 | -22.66 |
 | a2bb2o_4 | A1_N | fall_capacitance | written | 3.9562 | 4.7150 | -16.09 |
@@ -173,9 +183,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.87 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit 1bb59af.
-The gate took 4 s over all corners of that run, its decks included.
-Its 48 decks took 3 s, 0 run in ngspice and 48 taken from the cache.
+Made by `pincap --build build -j 6 check kit-median --gates own --reports build/reports tt ss ff` at commit 5c44ed7.
+The gate took 109 s over all corners of that run, its decks included.
+Its 48 decks took 108 s, 36 run in ngspice and 12 taken from the cache.
 
 ### Own decks, full netlists
 

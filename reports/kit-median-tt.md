@@ -25,13 +25,23 @@ from the population.
 | Own decks | full | 17 of 17 | 8.18 | 10 | pass |
 | Own decks | plain | 17 of 17 | 21.13 | 25 | pass |
 
-The written-library gate took clkbuf_8, mux2i_1, a2bb2o_4, fa_1 and sdfxtp_1 from the written library and ebufn_2 from its own decks.
+The written-library gate took every cell from the written library.
+
+## Three-state outputs, beside the median
+
+A three-state output's own capacitance is measured with its driver off, by driving the
+output from the ramp source. It is compared here with the kit's and stays out of the
+median of the 17 input pins. Capacitances are in fF.
+
+| Cell | Pin | Written | Kit | Error % |
+|---|---|---|---|---|
+| ebufn_2 | Z | 4.6983 | 2.7540 | +70.60 |
 
 ## Written library
 
-Made by `pincap --build build -j 8 check kit-median --gates written --reports build/reports tt ss ff` at commit 1bb59af.
-The gate took 3 s over all corners of that run, its decks included.
-Its 6 decks took 1 s, 0 run in ngspice and 6 taken from the cache.
+Made by `pincap --build build -j 6 check kit-median --gates written --reports build/reports tt ss ff` at commit 5c44ed7.
+The gate took 1 s over all corners of that run, its decks included.
+It ran no deck.
 Source `written` is the merged library `build/lib/tt/iris_pincap__tt.lib`
 on the full netlists and the cell's model file on the plain ones.
 
@@ -44,7 +54,7 @@ The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 |---|---|---|---|
 | clkbuf_8 | written | 1 | 8.46 |
 | mux2i_1 | written | 3 | 10.67 |
-| ebufn_2 | own decks | 2 | 8.08 |
+| ebufn_2 | written | 2 | 8.08 |
 | a2bb2o_4 | written | 4 | 6.04 |
 | fa_1 | written | 3 | 8.18 |
 | sdfxtp_1 | written | 4 | 8.77 |
@@ -63,12 +73,12 @@ The largest error is mux2i_1 A1 fall_capacitance, +23.50 %.
 | mux2i_1 | S | capacitance | written | 4.8548 | 4.6530 | +4.34 |
 | mux2i_1 | S | rise_capacitance | written | 4.8614 | 4.8290 | +0.67 |
 | mux2i_1 | S | fall_capacitance | written | 4.8482 | 4.4760 | +8.32 |
-| ebufn_2 | A | capacitance | own decks | 2.0047 | 1.8180 | +10.27 |
-| ebufn_2 | A | rise_capacitance | own decks | 2.0047 | 1.8930 | +5.90 |
-| ebufn_2 | A | fall_capacitance | own decks | 2.0047 | 1.7440 | +14.95 |
-| ebufn_2 | TE_B | capacitance | own decks | 4.2203 | 4.0830 | +3.36 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 4.2203 | 4.4100 | -4.30 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 4.2203 | 3.7550 | +12.39 |
+| ebufn_2 | A | capacitance | written | 2.0047 | 1.8180 | +10.27 |
+| ebufn_2 | A | rise_capacitance | written | 2.0047 | 1.8930 | +5.90 |
+| ebufn_2 | A | fall_capacitance | written | 2.0047 | 1.7440 | +14.95 |
+| ebufn_2 | TE_B | capacitance | written | 4.2203 | 4.0830 | +3.36 |
+| ebufn_2 | TE_B | rise_capacitance | written | 4.2203 | 4.4100 | -4.30 |
+| ebufn_2 | TE_B | fall_capacitance | written | 4.2203 | 3.7550 | +12.39 |
 | a2bb2o_4 | A1_N | capacitance | written | 5.0896 | 4.9000 | +3.87 |
 | a2bb2o_4 | A1_N | rise_capacitance | written | 5.0896 | 5.1410 | -1.00 |
 | a2bb2o_4 | A1_N | fall_capacitance | written | 5.0895 | 4.6580 | +9.26 |
@@ -112,7 +122,7 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 |---|---|---|---|
 | clkbuf_8 | written | 1 | 12.76 |
 | mux2i_1 | written | 3 | 11.17 |
-| ebufn_2 | own decks | 2 | 25.06 |
+| ebufn_2 | written | 2 | 25.06 |
 | a2bb2o_4 | written | 4 | 12.81 |
 | fa_1 | written | 3 | 41.37 |
 | sdfxtp_1 | written | 4 | 30.67 |
@@ -131,12 +141,12 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 | mux2i_1 | S | capacitance | written | 3.9428 | 4.6530 | -15.26 |
 | mux2i_1 | S | rise_capacitance | written | 3.9537 | 4.8290 | -18.13 |
 | mux2i_1 | S | fall_capacitance | written | 3.9320 | 4.4760 | -12.15 |
-| ebufn_2 | A | capacitance | own decks | 1.3312 | 1.8180 | -26.78 |
-| ebufn_2 | A | rise_capacitance | own decks | 1.3312 | 1.8930 | -29.68 |
-| ebufn_2 | A | fall_capacitance | own decks | 1.3312 | 1.7440 | -23.67 |
-| ebufn_2 | TE_B | capacitance | own decks | 3.2437 | 4.0830 | -20.56 |
-| ebufn_2 | TE_B | rise_capacitance | own decks | 3.2437 | 4.4100 | -26.45 |
-| ebufn_2 | TE_B | fall_capacitance | own decks | 3.2437 | 3.7550 | -13.62 |
+| ebufn_2 | A | capacitance | written | 1.3312 | 1.8180 | -26.78 |
+| ebufn_2 | A | rise_capacitance | written | 1.3312 | 1.8930 | -29.68 |
+| ebufn_2 | A | fall_capacitance | written | 1.3312 | 1.7440 | -23.67 |
+| ebufn_2 | TE_B | capacitance | written | 3.2437 | 4.0830 | -20.56 |
+| ebufn_2 | TE_B | rise_capacitance | written | 3.2437 | 4.4100 | -26.45 |
+| ebufn_2 | TE_B | fall_capacitance | written | 3.2437 | 3.7550 | -13.62 |
 | a2bb2o_4 | A1_N | capacitance | written | 4.0549 | 4.9000 | -17.25 |
 | a2bb2o_4 | A1_N | rise_capacitance | written | 4.0549 | 5.1410 | -21.13 |
 | a2bb2o_4 | A1_N | fall_capacitance | written | 4.0548 | 4.6580 | -12.95 |
@@ -173,9 +183,9 @@ The largest error is fa_1 CIN rise_capacitance, -43.57 %.
 
 ## Own decks
 
-Made by `pincap --build build -j 8 check kit-median --gates own --reports build/reports tt ss ff` at commit 1bb59af.
-The gate took 4 s over all corners of that run, its decks included.
-Its 48 decks took 3 s, 0 run in ngspice and 48 taken from the cache.
+Made by `pincap --build build -j 6 check kit-median --gates own --reports build/reports tt ss ff` at commit 5c44ed7.
+The gate took 109 s over all corners of that run, its decks included.
+Its 48 decks took 108 s, 36 run in ngspice and 12 taken from the cache.
 
 ### Own decks, full netlists
 

@@ -227,4 +227,4 @@ At tt the largest difference is fa_1 A rise, 7.3682 fF in Magic's full pass agai
 At ss the largest difference is fa_1 A rise, 7.1961 fF in Magic's full pass against 6.2592 fF from kpex, -0.9369 fF (-13.0 %).
 At ff the largest difference is fa_1 A rise, 7.5056 fF in Magic's full pass against 6.5687 fF from kpex, -0.9369 fF (-12.5 %).
 
-Made by `pincap --build build -j 8 kpex-report clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1 --corners tt ss ff --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 kpex-report clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1 --corners tt ss ff --reports build/reports` at commit 5c44ed7.

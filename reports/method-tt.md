@@ -1,6 +1,6 @@
 # Method checks at tt
 
-Made by `pincap --build build -j 8 check method tt --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 check method tt --reports build/reports` at commit 5c44ed7.
 
 Each figure compares the charge the project's own decks measure with a hand value. Capacitances are in fF.
 The gate check compares the device-pass netlist with Cox W L + (cgso + cgdo) W from the model card,
@@ -25,6 +25,12 @@ with W and L read from the kit's SPICE netlist. The bounds are `method_rel` and 
 | 10 fF behind 10 kOhm | edge rise, ramp 0.2041 ns | 5.737 | 5.733 | -0.073 % | 0.5 % | yes |
 | 10 fF behind 10 kOhm | energy fall, ramp 0.2041 ns | 10.000 | 10.000 | +0.000 % | 0.5 % | yes |
 | 10 fF behind 10 kOhm | edge fall, ramp 0.2041 ns | 5.737 | 5.733 | -0.073 % | 0.5 % | yes |
+| 1 fF across an ideal inverting stage | energy rise, free | 2.000 | 2.000 | +0.000 % | 0.5 % | yes |
+| 1 fF across an ideal inverting stage | energy rise, held | 1.000 | 1.000 | +0.000 % | 0.5 % | yes |
+| 1 fF across an ideal inverting stage | energy rise, Miller part | 1.000 | 1.000 | +0.000 % | 0.5 % | yes |
+| 1 fF across an ideal inverting stage | energy fall, free | 2.000 | 2.000 | +0.000 % | 0.5 % | yes |
+| 1 fF across an ideal inverting stage | energy fall, held | 1.000 | 1.000 | +0.000 % | 0.5 % | yes |
+| 1 fF across an ideal inverting stage | energy fall, Miller part | 1.000 | 1.000 | +0.000 % | 0.5 % | yes |
 | clkbuf_8 A gate | energy rise, mean of 1 arc state (-), device netlist | 4.147 | 3.807 | x0.918 | x1.5 either way | yes |
 | clkbuf_8 A gate | energy fall, mean of 1 arc state (-), device netlist | 4.147 | 3.807 | x0.918 | x1.5 either way | yes |
 

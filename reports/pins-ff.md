@@ -12,6 +12,8 @@ all side states.
 | mux2i_1 | A0 | 2.482 | 2.482 | 2.482 | 1.663 to 2.482 | 1.644 to 2.482 | 2.096 / 2.096 | 2.286 / 2.286 |
 | mux2i_1 | A1 | 2.702 | 2.702 | 2.702 | 1.786 to 2.722 | 1.770 to 2.722 | 2.096 / 2.096 | 2.283 / 2.283 |
 | mux2i_1 | S | 4.930 | 4.935 | 4.924 | 4.834 to 5.036 | 4.831 to 5.018 | 4.031 / 4.011 | 4.446 / 4.430 |
+| ebufn_2 | A | 2.039 | 2.039 | 2.039 | 2.039 to 2.039 | 2.039 to 2.039 | 1.366 / 1.366 | 1.614 / 1.614 |
+| ebufn_2 | TE_B | 4.268 | 4.268 | 4.268 | 4.181 to 4.355 | 4.181 to 4.355 | 3.296 / 3.296 | 3.763 / 3.763 |
 | fa_1 | A | 7.491 | 7.506 | 7.476 | 7.276 to 7.731 | 7.264 to 7.691 | 4.046 / 4.015 | 5.357 / 5.330 |
 | fa_1 | B | 6.497 | 6.499 | 6.496 | 6.334 to 6.573 | 6.357 to 6.584 | 3.747 / 3.711 | 4.955 / 4.952 |
 | fa_1 | CIN | 4.974 | 4.953 | 4.994 | 4.774 to 5.140 | 4.829 to 5.182 | 2.666 / 2.699 | 3.716 / 3.754 |
@@ -26,10 +28,30 @@ all side states.
 | inv_1 | A | 2.463 | 2.463 | 2.463 | 2.463 to 2.463 | 2.463 to 2.463 | 2.096 / 2.096 | 2.262 / 2.262 |
 | nand2_1 | A | 2.524 | 2.524 | 2.524 | 1.762 to 2.524 | 1.831 to 2.524 | 2.096 / 2.096 | 2.283 / 2.283 |
 | nand2_1 | B | 2.455 | 2.462 | 2.448 | 2.210 to 2.462 | 2.191 to 2.448 | 2.058 / 2.043 | 2.247 / 2.233 |
-| ebufn_2 *held* | A | 2.039 | 2.039 | 2.039 | 2.039 to 2.039 | 2.039 to 2.039 | 1.366 / 1.366 | 1.614 / 1.614 |
-| ebufn_2 *held* | TE_B | 4.268 | 4.268 | 4.268 | 4.181 to 4.355 | 4.181 to 4.355 | 3.296 / 3.296 | 3.763 / 3.763 |
 
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
+## ebufn_2 with the driver on and off
+
+Every side state of every pin at the reference point, in fF. The driver of Z is on or
+off as the state and the edge leave it. C is the energy charge and C_e the edge charge over
+vdd. Held is C with Z clamped at its level before the edge, and the Miller part is C
+less held. Z is driven from the ramp source with the driver off, at no load.
+
+| pin | state | edge | driver | output event | C | C_e | held | Miller |
+|---|---|---|---|---|---|---|---|---|
+| A | TE_B=0 | rise | on | 0 to 1 | 2.039 | 2.029 | 2.039 | +0.000 |
+| A | TE_B=0 | fall | on | 1 to 0 | 2.039 | 1.799 | 2.039 | +0.000 |
+| A | TE_B=1 | rise | off | none | 2.039 | 2.041 | not an arc | - |
+| A | TE_B=1 | fall | off | none | 2.039 | 1.849 | not an arc | - |
+| TE_B | A=0 | rise | on, then off | 0 to z | 4.181 | 4.205 | 4.220 | -0.039 |
+| TE_B | A=0 | fall | off, then on | z to 0 | 4.181 | 3.968 | 4.204 | -0.024 |
+| TE_B | A=1 | rise | on, then off | 1 to z | 4.355 | 4.291 | 4.234 | +0.122 |
+| TE_B | A=1 | fall | off, then on | z to 1 | 4.355 | 4.057 | 4.123 | +0.233 |
+| Z | A=0 TE_B=1 | rise | off | driven | 4.201 | 4.089 | - | - |
+| Z | A=0 TE_B=1 | fall | off | driven | 4.201 | 4.024 | - | - |
+| Z | A=1 TE_B=1 | rise | off | driven | 4.953 | 4.654 | - | - |
+| Z | A=1 TE_B=1 | fall | off | driven | 4.607 | 4.401 | - | - |
+
+The written capacitance of Z is 4.490 fF, the mean of its rise (4.577 fF) and fall (4.404 fF) over the driver-off states.
 
 ## Rise and fall of the written figures
 
@@ -95,6 +117,19 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | S | rise | C_e | 4.373 | 4.593 | 4.864 | 4.925 | 4.929 | 4.931 | 4.932 |
 | S | fall | C | 4.916 | 4.919 | 4.923 | 4.924 | 4.925 | 4.924 | 4.922 |
 | S | fall | C_e | 4.184 | 4.272 | 4.413 | 4.661 | 4.886 | 4.912 | 4.916 |
+
+### ebufn_2
+
+| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 |
+| A | rise | C_e | 1.714 | 1.774 | 1.880 | 2.029 | 2.036 | 2.039 | 2.039 |
+| A | fall | C | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 |
+| A | fall | C_e | 1.660 | 1.684 | 1.725 | 1.799 | 1.917 | 2.036 | 2.038 |
+| TE_B | rise | C | 4.255 | 4.260 | 4.265 | 4.268 | 4.270 | 4.271 | 4.272 |
+| TE_B | rise | C_e | 3.844 | 3.949 | 4.156 | 4.248 | 4.262 | 4.266 | 4.269 |
+| TE_B | fall | C | 4.254 | 4.260 | 4.265 | 4.268 | 4.269 | 4.271 | 4.272 |
+| TE_B | fall | C_e | 3.645 | 3.717 | 3.843 | 4.012 | 4.234 | 4.263 | 4.269 |
 
 ### fa_1
 
@@ -177,17 +212,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | B | fall | C | 2.448 | 2.448 | 2.448 | 2.448 | 2.448 | 2.448 | 2.448 |
 | B | fall | C_e | 2.089 | 2.131 | 2.201 | 2.338 | 2.428 | 2.435 | 2.438 |
 
-### ebufn_2
-
-| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
-|---|---|---|---|---|---|---|---|---|---|
-| A | rise | C | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 |
-| A | rise | C_e | 1.714 | 1.774 | 1.880 | 2.029 | 2.036 | 2.039 | 2.039 |
-| A | fall | C | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 | 2.039 |
-| A | fall | C_e | 1.660 | 1.684 | 1.725 | 1.799 | 1.917 | 2.036 | 2.038 |
-| TE_B | rise | C | 4.255 | 4.260 | 4.265 | 4.268 | 4.270 | 4.271 | 4.272 |
-| TE_B | rise | C_e | 3.844 | 3.949 | 4.156 | 4.248 | 4.262 | 4.266 | 4.269 |
-| TE_B | fall | C | 4.254 | 4.260 | 4.265 | 4.268 | 4.269 | 4.271 | 4.272 |
-| TE_B | fall | C_e | 3.645 | 3.717 | 3.843 | 4.012 | 4.234 | 4.263 | 4.269 |
-
-Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report ff clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

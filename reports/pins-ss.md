@@ -12,6 +12,8 @@ all side states.
 | mux2i_1 | A0 | 2.391 | 2.391 | 2.391 | 1.619 to 2.391 | 1.601 to 2.391 | 2.005 / 2.005 | 2.194 / 2.194 |
 | mux2i_1 | A1 | 2.611 | 2.611 | 2.610 | 1.743 to 2.631 | 1.727 to 2.631 | 2.005 / 2.005 | 2.192 / 2.191 |
 | mux2i_1 | S | 4.758 | 4.765 | 4.751 | 4.667 to 4.863 | 4.663 to 4.838 | 3.858 / 3.835 | 4.275 / 4.257 |
+| ebufn_2 | A | 1.961 | 1.961 | 1.961 | 1.961 to 1.961 | 1.961 to 1.961 | 1.287 / 1.287 | 1.535 / 1.535 |
+| ebufn_2 | TE_B | 4.149 | 4.149 | 4.149 | 4.063 to 4.235 | 4.063 to 4.235 | 3.172 / 3.172 | 3.644 / 3.644 |
 | fa_1 | A | 7.179 | 7.196 | 7.161 | 6.966 to 7.422 | 6.949 to 7.376 | 3.735 / 3.698 | 5.048 / 5.018 |
 | fa_1 | B | 6.241 | 6.243 | 6.240 | 6.117 to 6.297 | 6.131 to 6.312 | 3.485 / 3.461 | 4.700 / 4.698 |
 | fa_1 | CIN | 4.798 | 4.781 | 4.816 | 4.628 to 4.946 | 4.683 to 4.970 | 2.493 / 2.521 | 3.544 / 3.577 |
@@ -26,10 +28,30 @@ all side states.
 | inv_1 | A | 2.372 | 2.372 | 2.372 | 2.372 to 2.372 | 2.372 to 2.372 | 2.005 / 2.005 | 2.171 / 2.171 |
 | nand2_1 | A | 2.432 | 2.432 | 2.432 | 1.732 to 2.432 | 1.798 to 2.432 | 2.005 / 2.005 | 2.192 / 2.192 |
 | nand2_1 | B | 2.368 | 2.379 | 2.357 | 2.138 to 2.379 | 2.117 to 2.357 | 1.975 / 1.954 | 2.164 / 2.142 |
-| ebufn_2 *held* | A | 1.961 | 1.961 | 1.961 | 1.961 to 1.961 | 1.961 to 1.961 | 1.287 / 1.287 | 1.535 / 1.535 |
-| ebufn_2 *held* | TE_B | 4.149 | 4.149 | 4.149 | 4.063 to 4.235 | 4.063 to 4.235 | 3.172 / 3.172 | 3.644 / 3.644 |
 
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
+## ebufn_2 with the driver on and off
+
+Every side state of every pin at the reference point, in fF. The driver of Z is on or
+off as the state and the edge leave it. C is the energy charge and C_e the edge charge over
+vdd. Held is C with Z clamped at its level before the edge, and the Miller part is C
+less held. Z is driven from the ramp source with the driver off, at no load.
+
+| pin | state | edge | driver | output event | C | C_e | held | Miller |
+|---|---|---|---|---|---|---|---|---|
+| A | TE_B=0 | rise | on | 0 to 1 | 1.961 | 1.880 | 1.961 | +0.000 |
+| A | TE_B=0 | fall | on | 1 to 0 | 1.961 | 1.710 | 1.961 | +0.000 |
+| A | TE_B=1 | rise | off | none | 1.961 | 1.901 | not an arc | - |
+| A | TE_B=1 | fall | off | none | 1.961 | 1.741 | not an arc | - |
+| TE_B | A=0 | rise | on, then off | 0 to z | 4.063 | 4.067 | 4.103 | -0.040 |
+| TE_B | A=0 | fall | off, then on | z to 0 | 4.063 | 3.845 | 4.086 | -0.023 |
+| TE_B | A=1 | rise | on, then off | 1 to z | 4.235 | 4.183 | 4.117 | +0.118 |
+| TE_B | A=1 | fall | off, then on | z to 1 | 4.235 | 3.941 | 4.029 | +0.206 |
+| Z | A=0 TE_B=1 | rise | off | driven | 4.541 | 4.335 | - | - |
+| Z | A=0 TE_B=1 | fall | off | driven | 4.541 | 4.352 | - | - |
+| Z | A=1 TE_B=1 | rise | off | driven | 5.555 | 5.154 | - | - |
+| Z | A=1 TE_B=1 | fall | off | driven | 5.018 | 4.687 | - | - |
+
+The written capacitance of Z is 4.914 fF, the mean of its rise (5.048 fF) and fall (4.780 fF) over the driver-off states.
 
 ## Rise and fall of the written figures
 
@@ -58,8 +80,8 @@ of rise and fall in the writer shows in the unseen-point check only where the sh
 | ebufn_2 | TE_B | range max | 4.2347 | 4.2347 | +0.0000 | 0.00 |
 | a2bb2o_4 | A1_N | range min | 4.4694 | 4.4694 | +0.0000 | 0.00 |
 | inv_1 | A | capacitance | 2.3717 | 2.3717 | +0.0000 | 0.00 |
-| sdfxtp_1 | CLK | range min | 1.9935 | 1.9935 | +0.0000 | 0.00 |
 | ebufn_2 | A | range min | 1.9608 | 1.9608 | -0.0000 | 0.00 |
+| sdfxtp_1 | CLK | range min | 1.9935 | 1.9935 | +0.0000 | 0.00 |
 | clkbuf_8 | A | capacitance | 4.1640 | 4.1640 | +0.0000 | 0.00 |
 
 The largest is a2bb2o_4 B2 range min, -0.1464 fF, 0.89 of the bound, which is under the bound.
@@ -95,6 +117,19 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | S | rise | C_e | 4.109 | 4.261 | 4.519 | 4.742 | 4.757 | 4.761 | 4.763 |
 | S | fall | C | 4.738 | 4.743 | 4.748 | 4.751 | 4.752 | 4.752 | 4.751 |
 | S | fall | C_e | 3.977 | 4.049 | 4.181 | 4.465 | 4.719 | 4.742 | 4.745 |
+
+### ebufn_2
+
+| pin | edge | figure | 0.01 ns | 0.0281727 ns | 0.0793701 ns | 0.223607 ns | 0.629961 ns | 1.77477 ns | 5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 |
+| A | rise | C_e | 1.628 | 1.656 | 1.722 | 1.880 | 1.953 | 1.961 | 1.961 |
+| A | fall | C | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 |
+| A | fall | C_e | 1.586 | 1.602 | 1.634 | 1.710 | 1.862 | 1.959 | 1.960 |
+| TE_B | rise | C | 4.135 | 4.138 | 4.144 | 4.149 | 4.151 | 4.154 | 4.157 |
+| TE_B | rise | C_e | 3.693 | 3.755 | 3.879 | 4.125 | 4.144 | 4.149 | 4.154 |
+| TE_B | fall | C | 4.134 | 4.138 | 4.144 | 4.149 | 4.151 | 4.154 | 4.157 |
+| TE_B | fall | C_e | 3.510 | 3.560 | 3.677 | 3.893 | 4.125 | 4.149 | 4.155 |
 
 ### fa_1
 
@@ -177,17 +212,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | B | fall | C | 2.357 | 2.357 | 2.357 | 2.357 | 2.357 | 2.357 | 2.357 |
 | B | fall | C_e | 1.983 | 2.011 | 2.070 | 2.215 | 2.334 | 2.343 | 2.348 |
 
-### ebufn_2
-
-| pin | edge | figure | 0.01 ns | 0.0281727 ns | 0.0793701 ns | 0.223607 ns | 0.629961 ns | 1.77477 ns | 5 ns |
-|---|---|---|---|---|---|---|---|---|---|
-| A | rise | C | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 |
-| A | rise | C_e | 1.628 | 1.656 | 1.722 | 1.880 | 1.953 | 1.961 | 1.961 |
-| A | fall | C | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 | 1.961 |
-| A | fall | C_e | 1.586 | 1.602 | 1.634 | 1.710 | 1.862 | 1.959 | 1.960 |
-| TE_B | rise | C | 4.135 | 4.138 | 4.144 | 4.149 | 4.151 | 4.154 | 4.157 |
-| TE_B | rise | C_e | 3.693 | 3.755 | 3.879 | 4.125 | 4.144 | 4.149 | 4.154 |
-| TE_B | fall | C | 4.134 | 4.138 | 4.144 | 4.149 | 4.151 | 4.154 | 4.157 |
-| TE_B | fall | C_e | 3.510 | 3.560 | 3.677 | 3.893 | 4.125 | 4.149 | 4.155 |
-
-Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

@@ -12,6 +12,8 @@ all side states.
 | mux2i_1 | A0 | 2.442 | 2.443 | 2.442 | 1.644 to 2.443 | 1.624 to 2.442 | 2.056 / 2.056 | 2.246 / 2.246 |
 | mux2i_1 | A1 | 2.662 | 2.662 | 2.661 | 1.767 to 2.681 | 1.750 to 2.681 | 2.056 / 2.056 | 2.243 / 2.243 |
 | mux2i_1 | S | 4.855 | 4.861 | 4.848 | 4.762 to 4.961 | 4.758 to 4.938 | 3.954 / 3.932 | 4.372 / 4.355 |
+| ebufn_2 | A | 2.005 | 2.005 | 2.005 | 2.005 to 2.005 | 2.005 to 2.005 | 1.331 / 1.331 | 1.579 / 1.579 |
+| ebufn_2 | TE_B | 4.220 | 4.220 | 4.220 | 4.134 to 4.307 | 4.134 to 4.307 | 3.244 / 3.244 | 3.716 / 3.716 |
 | fa_1 | A | 7.352 | 7.368 | 7.335 | 7.137 to 7.594 | 7.123 to 7.550 | 3.905 / 3.871 | 5.219 / 5.190 |
 | fa_1 | B | 6.382 | 6.383 | 6.381 | 6.237 to 6.448 | 6.254 to 6.461 | 3.627 / 3.597 | 4.840 / 4.838 |
 | fa_1 | CIN | 4.893 | 4.874 | 4.912 | 4.706 to 5.052 | 4.762 to 5.083 | 2.586 / 2.616 | 3.637 / 3.672 |
@@ -26,10 +28,30 @@ all side states.
 | inv_1 | A | 2.423 | 2.423 | 2.423 | 2.423 to 2.423 | 2.423 to 2.423 | 2.056 / 2.056 | 2.222 / 2.222 |
 | nand2_1 | A | 2.484 | 2.484 | 2.484 | 1.751 to 2.484 | 1.818 to 2.484 | 2.056 / 2.056 | 2.243 / 2.243 |
 | nand2_1 | B | 2.417 | 2.426 | 2.408 | 2.180 to 2.426 | 2.160 to 2.408 | 2.022 / 2.004 | 2.211 / 2.192 |
-| ebufn_2 *held* | A | 2.005 | 2.005 | 2.005 | 2.005 to 2.005 | 2.005 to 2.005 | 1.331 / 1.331 | 1.579 / 1.579 |
-| ebufn_2 *held* | TE_B | 4.220 | 4.220 | 4.220 | 4.134 to 4.307 | 4.134 to 4.307 | 3.244 / 3.244 | 3.716 / 3.716 |
 
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
+## ebufn_2 with the driver on and off
+
+Every side state of every pin at the reference point, in fF. The driver of Z is on or
+off as the state and the edge leave it. C is the energy charge and C_e the edge charge over
+vdd. Held is C with Z clamped at its level before the edge, and the Miller part is C
+less held. Z is driven from the ramp source with the driver off, at no load.
+
+| pin | state | edge | driver | output event | C | C_e | held | Miller |
+|---|---|---|---|---|---|---|---|---|
+| A | TE_B=0 | rise | on | 0 to 1 | 2.005 | 1.931 | 2.005 | -0.000 |
+| A | TE_B=0 | fall | on | 1 to 0 | 2.005 | 1.732 | 2.005 | +0.000 |
+| A | TE_B=1 | rise | off | none | 2.005 | 1.962 | not an arc | - |
+| A | TE_B=1 | fall | off | none | 2.005 | 1.763 | not an arc | - |
+| TE_B | A=0 | rise | on, then off | 0 to z | 4.134 | 4.150 | 4.173 | -0.039 |
+| TE_B | A=0 | fall | off, then on | z to 0 | 4.134 | 3.888 | 4.158 | -0.024 |
+| TE_B | A=1 | rise | on, then off | 1 to z | 4.307 | 4.236 | 4.188 | +0.118 |
+| TE_B | A=1 | fall | off, then on | z to 1 | 4.307 | 3.927 | 4.084 | +0.223 |
+| Z | A=0 TE_B=1 | rise | off | driven | 4.374 | 4.218 | - | - |
+| Z | A=0 TE_B=1 | fall | off | driven | 4.373 | 4.141 | - | - |
+| Z | A=1 TE_B=1 | rise | off | driven | 5.247 | 4.763 | - | - |
+| Z | A=1 TE_B=1 | fall | off | driven | 4.799 | 4.515 | - | - |
+
+The written capacitance of Z is 4.698 fF, the mean of its rise (4.810 fF) and fall (4.586 fF) over the driver-off states.
 
 ## Rise and fall of the written figures
 
@@ -95,6 +117,19 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | S | rise | C_e | 4.246 | 4.413 | 4.659 | 4.840 | 4.853 | 4.857 | 4.858 |
 | S | fall | C | 4.838 | 4.842 | 4.846 | 4.848 | 4.850 | 4.850 | 4.848 |
 | S | fall | C_e | 4.085 | 4.159 | 4.277 | 4.491 | 4.768 | 4.835 | 4.840 |
+
+### ebufn_2
+
+| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| A | rise | C | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 |
+| A | rise | C_e | 1.673 | 1.711 | 1.784 | 1.931 | 1.993 | 2.004 | 2.004 |
+| A | fall | C | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 |
+| A | fall | C_e | 1.625 | 1.643 | 1.673 | 1.732 | 1.835 | 1.990 | 2.003 |
+| TE_B | rise | C | 4.206 | 4.211 | 4.217 | 4.220 | 4.222 | 4.224 | 4.225 |
+| TE_B | rise | C_e | 3.780 | 3.852 | 3.981 | 4.193 | 4.214 | 4.218 | 4.222 |
+| TE_B | fall | C | 4.206 | 4.211 | 4.217 | 4.220 | 4.222 | 4.224 | 4.225 |
+| TE_B | fall | C_e | 3.585 | 3.640 | 3.742 | 3.907 | 4.126 | 4.214 | 4.221 |
 
 ### fa_1
 
@@ -177,17 +212,4 @@ Liberty; C minus C_e is the charge that arrives after the ramp.
 | B | fall | C | 2.407 | 2.408 | 2.408 | 2.408 | 2.408 | 2.408 | 2.408 |
 | B | fall | C_e | 2.036 | 2.067 | 2.123 | 2.230 | 2.380 | 2.392 | 2.396 |
 
-### ebufn_2
-
-| pin | edge | figure | 0.01 ns | 0.0230506 ns | 0.0531329 ns | 0.122474 ns | 0.282311 ns | 0.650743 ns | 1.5 ns |
-|---|---|---|---|---|---|---|---|---|---|
-| A | rise | C | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 |
-| A | rise | C_e | 1.673 | 1.711 | 1.784 | 1.931 | 1.993 | 2.004 | 2.004 |
-| A | fall | C | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 | 2.005 |
-| A | fall | C_e | 1.625 | 1.643 | 1.673 | 1.732 | 1.835 | 1.990 | 2.003 |
-| TE_B | rise | C | 4.206 | 4.211 | 4.217 | 4.220 | 4.222 | 4.224 | 4.225 |
-| TE_B | rise | C_e | 3.780 | 3.852 | 3.981 | 4.193 | 4.214 | 4.218 | 4.222 |
-| TE_B | fall | C | 4.206 | 4.211 | 4.217 | 4.220 | 4.222 | 4.224 | 4.225 |
-| TE_B | fall | C_e | 3.585 | 3.640 | 3.742 | 3.907 | 4.126 | 4.214 | 4.221 |
-
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report tt clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

@@ -24,6 +24,10 @@ and by the extraction gate-area check (`pincap check extraction`, `extraction.md
 | mux2i_1 | A1 | fall | 2.7016 | 2.2828 | 0.4188 | 15.5 % | 2.2828 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | rise | 4.9351 | 4.4455 | 0.4895 | 9.9 % | 4.4455 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | fall | 4.9245 | 4.4301 | 0.4944 | 10.0 % | 4.4301 | +0.00 % | 0.00 | pass |
+| ebufn_2 | A | rise | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
+| ebufn_2 | A | fall | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
+| ebufn_2 | TE_B | rise | 4.2679 | 3.7633 | 0.5047 | 11.8 % | 3.7633 | +0.00 % | 0.00 | pass |
+| ebufn_2 | TE_B | fall | 4.2679 | 3.7633 | 0.5046 | 11.8 % | 3.7633 | -0.00 % | 0.00 | pass |
 | fa_1 | A | rise | 7.5056 | 5.3568 | 2.1488 | 28.6 % | 5.3568 | +0.00 % | 0.00 | pass |
 | fa_1 | A | fall | 7.4763 | 5.3305 | 2.1458 | 28.7 % | 5.3305 | +0.00 % | 0.00 | pass |
 | fa_1 | B | rise | 6.4987 | 4.9553 | 1.5434 | 23.7 % | 4.9553 | +0.00 % | 0.00 | pass |
@@ -52,26 +56,20 @@ and by the extraction gate-area check (`pincap check extraction`, `extraction.md
 | nand2_1 | A | fall | 2.5236 | 2.2831 | 0.2406 | 9.5 % | 2.2831 | +0.00 % | 0.00 | pass |
 | nand2_1 | B | rise | 2.4625 | 2.2474 | 0.2150 | 8.7 % | 2.2474 | +0.00 % | 0.00 | pass |
 | nand2_1 | B | fall | 2.4476 | 2.2326 | 0.2150 | 8.8 % | 2.2326 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | A | rise | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | A | fall | 2.0393 | 1.6139 | 0.4254 | 20.9 % | 1.6139 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | TE_B | rise | 4.2679 | 3.7633 | 0.5047 | 11.8 % | 3.7633 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | TE_B | fall | 4.2679 | 3.7633 | 0.5046 | 11.8 % | 3.7633 | -0.00 % | 0.00 | pass |
-
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 | cell | device readings | from the cache | full readings | from the cache |
 |---|---|---|---|---|
 | clkbuf_8 | 2 | 2 | 2 | 2 |
 | mux2i_1 | 24 | 24 | 24 | 24 |
+| ebufn_2 | 8 | 8 | 8 | 8 |
 | fa_1 | 24 | 24 | 24 | 24 |
 | a2bb2o_4 | 64 | 64 | 64 | 64 |
 | sdfxtp_1 | 128 | 128 | 128 | 128 |
 | inv_1 | 2 | 2 | 2 | 2 |
 | nand2_1 | 8 | 8 | 8 | 8 |
-| ebufn_2 *held* | 8 | 8 | 8 | 8 |
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at ff](split-ff.png)
 
-Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report ff clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

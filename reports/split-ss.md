@@ -24,6 +24,10 @@ and by the extraction gate-area check (`pincap check extraction`, `extraction.md
 | mux2i_1 | A1 | fall | 2.6105 | 2.1915 | 0.4190 | 16.1 % | 2.1915 | +0.00 % | 0.00 | pass |
 | mux2i_1 | S | rise | 4.7652 | 4.2752 | 0.4899 | 10.3 % | 4.2752 | +0.00 % | 0.00 | pass |
 | mux2i_1 | S | fall | 4.7506 | 4.2574 | 0.4933 | 10.4 % | 4.2574 | +0.00 % | 0.00 | pass |
+| ebufn_2 | A | rise | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
+| ebufn_2 | A | fall | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
+| ebufn_2 | TE_B | rise | 4.1487 | 3.6445 | 0.5042 | 12.2 % | 3.6445 | -0.00 % | 0.00 | pass |
+| ebufn_2 | TE_B | fall | 4.1486 | 3.6444 | 0.5042 | 12.2 % | 3.6444 | +0.00 % | 0.00 | pass |
 | fa_1 | A | rise | 7.1961 | 5.0478 | 2.1483 | 29.9 % | 5.0478 | +0.00 % | 0.00 | pass |
 | fa_1 | A | fall | 7.1614 | 5.0177 | 2.1436 | 29.9 % | 5.0177 | +0.00 % | 0.00 | pass |
 | fa_1 | B | rise | 6.2428 | 4.7004 | 1.5424 | 24.7 % | 4.7004 | +0.00 % | 0.00 | pass |
@@ -52,26 +56,20 @@ and by the extraction gate-area check (`pincap check extraction`, `extraction.md
 | nand2_1 | A | fall | 2.4324 | 2.1918 | 0.2406 | 9.9 % | 2.1918 | +0.00 % | 0.00 | pass |
 | nand2_1 | B | rise | 2.3787 | 2.1636 | 0.2151 | 9.0 % | 2.1636 | +0.00 % | 0.00 | pass |
 | nand2_1 | B | fall | 2.3570 | 2.1420 | 0.2150 | 9.1 % | 2.1420 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | A | rise | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | A | fall | 1.9608 | 1.5354 | 0.4254 | 21.7 % | 1.5354 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | TE_B | rise | 4.1487 | 3.6445 | 0.5042 | 12.2 % | 3.6445 | -0.00 % | 0.00 | pass |
-| ebufn_2 *held* | TE_B | fall | 4.1486 | 3.6444 | 0.5042 | 12.2 % | 3.6444 | +0.00 % | 0.00 | pass |
-
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 | cell | device readings | from the cache | full readings | from the cache |
 |---|---|---|---|---|
 | clkbuf_8 | 2 | 2 | 2 | 2 |
 | mux2i_1 | 24 | 24 | 24 | 24 |
+| ebufn_2 | 8 | 8 | 8 | 8 |
 | fa_1 | 24 | 24 | 24 | 24 |
 | a2bb2o_4 | 64 | 64 | 64 | 64 |
 | sdfxtp_1 | 128 | 128 | 128 | 128 |
 | inv_1 | 2 | 2 | 2 | 2 |
 | nand2_1 | 8 | 8 | 8 | 8 |
-| ebufn_2 *held* | 8 | 8 | 8 | 8 |
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at ss](split-ss.png)
 
-Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

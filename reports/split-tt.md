@@ -24,6 +24,10 @@ and by the extraction gate-area check (`pincap check extraction`, `extraction.md
 | mux2i_1 | A1 | fall | 2.6614 | 2.2428 | 0.4186 | 15.7 % | 2.2428 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | rise | 4.8614 | 4.3718 | 0.4897 | 10.1 % | 4.3718 | -0.00 % | 0.00 | pass |
 | mux2i_1 | S | fall | 4.8482 | 4.3545 | 0.4937 | 10.2 % | 4.3545 | -0.00 % | 0.00 | pass |
+| ebufn_2 | A | rise | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
+| ebufn_2 | A | fall | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
+| ebufn_2 | TE_B | rise | 4.2203 | 3.7159 | 0.5044 | 12.0 % | 3.7159 | +0.00 % | 0.00 | pass |
+| ebufn_2 | TE_B | fall | 4.2203 | 3.7159 | 0.5044 | 12.0 % | 3.7159 | -0.00 % | 0.00 | pass |
 | fa_1 | A | rise | 7.3681 | 5.2194 | 2.1488 | 29.2 % | 5.2194 | +0.00 % | 0.00 | pass |
 | fa_1 | A | fall | 7.3351 | 5.1902 | 2.1448 | 29.2 % | 5.1903 | -0.00 % | 0.00 | pass |
 | fa_1 | B | rise | 6.3830 | 4.8400 | 1.5430 | 24.2 % | 4.8400 | -0.00 % | 0.00 | pass |
@@ -52,26 +56,20 @@ and by the extraction gate-area check (`pincap check extraction`, `extraction.md
 | nand2_1 | A | fall | 2.4837 | 2.2431 | 0.2406 | 9.7 % | 2.2431 | -0.00 % | 0.00 | pass |
 | nand2_1 | B | rise | 2.4264 | 2.2113 | 0.2151 | 8.9 % | 2.2113 | +0.00 % | 0.00 | pass |
 | nand2_1 | B | fall | 2.4075 | 2.1925 | 0.2150 | 8.9 % | 2.1925 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | A | rise | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
-| ebufn_2 *held* | A | fall | 2.0047 | 1.5793 | 0.4254 | 21.2 % | 1.5793 | -0.00 % | 0.00 | pass |
-| ebufn_2 *held* | TE_B | rise | 4.2203 | 3.7159 | 0.5044 | 12.0 % | 3.7159 | +0.00 % | 0.00 | pass |
-| ebufn_2 *held* | TE_B | fall | 4.2203 | 3.7159 | 0.5044 | 12.0 % | 3.7159 | -0.00 % | 0.00 | pass |
-
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 | cell | device readings | from the cache | full readings | from the cache |
 |---|---|---|---|---|
 | clkbuf_8 | 2 | 2 | 2 | 2 |
 | mux2i_1 | 24 | 24 | 24 | 24 |
+| ebufn_2 | 8 | 8 | 8 | 8 |
 | fa_1 | 24 | 24 | 24 | 24 |
 | a2bb2o_4 | 64 | 64 | 64 | 64 |
 | sdfxtp_1 | 128 | 128 | 128 | 128 |
 | inv_1 | 2 | 2 | 2 | 2 |
 | nand2_1 | 8 | 8 | 8 | 8 |
-| ebufn_2 *held* | 8 | 8 | 8 | 8 |
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
 ![Device and interconnect parts at tt](split-tt.png)
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report tt clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

@@ -11,6 +11,9 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | mux2i_1 | A0 | pass | model edge, rise, A1=0 S=0, 0.2 ns, 0.009 pF | 2.3806 | 2.4248 | -1.83 % | 0.37 |
 | mux2i_1 | A1 | pass | model edge, rise, A0=0 S=1, 0.2 ns, 0.009 pF | 2.5899 | 2.6390 | -1.86 % | 0.37 |
 | mux2i_1 | S | pass | model edge, fall, A0=0 A1=0, 0.2 ns, 0.009 pF | 4.7626 | 4.8099 | -0.98 % | 0.20 |
+| ebufn_2 | A | pass | model edge, fall, TE_B=0, 0.2 ns, 0.016 pF | 1.8851 | 1.8717 | +0.72 % | 0.13 |
+| ebufn_2 | TE_B | pass | model edge, fall, A=1, 1 ns, 0.1 pF | 4.2208 | 4.1857 | +0.84 % | 0.17 |
+| ebufn_2 | Z | pass | model edge, fall, A=0 TE_B=1, 0.015 ns, 0 pF | 3.2823 | 3.3197 | -1.13 % | 0.23 |
 | fa_1 | A | pass | model edge, rise, B=0 CIN=1, 0.2 ns, 0.015 pF | 7.7426 | 7.8288 | -1.10 % | 0.22 |
 | fa_1 | B | pass | model edge, rise, A=0 CIN=1, 0.2 ns, 0.015 pF | 6.7436 | 6.8293 | -1.25 % | 0.25 |
 | fa_1 | CIN | pass | model edge, rise, A=1 B=0, 0.2 ns, 0.015 pF | 5.0129 | 5.1022 | -1.75 % | 0.35 |
@@ -25,11 +28,7 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | inv_1 | A | pass | model edge, rise, -, 0.2 ns, 0.015 pF | 2.4112 | 2.4452 | -1.39 % | 0.28 |
 | nand2_1 | A | pass | model edge, rise, B=1, 1 ns, 0.1 pF | 2.3285 | 2.2797 | +2.14 % | 0.43 |
 | nand2_1 | B | pass | model edge, fall, A=1, 1 ns, 0.1 pF | 2.2088 | 2.1935 | +0.70 % | 0.14 |
-| ebufn_2 *held* | A | pass | model edge, fall, TE_B=0, 0.2 ns, 0.016 pF | 1.8851 | 1.8717 | +0.72 % | 0.13 |
-| ebufn_2 *held* | TE_B | pass | model edge, fall, A=1, 1 ns, 0.1 pF | 4.2208 | 4.1857 | +0.84 % | 0.17 |
-
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 8 report ff clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report ff clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

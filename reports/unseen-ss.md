@@ -11,6 +11,9 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | mux2i_1 | A0 | pass | model edge, rise, A1=0 S=0, 0.4 ns, 0.012 pF | 2.1883 | 2.1268 | +2.89 % | 0.58 |
 | mux2i_1 | A1 | pass | model edge, rise, A0=0 S=1, 0.4 ns, 0.012 pF | 2.3773 | 2.3124 | +2.81 % | 0.56 |
 | mux2i_1 | S | pass | model edge, fall, A0=0 A1=0, 0.4 ns, 0.012 pF | 4.5805 | 4.6448 | -1.39 % | 0.28 |
+| ebufn_2 | A | pass | model edge, rise, TE_B=0, 0.4 ns, 0.02 pF | 1.9234 | 1.9553 | -1.64 % | 0.32 |
+| ebufn_2 | TE_B | pass | model edge, fall, A=1, 0.05 ns, 0.005 pF | 3.6016 | 3.5816 | +0.56 % | 0.11 |
+| ebufn_2 | Z | pass | model edge, rise, A=1 TE_B=1, 0.05 ns, 0 pF | 3.5375 | 3.4317 | +3.09 % | 0.62 |
 | fa_1 | A | pass | model edge, rise, B=0 CIN=0, 0.4 ns, 0.02 pF | 6.9318 | 6.9682 | -0.52 % | 0.10 |
 | fa_1 | B | pass | model edge, rise, A=0 CIN=1, 0.4 ns, 0.02 pF | 6.4146 | 6.4591 | -0.69 % | 0.14 |
 | fa_1 | CIN | pass | model edge, rise, A=0 B=0, 0.4 ns, 0.02 pF | 4.8502 | 4.9139 | -1.30 % | 0.26 |
@@ -25,11 +28,7 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | inv_1 | A | pass | model edge, rise, -, 3 ns, 0.2 pF | 2.2350 | 2.1937 | +1.88 % | 0.38 |
 | nand2_1 | A | pass | model edge, rise, B=1, 3 ns, 0.2 pF | 2.1448 | 2.0750 | +3.36 % | 0.67 |
 | nand2_1 | B | pass | model edge, rise, A=1, 3 ns, 0.2 pF | 2.2696 | 2.2410 | +1.28 % | 0.26 |
-| ebufn_2 *held* | A | pass | model edge, rise, TE_B=0, 0.4 ns, 0.02 pF | 1.9234 | 1.9553 | -1.64 % | 0.32 |
-| ebufn_2 *held* | TE_B | pass | model edge, fall, A=1, 0.05 ns, 0.005 pF | 3.6016 | 3.5816 | +0.56 % | 0.11 |
-
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 8 report ss clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report ss clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.

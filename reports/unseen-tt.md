@@ -11,6 +11,9 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | mux2i_1 | A0 | pass | model edge, rise, A1=0 S=0, 0.2 ns, 0.009 pF | 2.2400 | 2.1959 | +2.01 % | 0.40 |
 | mux2i_1 | A1 | pass | model edge, rise, A0=0 S=1, 0.2 ns, 0.009 pF | 2.4296 | 2.3812 | +2.03 % | 0.41 |
 | mux2i_1 | S | pass | model edge, fall, A0=0 A1=0, 0.2 ns, 0.009 pF | 4.6455 | 4.6749 | -0.63 % | 0.13 |
+| ebufn_2 | A | pass | model edge, rise, TE_B=0, 0.2 ns, 0.016 pF | 1.9723 | 1.9990 | -1.34 % | 0.27 |
+| ebufn_2 | TE_B | pass | model edge, fall, A=1, 0.2 ns, 0.016 pF | 4.0149 | 3.9888 | +0.66 % | 0.13 |
+| ebufn_2 | Z | pass | model edge, rise, A=1 TE_B=1, 0.035 ns, 0 pF | 3.4904 | 3.4395 | +1.48 % | 0.30 |
 | fa_1 | A | pass | model edge, rise, B=0 CIN=0, 0.2 ns, 0.015 pF | 7.1097 | 7.1376 | -0.39 % | 0.08 |
 | fa_1 | B | pass | model edge, fall, A=1 CIN=0, 1 ns, 0.1 pF | 6.4107 | 6.3273 | +1.32 % | 0.26 |
 | fa_1 | CIN | pass | model edge, fall, A=1 B=0, 1 ns, 0.1 pF | 4.7733 | 4.6697 | +2.22 % | 0.44 |
@@ -25,11 +28,7 @@ spec/accuracy.toml. The worst item of each pin is shown, as a share of its bound
 | inv_1 | A | pass | model edge, rise, -, 1 ns, 0.1 pF | 2.2898 | 2.2550 | +1.54 % | 0.31 |
 | nand2_1 | A | pass | model edge, rise, B=1, 1 ns, 0.1 pF | 2.2000 | 2.1353 | +3.03 % | 0.61 |
 | nand2_1 | B | pass | model edge, rise, A=1, 1 ns, 0.1 pF | 2.3202 | 2.2935 | +1.16 % | 0.23 |
-| ebufn_2 *held* | A | pass | model edge, rise, TE_B=0, 0.2 ns, 0.016 pF | 1.9723 | 1.9990 | -1.34 % | 0.27 |
-| ebufn_2 *held* | TE_B | pass | model edge, fall, A=1, 0.2 ns, 0.016 pF | 4.0149 | 3.9888 | +0.66 % | 0.13 |
-
-Cells marked *held* are measured and checked but not in the written library: ebufn_2.
 
 Bound: 5 % or 0.1 fF, whichever is larger.
 
-Made by `pincap --build build -j 8 report tt clkbuf_8 mux2i_1 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 ebufn_2 --held ebufn_2 --reports build/reports` at commit 1bb59af.
+Made by `pincap --build build -j 6 report tt clkbuf_8 mux2i_1 ebufn_2 fa_1 a2bb2o_4 sdfxtp_1 inv_1 nand2_1 --held '' --reports build/reports` at commit 5c44ed7.
