@@ -76,8 +76,13 @@ def direct_runs(kit, corner, chosen, build, jobs, log):
         by_pin.setdefault((cell_name, pin), [])
         if state not in by_pin[(cell_name, pin)]:
             by_pin[(cell_name, pin)].append(state)
+    # Read the kit summary and cells once for every pin of a cell
+    cells = {}
     for (cell_name, pin), labels in by_pin.items():
-        summary, cell, _ = cell_and_pins(kit, corner, cell_name, pin, build)
+        if cell_name not in cells:
+            cells[cell_name] = cell_and_pins(kit, corner, cell_name, None, build)[:2]
+        summary, cell = cells[cell_name]
+        cell.check_pin(pin)
         slews, loads = grid(summary, cell)
         ref_slew, ref_load = reference(slews, loads)
         states = {state.label: state for state in cell.states(pin)}
