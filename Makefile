@@ -42,8 +42,9 @@ all: lib checks report $(PEERS)
 
 venv: $(VENV)/installed
 
+# Say what pip installs, because it prints nothing while it downloads.
 $(VENV)/installed: pyproject.toml
-	@echo "== installing into $(VENV)"
+	@echo "== installing into $(VENV) from PyPI: $(shell $(PYTHON) -c 'import tomllib; print(", ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))') and the project (about 30 s)"
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet -e .
 	touch $@
@@ -51,7 +52,7 @@ $(VENV)/installed: pyproject.toml
 kpex-venv: $(KPEX_VENV)/installed
 
 $(KPEX_VENV)/installed: requirements-kpex.txt
-	@echo "== installing klayout-pex into $(KPEX_VENV)"
+	@echo "== installing into $(KPEX_VENV) from PyPI: $(shell cat requirements-kpex.txt) and its dependencies (about 20 s)"
 	rm -rf $(KPEX_VENV)
 	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/pip install --quiet -r requirements-kpex.txt

@@ -111,11 +111,19 @@ def test_bad_workers(at_root, tmp_path, value, place, say):
     say(f"-j {value} {place} the command: exit 2, {lines[0]}")
 
 
-def test_version(at_root, say):
-    code, output = pincap("--version", cwd=at_root)
-    assert code == 0, output
-    assert re.fullmatch(r"pincap \d+\.\d+\.\d+, commit \S+.*", output.strip()), output
-    say(f"--version: {output.strip()}")
+def test_version(at_root, tmp_path, say):
+    # Call it from another project's git work tree, whose commit it must not name.
+    other = tmp_path / "other"
+    other.mkdir()
+    git = ["git", "-c", "user.name=test", "-c", "user.email=test@localhost"]
+    subprocess.run([*git, "init", "-q"], cwd=other, check=True)
+    subprocess.run([*git, "commit", "-q", "--allow-empty", "-m", "other"], cwd=other, check=True)
+    own = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=at_root, capture_output=True, text=True,
+                         check=True).stdout.strip()
+    done = subprocess.run([str(PINCAP), "--version"], cwd=other, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and done.stderr == "", done.stderr
+    assert re.fullmatch(rf"pincap \d+\.\d+\.\d+, commit {own}( with uncommitted changes)?\n", done.stdout), done.stdout
+    say(f"--version from another work tree: {done.stdout.strip()}, on stdout")
 
 
 def positionals(parser, name="pincap"):
@@ -565,3 +573,17 @@ def test_broken_cells_toml(case, at_root, kit_build, tmp_path, say):
     assert code == 2
     assert line.startswith(f"pincap: cells.toml {expected}"), line
     say(f"cells.toml {case}: exit {code}, {line}")
+
+
+def test_pin_not_in_kit_cell(at_root, kit_build, tmp_path, say):
+    # Rename clkbuf_8's input in a copy of cells.toml, beside the work tree's specification.
+    text = (at_root / "cells.toml").read_text()
+    start = text.index('name = "clkbuf_8"')
+    changed = text[:start] + text[start:].replace('inputs = ["A"]', 'inputs = ["AA"]', 1)
+    assert changed != text
+    (tmp_path / "signoff").symlink_to(at_root / "signoff")
+    (tmp_path / "cells.toml").write_text(changed)
+    code, line = one_line("--build", str(kit_build), "measure", "clkbuf_8", "tt", cwd=tmp_path)
+    assert code == 2
+    assert line == "pincap: cells.toml: cell clkbuf_8 pin 'AA' is not a pin of the kit cell clkbuf_8; its pins are A, X"
+    say(f"pin AA: exit {code}, {line}")

@@ -123,8 +123,7 @@ def test_tables_by_hand(say):
         f"as by hand")
 
 
-# Device / interconnect split
-# Device / interconnect split
+# Device and interconnect split
 
 
 def test_split_by_hand(say):

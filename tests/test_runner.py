@@ -244,6 +244,29 @@ def test_failure_cancels_the_rest(sky130, rc_file, tmp_path, say):
     say(f"one failure, {3 - stats['ran']} of the three good decks cancelled: {error.value}")
 
 
+def test_failed_folder_goes_when_the_deck_passes(sky130, rc_file, tmp_path, say):
+    # Fail a deck on a missing include, then give it the file
+    included = tmp_path / "later.spice"
+    deck = rc_deck("later include", GOOD, ["vout"], rc_file, include=included)
+    kept = runner.failed_folder(deck.label, tmp_path)
+    with pytest.raises(DeckError):
+        runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    assert (kept / "deck.log").is_file()
+    say(f"failed deck kept in {kept.relative_to(tmp_path)}")
+    included.write_text(RC.format(ohms="1k"))
+    runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    assert not kept.exists()
+    say("the kept folder goes when the deck passes")
+
+    # Drop a kept folder on a cache hit too
+    kept.mkdir(parents=True)
+    (kept / "deck.log").write_text("old failure\n")
+    stats = {}
+    runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log(), stats=stats)
+    assert stats["cached"] == 1 and not kept.exists()
+    say("and when the deck comes from the cache")
+
+
 def test_two_failures_name_both(sky130, rc_file, tmp_path, say):
     # Run two failing decks at once on two workers.
     decks = [rc_deck(f"absent {number}", GOOD, ["vout"], rc_file, include=tmp_path / f"absent{number}.spice")

@@ -364,11 +364,12 @@ def load_cells(summary, path=CELLS):
     for entry in _entries(path):
         name = entry["name"]
         if name not in summary["cells"]:
-            raise KitError(f"cell '{name}' is not in the kit summary")
+            raise KitError(f"{path}: cell '{name}' is not in the kit summary")
         pins = summary["cells"][name]["pins"]
         for pin in entry["inputs"] + entry["outputs"]:
             if pin not in pins:
-                raise KitError(f"pin '{pin}' is not in the kit cell {name}")
+                raise KitError(f"{path}: cell {name} pin '{pin}' is not a pin of the kit cell {name}; "
+                               f"its pins are {', '.join(pins)}")
         cell = Cell(
             name=name,
             inputs=list(entry["inputs"]),

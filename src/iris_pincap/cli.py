@@ -1,12 +1,13 @@
 """The pincap command."""
 
 import argparse
+import signal
 import sys
 import time
 from pathlib import Path
 
 from . import kit as kits
-from . import paths
+from . import paths, provenance, worktree
 from .cells import INTERFACE, cell_names, load_cells
 from .decks import DeckError
 from .lef import LefError
@@ -14,9 +15,11 @@ from .liberty import LibertyError
 from .netlist import ExtractionError, NetlistError
 from .table import TableError
 
-# Errors of the user's input exit 2; a run or check that fails exits 1.
+# Exit 2 on bad input and 1 on a failed run or check.
 BAD_INPUT = 2
 FAILED = 1
+# Exit of a run stopped by Ctrl-C, as a shell gives it.
+INTERRUPTED = 130
 
 
 def _log(message):
@@ -203,12 +206,11 @@ class Version(argparse.Action):
     def __call__(self, parser, namespace, values, option_string=None):
         from importlib.metadata import version
 
-        from .provenance import commit
-
-        # Name the commit of the work tree the command runs in, where the project's files are read.
-        found = commit()
+        # Name the commit of the tree the package runs from, wherever the command is called.
+        found = provenance.commit(provenance.SOURCE)
         where = found if found.startswith("unknown") else f"commit {found}"
-        parser.exit(0, f"pincap {version('iris-pincap')}, {where}\n")
+        print(f"pincap {version('iris-pincap')}, {where}", flush=True)
+        parser.exit(0)
 
 
 def global_options(parser, defaults):
@@ -290,17 +292,38 @@ def build_parser():
     return parser
 
 
+def _say(error):
+    print(f"pincap: {error}", file=sys.stderr, flush=True)
+
+
+def _terminate(number, frame):
+    """Stop on SIGTERM as on Ctrl-C, so that the runs end with pincap."""
+    raise KeyboardInterrupt()
+
+
 def main(argv=None):
     parser = build_parser()
     args = parser.parse_args(argv)
     started = time.monotonic()
+    signal.signal(signal.SIGTERM, _terminate)
     try:
-        args.run(args)
-    except kits.KitError as error:
-        print(f"pincap: {error}", file=sys.stderr)
+        worktree.check_top()
+        with worktree.build_lock(args.build, provenance.command_line()):
+            args.run(args)
+    except (kits.KitError, worktree.WorkTreeError) as error:
+        _say(error)
         return BAD_INPUT
-    except (DeckError, LibertyError, LefError, TableError, NetlistError, ExtractionError) as error:
-        print(f"pincap: {error}", file=sys.stderr)
+    except (DeckError, LibertyError, LefError, TableError, NetlistError, ExtractionError, worktree.BuildBusy) as error:
+        _say(error)
+        return FAILED
+    except KeyboardInterrupt as error:
+        # Ignore a second Ctrl-C, so that the one line stays the only output.
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        signal.signal(signal.SIGTERM, signal.SIG_IGN)
+        _say(f"interrupted; {error}" if str(error) else "interrupted")
+        return INTERRUPTED
+    except OSError as error:
+        _say(f"{error.strerror or error}: {error.filename}" if error.filename else error)
         return FAILED
     _log(f"pincap {args.command} done in {time.monotonic() - started:.1f} s")
     return 0

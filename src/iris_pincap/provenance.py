@@ -5,8 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-# Generated outputs that a run rewrites; changes to them alone leave the sources clean.
+# Generated outputs that a run rewrites. Changes to them alone leave the sources clean.
 OUTPUTS = ("reports", "lib")
+# Top of the tree that holds the package's sources.
+SOURCE = Path(__file__).resolve().parents[2]
 
 
 def command_line():
@@ -14,12 +16,13 @@ def command_line():
     return shlex.join([Path(sys.argv[0]).name, *sys.argv[1:]])
 
 
-def commit():
-    """Name the work tree's commit, marking uncommitted changes to anything but the outputs."""
+def commit(folder=None):
+    """Name the commit of the work tree in folder (default here), marking uncommitted changes to anything but the outputs."""
     excluded = [f":(exclude){name}" for name in OUTPUTS]
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--", ".", *excluded],
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True,
+                              check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", *excluded], cwd=folder,
                                 capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return "unknown commit (not a git work tree)"

@@ -7,6 +7,7 @@ import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -136,9 +137,14 @@ def _store(path, payload):
     temporary.replace(path)
 
 
+def failed_folder(label, build):
+    """Name the folder that keeps a failed deck and its log."""
+    return Path(build) / "run" / "failed" / re.sub(r"[^A-Za-z0-9_.=-]+", "-", label)
+
+
 def _keep_failed(folder, label, build):
     """Copy a failed deck and its log out of the worker folder, which the worker's next deck overwrites."""
-    kept = build / "run" / "failed" / re.sub(r"[^A-Za-z0-9_.=-]+", "-", label)
+    kept = failed_folder(label, build)
     kept.mkdir(parents=True, exist_ok=True)
     for name in ("deck.sp", "deck.log"):
         if (folder / name).is_file():
@@ -146,41 +152,110 @@ def _keep_failed(folder, label, build):
     return kept / "deck.log"
 
 
-def _run_one(deck, kit, folder, use_cache, cache_dir):
+class Stopped(Exception):
+    """A deck that the run stopped before it finished."""
+
+
+class Interrupted(KeyboardInterrupt):
+    """A run stopped by Ctrl-C, saying what it stopped."""
+
+
+class Processes:
+    """The ngspice processes of one run, which a stop kills."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def start(self, command, folder):
+        """Start one run; refuse once the run has stopped."""
+        with self.lock:
+            if self.stopped:
+                raise Stopped()
+            # Start each run in a session of its own, so that Ctrl-C reaches pincap alone and pincap stops the runs.
+            process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True, start_new_session=True)
+            self.running.add(process)
+            return process
+
+    def finish(self, process):
+        with self.lock:
+            self.running.discard(process)
+            if self.stopped:
+                raise Stopped()
+
+    def stop(self):
+        """Kill every running process and refuse new ones."""
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                process.kill()
+
+
+def _ngspice(deck, folder, processes):
+    """Run one deck in ngspice and return its exit code and output."""
+    try:
+        process = processes.start([NGSPICE, "-b", "deck.sp"], folder)
+    except OSError as error:
+        raise DeckError(f"{deck.label}: can't run {NGSPICE}: {error}") from None
+    try:
+        stdout, stderr = process.communicate(timeout=HUNG_SECONDS)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        processes.finish(process)
+        raise DeckError(f"{deck.label}: ngspice hung past {HUNG_SECONDS} s") from None
+    processes.finish(process)
+    return process.returncode, stdout + stderr
+
+
+def _run_one(deck, kit, folder, use_cache, cache_dir, processes):
     key = cache_key(deck, kit)
     entry = cache_dir / key[:2] / f"{key}.json"
+    kept = failed_folder(deck.label, cache_dir.parent)
     if use_cache and entry.is_file():
-        return read_entry(entry, deck.expected, deck.label), True
+        results = read_entry(entry, deck.expected, deck.label)
+        shutil.rmtree(kept, ignore_errors=True)
+        return results, True
     folder.mkdir(parents=True, exist_ok=True)
     # Copy the kit's ngspice settings beside the deck, as the kit asks.
     shutil.copyfile(kit.spinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck.text)
-    try:
-        done = subprocess.run(
-            [NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=HUNG_SECONDS
-        )
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"{deck.label}: ngspice hung past {HUNG_SECONDS} s") from None
-    except OSError as error:
-        raise DeckError(f"{deck.label}: can't run {NGSPICE}: {error}") from None
-    output = done.stdout + done.stderr
+    code, output = _ngspice(deck, folder, processes)
     (folder / "deck.log").write_text(output)
 
     # Name the deck, ngspice's first error line and the kept log
     try:
-        if done.returncode != 0:
+        if code != 0:
             error = first_error(output)
-            raise DeckError(f"{deck.label}: ngspice exit {done.returncode}, "
+            raise DeckError(f"{deck.label}: ngspice exit {code}, "
                             + (f"first error: {error}" if error else "no error line"))
         results = parse_output(output, deck.expected, deck.label)
     except DeckError as error:
         raise DeckError(f"{error} (log {_keep_failed(folder, deck.label, cache_dir.parent)})") from None
     _store(entry, json.dumps(results))
+    # Drop the kept copy of an earlier failure of this deck
+    shutil.rmtree(kept, ignore_errors=True)
     return results, False
 
 
 def _plural(count, word):
     return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def _interrupt(pool, futures, processes, tally, total):
+    """Cancel the queued decks, kill the running ones, wait for the workers and raise Interrupted."""
+    # Ignore a second Ctrl-C while the workers end; only the main thread may set a handler.
+    if threading.current_thread() is threading.main_thread():
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+    cancelled = sum(future.cancel() for future in futures)
+    processes.stop()
+    pool.shutdown(wait=True)
+    finished = tally["ran"] + tally["cached"]
+    stopped = total - cancelled - finished - tally["failed"]
+    raise Interrupted(f"stopped {_plural(stopped, 'running deck')}, cancelled {_plural(cancelled, 'queued deck')}, "
+                      f"and kept the {finished} of {total} decks that had finished") from None
 
 
 def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, stats=None):
@@ -209,13 +284,14 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
     for number in range(min(jobs, max(1, total))):
         folders.put(build / "run" / f"w{number}")
     lock = threading.Lock()
+    processes = Processes()
 
     def work(number):
         deck = decks[number]
         folder = folders.get()
         begun = time.monotonic()
         try:
-            readings, cached = _run_one(deck, kit, folder, use_cache, cache_dir)
+            readings, cached = _run_one(deck, kit, folder, use_cache, cache_dir, processes)
         except DeckError as error:
             with lock:
                 tally["failed"] += 1
@@ -238,8 +314,11 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
 
     results = [None] * total
     failures = []
-    with ThreadPoolExecutor(max_workers=folders.qsize()) as pool:
-        futures = {pool.submit(work, number): number for number in range(total)}
+    pool = ThreadPoolExecutor(max_workers=folders.qsize())
+    futures = {}
+    try:
+        for number in range(total):
+            futures[pool.submit(work, number)] = number
         for future in as_completed(futures):
             # Skip a deck cancelled after another failed; its result() would raise CancelledError.
             if future.cancelled():
@@ -251,6 +330,9 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
             failures.append((futures[future], error))
             for other in futures:
                 other.cancel()
+    except KeyboardInterrupt:
+        _interrupt(pool, futures, processes, tally, total)
+    pool.shutdown(wait=True)
     seconds = time.monotonic() - started
     if stats is not None:
         stats.update(decks=total, ran=tally["ran"], cached=tally["cached"], from_cache=from_cache, seconds=seconds)

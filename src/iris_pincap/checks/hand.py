@@ -18,7 +18,7 @@ from ..netlist import NetlistError, kit_subckt_text, parse_subckt, read_subckt
 from ..provenance import command_line, commit
 from .common import ACCURACY, CheckError, compare, limits, write_json, write_text
 
-# Method circuits
+# Size the method circuits
 CAPACITANCE_FF = 10.0
 MILLER_FF = 1.0
 RESISTANCE_KOHM = 10.0
@@ -29,14 +29,14 @@ SETTLE_NS = 2.0
 INDEX_CELL = "clkbuf_8"
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
-# Gate capacitance
+# Pick the gate capacitance pin
 GATE_CELL = "clkbuf_8"
 GATE_PIN = "A"
 GATE_VARIANT = "device"
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff", "receiver1": "receiver1_ff",
            "receiver2": "receiver2_ff"}
-# Receiver windows whose fall the RC check holds to its rise
+# Hold these receiver windows' fall to their rise
 SYMMETRY = {"C1": "receiver1", "C2": "receiver2"}
 CARD_VALUES = ("toxe", "epsrox", "cgso", "cgdo")
 BIN_LIMITS = ("lmin", "lmax", "wmin", "wmax")
@@ -45,7 +45,7 @@ BIN_MARGIN = 1e-9
 REPORTS = Path("reports")
 
 
-# Hand values
+# Work out hand values
 
 
 def edge_charge_ff(capacitance_ff, tau_ns, ramp_ns):
@@ -81,7 +81,7 @@ def time_constant_ns():
     return RESISTANCE_KOHM * 1e3 * CAPACITANCE_FF * 1e-15 * 1e9
 
 
-# Comparisons
+# Compare with hand values
 
 
 def bounds(path=ACCURACY):
@@ -156,7 +156,7 @@ def factor_item(check, figure, measured, hand, factor, **extra):
     }
 
 
-# Model card
+# Read the model card
 
 
 def shown(path):
@@ -548,7 +548,7 @@ def gate_hand(models, section, netlist, pin, log=print):
     return {"pin": pin, "netlist": source, "hand_ff": total * 1e15, "devices": found}
 
 
-# Method decks
+# Render the method decks
 
 
 def method_cell(name, function="0"):
@@ -591,7 +591,7 @@ class Check:
     points: list
     judge: object
     hand: dict = field(default_factory=dict)
-    # A second deck of the same points with the outputs held; judge then takes both decks' rows
+    # Hold the outputs in a second deck of the same points, whose rows judge also takes
     held: object = None
 
 
@@ -795,7 +795,7 @@ def measure(checks, kit, corner, jobs=None, build="build", use_cache=True, log=p
     return judged
 
 
-# Results
+# Write the results
 
 
 def write_report(path, corner, results, command, revision):

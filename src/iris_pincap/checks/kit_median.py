@@ -30,12 +30,12 @@ GATE_NAMES = {
     "written": "written-library gate",
     "own": "own-decks gate",
 }
-# Sources of a cell's figures
+# Name the source of a cell's figures
 WRITTEN = "written"
 OWN = "own decks"
 
 
-# Figures and errors
+# Compare figures with the kit
 
 
 def kit_scale(summary, cell_name):
@@ -199,7 +199,7 @@ def pin_figures(rows):
     return pins
 
 
-# Written library
+# Read the written library
 
 
 def written_cells(path):
@@ -378,7 +378,7 @@ def run_written(kit, corners=None, build="build", jobs=None, log=print, command=
     return results
 
 
-# Own decks
+# Run the check's own decks
 
 
 def own_decks(kit, corner, summary, cells, build="build"):
@@ -518,7 +518,7 @@ def run_own(kit, corners=None, build="build", jobs=None, log=print, command=None
     return results
 
 
-# Results, verdicts and reports
+# Write results, verdicts and reports
 
 
 def _run_record(command):

@@ -66,9 +66,12 @@ it and says so where it did not, and then merges the CI sample into `lib/`
 
 `make` runs the project's command, `pincap`, step by step. It is installed in
 `.venv/bin`, not on your PATH. Call it as `.venv/bin/pincap`, or run
-`source .venv/bin/activate` once in your shell. `.venv/bin/pincap --help` lists its
-commands, `.venv/bin/pincap COMMAND --help` explains a command's arguments, and
-`.venv/bin/pincap --version` prints the version and the commit of the work tree.
+`source .venv/bin/activate` once in your shell. Run it from the top of the work tree,
+where it reads `cells.toml`, `decks/` and the specification. From any other folder it
+stops and names the top. `.venv/bin/pincap --help` lists its commands,
+`.venv/bin/pincap COMMAND --help` explains a command's arguments, and
+`.venv/bin/pincap --version` prints the version and the commit of the project's own
+work tree on stdout, wherever you call it.
 
 ## The design
 
@@ -243,9 +246,13 @@ project also needs `signoff`, the sign-off command of the machine. Only a last l
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands
 in `signoff/pending`.
 
-`make` installs the Python packages on its first run. They are pinned in
-`pyproject.toml` (numpy, scipy, pandas, matplotlib, liberty-parser, pytest). Each is served by PyPI as named. klayout-pex is pinned in
-`requirements-kpex.txt` and needs Python 3.12 (section "klayout-pex peer").
+`make` installs the Python packages on its first run and names them as it starts.
+They are pinned in `pyproject.toml` (numpy, scipy, pandas, matplotlib, liberty-parser,
+pytest). Each is served by PyPI as named. klayout-pex is pinned in
+`requirements-kpex.txt` and needs Python 3.12 (section "klayout-pex peer"). pip prints
+nothing while it downloads. With an empty pip cache, `pip install -e .` into a new
+`.venv` took 27 s and `pip install -r requirements-kpex.txt` into a new `.venv-kpex`
+took 17 s on this machine, each after about 3 s to make the environment.
 
 ## Normal operation
 
@@ -299,6 +306,15 @@ another build folder, before or after the command, as in
 `build/run/`, one thread a run. Finished decks are cached under `build/cache/` by the
 hash of the deck, the ngspice version, the model files and the netlist.
 
+One `pincap` process at a time uses a build folder. Each command holds the lock file
+`BUILD/pincap.lock` while it runs, and a second command on the same folder stops at
+once and names the process that holds it. Give the second run another `--build`.
+
+Ctrl-C stops a run cleanly. `pincap` cancels the queued decks, kills every ngspice it
+started, keeps the cache entries of the decks that finished, prints one line and exits
+130. A second Ctrl-C changes nothing. The next run takes the finished decks from the
+cache. SIGTERM stops a run the same way.
+
 | make target | what it does |
 |---|---|
 | `make ci` | the CI sample of `ci/sample.toml` from a cold cache, with every own check |
@@ -324,20 +340,24 @@ OpenSTA needs the kit's library of the same corner beside it for delays. Today y
 read the kit's library first and the written one after it.
 
 ```
-read_liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 read_liberty build/lib/tt/iris_pincap__tt.lib
 ```
 
+`tests/test_readme.py` runs these two lines as the README gives them, with the
+committed tt sample in place of `build/lib/tt`.
+
 The order decides which cells are linked and which loads OpenSTA takes. OpenSTA 3.1.0
 read the kit's tt library and the committed tt sample, `lib/iris_pincap__tt.lib`
-(clkbuf_8, mux2i_1, inv_1 and nand2_1), in each order, and timed a netlist in which clkbuf_8 drives
-mux2i_1 A0. The runs were `sta -no_init -no_splash -exit tests/cases/sta/kit_first.tcl`
-and `tests/cases/sta/pincap_first.tcl` from the top of the work tree, and
+(clkbuf_8, mux2i_1, ebufn_2, inv_1 and nand2_1, from `make` at cb94f7f), in each order,
+and timed a netlist in which clkbuf_8 drives mux2i_1 A0. The runs were
+`sta -no_init -no_splash -exit tests/cases/sta/kit_first.tcl` and
+`tests/cases/sta/pincap_first.tcl` from the top of the work tree, and
 `tests/test_opensta_order.py` repeats them. Loads are from `report_net`, in pF.
 
 | result | kit's library first | written library first |
 |---|---|---|
-| warnings | sixteen, each `Warning 1111` | the same sixteen |
+| warnings | 22, each `Warning 1111` | the same 22 |
 | instances linked to | the kit's cells | the written cells |
 | load of clkbuf_8 A | 0.004248, the written figure | 0.003677 to 0.004157, the kit's fall and rise |
 | load of mux2i_1 A0 | 0.001624 to 0.002443, the written ranges | 0.002099 to 0.002315, the kit's fall and rise |
@@ -346,8 +366,8 @@ and `tests/cases/sta/pincap_first.tcl` from the top of the work tree, and
 Each warning names a timing group of the kit's cell that the written cell lacks, such
 as `Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 A -> X
 timing group combinational not found in cell iris_pincap__tt/sky130_fd_sc_hd__clkbuf_8.`
-OpenSTA prints them while it reads the second library, each of the eight timing groups
-of clkbuf_8, mux2i_1, inv_1 and nand2_1 twice. The library of clkbuf_8 alone from the first run of
+OpenSTA prints them while it reads the second library, each of the eleven timing groups
+of clkbuf_8, mux2i_1, ebufn_2, inv_1 and nand2_1 twice. The library of clkbuf_8 alone from the first run of
 section "Quick start" gave two.
 
 Read the kit's library first. The kit's arcs then time every path, and the loads on
@@ -597,7 +617,9 @@ under the kit. The specification's 25 % for plain netlists holds as a median onl
 Bad input stops the command with one line on stderr that names the file, cell or deck,
 and no traceback. Exit 2 means your input is wrong, exit 1 that a run or check failed.
 The project's tests cover every row but the kit Liberty header, which was run by hand
-once. The rows of cells.toml, the kit Liberty and its functions, the model JSON and
+once. The rows from the cells.toml pin to Ctrl-C are in `tests/test_cli.py` and
+`tests/test_build_folder.py`, which sends Ctrl-C twice to a running `pincap measure`
+and runs a second one on the same folder while the first runs. The rows of cells.toml, the kit Liberty and its functions, the model JSON and
 ngspice on PATH run `pincap` itself.
 
 | input | exit | the line says |
@@ -614,6 +636,14 @@ ngspice on PATH run `pincap` itself.
 | a cache entry that is garbled, or lacks a point or a measure | 1 | the deck's label, the cause and `(cache entry FILE; delete it to run the deck again)` |
 | cells.toml with a TOML syntax error | 2 | `cells.toml is not valid TOML:` the parser's message, with the line and column, or the last line where the file ends early |
 | cells.toml that holds only comments | 2 | `cells.toml lists no cell` |
+| a cells.toml pin that the kit cell lacks | 2 | `cells.toml: cell clkbuf_8 pin 'AA' is not a pin of the kit cell clkbuf_8; its pins are A, X` |
+| `pincap` run from a subfolder of the work tree | 2 | `run pincap from the top of the work tree, TOP, not from TOP/src` |
+| `pincap` run outside the work tree | 2 | `run pincap from the top of the iris-pincap work tree; FOLDER lacks cells.toml and signoff/pincap.limits.toml` |
+| `--build` naming a file | 2 | `build folder FILE is a file, not a folder; give another --build` |
+| `--build` under a file | 2 | `can't make build folder FILE/build: Not a directory` |
+| a read-only build folder | 2 | `build folder BUILD is not writable: Read-only file system`, or `Permission denied` |
+| a second `pincap` on a build folder in use | 1 | `build folder BUILD is in use by pincap process PID (COMMAND, since HH:MM:SS); wait for it to end or give another --build` |
+| Ctrl-C, once or twice, or SIGTERM | 130 | `interrupted; stopped 2 running decks, cancelled 5 queued decks, and kept the 2 of 9 decks that had finished` |
 | a truncated kit Liberty | 2 | `kit Liberty FILE can't be parsed at line N: the file ends early` |
 | a kit Liberty header without a needed attribute | 2 | `FILE: header lacks nom_voltage` |
 | a kit `function` with an unbalanced parenthesis | 2 | `FILE: cell clkbuf_8 pin X function: can't read function '(A': unbalanced parenthesis` |
@@ -630,7 +660,7 @@ ngspice on PATH run `pincap` itself.
 A deck that fails is not cached. The runner keeps its deck and log under
 `BUILD/run/failed/`, because the worker's next deck overwrites its own folder, and
 cancels the decks that have not started. Where more decks fail, the line ends with
-their labels.
+their labels. The kept folder goes when the deck later passes or comes from the cache.
 
 While the decks run, each finished deck logs a line with its count and the time so far,
 and the run ends with the totals.
