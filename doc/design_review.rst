@@ -8,7 +8,8 @@ of work that will cover it. The second review's cases (S1 to S3) and the finding
 of this project's own runs (P1) follow the review's table.
 
 Tests are named as ``FILE::TEST`` under ``tests/``. A run is a ``make`` target or a
-``pincap`` command.
+``pincap`` command. A probe is a script under ``probes/`` that repeats the run a
+figure rests on (``probes/README.md``).
 
 Review of the plan
 ------------------
@@ -108,7 +109,7 @@ Review of the plan
      - Compare each range end two-sided with a direct run.
      - ``pincap check unseen``, which compares each range end with the least and greatest direct run over every side state (see S1).
    * - R19
-     - The written-library median over the cells built so far is not the specification's figure. With clkbuf_8 and mux2i_1 alone it read 10.85 % at ff on the full netlists, against 7.05 % over all 17 pins.
+     - The written-library median over the cells built so far is not the specification's figure. With clkbuf_8 and mux2i_1 alone the median is 10.85 % at ff on the full netlists, against 7.05 % over all 17 pins (``probes/kit_median_subset.py`` on the per-pin table of ``reports/kit-median-ff.md``, made by ``make`` at commit cb94f7f).
      - high
      - Take the median over the fixed population of the 17 input pins of the six cells at every corner. The written gate takes a cell from the written library where it is built and from the check's own reference-point decks where it is not, and says which in the report. No bound changes.
      - ``test_kit_median.py::test_population_size``, ``test_library_cells_from_library``, ``test_lacking_cells_from_own_decks``, ``test_cell_medians_by_hand``, and ``pincap check kit-median --gates written`` at tt, ss and ff in ``make`` and ``make ci``.
@@ -238,7 +239,7 @@ Findings of this project's runs
    * - P3
      - The trapezoidal rule rang by about 1 mV on a lightly loaded output and tripped the 0.1 % settle check on the plain clkbuf_8 netlist.
      - The decks integrate with gear, at a 10 ps step, which holds the RC edge charge within 0.1 % of its hand value.
-     - ``test_runner.py::test_plain_deck_evaluates`` (the plain gear deck settles and its energy charge agrees with a second simulation within 0.5 %), ``pincap check method tt``. A probe of today's plain clkbuf_8 deck without gear, at all 7 slews and the two least loads, moved X by at most 0.133 mV in the last tenth against the 1.8 mV limit, so the ringing does not show on the present decks and no test reproduces it.
+     - ``test_runner.py::test_plain_deck_evaluates`` (the plain gear deck settles and its energy charge agrees with a second simulation within 0.5 %), ``pincap check method tt``. ``probes/gear_ringing.py`` on the deck code of fa4f657 runs the plain clkbuf_8 deck with the trapezoidal rule at the kit's 7 slews and the two least loads. X moved by at most 0.125 mV in the last tenth against the 1.8 mV limit, and by at most 0.001 mV with gear, so the ringing does not show on the present decks and no test reproduces it.
    * - P4
      - At ss (100 C) and the 5 ns slew, the floating node of mux2i_1 creeps for longer. A0 rising (A1=0 S=1) left 0.132 % of its charge in the last tenth of a window with 3 ns of settling, and the build stopped.
      - mux2i_1 settles for 6 ns (cells.toml), which leaves 0.082 % there. The settle check stays at 0.1 %.
@@ -249,24 +250,24 @@ Findings of this project's runs
      - ``test_unseen.py::test_each_corner_list_fits_its_kit_grid``, ``test_corner_without_unseen_list_fails``
    * - P6
      - sdfxtp_1 at tt stopped the build: D (SCD=1 SCE=1 CLK=0 Q=0, 0.01 ns, 0.163 pF) drew 0.17 % of its charge in the span of the pre-edge check. The flop loaded its state through D with SCE low and then raised SCE, which cut D's branch off, and the span, a tenth of the window, grows with the load until it began 2.4 ns after the side state was set.
-     - The flop loads its state with its inputs at their levels before the edge, moving one input of ``load_through`` (D or SCD) and never SCE. The side phase lasts ``side_ns`` (16 ns times the corner factor) before the span of the check begins. At the largest load and both end slews of every pin, side_ns of 4, 6, 12 and 16 left 0.24 %, 0.16 %, 0.083 % and 0.064 % at ss, and 16 left 0.030 % at tt and ff. The check stays at 0.1 %.
-     - ``test_flop_preamble.py`` (the loading rule by hand and over all 16 cases, the breakpoints of the preamble, a bad ``load_through``), the settle check of every measured point, ``make`` at tt, ss and ff
+     - The flop loads its state with its inputs at their levels before the edge, moving one input of ``load_through`` (D or SCD) and never SCE. The side phase lasts ``side_ns`` (16 ns times the corner factor) before the span of the check begins. At the largest load and both end slews of every state of every pin, side_ns of 4, 6, 12 and 16 (6.4, 9.6, 19.2 and 25.6 ns after the ss factor of 1.6) left 0.250 %, 0.166 %, 0.086 % and 0.067 % at ss, and 16 left 0.033 % at tt and 0.031 % at ff (``probes/side_time.py`` on the deck code of fa4f657). The check stays at 0.1 %.
+     - ``test_flop_preamble.py`` (the loading rule by hand and over all 16 cases, the breakpoints of the preamble, a bad ``load_through``), the settle check of every measured point, ``make`` at tt, ss and ff, ``probes/side_time.py``
    * - P7
      - sdfxtp_1 at ss stopped the build again: D rising (SCD=0 SCE=1, 5 ns, 0.5 fF) left 0.102 % of its charge in the last tenth of its window. With SCE high, D's edge moves a node of the deselected branch, which drains slowly, and at the least load the window holds little but the ramp.
-     - sdfxtp_1 settles for 4 ns (cells.toml). A probe of every state of every pin at the two slowest slews and the two least loads found no point past the settle check at tt, ss and ff with 4 ns. The check stays at 0.1 %.
-     - The settle check of every measured point, ``make`` at ss
+     - sdfxtp_1 settles for 4 ns (cells.toml). ``probes/flop_settle.py`` on the deck code of fa4f657 runs every state of every pin at the three slowest slews of the fitting grid (the kit's two slowest and the slew between them) and the two least loads. With 4 ns no point failed a check of ``pincap measure`` at tt, ss or ff, and the largest share in the last tenth was 0.0347 %, 0.0590 % and 0.0295 %. The check stays at 0.1 %.
+     - The settle check of every measured point, ``make`` at ss, ``probes/flop_settle.py``
    * - P8
      - ebufn_2 at ff stopped the build: after a disable (TE_B rising, A=0, 0.01 ns, 0.068 pF) Z was still 2.7 mV off its pull level in the last tenth of the window. The window formula scaled the 7 RC time constants by the ff factor of 0.8, but the 20 kOhm pull is an ideal resistor that no corner speeds up.
      - A cell with a pull keeps the whole RC part of its window at a corner factor under 1 (``decks.window_ns``). The windows of every other cell, and of ebufn_2 at tt and ss, are unchanged.
      - ``test_measure.py::test_window_of_a_pulled_cell``, ``make`` at ff
    * - P9
-     - The range minimum of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0) reads 3.340 fF rise and 3.499 fF fall at ff, 0.95 of the unseen-point bound apart. B1's nfet is off, so a node floats. The first edge starts from the DC operating point, where leakage sets that node, and the cycle leaves it elsewhere, so the cycle is not closed. A probe with settle_ns of 5, 10, 20 and 40 moved the rise figure by 0.013 fF and the fall by 0.003 fF.
+     - The range minimum of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0) reads 3.340 fF rise and 3.499 fF fall at ff, 0.95 of the unseen-point bound apart. B1's nfet is off, so a node floats. The first edge starts from the DC operating point, where leakage sets that node, and the cycle leaves it elsewhere, so the cycle is not closed. ``probes/settle_window.py`` on the deck code of fa4f657 runs the state at the reference point with settle_ns of 5, 10, 20 and 40. It read 3.340, 3.335, 3.331 and 3.327 fF rise and 3.499, 3.497, 3.496 and 3.496 fF fall, so the rise moved by 0.013 fF and the fall by 0.003 fF.
      - Not fixed. A toggle of the pin before the measured edges would start the cycle from a switched state. It changes every deck, so it waits for its own change. The README lists the gap under known limits.
-     - The probe above; ``reports/pins-CORNER.md``, section "Rise and fall of the written figures"
+     - ``probes/settle_window.py``, ``reports/pins-CORNER.md``, section "Rise and fall of the written figures"
    * - P10
-     - The rows carried the delay, output slew and supply energy of each arc, and nothing compared them. Against a second simulation of clkbuf_8 A at tt (0.1225 ns, 1 fF) with 1 ps steps, the decks' 10 ps step reads the 20 to 80 % slew of X 8.8 % high on the rise and 6.7 % on the fall, while the delay agrees within 0.13 % and the supply energy within 0.6 %. On the plain netlist at 0.023 ns and 0.5 fF the slew reads 24 % and 17 % high and the delay 1.7 % and 1.9 % low. The project's deck with a 1 ps step agrees within 0.1 %, but a 49-point deck then takes 73.6 s instead of 20.8 s.
+     - The rows carried the delay, output slew and supply energy of each arc, and nothing compared them. Against a second simulation of clkbuf_8 A at tt (0.1225 ns, 1 fF) with 1 ps steps, the decks' 10 ps step reads the 20 to 80 % slew of X 8.37 % high on the rise and 6.82 % on the fall, while the delay agrees within 0.08 % and the supply energy within 0.62 %. On the plain netlist at 0.023 ns and 0.5 fF the slew reads 22.7 % and 12.0 % high and the delay 0.52 % and 0.27 % low. The project's deck with a 1 ps step agrees within 0.17 % on the slew and 0.01 % on the delay, but a 49-point deck of the kit's 7 slews and 7 loads then takes 32.6 s instead of 8.0 s on the full netlist, and 31.2 s instead of 7.5 s on the plain one, each alone on one worker. The slew, delay and times are ``probes/small_step.py`` on the deck code of fa4f657, and the supply energy ``test_second_run.py::test_supply_energy_matches_by_edge``.
      - The rows keep the delay and the supply energy, each compared with the second simulation by edge, and leave the output slew out until the arcs set their own step. The decks still measure the slew, so the run cache holds. ``iris:output_slew`` in ``signoff/pending`` holds the miss.
-     - ``test_second_run.py::test_delay_matches_by_edge``, ``test_supply_energy_matches_by_edge`` (1 %), ``test_rows_leave_out_the_slew``, and ``test_slew_matches_by_edge``, a listed miss
+     - ``test_second_run.py::test_delay_matches_by_edge``, ``test_supply_energy_matches_by_edge`` (1 %), ``test_rows_leave_out_the_slew``, and ``test_slew_matches_by_edge``, a listed miss, ``probes/small_step.py``
    * - P11
      - On the kit's 7 slews the receiver window C2 missed its direct runs at the unseen slews. C2 peaks between the kit's slews, where the ramp lasts about as long as the cell's delay. At tt the unseen check missed on clkbuf_8 A (model C2 fall at 1 ns, +5.76 %), a2bb2o_4 A1_N and nand2_1 A (written C2 rise at 0.2 ns, -5.90 % and -5.88 %). At ff it missed on mux2i_1, ebufn_2, fa_1 and a2bb2o_4, worst the written C2 fall of a2bb2o_4 A2_N at 1 ns, -7.07 %. At 10 ps steps the readings at 0.01 ns also sat 2.9 % off a 1 ps run (C1 rise of clkbuf_8 A), as no time step fell on the crossings.
      - The fitting grid puts the geometric mean between each pair of the kit's slews (13 x 7). A scratch run of the three worst cases above, the mean over their arc states at the reference load, read -0.11 %, -0.84 % and +0.14 % against direct runs once that point was added, interpolated in log slew. Each cell's unseen list keeps its four points and adds four more at the centres of the fitting grid's slew intervals that hold them, since the new grid points land within 8 % of the old slews. The driven pin's ramp has a breakpoint at each threshold crossing. Held-output runs keep the readings but not the breakpoints, which made ngspice stop with "Timestep too small" at the end of sdfxtp_1 CLK held points at tt.
