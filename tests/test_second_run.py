@@ -127,8 +127,8 @@ def test_slew_edges_differ(point_readings):
     assert abs(expected["rise"] - expected["fall"]) > 3 * SLEW_TOLERANCE * min(expected.values())
 
 
-@pytest.mark.xfail(strict=True, reason="the project's 10 ps time step reads the 20 to 80 % slew of X 8.8 % (rise) and "
-                   "6.7 % (fall) over the second simulation's 1 ps steps at this point; a 1 ps step brings it within "
+@pytest.mark.xfail(strict=True, reason="the project's 10 ps time step reads the 20 to 80 % slew of X 8.4 % (rise) and "
+                   "6.8 % (fall) over the second simulation's 1 ps steps at this point; a 1 ps step brings it within "
                    "0.1 %. The rows leave the slew out (finding P10), and signoff/pending lists it as iris:output_slew")
 def test_slew_matches_by_edge(point_readings):
     second, _, _, _, readings = point_readings

@@ -500,7 +500,7 @@ def evaluate(cell, point, plan_, values, vdd, where):
             "tail_pct": abs(tail / charge) * 100 if charge else math.inf,
         }
         # Leave the output slew out of the rows until the arcs set their own step: at the
-        # 10 ps step the decks read it 7 to 24 % above a 1 ps second simulation (finding P10).
+        # 10 ps step the decks read it 7 to 23 % above a 1 ps second simulation (finding P10).
         for output, event in plan_.timed[edge].items():
             if event in ("rise", "fall"):
                 row[f"delay_ns_{output}"] = _finite(values, f"d_{edge}_{output}", where) * 1e9

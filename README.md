@@ -532,8 +532,9 @@ The largest differences from `make` are these. A difference is kpex minus Magic.
 | pin capacitance at ss | fa_1 A rise, 7.196 fF full, 6.259 fF kpex, -0.937 fF (-13.0 %) |
 | pin capacitance at ff | fa_1 A rise, 7.506 fF full, 6.569 fF kpex, -0.937 fF (-12.5 %) |
 
-Magic's full pass puts a capacitor between VPB and VNB (1.05 fF in clkbuf_8, 1.93 fF
-in sdfxtp_1) that kpex's netlist does not have, so the supply totals part most. The
+Magic's full pass puts a capacitor between VPB and VNB (1.048 fF in clkbuf_8 and
+1.934 fF in sdfxtp_1, read by `probes/well_capacitor.py` from the full netlists of
+`make` at cb94f7f) that kpex's netlist does not have, so the supply totals part most. The
 decks hold both supplies, so that capacitor does not reach a pin figure.
 
 ## Planted faults
@@ -568,6 +569,9 @@ TE_B's written C1 rise at the reference slew as 3.387 fF against 4.694 fF from t
 direct runs (-27.84 %, bound 0.235 fF), and missed on every slew of both C1 tables.
 
 ## Known limits
+
+A figure here that no report holds comes from a probe, a script under `probes/` that
+repeats the run it rests on (`probes/README.md`).
 
 ebufn_2 Z, driven with its driver off, never settles within the 0.1 % that the decks
 ask of every other point. On the edge that ends at a rail the off stack passes weakly,
@@ -604,9 +608,9 @@ starts from the DC operating point, where leakage sets the floating node, and th
 cycle leaves that node at another voltage, so the energy charge of such a state
 differs by edge. The range minimum of a2bb2o_4 B2 (A1_N=0 A2_N=1 B1=0, where B1's
 nfet is off) reads 3.340 fF rise and 3.499 fF fall at ff, 4.5 % apart
-(`reports/pins-ff.md`). A probe of that point with settle_ns of 5, 10, 20 and 40 read
-3.340, 3.335, 3.331 and 3.327 fF rise and 3.499 to 3.496 fF fall, so a longer window
-does not close the gap. OpenSTA times early paths with that minimum.
+(`reports/pins-ff.md`). `probes/settle_window.py` runs that point with settle_ns of 5,
+10, 20 and 40. On the deck code of fa4f657 it read 3.340, 3.335, 3.331 and 3.327 fF rise
+and 3.499 to 3.496 fF fall, so a longer window does not close the gap. OpenSTA times early paths with that minimum.
 
 The kit's SPICE has no wiring. At tt fa_1 CIN reads 4.87 fF rise on the full netlist
 and 2.59 fF on the plain one, against the kit's 4.58 fF, so the plain figure is 44 %
