@@ -1,5 +1,7 @@
 """Cell extraction tests."""
 
+import json
+import shutil
 import time
 import tomllib
 from collections import Counter
@@ -7,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from iris_pincap import netlist
+from iris_pincap import netlist, stamp
 from iris_pincap.kit import PREFIX, KitError
 
 CELLS = ("clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1", "inv_1", "nand2_1")
@@ -454,3 +456,173 @@ def test_garbled_netlists(tmp_path, extracted, build):
             netlist.read_subckt(path)
     with pytest.raises(netlist.NetlistError, match="missing"):
         netlist.read_subckt(tmp_path / "absent.spice")
+
+
+# Extraction stamps
+
+STAMPED = "inv_1"
+
+
+@pytest.fixture(scope="module")
+def stamped(sky130, tmp_path_factory, say):
+    """Extract one small cell once with Magic, so that each stamp test starts from a stamped build."""
+    folder = tmp_path_factory.mktemp("stamped")
+    start = time.monotonic()
+    netlist.extract(sky130, STAMPED, build=folder, log=say)
+    say(f"extracted {STAMPED} in {time.monotonic() - start:.1f} s for the stamp tests")
+    return folder
+
+
+@pytest.fixture
+def stamped_copy(stamped, tmp_path):
+    """Copy the stamped build, which also moves it to another folder."""
+    copy = tmp_path / "build"
+    shutil.copytree(stamped, copy)
+    return copy
+
+
+@pytest.fixture
+def passes(monkeypatch):
+    """Count the Magic passes that extraction runs."""
+    found = []
+    real = netlist.extract_layout
+
+    def counted(kit, layout, variant, build="build", name=None):
+        found.append(variant)
+        return real(kit, layout, variant, build, name)
+
+    monkeypatch.setattr(netlist, "extract_layout", counted)
+    return found
+
+
+def extract_again(sky130, build):
+    """Extract the stamped cell again and return what it logged."""
+    lines = []
+    netlist.extract(sky130, STAMPED, build=build, log=lines.append)
+    return lines
+
+
+def test_unchanged_extraction_keeps_netlists(sky130, stamped_copy, passes, say):
+    before = {variant: netlist.netlist_file(variant, STAMPED, stamped_copy).read_bytes() for variant in VARIANTS}
+    lines = extract_again(sky130, stamped_copy)
+    assert passes == []
+    assert len(lines) == 1 and lines[0].startswith(f"extraction of {STAMPED} unchanged, kept ")
+    for variant in VARIANTS:
+        assert netlist.netlist_file(variant, STAMPED, stamped_copy).read_bytes() == before[variant]
+    say(f"moved build, same inputs: no Magic pass; {lines[0]}")
+
+
+def test_stamp_names_every_input(sky130, stamped_copy, tmp_path, say):
+    record = json.loads(netlist.stamp_file(STAMPED, stamped_copy).read_text())
+    names = set(record["inputs"])
+    wanted = {"layout", "tech", "magicrc", "kit subcircuit", "magic", "source netlist.py"}
+    wanted |= {f"extract/{name}" for name in netlist.MAGIC_SCRIPTS}
+    assert wanted <= names, f"the stamp lacks {sorted(wanted - names)}"
+    assert sorted(record["outputs"]) == sorted(f"netlists/{variant}/{PREFIX}{STAMPED}.spice" for variant in VARIANTS)
+    say(f"the stamp names {', '.join(sorted(names))}")
+
+    # Change one byte of a copy of the layout
+    layout = netlist.kit_layout(sky130, STAMPED)
+    changed = tmp_path / layout.name
+    changed.write_bytes(layout.read_bytes().replace(b"timestamp ", b"timestamp 1", 1))
+    plain = netlist.kit_subckt_text(sky130, STAMPED)
+    first = netlist.extraction_inputs(sky130, STAMPED, layout, plain, VARIANTS)
+    second = netlist.extraction_inputs(sky130, STAMPED, changed, plain, VARIANTS)
+    assert first["layout"] != second["layout"]
+    assert stamp.key_of(first) != stamp.key_of(second)
+    say("a changed layout changes the key")
+
+
+def changed_copy(source, folder):
+    """Copy a file into a folder with one comment line added at its end."""
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / source.name
+    mark = "#" if source.suffix in (".py", ".tcl") else "*"
+    copy.write_text(source.read_text() + f"{mark} changed for a stamp test\n")
+    return copy
+
+
+def test_changed_script_runs_again(sky130, stamped_copy, tmp_path, passes, monkeypatch, say):
+    # Run Magic with a copy of the scripts whose full pass has one more comment line
+    scripts = tmp_path / "extract"
+    for name in netlist.MAGIC_SCRIPTS:
+        scripts.mkdir(exist_ok=True)
+        shutil.copyfile(netlist.SCRIPTS / name, scripts / name)
+    changed_copy(netlist.SCRIPTS / "magic_full.tcl", scripts)
+    monkeypatch.setattr(netlist, "SCRIPTS", scripts)
+    lines = extract_again(sky130, stamped_copy)
+    assert passes == ["full", "device"], lines
+    assert lines[0].startswith(f"extracted {STAMPED}: ")
+    say(f"changed magic_full.tcl: Magic ran the passes {', '.join(passes)}")
+
+    # Keep the new netlists on the next run
+    passes.clear()
+    assert extract_again(sky130, stamped_copy)[0].startswith(f"extraction of {STAMPED} unchanged")
+    assert passes == []
+    say("the next run with the same scripts keeps them")
+
+
+def test_changed_code_runs_again(sky130, stamped_copy, tmp_path, passes, monkeypatch, say):
+    # Hash a copy of netlist.py with one more comment line in place of the real one
+    copy = changed_copy(netlist.SOURCES[0], tmp_path / "code")
+    monkeypatch.setattr(netlist, "SOURCES", [copy])
+    lines = extract_again(sky130, stamped_copy)
+    assert passes == ["full", "device"], lines
+    say(f"changed netlist.py text: Magic ran again; {lines[0][:60]}...")
+
+
+def test_changed_magic_version_runs_again(sky130, stamped_copy, passes, monkeypatch, say):
+    monkeypatch.setattr(netlist, "magic_version", lambda: "8.3.999")
+    extract_again(sky130, stamped_copy)
+    assert passes == ["full", "device"]
+    say("another Magic version: Magic ran again")
+
+
+@pytest.mark.parametrize("garbled", [
+    "{not json", "", "[]", '{"key": 1}', '{"key": "0", "outputs": {}}', '{"outputs": "none"}',
+], ids=["syntax", "empty", "list", "number key", "other key", "no key"])
+def test_garbled_stamp_runs_again(sky130, stamped_copy, passes, garbled, say):
+    path = netlist.stamp_file(STAMPED, stamped_copy)
+    path.write_text(garbled)
+    lines = extract_again(sky130, stamped_copy)
+    assert passes == ["full", "device"], lines
+    record = json.loads(path.read_text())
+    assert len(record["key"]) == 64 and len(record["outputs"]) == 3
+    say(f"garbled stamp {garbled!r}: Magic ran and wrote a new stamp")
+
+
+def test_missing_stamp_runs_again(sky130, stamped_copy, passes, say):
+    netlist.stamp_file(STAMPED, stamped_copy).unlink()
+    extract_again(sky130, stamped_copy)
+    assert passes == ["full", "device"]
+    assert netlist.stamp_file(STAMPED, stamped_copy).is_file()
+    say("no stamp: Magic ran and wrote one")
+
+
+@pytest.mark.parametrize("variant, change", [
+    ("full", "delete"), ("device", "edit"), ("plain", "delete"),
+])
+def test_missing_or_changed_output_runs_again(sky130, stamped_copy, passes, variant, change, say):
+    path = netlist.netlist_file(variant, STAMPED, stamped_copy)
+    before = path.read_text()
+    if change == "delete":
+        path.unlink()
+    else:
+        path.write_text(before.replace(".ends", "C999 A VGND 1f\n.ends"))
+    extract_again(sky130, stamped_copy)
+    assert passes == ["full", "device"]
+    assert netlist.read_subckt(path).devices == netlist.parse_subckt(before).devices
+    assert "C999" not in path.read_text()
+    say(f"{change} the {variant} netlist: Magic ran and wrote it again")
+
+
+def test_failed_run_leaves_no_stamp(sky130, stamped_copy, monkeypatch, say):
+    def fail(*args, **kwargs):
+        raise netlist.ExtractionError("Magic stopped for a stamp test")
+
+    monkeypatch.setattr(netlist, "SOURCES", [changed_copy(netlist.SOURCES[0], stamped_copy / "code")])
+    monkeypatch.setattr(netlist, "extract_layout", fail)
+    with pytest.raises(netlist.ExtractionError, match="stamp test"):
+        extract_again(sky130, stamped_copy)
+    assert not netlist.stamp_file(STAMPED, stamped_copy).exists()
+    say("a failed run removes the stamp, so that the next run extracts")

@@ -1,6 +1,7 @@
 """klayout-pex peer tests."""
 
 import json
+import shutil
 import subprocess
 import sys
 import time
@@ -284,3 +285,152 @@ def test_report_tables_the_peer(tmp_path, say):
     with pytest.raises(DeckError, match="run pincap check kpex test_chain ss"):
         report.kpex_report(["tt", "ss"], [CELL], build=tmp_path, out=out)
     say("the report fails without a verdict")
+
+
+# kpex stamps
+
+STAMPED = "inv_1"
+VERSIONS = ["kpex 0.6.12", "KLayout 0.30.8"]
+# Stand-in for extract/kpex.sh, which writes a given netlist as kpex's own
+FAKE_SCRIPT = """#!/usr/bin/env bash
+# Stand-in for extract/kpex.sh in the stamp tests
+set -euo pipefail
+rm -rf "$2"
+mkdir -p "$2"
+cp "$IRIS_TEST_KPEX_NETLIST" "$2/$1.spice"
+"""
+
+
+@pytest.fixture(scope="module")
+def full_build(sky130, tmp_path_factory, say):
+    """Extract the full netlist of one small cell once with Magic."""
+    folder = tmp_path_factory.mktemp("kpex-stamped")
+    netlist.extract(sky130, STAMPED, ("full",), folder, log=say)
+    return folder
+
+
+@pytest.fixture
+def fake_kpex(sky130, full_build, tmp_path, monkeypatch):
+    """Run a stand-in script in place of kpex on a copy of the build, and count its runs.
+
+    The stand-in writes the full netlist as kpex's, which maps onto the full
+    pass net for net, so that the conversion runs as it does on kpex's netlist.
+    """
+    build = tmp_path / "build"
+    shutil.copytree(full_build, build)
+    script = tmp_path / "fake" / "kpex.sh"
+    script.parent.mkdir()
+    script.write_text(FAKE_SCRIPT)
+    monkeypatch.setattr(kpex, "SCRIPT", script)
+    monkeypatch.setenv("IRIS_TEST_KPEX_NETLIST", str(netlist.netlist_file("full", STAMPED, full_build)))
+    monkeypatch.setattr(kpex, "tool_versions", lambda command: list(VERSIONS))
+    runs = []
+    real = kpex.run_kpex
+
+    def counted(cell, build="build", log=print):
+        runs.append(cell)
+        return real(cell, build, log)
+
+    monkeypatch.setattr(kpex, "run_kpex", counted)
+
+    def extract():
+        lines = []
+        kpex.extract(sky130, STAMPED, build=build, log=lines.append)
+        return lines
+
+    # Run and stamp once
+    extract()
+    assert runs == [STAMPED]
+    runs.clear()
+    return build, script, runs, extract
+
+
+def test_kpex_unchanged_keeps_netlists(fake_kpex, say):
+    build, _, runs, extract = fake_kpex
+    written = netlist.netlist_file("kpex", STAMPED, build)
+    before = written.read_bytes()
+    lines = extract()
+    assert runs == []
+    assert lines == [f"kpex extraction of {STAMPED} unchanged, kept {written}, {kpex.raw_folder(STAMPED, build)}/{STAMPED}.spice"]
+    assert written.read_bytes() == before
+    record = json.loads(kpex.stamp_file(STAMPED, build).read_text())
+    wanted = {"gds", "extract/kpex.sh", "kpex", "klayout", "full netlist", "kit subcircuit",
+              "source kpex.py", "source netlist.py"}
+    assert wanted <= set(record["inputs"]), f"the stamp lacks {sorted(wanted - set(record['inputs']))}"
+    say(f"same inputs: no kpex run; {lines[0]}")
+
+
+def test_kpex_changed_inputs_run_again(fake_kpex, tmp_path, monkeypatch, say):
+    build, script, runs, extract = fake_kpex
+
+    # Add a comment line to the script
+    script.write_text(FAKE_SCRIPT + "# changed for a stamp test\n")
+    extract()
+    assert runs == [STAMPED]
+    say("changed script: kpex ran again")
+
+    # Hash a copy of kpex.py with one more comment line
+    runs.clear()
+    code = tmp_path / "code" / "kpex.py"
+    code.parent.mkdir()
+    code.write_text(kpex.SOURCES[0].read_text() + "# changed for a stamp test\n")
+    monkeypatch.setattr(kpex, "SOURCES", [code, kpex.SOURCES[1]])
+    extract()
+    assert runs == [STAMPED]
+    say("changed kpex.py text: kpex ran again")
+
+    # Name another kpex version
+    runs.clear()
+    monkeypatch.setattr(kpex, "tool_versions", lambda command: ["kpex 0.6.13", VERSIONS[1]])
+    extract()
+    assert runs == [STAMPED]
+    say("another kpex version: kpex ran again")
+
+    # Change the full netlist that the conversion reads
+    runs.clear()
+    full = netlist.netlist_file("full", STAMPED, build)
+    full.write_text(full.read_text().replace(".ends", "* changed for a stamp test\n.ends"))
+    extract()
+    assert runs == [STAMPED]
+    say("changed full netlist: kpex ran again")
+
+    # Keep them on the next run
+    runs.clear()
+    assert extract()[0].startswith(f"kpex extraction of {STAMPED} unchanged")
+    assert runs == []
+    say("the next run with the same inputs keeps the netlists")
+
+
+@pytest.mark.parametrize("change", ["garbled stamp", "no stamp", "no kpex netlist", "changed kpex netlist",
+                                    "no raw netlist"])
+def test_kpex_stamp_or_output_lost_runs_again(fake_kpex, change, say):
+    build, _, runs, extract = fake_kpex
+    stamp = kpex.stamp_file(STAMPED, build)
+    written = netlist.netlist_file("kpex", STAMPED, build)
+    raw = kpex.raw_folder(STAMPED, build) / f"{STAMPED}.spice"
+    if change == "garbled stamp":
+        stamp.write_text('{"key": ')
+    elif change == "no stamp":
+        stamp.unlink()
+    elif change == "no kpex netlist":
+        written.unlink()
+    elif change == "changed kpex netlist":
+        written.write_text(written.read_text().replace(".ends", "C999 A VGND 1f\n.ends"))
+    else:
+        raw.unlink()
+    extract()
+    assert runs == [STAMPED]
+    assert written.is_file() and raw.is_file() and "C999" not in written.read_text()
+    assert json.loads(stamp.read_text())["key"]
+    say(f"{change}: kpex ran and stamped again")
+
+
+def test_kpex_without_versions_runs_every_time(fake_kpex, monkeypatch, say):
+    build, _, runs, extract = fake_kpex
+    # Run every time where kpex or klayout can't name its version, and write no stamp
+    monkeypatch.setattr(kpex, "tool_versions", lambda command: None)
+    extract()
+    extract()
+    assert runs == [STAMPED, STAMPED]
+    assert not kpex.stamp_file(STAMPED, build).exists()
+    say("no tool version: kpex ran on each call and wrote no stamp")

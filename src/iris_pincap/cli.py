@@ -61,8 +61,7 @@ def command_extract(args):
     kit = kits.open_kit(args.kit)
     names = args.cells or cell_names()
     for name in names:
-        paths = netlist.extract(kit, name, build=args.build)
-        _log(f"extracted {name}: " + ", ".join(f"{variant} {path}" for variant, path in paths.items()))
+        netlist.extract(kit, name, build=args.build, log=_log)
 
 
 def command_kpex(args):

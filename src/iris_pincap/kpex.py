@@ -1,12 +1,15 @@
 """klayout-pex netlists."""
 
+import functools
+import os
 import re
 import subprocess
 import time
 from collections import Counter
 from pathlib import Path
 
-from .kit import PREFIX
+from . import stamp
+from .kit import PREFIX, sha256
 from .netlist import (
     SCRIPTS,
     ExtractionError,
@@ -20,6 +23,9 @@ from .netlist import (
 
 SCRIPT = SCRIPTS / "kpex.sh"
 KPEX_TIMEOUT = 600
+KLAYOUT = "klayout"
+# Python sources that convert kpex's netlist
+SOURCES = [Path(__file__).resolve(), Path(__file__).resolve().with_name("netlist.py")]
 # kpex names the substrate itself; the kit's port of the nfet bodies is VNB.
 SUBSTRATE = "sky130_gnd"
 BODY = "VNB"
@@ -286,15 +292,82 @@ def convert(kit, cell, raw, build="build"):
     return path, kpex, mapping
 
 
+# kpex stamps
+
+
+def kpex_command():
+    """Return the kpex command that extract/kpex.sh runs."""
+    return Path(os.environ.get("KPEX") or SCRIPTS.parent / ".venv-kpex" / "bin" / "kpex")
+
+
+@functools.cache
+def tool_versions(command):
+    """Return the version lines of kpex and of the klayout it runs, or None where either can't be read."""
+    lines = []
+    for words in ([command, "--version"], [KLAYOUT, "-v"]):
+        try:
+            done = subprocess.run(words, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+        except (OSError, subprocess.TimeoutExpired):
+            return None
+        found = (done.stdout + done.stderr).strip().splitlines()
+        if done.returncode != 0 or not found:
+            return None
+        lines.append(found[0].strip())
+    return lines
+
+
+def stamp_file(cell, build="build"):
+    """Return the stamp of a cell's kpex run."""
+    return Path(build) / "netlists" / "stamps" / "kpex" / f"{cell}.json"
+
+
+def kpex_inputs(kit, cell, full_path, plain_text):
+    """Name and hash every input of a cell's kpex run; return None where they can't all be named.
+
+    The key holds the kit's GDS library, the script, the versions of kpex
+    and klayout, the full netlist and the kit's subcircuit that the
+    conversion reads, and the text of the Python sources that convert.
+    A missing input gives None, so that the run itself reports it.
+    """
+    versions = tool_versions(str(kpex_command()))
+    if versions is None:
+        return None
+    inputs = {"cell": cell, "kpex": versions[0], "klayout": versions[1], "kit subcircuit": stamp.text_hash(plain_text)}
+    files = {"gds": kit.gds, "extract/kpex.sh": SCRIPT, "full netlist": full_path}
+    files |= {f"source {path.name}": path for path in SOURCES}
+    for name, path in files.items():
+        if not Path(path).is_file():
+            return None
+        inputs[name] = sha256(path)
+    return inputs
+
+
 def extract(kit, cell, build="build", log=print):
-    """Run kpex on one cell and write its netlist; fail naming the cell."""
+    """Run kpex on one cell and write its netlist; fail naming the cell.
+
+    Keep the netlists of an earlier run whose stamp holds the same inputs
+    and the same netlists.
+    """
     # Check the cell and the full netlist before the run
-    kit_subckt_text(kit, cell)
+    plain_text = kit_subckt_text(kit, cell)
     full_path = netlist_file("full", cell, build)
     if not full_path.is_file():
         raise ExtractionError(f"cell {cell}: full netlist {full_path} is missing; run pincap extract {cell}")
+
+    # Keep the netlists of an earlier run on the same inputs
+    inputs = kpex_inputs(kit, cell, full_path, plain_text)
+    outputs = (netlist_file("kpex", cell, build), raw_folder(cell, build) / f"{cell}.spice")
+    stamped = stamp_file(cell, build)
+    if inputs is not None and stamp.kept(stamped, inputs, outputs, build):
+        log(f"kpex extraction of {cell} unchanged, kept {outputs[0]}, {outputs[1]}")
+        return outputs[0]
+
+    # Run kpex and stamp the result
+    stamp.clear(stamped)
     raw = run_kpex(cell, build, log)
     path, kpex, mapping = convert(kit, cell, raw, build)
+    if inputs is not None:
+        stamp.write(stamped, inputs, (path, raw), build)
     inner = sum(1 for net, name in mapping.items() if net != name and net != SUBSTRATE)
     log(f"kpex {cell}: {len(kpex.devices)} devices, {len(kpex.capacitors)} capacitors, "
         f"{inner} inner nets renamed; wrote {path}")

@@ -1,5 +1,6 @@
 """Cell netlists."""
 
+import functools
 import os
 import re
 import shutil
@@ -7,12 +8,16 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import PREFIX, KitError
+from . import stamp
+from .kit import PREFIX, KitError, sha256
 
 VARIANTS = ("full", "device", "plain")
 SCRIPTS = Path(__file__).resolve().parents[2] / "extract"
 MAGIC = "magic"
 MAGIC_TIMEOUT = 300
+# Magic scripts of both passes, and the Python sources that write the netlists
+MAGIC_SCRIPTS = ("magic_common.tcl", "magic_full.tcl", "magic_device.tcl")
+SOURCES = [Path(__file__).resolve()]
 
 # Planes of local interconnect and metal. Every type on them is wiring.
 WIRING_PLANES = ("locali", "metal1", "metal2", "metal3", "metal4", "metal5", "metali")
@@ -531,13 +536,66 @@ def _device_key(device):
     return (device.name, device.model, device.nodes, tuple(sorted(device.params.items())))
 
 
-def extract(kit, cell, variants=VARIANTS, build="build"):
+# Extraction stamps
+
+
+@functools.cache
+def magic_version():
+    """Return the line that magic --version prints."""
+    if shutil.which(MAGIC) is None:
+        raise ExtractionError(f"'{MAGIC}' is not on PATH; install Magic 8.3 to extract")
+    try:
+        done = subprocess.run([MAGIC, "--version"], stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=60)
+    except subprocess.TimeoutExpired:
+        raise ExtractionError(f"'{MAGIC} --version' ran over 60 s") from None
+    lines = (done.stdout + done.stderr).strip().splitlines()
+    if done.returncode != 0 or not lines:
+        raise ExtractionError(f"'{MAGIC} --version' failed with exit {done.returncode}")
+    return lines[0].strip()
+
+
+def stamp_file(cell, build="build"):
+    """Return the stamp of a cell's extraction."""
+    return Path(build) / "netlists" / "stamps" / "magic" / f"{cell}.json"
+
+
+def extraction_inputs(kit, cell, layout, plain_text, variants):
+    """Name and hash every input of a cell's extraction; return None where they can't all be named.
+
+    The key holds the layout, the kit's subcircuit, the tech and startup
+    files, the Magic scripts, Magic's version and the text of the Python
+    sources that write the netlists. A missing input gives None, so that
+    the run itself reports it.
+    """
+    inputs = {"cell": cell, "variants": list(variants), "kit subcircuit": stamp.text_hash(plain_text)}
+    files = {}
+    if "full" in variants or "device" in variants:
+        # Run every time a layout that places subcells, whose files the key does not follow
+        if re.search(rb"^use ", Path(layout).read_bytes(), re.MULTILINE):
+            return None
+        kit_tcl = kit.magicrc.with_name(f"{kit.name}.tcl")
+        files |= {"layout": layout, "tech": kit.tech, "magicrc": kit.magicrc}
+        if kit_tcl.is_file():
+            files["kit tcl"] = kit_tcl
+        files |= {f"extract/{name}": SCRIPTS / name for name in MAGIC_SCRIPTS}
+        inputs["magic"] = magic_version()
+    files |= {f"source {path.name}": path for path in SOURCES}
+    for name, path in files.items():
+        if not Path(path).is_file():
+            return None
+        inputs[name] = sha256(path)
+    return inputs
+
+
+def extract(kit, cell, variants=VARIANTS, build="build", log=print):
     """Write a cell's full, device and plain netlists under build/netlists/.
 
     Return the written file of each variant. Every netlist is checked
     before any is written: ports in the kit's order, device counts equal
     to the kit's, and the same devices and nets in the full and device
-    passes.
+    passes. Keep the netlists of an earlier run whose stamp holds the same
+    inputs and the same netlists.
     """
     variants = tuple(variants)
     unknown = [variant for variant in variants if variant not in VARIANTS]
@@ -545,6 +603,26 @@ def extract(kit, cell, variants=VARIANTS, build="build"):
         raise ValueError(f"netlist variants {list(variants)}: choose from {', '.join(VARIANTS)}")
     layout = kit_layout(kit, cell)
     plain_text = kit_subckt_text(kit, cell)
+
+    # Keep the netlists of an earlier run on the same inputs
+    inputs = extraction_inputs(kit, cell, layout, plain_text, variants)
+    outputs = {variant: netlist_file(variant, cell, build) for variant in variants}
+    stamped = stamp_file(cell, build)
+    if inputs is not None and stamp.kept(stamped, inputs, outputs.values(), build):
+        log(f"extraction of {cell} unchanged, kept " + ", ".join(str(path) for path in outputs.values()))
+        return outputs
+
+    # Run Magic and stamp the result
+    stamp.clear(stamped)
+    written = _extract(kit, cell, layout, plain_text, variants, build)
+    if inputs is not None:
+        stamp.write(stamped, inputs, written.values(), build)
+    log(f"extracted {cell}: " + ", ".join(f"{variant} {path}" for variant, path in written.items()))
+    return written
+
+
+def _extract(kit, cell, layout, plain_text, variants, build):
+    """Run the Magic passes of a cell, check them against each other and write its netlists."""
     plain = parse_subckt(plain_text, f"{kit.spice} ({cell})")
 
     # Extract and check each Magic pass

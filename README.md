@@ -305,6 +305,12 @@ another build folder, before or after the command, as in
 `.venv/bin/pincap measure clkbuf_8 tt -j 4`. Each worker runs in its own folder under
 `build/run/`, one thread a run. Finished decks are cached under `build/cache/` by the
 hash of the deck, the ngspice version, the model files and the netlist.
+`pincap extract` and `pincap kpex` key each cell's run by a hash of its inputs and
+code (the layout or GDS library, the tech and startup files, the scripts in `extract/`,
+the tool's version, the text of `netlist.py`, and for kpex also klayout's version, the
+full netlist and `kpex.py`). Where the stamp under `build/netlists/stamps/` holds that
+key and the netlists are unchanged, they keep the earlier run's netlists and say so.
+Any change, a missing netlist or a garbled stamp runs the tool again.
 
 One `pincap` process at a time uses a build folder. Each command holds the lock file
 `BUILD/pincap.lock` while it runs, and a second command on the same folder stops at
