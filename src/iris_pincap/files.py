@@ -1,8 +1,12 @@
 """Reading of stored files."""
 
+import copy
 import json
 import tomllib
 from pathlib import Path
+
+# TOML texts parsed in this process, by text
+_TOML = {}
 
 
 def _name(what, path):
@@ -34,14 +38,19 @@ def read_toml(path, what, error):
     if not path.is_file():
         raise error(f"{_name(what, path)} is missing")
     text = _text(path, what, error)
+    # Parse each text once a process, and hand out copies, because a command reads cells.toml for every deck.
+    if text in _TOML:
+        return copy.deepcopy(_TOML[text])
     try:
-        return tomllib.loads(text)
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
         # tomllib gives the place inside its message, as "(at line 3, column 7)", but names no line at the end.
         message = str(problem)
         last = text.count("\n") + (0 if text.endswith("\n") else 1)
         message = message.replace("(at end of document)", f"(at the end of the file, line {last})")
         raise error(f"{_name(what, path)} is not valid TOML: {message}") from None
+    _TOML[text] = data
+    return copy.deepcopy(data)
 
 
 def _parser_cause(problem):

@@ -4,9 +4,8 @@ import json
 import math
 import os
 import statistics
+from collections import Counter
 from pathlib import Path
-
-import pandas
 
 from .cells import EDGES, RECEIVER_TABLES
 from .decks import DeckError, grid, reference
@@ -23,8 +22,10 @@ SLEW_SLACK = 1e-9
 
 def _tables(rows, slews, loads):
     """Build the energy and edge tables of one pin, edge and state on the loads it must cover."""
-    used_loads = sorted(set(rows["load_pf"]))
-    used_slews = sorted(set(rows["slew_ns"]))
+    slew_column = rows["slew_ns"].tolist()
+    load_column = rows["load_pf"].tolist()
+    used_loads = sorted(set(load_column))
+    used_slews = sorted(set(slew_column))
     # Match the slews within rounding, as the rows hold ten digits and the refined grid's midpoints more.
     if len(used_slews) != len(slews) or any(abs(used - slew) > SLEW_SLACK * slew
                                             for used, slew in zip(used_slews, sorted(slews))):
@@ -32,18 +33,24 @@ def _tables(rows, slews, loads):
     if used_loads != sorted(loads):
         raise DeckError(f"rows cover loads {used_loads}, not {sorted(loads)}")
     # Fail on a grid point met more than once
-    counts = rows.groupby(["slew_ns", "load_pf"]).size()
-    for (slew, load), count in counts.items():
+    points = list(zip(slew_column, load_column))
+    for (slew, load), count in sorted(Counter(points).items()):
         if count != 1:
             raise DeckError(f"{count} rows at slew {slew} ns, load {load} pF")
+    # Lay each column out on the grid with plain lists, which is far quicker than a pandas pivot
+    places = {point: index for index, point in enumerate(points)}
     tables = {}
     for window, column in WINDOWS.items():
-        pivot = rows.pivot(index="slew_ns", columns="load_pf", values=column)
-        pivot = pivot.reindex(index=used_slews, columns=used_loads)
-        if pivot.isna().to_numpy().any():
-            slew, load = next((s, l) for s in used_slews for l in used_loads if pandas.isna(pivot.at[s, l]))
-            raise DeckError(f"0 rows at slew {slew} ns, load {load} pF")
-        values = [[float(pivot.at[slew, load]) for load in used_loads] for slew in used_slews]
+        found = rows[column].tolist()
+        values = []
+        for slew in used_slews:
+            row = []
+            for load in used_loads:
+                index = places.get((slew, load))
+                if index is None or math.isnan(found[index]):
+                    raise DeckError(f"0 rows at slew {slew} ns, load {load} pF")
+                row.append(float(found[index]))
+            values.append(row)
         tables[window] = Table(used_slews, used_loads, values)
     return tables
 
@@ -126,6 +133,8 @@ OUTPUTS = ("free", "held")
 
 def read_rows(csv_path, cell, corner):
     """Read a cell's measurement rows; fail on rows of another cell or corner, or an unknown variant."""
+    import pandas
+
     csv_path = Path(csv_path)
     try:
         rows = pandas.read_csv(csv_path, dtype={"state": str, "cell": str, "corner": str, "variant": str})

@@ -119,9 +119,10 @@ def pins_report(corner, cells, build="build", out=REPORTS, held=()):
             for edge in EDGES:
                 states = [data for data in entry["states"].values() if data["arc"][edge]] or list(entry["states"].values())
                 for window, name in (("energy", "C"), ("edge", "C_e")):
+                    tables = [Table.from_dict(data["tables"][edge][window]) for data in states]
                     values = []
                     for slew in slews:
-                        readings = [Table.from_dict(data["tables"][edge][window])(slew, load) for data in states]
+                        readings = [table(slew, load) for table in tables]
                         values.append(sum(readings) / len(readings))
                     lines.append(f"| {pin} | {edge} | {name} | " + " | ".join(f"{value:.3f}" for value in values) + " |")
         lines.append("")

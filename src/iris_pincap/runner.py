@@ -273,9 +273,12 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
     tally = {"ran": 0, "cached": 0, "failed": 0}
     from_cache = [None] * total
 
-    # Check for ngspice once, before any deck is submitted
+    # Check for ngspice and hash each model section once, before any deck is submitted
+    # Hash in this thread, because workers that start together would each hash the same hundred and more model files.
     if decks:
         ngspice_version()
+        for section in sorted({deck.section for deck in decks}):
+            kit.models_hash(section)
 
     jobs = max(1, jobs or os.cpu_count() or 1)
     build = Path(build)

@@ -13,6 +13,8 @@ from ..kit import KitError, kit_library
 
 ACCURACY = Path("spec/accuracy.toml")
 FARADS = {"ff": 1e-15, "pf": 1e-12}
+# Written Liberty files parsed in this process, by path and text
+_PARSED = {}
 
 
 class CheckError(DeckError):
@@ -65,10 +67,24 @@ def _plain(value):
     return str(getattr(value, "value", value))
 
 
+def written_library(path):
+    """Parse a written Liberty file, once a process while its text stays the same."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError):
+        # Let the parse report a file that can't be read
+        return read_liberty(path, "written Liberty", CheckError)
+    key = (str(path.resolve()), text)
+    if key not in _PARSED:
+        _PARSED[key] = read_liberty(path, "written Liberty", CheckError)
+    return _PARSED[key]
+
+
 def written_cell(path, cell_name, prefix="sky130_fd_sc_hd__"):
     """Read one cell group of a written Liberty file and the factor from its capacitance unit to fF."""
     path = Path(path)
-    library = read_liberty(path, "written Liberty", CheckError)
+    library = written_library(path)
     unit = library["capacitive_load_unit"]
     if unit is None:
         raise CheckError(f"{path} has no capacitive_load_unit")

@@ -18,6 +18,8 @@ from .common import (CheckError, cell_and_pins, compare, limits, read_written, r
 
 WINDOWS = {"energy": "energy_charge_ff", "edge": "edge_charge_ff", "receiver1": "receiver1_ff",
            "receiver2": "receiver2_ff"}
+# Tables built from model entries, by the entry's id, each with the entry it was built from
+_TABLES = {}
 
 
 def check_points(cell, corner_name, slews, loads):
@@ -39,13 +41,23 @@ def check_points(cell, corner_name, slews, loads):
     return list(points)
 
 
+def _table(data):
+    """Build the table of a model entry once, as the check reads each entry at many points."""
+    # Keep the entry beside its table, so that its id can't pass to another entry while cached.
+    found = _TABLES.get(id(data))
+    if found is None or found[0] is not data:
+        found = (data, Table.from_dict(data))
+        _TABLES[id(data)] = found
+    return found[1]
+
+
 def model_value(model, pin, state, edge, window, slew, load):
     """Read the model of one pin, state and edge at a point."""
     try:
         data = model["pins"][pin]["states"][state]["tables"][edge][window]
     except KeyError:
         raise CheckError(f"model has no {window} table for {pin} {state} {edge}") from None
-    return Table.from_dict(data)(slew, load)
+    return _table(data)(slew, load)
 
 
 def output_value(model, output, state, edge, window, slew):
@@ -54,7 +66,7 @@ def output_value(model, output, state, edge, window, slew):
         data = model["outputs"][output]["states"][state]["tables"][edge][window]
     except KeyError:
         raise CheckError(f"model has no {window} table for the output {output} {state} {edge}") from None
-    return Table.from_dict(data)(slew, 0.0)
+    return _table(data)(slew, 0.0)
 
 
 def output_mean(direct):
