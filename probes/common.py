@@ -65,6 +65,23 @@ def corner_context(kit, corner_name, build):
     return corner, summary, load_cells(summary)
 
 
+def open_cell(build, needs, corner_name, cell_name):
+    """Check the work tree and the files a probe reads, then return the kit, corner, summary and cell."""
+    check_tree()
+    check_build(build, needs)
+    kit = kits.open_kit()
+    corner, summary, cells = corner_context(kit, corner_name, build)
+    return kit, corner, summary, cells[cell_name]
+
+
+def only_state(cell, pin):
+    """Return the one side state of a pin; fail where it has more."""
+    states = cell.states(pin)
+    if len(states) != 1:
+        raise ProbeError(f"{cell.name} {pin} has {len(states)} side states, not 1")
+    return states[0]
+
+
 def kit_index(summary, cell):
     """Return the kit's slew and load index of a cell's first output."""
     pin = summary["cells"][cell.name]["pins"][cell.outputs[0]]

@@ -3,7 +3,6 @@
 import dataclasses
 
 import common
-from iris_pincap import kit as kits
 from iris_pincap.decks import SETTLED, Point, make_deck
 
 SCRIPT = "gear_ringing.py"
@@ -29,14 +28,8 @@ def main():
     args = parser.parse_args()
 
     # Check the inputs
-    common.check_tree()
-    common.check_build(args.build, [common.netlist(args.build, VARIANT, CELL)])
-    kit = kits.open_kit()
-    corner, summary, cells = common.corner_context(kit, CORNER, args.build)
-    cell = cells[CELL]
-    states = cell.states(PIN)
-    if len(states) != 1:
-        raise common.ProbeError(f"{CELL} {PIN} has {len(states)} side states, not 1")
+    kit, corner, summary, cell = common.open_cell(args.build, [common.netlist(args.build, VARIANT, CELL)], CORNER, CELL)
+    state = common.only_state(cell, PIN)
     slews, loads = common.kit_index(summary, cell)
     loads = sorted(loads)[:LOADS]
     limit_mv = SETTLED * corner.vdd * 1e3
@@ -46,7 +39,7 @@ def main():
     decks = []
     for method, line in METHODS.items():
         for slew in slews:
-            points = [Point(PIN, states[0], slew, load) for load in loads]
+            points = [Point(PIN, state, slew, load) for load in loads]
             deck = make_deck(kit, cell, corner, summary, VARIANT, points, f"probe/gear_ringing/{method}/{slew}ns",
                              build=args.build)
             # Swap the method line, and fail where the template no longer holds it once.

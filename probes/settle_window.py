@@ -3,7 +3,6 @@
 import dataclasses
 
 import common
-from iris_pincap import kit as kits
 from iris_pincap.decks import Point, grid, make_deck, reference, rows_of
 
 SCRIPT = "settle_window.py"
@@ -28,11 +27,7 @@ def main():
     args = parser.parse_args()
 
     # Check the inputs
-    common.check_tree()
-    common.check_build(args.build, [common.netlist(args.build, VARIANT, CELL)])
-    kit = kits.open_kit()
-    corner, summary, cells = common.corner_context(kit, CORNER, args.build)
-    cell = cells[CELL]
+    kit, corner, summary, cell = common.open_cell(args.build, [common.netlist(args.build, VARIANT, CELL)], CORNER, CELL)
     state = common.state_of(cell, PIN, STATE)
     slews, loads = grid(summary, cell)
     slew, load = reference(slews, loads)

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import common
 from iris_pincap import decks as deck_code
-from iris_pincap import kit as kits
 from iris_pincap.decks import Point, make_deck
 
 SCRIPT = "small_step.py"
@@ -96,19 +95,14 @@ def main():
     args = parser.parse_args()
 
     # Check the inputs
-    common.check_tree()
-    common.check_build(args.build, [common.netlist(args.build, variant, CELL) for variant in TIMED] + [SECOND])
-    kit = kits.open_kit()
-    corner, summary, cells = common.corner_context(kit, CORNER, args.build)
-    cell = cells[CELL]
-    states = cell.states(PIN)
-    if len(states) != 1:
-        raise common.ProbeError(f"{CELL} {PIN} has {len(states)} side states, not 1")
+    needs = [common.netlist(args.build, variant, CELL) for variant in TIMED] + [SECOND]
+    kit, corner, summary, cell = common.open_cell(args.build, needs, CORNER, CELL)
+    state = common.only_state(cell, PIN)
 
     # Run the project's deck of each point at each step
     cases = []
     for variant, slew, load in POINTS:
-        point = Point(PIN, states[0], slew, load)
+        point = Point(PIN, state, slew, load)
         for name, step in STEPS_NS.items():
             label = f"probe/small_step/point/{variant}/{name.replace(' ', '')}"
             cases.append((variant, point, name, render_with_step(step, kit, cell, corner, summary, variant, [point],
@@ -147,7 +141,7 @@ def main():
 
     # Time a 49-point deck on each netlist at each step
     slews, loads = common.kit_index(summary, cell)
-    points = [Point(PIN, states[0], slew, load) for slew in slews for load in loads]
+    points = [Point(PIN, state, slew, load) for slew in slews for load in loads]
     timed = []
     for variant in TIMED:
         for name, step in STEPS_NS.items():

@@ -9,7 +9,7 @@ from collections import Counter
 from pathlib import Path
 
 from . import stamp
-from .kit import PREFIX, sha256
+from .kit import PREFIX
 from .netlist import (
     SCRIPTS,
     ExtractionError,
@@ -335,11 +335,7 @@ def kpex_inputs(kit, cell, full_path, plain_text):
     inputs = {"cell": cell, "kpex": versions[0], "klayout": versions[1], "kit subcircuit": stamp.text_hash(plain_text)}
     files = {"gds": kit.gds, "extract/kpex.sh": SCRIPT, "full netlist": full_path}
     files |= {f"source {path.name}": path for path in SOURCES}
-    for name, path in files.items():
-        if not Path(path).is_file():
-            return None
-        inputs[name] = sha256(path)
-    return inputs
+    return stamp.with_files(inputs, files)
 
 
 def extract(kit, cell, build="build", log=print):

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import stamp
-from .kit import PREFIX, KitError, sha256
+from .kit import PREFIX, KitError
 
 VARIANTS = ("full", "device", "plain")
 SCRIPTS = Path(__file__).resolve().parents[2] / "extract"
@@ -581,11 +581,7 @@ def extraction_inputs(kit, cell, layout, plain_text, variants):
         files |= {f"extract/{name}": SCRIPTS / name for name in MAGIC_SCRIPTS}
         inputs["magic"] = magic_version()
     files |= {f"source {path.name}": path for path in SOURCES}
-    for name, path in files.items():
-        if not Path(path).is_file():
-            return None
-        inputs[name] = sha256(path)
-    return inputs
+    return stamp.with_files(inputs, files)
 
 
 def extract(kit, cell, variants=VARIANTS, build="build", log=print):

@@ -19,6 +19,15 @@ def key_of(inputs):
     return text_hash(json.dumps(inputs, sort_keys=True))
 
 
+def with_files(inputs, files):
+    """Add the sha256 of each named file to the inputs; return None where a file is missing."""
+    for name, path in files.items():
+        if not Path(path).is_file():
+            return None
+        inputs[name] = sha256(path)
+    return inputs
+
+
 def _name(path, build):
     """Name an output relative to the build folder, so that a moved build keeps its stamps."""
     return Path(os.path.relpath(Path(path).resolve(), Path(build).resolve())).as_posix()

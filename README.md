@@ -46,8 +46,12 @@ The Makefile's variables choose what `make` builds.
 | `PUBLISH` | `reports` | folder that `make publish` copies the reports into |
 
 A first run of one cell at one corner is
-`make CELLS=clkbuf_8 HELD= CORNERS=tt CHECK_CORNERS=tt PEERS= JOBS=2`. At commit
-87cee3b it took 3 min 37 s from an empty build folder, and left `git status` clean.
+`make CELLS="clkbuf_8 mux2i_1 inv_1 nand2_1" HELD= CORNERS=tt CHECK_CORNERS=tt PEERS= JOBS=2`.
+It builds clkbuf_8 with the cells that the checks of `make` need. The mapping check
+maps a design with inv_1 and nand2_1, and the Miller check judges mux2i_1 A0. The run
+also spends time on the kit-median check's own decks of the interface cells it does not
+build, because the check's population is fixed at the specification's 17 pins of the
+six interface cells (design review finding R19).
 
 | output | where |
 |---|---|
@@ -311,6 +315,20 @@ the tool's version, the text of `netlist.py`, and for kpex also klayout's versio
 full netlist and `kpex.py`). Where the stamp under `build/netlists/stamps/` holds that
 key and the netlists are unchanged, they keep the earlier run's netlists and say so.
 Any change, a missing netlist or a garbled stamp runs the tool again.
+
+A warm `make`, with every deck in the run cache and the extraction stamps in place,
+took 68 s on 8 cores at commit b94b862 (`make JOBS=8`, run twice, 68.5 s and 68.4 s),
+against 148 s at fa4f657 and the budget of 2 min. These are the steps' times of the
+second run, read from timestamps on make's output lines.
+
+| step | fa4f657 | b94b862 |
+|---|---|---|
+| Magic extraction and its check | 5.8 s | 0.6 s |
+| measure, fit, lib and the unseen and split checks of 8 cells at 3 corners | 84.1 s | 47.6 s |
+| merge, method, kit-median, map and Miller checks, and reports | 19.5 s | 16.0 s |
+| klayout-pex extraction | 31.2 s | 1.1 s |
+| klayout-pex checks and report | 7.8 s | 3.0 s |
+| total | 148.4 s | 68.3 s |
 
 One `pincap` process at a time uses a build folder. Each command holds the lock file
 `BUILD/pincap.lock` while it runs, and a second command on the same folder stops at
