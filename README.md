@@ -53,6 +53,12 @@ also spends time on the kit-median check's own decks of the interface cells it d
 build, because the check's population is fixed at the specification's 17 pins of the
 six interface cells (design review finding R19).
 
+At commit b94b862 this run took 6 min 25 s on 2 cores (`taskset -c 0,1`), from a fresh
+clone with an empty HOME, and left `git status` clean. pip took the first 28 s. The
+kit-median check took 60 s, 50 s of it in the decks of ebufn_2, fa_1, a2bb2o_4 and
+sdfxtp_1 that the written gate runs because the library lacks them, 35 s of that on
+sdfxtp_1.
+
 | output | where |
 |---|---|
 | written libraries | `build/lib/CORNER/iris_pincap__CORNER.lib` |
