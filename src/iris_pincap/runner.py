@@ -273,8 +273,8 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
     tally = {"ran": 0, "cached": 0, "failed": 0}
     from_cache = [None] * total
 
-    # Check for ngspice and hash each model section once, before any deck is submitted
-    # Hash in this thread, because workers that start together would each hash the same hundred and more model files.
+    # Check for ngspice and hash each model section once, before any deck is submitted. Hash here,
+    # because workers that start together would each hash the same hundred and more model files.
     if decks:
         ngspice_version()
         for section in sorted({deck.section for deck in decks}):
@@ -335,7 +335,9 @@ def run_decks(decks, kit, jobs=None, build="build", use_cache=True, log=None, st
                 other.cancel()
     except KeyboardInterrupt:
         _interrupt(pool, futures, processes, tally, total)
-    pool.shutdown(wait=True)
+    finally:
+        # Cancel what is queued on any other way out, so that no deck runs after the call returns
+        pool.shutdown(wait=True, cancel_futures=True)
     seconds = time.monotonic() - started
     if stats is not None:
         stats.update(decks=total, ran=tally["ran"], cached=tally["cached"], from_cache=from_cache, seconds=seconds)
