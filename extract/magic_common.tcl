@@ -33,6 +33,10 @@ proc load_layout {layout} {
     if {![file isfile $layout]} {
         fail "layout $layout is missing"
     }
+    # Turn off file locking, because a kit layout that another Magic holds opens read-only as an empty cell.
+    if {[catch {locking disable} message]} {
+        fail "cannot turn off file locking: $message"
+    }
     if {[catch {load $layout} message]} {
         fail "cannot load $layout: $message"
     }

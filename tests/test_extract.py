@@ -1,7 +1,10 @@
 """Cell extraction tests."""
 
 import json
+import os
 import shutil
+import subprocess
+import sys
 import time
 import tomllib
 from collections import Counter
@@ -14,7 +17,9 @@ from iris_pincap.kit import PREFIX, KitError
 
 CELLS = ("clkbuf_8", "mux2i_1", "ebufn_2", "a2bb2o_4", "fa_1", "sdfxtp_1", "inv_1", "nand2_1")
 VARIANTS = ("full", "device", "plain")
-EXPECTED = Path(__file__).parent / "cases" / "netlists.toml"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+EXPECTED = CASES / "netlists.toml"
 
 # Planes that a default capacitance rule names after each type list.
 DEFAULT_PLANE_POSITIONS = {
@@ -308,6 +313,13 @@ def test_classifier_explicit_forms(sky130, tmp_path, say):
     say(f"explicit forms: {len(added)} added rules classified")
 
 
+def test_alias_loop_fails(say):
+    # Read a short tech file whose two aliases name each other, with a rule on one of them
+    with pytest.raises(KitError, match="tech alias loop at 'loop") as error:
+        netlist.capacitance_rules(CASES / "tech" / "alias_loop.tech")
+    say(f"alias loop: {error.value}")
+
+
 # Hand check of one li1 wire
 
 
@@ -413,6 +425,58 @@ def test_magic_failure(sky130, tmp_path):
         netlist.extract_layout(sky130, layout, "full", tmp_path)
 
 
+@pytest.fixture
+def held_layout(sky130, tmp_path, say):
+    """Hold clkbuf_8's kit layout open in another Magic, as a second user or build would."""
+    layout = netlist.kit_layout(sky130, "clkbuf_8")
+    release = tmp_path / "release"
+    environment = dict(os.environ, IRIS_LAYOUT=str(layout), IRIS_RELEASE=str(release))
+    holder = subprocess.Popen(["magic", "-dnull", "-noconsole", "-rcfile", str(sky130.magicrc),
+                               str(CASES / "extraction" / "hold_layout.tcl")], env=environment,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        # Wait for the holder's line, reading at most 200 lines
+        for _ in range(200):
+            line = holder.stdout.readline()
+            if not line or line.startswith("holding "):
+                break
+        assert line.strip() == f"holding {PREFIX}clkbuf_8", f"the holder stopped before it held the layout: {line!r}"
+
+        # Check that Magic's own lock is held, so that the test means what it says
+        loaded = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(sky130.magicrc),
+                                 str(CASES / "extraction" / "load_layout.tcl")], env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+        assert "is already locked by pid" in loaded.stdout + loaded.stderr, loaded.stdout + loaded.stderr
+        say(f"another Magic holds {layout.name}; a plain load there reports the lock")
+        yield layout
+    finally:
+        release.touch()
+        try:
+            holder.communicate(timeout=60)
+        except subprocess.TimeoutExpired:
+            holder.kill()
+            holder.communicate()
+
+
+def test_two_extractions_beside_a_held_layout(held_layout, tmp_path, say):
+    # Extract clkbuf_8 in two build folders at once while another Magic holds its layout
+    pincap = Path(sys.executable).parent / "pincap"
+    builds = [tmp_path / "one", tmp_path / "two"]
+    runs = [subprocess.Popen([str(pincap), "--build", str(build), "extract", "clkbuf_8"], cwd=ROOT,
+                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for build in builds]
+    for build, run in zip(builds, runs, strict=True):
+        output, _ = run.communicate(timeout=600)
+        assert run.returncode == 0, output
+        say(f"{build.name}: {output.strip().splitlines()[-1]}")
+
+    # Compare the netlists of the two builds
+    for variant in VARIANTS:
+        first, second = (netlist.netlist_file(variant, "clkbuf_8", build).read_text() for build in builds)
+        assert first == second, variant
+    say("both passed with equal full, device and plain netlists")
+
+
 def test_device_script_refuses_kit_tech(sky130, tmp_path, monkeypatch, say):
     # Hand the device pass the kit's own tech file
     monkeypatch.setattr(netlist, "device_tech", lambda kit, build="build": kit.tech)
@@ -456,6 +520,14 @@ def test_garbled_netlists(tmp_path, extracted, build):
             netlist.read_subckt(path)
     with pytest.raises(netlist.NetlistError, match="missing"):
         netlist.read_subckt(tmp_path / "absent.spice")
+
+
+def test_continuation_lines(say):
+    # Read ports and device parameters continued on '+' lines, after a line that is not the subcircuit
+    subckt = netlist.read_subckt(CASES / "extraction" / "continued_ports.spice")
+    assert subckt.ports == ["A", "Y", "VGND", "VPWR"]
+    assert [device.params for device in subckt.devices] == [{"w": 0.65, "l": 0.15}, {"w": 1.0, "l": 0.15}]
+    say(f"continued lines read as ports {' '.join(subckt.ports)} and two whole devices")
 
 
 # Extraction stamps

@@ -186,6 +186,16 @@ def test_swapped_range_fails(summary, corner, layout):
         write_mux(summary, corner, layout, figures)
 
 
+@pytest.mark.parametrize("bounds", [[4.1, 4.4, 4.5], [4.1], 4.4])
+def test_range_not_a_pair_fails(bounds, say):
+    # Give clkbuf_8 A a rise range other than a pair; its first two values would hold the mean.
+    figures = copy.deepcopy(TEST_FIGURES["clkbuf_8"]["A"])
+    figures["rise_range"] = bounds
+    with pytest.raises(LibertyError, match=r"cell clkbuf_8 pin A: rise_range is not a pair \(min, max\)") as error:
+        pin_figures("clkbuf_8", "A", figures)
+    say(f"A rise_range {bounds}: {error.value}")
+
+
 def test_mean_outside_range_fails(summary, corner, layout):
     print("writing mux2i_1 with S fall above its range")
     figures = copy.deepcopy(TEST_FIGURES["mux2i_1"])

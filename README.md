@@ -339,6 +339,9 @@ second run, read from timestamps on make's output lines.
 One `pincap` process at a time uses a build folder. Each command holds the lock file
 `BUILD/pincap.lock` while it runs, and a second command on the same folder stops at
 once and names the process that holds it. Give the second run another `--build`.
+Builds in two folders may run at once, and beside someone else's Magic, because the
+extraction scripts turn Magic's file locking off. With locking on, a kit layout that
+another Magic holds opens read-only as an empty cell and the extraction fails.
 
 Ctrl-C stops a run cleanly. `pincap` cancels the queued decks, kills every ngspice it
 started, keeps the cache entries of the decks that finished, prints one line and exits
