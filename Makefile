@@ -26,6 +26,29 @@ CORNERS ?= tt ss ff
 # The kit-median check runs its own decks on every interface and mapping cell at every corner.
 CHECK_CORNERS ?= tt ss ff
 
+# Check the variables that the recipes pass to the shell unquoted, before any step or $(shell) runs
+comma := ,
+DIGITS := 0 1 2 3 4 5 6 7 8 9
+NAME_CHARACTERS := a b c d e f g h i j k l m n o p q r s t u v w x y z \
+  A B C D E F G H I J K L M N O P Q R S T U V W X Y Z $(DIGITS) _
+PATH_CHARACTERS := $(NAME_CHARACTERS) - . / +
+# Remove each of a list of characters from a text
+without = $(if $(2),$(call without,$(subst $(firstword $(2)),,$(1)),$(wordlist 2,$(words $(2)),$(2))),$(1))
+# Read a value as given, so that a '$' from the command line or the environment is seen, not expanded
+given = $(if $(filter file default,$(origin $(1))),$($(1)),$(value $(1)))
+# Stop on the first word of a variable that holds other characters
+check_words = $(foreach word,$(call given,$(1)),$(if $(call without,$(word),$(2)),$(error $(1) holds '$(word)', but only $(3) may be given)))
+# Stop on a variable that is not one word
+check_one = $(if $(filter 1,$(words $(call given,$(1)))),,$(error $(1) holds '$(call given,$(1))', but only one $(2) may be given))
+$(foreach variable,CELLS HELD CORNERS CHECK_CORNERS KPEX_CELLS PEERS,\
+  $(call check_words,$(variable),$(NAME_CHARACTERS),names of letters$(comma) digits and underscores))
+$(foreach variable,BUILD REPORTS PUBLISH,\
+  $(call check_one,$(variable),path)\
+  $(call check_words,$(variable),$(PATH_CHARACTERS),a path of letters$(comma) digits and _ - . / +))
+# Check JOBS last, because its default runs a shell, and make expands the variables it exports to that shell.
+$(call check_one,JOBS,count)
+$(call check_words,JOBS,$(DIGITS),a count of digits)
+
 RUN := $(PINCAP) --build $(BUILD) -j $(JOBS)
 
 # The klayout-pex peer runs in a Python 3.12 environment of its own, on the six interface cells.

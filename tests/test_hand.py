@@ -384,6 +384,17 @@ def test_card_hand_value(tmp_path, say):
     assert {source["name"] for source in cgso["parameters"]} == {"tox_ratio", "tox", "tox_nom", "corner_factor"}
 
 
+def test_card_transistor_on_first_line(tmp_path, say):
+    # Remove the subcircuit's .param line, so that its transistor is the first line inside
+    models, netlist = copy_card(tmp_path)
+    reference = hand.gate_hand(models, "tt", hand.read_netlist(netlist), "A", log=lambda text: None)
+    models, netlist = copy_card(tmp_path, [("card_fet.spice", ".param l = 1 w = 1 nf = 1\n", "")])
+    found = hand.gate_hand(models, "tt", hand.read_netlist(netlist), "A", log=lambda text: None)
+    assert [device["bin"] for device in found["devices"]] == ["test_model.2", "test_model.1"]
+    assert found["hand_ff"] == pytest.approx(reference["hand_ff"], rel=1e-12)
+    say(f"transistor on the subcircuit's first line: bins found, {found['hand_ff']:.4f} fF as before")
+
+
 GARBLED = {
     "no toxe": ([("card_fet.spice", "+ epsrox = 3.9 toxe = 4e-9", "+ epsrox = 3.9")], "gives no toxe"),
     "undefined parameter": ([("card_fet.spice", "cgso = {2e-10/tox_ratio}", "cgso = {2e-10/tox_ration}")],

@@ -378,6 +378,14 @@ def test_merge_two_cells(cell_files, tmp_path):
     assert [p.name for p in tmp_path.iterdir()] == ["two.lib"]
 
 
+def test_merge_of_no_files_fails(tmp_path, say):
+    out = tmp_path / "none.lib"
+    with pytest.raises(LibertyError, match="no cell files to merge") as error:
+        merge([], out)
+    assert not out.exists()
+    say(f"empty merge: {error.value}, no file written")
+
+
 def test_merge_refuses_mismatched_header(summary, corner, layout, cell_files, tmp_path):
     print("merging a cell written with a changed slew_derate_from_library")
     changed = copy.deepcopy(summary)

@@ -1,5 +1,6 @@
 """Where the Makefile's targets write."""
 
+import os
 import shlex
 import subprocess
 from pathlib import Path
@@ -125,3 +126,58 @@ def test_publish_copies_the_build_reports(tmp_path, say):
     make("-s", "publish-reports", f"BUILD={build}", f"PUBLISH={out}")
     assert (out / "signoff-full.md").read_text() == "sign-off\n"
     say("publish copies signoff-full.md once make signoff has written it")
+
+
+# Variables passed to the shell
+
+BAD_VARIABLES = [
+    ("CELLS", "clkbuf_8;rm", "clkbuf_8;rm"),
+    ("CELLS", "clkbuf_8 inv_1-", "inv_1-"),
+    ("HELD", "a,b", "a,b"),
+    ("CORNERS", "tt`id`", "tt`id`"),
+    ("CORNERS", "tt$x", "tt$x"),
+    ("CHECK_CORNERS", "tt ss|", "ss|"),
+    ("KPEX_CELLS", "fa_1'", "fa_1'"),
+    ("PEERS", "kpex&", "kpex&"),
+    ("JOBS", "4x", "4x"),
+    ("JOBS", "4 2", "4 2"),
+    ("JOBS", "", ""),
+    ("BUILD", "build;x", "build;x"),
+    ("BUILD", "my build", "my build"),
+    ("REPORTS", "out/r*", "out/r*"),
+    ("PUBLISH", "a>b", "a>b"),
+]
+
+
+@pytest.mark.parametrize("variable, value, word", BAD_VARIABLES)
+def test_bad_variable_stops_before_any_step(variable, value, word, say):
+    done = subprocess.run(["make", "-n", "all", f"{variable}={value}"], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2 and done.stdout == "", done.stdout + done.stderr
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and f"*** {variable} holds '{word}', but only " in lines[0], done.stderr
+    say(f"{variable}={value!r}: {lines[0]}")
+
+
+def test_make_function_in_a_variable_is_not_run(tmp_path, say):
+    # Give a variable a make function that would write a file if anything expanded it
+    marker = tmp_path / "expanded"
+    for variable in ("CORNERS", "BUILD", "JOBS"):
+        done = subprocess.run(["make", "-n", "all", f"{variable}=$(shell touch {marker})"], capture_output=True,
+                              text=True, timeout=60)
+        assert done.returncode == 2 and f"*** {variable} holds '$(shell" in done.stderr, done.stderr
+        assert not marker.exists()
+        say(f"{variable} holding $(shell touch ...): stopped, nothing written")
+
+
+def test_bad_variable_from_the_environment(say):
+    done = subprocess.run(["make", "-n", "all"], capture_output=True, text=True, timeout=60,
+                          env=dict(os.environ, CELLS="clkbuf_8;rm"))
+    assert done.returncode == 2 and "*** CELLS holds 'clkbuf_8;rm', but only names" in done.stderr, done.stderr
+    say(f"CELLS from the environment: {done.stderr.strip()}")
+
+
+def test_good_variables_pass(tmp_path, say):
+    build = f"{tmp_path}/b-1.x+y"
+    code, output = make("-n", "all", "CELLS=clkbuf_8 inv_1", "HELD=", "CORNERS=tt", "JOBS=3", f"BUILD={build}", "PEERS=")
+    assert f"pincap --build {build} -j 3 extract" in output and "for cell in clkbuf_8 inv_1 ; do" in output
+    say("names, a count and a path of the allowed characters pass")

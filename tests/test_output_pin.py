@@ -1,5 +1,6 @@
 """Three-state output pin tests."""
 
+import dataclasses
 import math
 import re
 
@@ -61,7 +62,7 @@ def view(kit_cells):
 
 
 def reference_slew(summary, cell):
-    """Return a cell's reference slew. Pass the cell, not its output view, which has no output to give the grid."""
+    """Return a cell's reference slew."""
     slews, loads = decks.grid(summary, cell)
     return decks.reference(slews, loads)[0]
 
@@ -96,6 +97,18 @@ def test_output_view(kit_cells, view, summary, tmp_path, say):
     with pytest.raises(KitError, match=r"cell ebufn_2 driven_creep is 'yes', not true or false") as error:
         load_cells(summary, path)
     say(f"without driven_creep the view does not creep; with \"yes\": {error.value}")
+
+
+def test_view_takes_its_cell_grid(kit_cells, view, summary, say):
+    # Give the driven view of Z the grid of ebufn_2, whose only output is Z
+    assert decks.grid(summary, view) == decks.grid(summary, kit_cells["ebufn_2"])
+    say(f"Z view grid: {len(decks.grid(summary, view)[0])} slews from ebufn_2 Z")
+
+    # Refuse a cell with no output and no output named for the grid
+    bare = dataclasses.replace(view, grid_output=None)
+    with pytest.raises(DeckError, match="ebufn_2 has no output whose kit index could give the grid") as error:
+        decks.grid(summary, bare)
+    say(f"view with no grid output: {error.value}")
 
 
 # Deck

@@ -279,6 +279,47 @@ def test_two_failures_name_both(sky130, rc_file, tmp_path, say):
     say(f"two failures: {message}")
 
 
+def test_os_error_reaches_the_caller(sky130, rc_file, tmp_path, monkeypatch, say):
+    # Fail the cache write as a full disk would, after ngspice has run the deck
+    def full_disk(path, text):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(runner, "_store", full_disk)
+    deck = rc_deck("full disk", GOOD, ["vout"], rc_file)
+    with pytest.raises(OSError) as error:
+        runner.run_decks([deck], sky130, jobs=1, build=tmp_path, log=Log())
+    assert type(error.value) is OSError and error.value.errno == 28
+    say(f"full disk reaches the caller as OSError: {error.value}")
+
+
+@pytest.fixture
+def fresh_version(monkeypatch):
+    """Clear the cached ngspice version, so that the next call runs ngspice -v again."""
+    monkeypatch.setattr(runner, "_VERSION", {})
+
+
+def test_ngspice_that_cannot_start(fresh_version, monkeypatch, say):
+    # Find ngspice on PATH but fail to start it
+    def refuse(*args, **kwargs):
+        raise OSError(8, "Exec format error")
+
+    monkeypatch.setattr(runner.shutil, "which", lambda name: name)
+    monkeypatch.setattr(runner.subprocess, "run", refuse)
+    with pytest.raises(DeckError, match=r"^can't run ngspice -v: \[Errno 8\] Exec format error$") as error:
+        runner.ngspice_version()
+    say(f"ngspice that can't start: {error.value}")
+
+
+def test_ngspice_version_unread(fresh_version, monkeypatch, say):
+    # Print a line with no version token
+    monkeypatch.setattr(runner.shutil, "which", lambda name: name)
+    monkeypatch.setattr(runner.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout="hello\n", stderr=""))
+    with pytest.raises(DeckError, match=r"^can't read ngspice's version$") as error:
+        runner.ngspice_version()
+    say(f"ngspice -v printing 'hello': {error.value}")
+
+
 def test_missing_ngspice_one_line(sky130, summary, kit_build, tmp_path, say):
     # Write the plain netlist of a2bb2o_4, four pins and so four decks, beside a copy of the kit summary.
     build = tmp_path / "build"

@@ -207,6 +207,8 @@ class Cell:
     # their share of charge in the last tenth, rather than fail them (cells.toml driven_creep).
     driven_creep: bool = False
     creeps: bool = False
+    # Output whose kit index gives the grid; a driven view keeps its cell's
+    grid_output: str | None = None
 
     @property
     def full_name(self):
@@ -257,6 +259,7 @@ class Cell:
             functions={name: self.functions[name] for name in others},
             three_state={name: self.three_state[name] for name in others if name in self.three_state},
             role=self.role, only=self.three_state[output], creeps=self.driven_creep,
+            grid_output=self.grid_output or self.outputs[0],
         )
 
     def outputs_at(self, levels, stored):

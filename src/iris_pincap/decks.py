@@ -537,9 +537,12 @@ def grid(summary, cell):
     the cell's delay, and on the kit's 7 slews alone the tables missed direct runs
     by up to 7 % (a2bb2o_4 A2_N fall at ff and 1 ns).
     """
-    pin = summary["cells"][cell.name]["pins"][cell.outputs[0]]
+    output = cell.grid_output or (cell.outputs[0] if cell.outputs else None)
+    if output is None:
+        raise DeckError(f"{cell.name} has no output whose kit index could give the grid")
+    pin = summary["cells"][cell.name]["pins"].get(output, {})
     if "slew_index" not in pin or "load_index" not in pin:
-        raise DeckError(f"kit gives no index for {cell.name} {cell.outputs[0]}")
+        raise DeckError(f"kit gives no index for {cell.name} {output}")
     return refined(pin["slew_index"]), list(pin["load_index"])
 
 

@@ -45,6 +45,10 @@ The Makefile's variables choose what `make` builds.
 | `REPORTS` | `$(BUILD)/reports` | folder of the reports of `make` and `make signoff` |
 | `PUBLISH` | `reports` | folder that `make publish` copies the reports into |
 
+Cell, corner and peer names hold letters, digits and underscores, `JOBS` is one count
+and each folder is one path of letters, digits and `_ - . / +`. Any other value stops
+`make` before its first step with one line that names the variable and the word.
+
 A first run of one cell at one corner is
 `make CELLS="clkbuf_8 mux2i_1 inv_1 nand2_1" HELD= CORNERS=tt CHECK_CORNERS=tt PEERS= JOBS=2`.
 It builds clkbuf_8 with the cells that the checks of `make` need. The mapping check
