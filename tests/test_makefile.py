@@ -26,9 +26,13 @@ PUBLISHED = sorted(
 )
 
 
+# Run make as from a shell, without the variables of a make that runs the tests.
+ALONE = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
 def make(*words, check=True):
     """Run make in the work tree and return its exit code and output."""
-    done = subprocess.run(["make", *words], capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["make", *words], capture_output=True, text=True, timeout=120, env=ALONE)
     if check:
         assert done.returncode == 0, done.stdout + done.stderr
     return done.returncode, done.stdout + done.stderr
@@ -151,7 +155,8 @@ BAD_VARIABLES = [
 
 @pytest.mark.parametrize("variable, value, word", BAD_VARIABLES)
 def test_bad_variable_stops_before_any_step(variable, value, word, say):
-    done = subprocess.run(["make", "-n", "all", f"{variable}={value}"], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["make", "-n", "all", f"{variable}={value}"], capture_output=True, text=True, timeout=60,
+                          env=ALONE)
     assert done.returncode == 2 and done.stdout == "", done.stdout + done.stderr
     lines = done.stderr.splitlines()
     assert len(lines) == 1 and f"*** {variable} holds '{word}', but only " in lines[0], done.stderr
@@ -163,7 +168,7 @@ def test_make_function_in_a_variable_is_not_run(tmp_path, say):
     marker = tmp_path / "expanded"
     for variable in ("CORNERS", "BUILD", "JOBS"):
         done = subprocess.run(["make", "-n", "all", f"{variable}=$(shell touch {marker})"], capture_output=True,
-                              text=True, timeout=60)
+                              text=True, timeout=60, env=ALONE)
         assert done.returncode == 2 and f"*** {variable} holds '$(shell" in done.stderr, done.stderr
         assert not marker.exists()
         say(f"{variable} holding $(shell touch ...): stopped, nothing written")
@@ -171,7 +176,7 @@ def test_make_function_in_a_variable_is_not_run(tmp_path, say):
 
 def test_bad_variable_from_the_environment(say):
     done = subprocess.run(["make", "-n", "all"], capture_output=True, text=True, timeout=60,
-                          env=dict(os.environ, CELLS="clkbuf_8;rm"))
+                          env=dict(ALONE, CELLS="clkbuf_8;rm"))
     assert done.returncode == 2 and "*** CELLS holds 'clkbuf_8;rm', but only names" in done.stderr, done.stderr
     say(f"CELLS from the environment: {done.stderr.strip()}")
 
