@@ -162,6 +162,17 @@ def command_kpex_report(args):
     report.kpex_report(args.corners, args.cells or cell_names(role=INTERFACE), build=args.build, out=args.reports)
 
 
+def command_layers(args):
+    from . import layers
+
+    kit = kits.open_kit(args.kit)
+    found = layers.corner_layers(kit, args.corner)
+    for value in found.values():
+        _log(f"{value.layer} {value.quantity} {value.value:.6g} {value.unit} (line {value.source.line})")
+    out = layers.write_report(found, Path(args.reports) / f"layers-{args.corner}.md")
+    _log(f"wrote {out}")
+
+
 def command_signoff_report(args):
     from . import report
 
@@ -278,6 +289,11 @@ def build_parser():
     peer_report.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"], help="corners (default tt ss ff)")
     peer_report.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     peer_report.set_defaults(run=command_kpex_report)
+
+    layer_data = command("layers", "read the wire and via values of the kit's tech at a corner into layers-CORNER.md")
+    layer_data.add_argument("corner", help=CORNER_HELP)
+    layer_data.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
+    layer_data.set_defaults(run=command_layers)
 
     signoff = command("signoff-report", "record the whole library's sign-off in signoff-full.md")
     signoff.add_argument("log", help="what signoff run signoff/pincap.toml printed")
