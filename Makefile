@@ -25,6 +25,8 @@ HELD ?=
 CORNERS ?= tt ss ff
 # The kit-median check runs its own decks on every interface and mapping cell at every corner.
 CHECK_CORNERS ?= tt ss ff
+# Boundary nets of nets/ to check; empty checks every one. Each corner leaves out a net whose load cell its library lacks.
+NETS ?=
 
 # Check the variables that the recipes pass to the shell unquoted, before any step or $(shell) runs
 comma := ,
@@ -40,7 +42,7 @@ given = $(if $(filter file default,$(origin $(1))),$($(1)),$(value $(1)))
 check_words = $(foreach word,$(call given,$(1)),$(if $(call without,$(word),$(2)),$(error $(1) holds '$(word)', but only $(3) may be given)))
 # Stop on a variable that is not one word
 check_one = $(if $(filter 1,$(words $(call given,$(1)))),,$(error $(1) holds '$(call given,$(1))', but only one $(2) may be given))
-$(foreach variable,CELLS HELD CORNERS CHECK_CORNERS KPEX_CELLS PEERS,\
+$(foreach variable,CELLS HELD CORNERS CHECK_CORNERS NETS KPEX_CELLS PEERS,\
   $(call check_words,$(variable),$(NAME_CHARACTERS),names of letters$(comma) digits and underscores))
 $(foreach variable,BUILD REPORTS PUBLISH,\
   $(call check_one,$(variable),path)\
@@ -58,7 +60,7 @@ KPEX_CELLS ?= clkbuf_8 mux2i_1 ebufn_2 a2bb2o_4 fa_1 sdfxtp_1
 # Peers that make runs after the build; make ci leaves them out.
 PEERS ?= kpex
 
-.PHONY: all venv netlists characterise lib checks method kit-median map miller report samples publish publish-reports test ci signoff clean
+.PHONY: all venv netlists characterise lib checks method kit-median map miller nets report samples publish publish-reports test ci signoff clean
 .PHONY: kpex-venv kpex-netlists kpex-checks kpex
 
 all: lib checks report $(PEERS)
@@ -132,7 +134,15 @@ miller: lib
 	  $(RUN) check miller $$corner $(CELLS) $(HELD) --reports $(REPORTS) || exit 1; \
 	done
 
-checks: method kit-median map miller
+# Tabulate each corner's layer data, then check its boundary nets against ngspice on the full RC trees.
+nets: lib
+	@for corner in $(CORNERS); do \
+	  echo "== layer data and boundary nets at $$corner"; \
+	  $(RUN) layers $$corner --reports $(REPORTS) || exit 1; \
+	  $(RUN) check nets $$corner $(NETS) --reports $(REPORTS) || exit 1; \
+	done
+
+checks: method kit-median map miller nets
 
 report: lib
 	@echo "== reports"
@@ -164,6 +174,7 @@ samples: lib
 # Reports of make, which publish copies. The kit-median reports cover the corners of both gates.
 PUBLISHED = extraction.md $(foreach corner,$(CORNERS),unseen-$(corner).md pins-$(corner).md split-$(corner).md split-$(corner).png) \
   $(foreach corner,$(CORNERS),method-$(corner).md map-$(corner).md miller-$(corner).md miller-$(corner).png) \
+  $(foreach corner,$(CORNERS),layers-$(corner).md nets-$(corner).md nets-$(corner).png) \
   $(foreach corner,$(sort $(CORNERS) $(CHECK_CORNERS)),kit-median-$(corner).md kit-error-$(corner).png) \
   $(if $(filter kpex,$(PEERS)),kpex.md)
 
@@ -194,7 +205,8 @@ SAMPLE = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open(
 ci: venv
 	@echo "== CI sample from a cold cache"
 	rm -rf $(BUILD)/cache
-	$(MAKE) all PEERS= CELLS="$(call SAMPLE,cells)" HELD= CORNERS="$(call SAMPLE,corners)" REPORTS=$(BUILD)/ci/reports
+	$(MAKE) all PEERS= CELLS="$(call SAMPLE,cells)" HELD= CORNERS="$(call SAMPLE,corners)" NETS="$(call SAMPLE,nets)" \
+	  REPORTS=$(BUILD)/ci/reports
 
 # Sign off the whole library and record the verdict; the report fails on anything but PASS or OPEN.
 signoff: venv

@@ -42,7 +42,7 @@ Review of the plan
      - Layer data read in the wrong unit passes every boundary-net check, and settled rise equal to settled fall holds whatever the scale.
      - medium
      - Hand checks. An ideal 10 fF capacitor through the same decks, and a gate-capacitance hand check of one pin. One net's R and C from the tech lines.
-     - ``pincap check method tt`` (``reports/method-tt.md``), ``test_hand.py::test_ideal_capacitor_reads_10ff``, ``test_edge_charge_formula``, ``test_card_hand_value``. The net R and C hand check comes with step 6.
+     - ``pincap check method tt`` (``reports/method-tt.md``), ``test_hand.py::test_ideal_capacitor_reads_10ff``, ``test_edge_charge_formula``, ``test_card_hand_value``. ``test_nets_hand.py::test_net_totals_match_the_cited_tech_lines`` recomputes the wire R and C of the net ``data`` from the cited tech lines with their units at tt, ss and ff (344.9714 ohm and 26.8488 fF at tt, equal to the tree's), and ``test_metal1_read_in_milliohm_fails`` reads met1 as 125 ohm per square, which gives 44943.2 ohm against 344.9714 ohm by hand and fails. ``test_layers.py::test_kit_source_lines`` checks that each value's cited line holds the number it reports.
    * - R5
      - A CI sample with some cells at one corner fails signoff's liberty check at the others, and a library short of one pin disagrees with the other views.
      - high
@@ -52,7 +52,7 @@ Review of the plan
      - The pi model's SPEF puts the far capacitor first, and a net with no resistance divides by zero.
      - medium
      - Write near, R, far, and a lumped capacitor where y2 = y3 = 0.
-     - Not built yet. Step 6 (boundary nets).
+     - ``iris_pincap.rc.pi_model`` gives C_near (driver side), R and C_far, and a lumped capacitor y1 for a net with no resistance (``test_rc.py::test_lumped``, ``test_tiny_resistance``). ``test_rc.py::test_uniform_line`` holds C_far = 5C/6, C_near = C/6 and R = 12R/25 on a uniform line, and ``test_two_branches`` a two-branch tree worked by hand. ``pincap check nets`` compares the pi model's effective capacitance with ngspice on the full tree at three drivers (on ``clock_long``, the 1 mm met1 line, 39.19 fF against 39.09 fF at 100 ohm at tt in ``test_nets.py::test_check_on_the_sample_library``), and ``test_rc.py::test_two_poles`` shows that near and far swapped move the figure by 1.5 to 38 %. The SPEF order and the R_NET through OpenSTA come with the SPEF (step 6, second half).
    * - R7
      - A SPEF cut after one net's ``*END`` reads silently in OpenSTA.
      - medium
@@ -163,6 +163,16 @@ Review of the plan
      - medium
      - The swap is planted in the window whose written rise and fall differ most, measured first. ``reports/pins-CORNER.md`` lists each pin's written figure whose rise and fall differ most, the receiver tables included.
      - The ``rise_fall_swapped`` fault of ``signoff/ci.toml``, caught by ``pincap check unseen clkbuf_8 tt --pin A``, and ``test_report.py::test_receiver_tables_in_the_differences`` (C1 0.71 fF apart by edge, C2 0.09 fF, in both orders).
+   * - R30
+     - A ``*D_NET`` whose sink ``*CAP`` entries hold the pins' written capacitance counts it twice, because OpenSTA adds the Liberty pin capacitance to every load of a detailed net.
+     - high
+     - The tree, its moments and the pi model keep the pin capacitance. The ``*D_NET`` carries the wire capacitance only.
+     - ``pincap check nets`` loads each sink with its pin's written capacitance and reports wire, pin and total C apart (``test_nets.py::test_segment_sections_and_pin``). The SPEF's part comes with the SPEF (step 6, second half).
+   * - R32
+     - CI runs every net of ``nets/``, but the three-sink net feeds fa_1, a2bb2o_4 and sdfxtp_1, which the CI sample's library lacks, so the net fails on a missing load pin.
+     - high
+     - Each corner's net set is built from the cells that its library holds. ``ci/sample.toml`` names the CI nets, every sink in the sample. A net whose load cell is missing is left out and listed by name. The extracted net stays in ``signoff/pending``.
+     - ``test_nets.py::test_corner_without_a_sink_cell_leaves_its_net_out`` (mux2i_1 cut from the tt sample leaves out ``sel``, and ``data`` is left out for fa_1, a2bb2o_4 and sdfxtp_1, both listed in the report), ``test_ci_nets_have_every_sink_in_the_sample``, ``test_net_set_keeps_nets_by_cell_in_both_orders``. The SPEF and boundary design per corner come with the SPEF (step 6, second half).
 
 Bad input touched here
 ~~~~~~~~~~~~~~~~~~~~~~

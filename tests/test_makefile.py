@@ -19,9 +19,10 @@ SEPARATORS = {";", "||", "&&", "|", "&", "(", ")"}
 CORNERS = ["tt", "ss", "ff"]
 # Reports of make with its default variables, which make publish copies.
 PUBLISHED = sorted(
-    [f"{kind}-{corner}.md" for kind in ("unseen", "pins", "split", "method", "map", "kit-median", "miller")
+    [f"{kind}-{corner}.md" for kind in ("unseen", "pins", "split", "method", "map", "kit-median", "miller", "layers",
+                                        "nets")
      for corner in CORNERS]
-    + [f"{kind}-{corner}.png" for kind in ("split", "kit-error", "miller") for corner in CORNERS]
+    + [f"{kind}-{corner}.png" for kind in ("split", "kit-error", "miller", "nets") for corner in CORNERS]
     + ["kpex.md", "extraction.md"]
 )
 
@@ -141,6 +142,7 @@ BAD_VARIABLES = [
     ("CORNERS", "tt`id`", "tt`id`"),
     ("CORNERS", "tt$x", "tt$x"),
     ("CHECK_CORNERS", "tt ss|", "ss|"),
+    ("NETS", "sel clock;x", "clock;x"),
     ("KPEX_CELLS", "fa_1'", "fa_1'"),
     ("PEERS", "kpex&", "kpex&"),
     ("JOBS", "4x", "4x"),
@@ -183,6 +185,8 @@ def test_bad_variable_from_the_environment(say):
 
 def test_good_variables_pass(tmp_path, say):
     build = f"{tmp_path}/b-1.x+y"
-    code, output = make("-n", "all", "CELLS=clkbuf_8 inv_1", "HELD=", "CORNERS=tt", "JOBS=3", f"BUILD={build}", "PEERS=")
+    code, output = make("-n", "all", "CELLS=clkbuf_8 inv_1", "HELD=", "CORNERS=tt", "JOBS=3", f"BUILD={build}", "PEERS=",
+                        "NETS=sel clock")
     assert f"pincap --build {build} -j 3 extract" in output and "for cell in clkbuf_8 inv_1 ; do" in output
+    assert "check nets $corner sel clock" in output
     say("names, a count and a path of the allowed characters pass")

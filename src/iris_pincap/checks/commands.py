@@ -80,6 +80,14 @@ def _map(args):
                 reports=args.reports)
 
 
+def _nets(args):
+    from . import nets
+
+    kit = kits.open_kit(args.kit)
+    corner = kits.corner(args.corner)
+    nets.run(kit, corner, args.nets, build=args.build, jobs=args.jobs, reports=args.reports)
+
+
 def add(commands, common):
     """Add the check subcommands, each taking the global options of common."""
     check = commands.add_parser("check", help="run one of the project's own checks", parents=[common])
@@ -137,4 +145,10 @@ def add(commands, common):
     mapped.add_argument("--top", default="small", help="top module of the design (default small)")
     mapped.add_argument("--reports", default="reports", help="folder of the reports (default reports)")
     mapped.set_defaults(run=_map)
+    boundary = kind("nets", "boundary nets: Elmore delays and the pi model's effective capacitance against ngspice "
+                            "on the full RC tree")
+    boundary.add_argument("corner", help=CORNER_HELP)
+    boundary.add_argument("nets", nargs="*", help="nets of nets/ by name (default every net)")
+    boundary.add_argument("--reports", default="reports", help="folder of the report and plot (default reports)")
+    boundary.set_defaults(run=_nets)
     return kinds

@@ -1,0 +1,29 @@
+# Test net unknown_via: a via stack through a via the tech lacks
+name = "unknown_via"
+root = "pin"
+sections = 4
+ramp_ns = 0.05
+
+[drivers]
+strong = 100.0
+typical = 1000.0
+weak = 4000.0
+
+[[segments]]
+from = "pin"
+to = "a"
+layer = "met1"
+width_um = 0.14
+length_um = 10.0
+
+[[vias]]
+from = "a"
+to = "b"
+layers = ["via1", "via7"]
+cuts = 1
+
+[[loads]]
+node = "b"
+instance = "u_mux"
+cell = "mux2i_1"
+pin = "S"

@@ -294,6 +294,8 @@ report goes to `reports/`, the committed reports.
 | `.venv/bin/pincap check kit-median ...` | `kit-median-CORNER.md` and `kit-error-CORNER.png`, comparison with the kit's Liberty |
 | `.venv/bin/pincap check map CORNER` | `map-CORNER.md` and `build/checks/map/CORNER.json`, the mapping check of the corner's library |
 | `.venv/bin/pincap check miller CORNER [CELL...]` | `miller-CORNER.md` and `miller-CORNER.png`, the Miller part of every arc and the Miller check |
+| `.venv/bin/pincap layers CORNER` | `layers-CORNER.md`, the wire and via values of the kit's Magic tech at the corner, each with its line |
+| `.venv/bin/pincap check nets CORNER [NET...]` | `nets-CORNER.md`, `nets-CORNER.png` and `build/checks/nets/CORNER.json`, the boundary nets against ngspice |
 | `.venv/bin/pincap report CORNER` | `unseen-CORNER.md`, `pins-CORNER.md`, `split-CORNER.md` and its plot |
 | `.venv/bin/pincap signoff-report LOG --status N` | `signoff-full.md`, from what `signoff run signoff/pincap.toml` printed |
 
