@@ -249,3 +249,25 @@ def test_pi_model_on_a_sharp_ramp_and_strong_driver(kit, tmp_path):
     print(f"pi model {own:.4f} fF against {direct:.4f} fF on the full tree, error {error:+.4f} fF, "
           f"bound {allowed:.4f} fF")
     assert passed
+
+
+def test_report_names_the_worst_figures_in_both_orders(tmp_path):
+    # Give net far the larger Elmore and Ceff errors
+    nets = {"near": judged(10.02, 10.0, 10.2, 10.0), "far": judged(10.08, 10.0, 9.6, 10.0)}
+    records = []
+    for net, items in nets.items():
+        for item in items:
+            item["net"] = net
+        records.append({"net": net, "description": "", "loads": [], "nodes": 2, "resistance_ohm": 1.0,
+                        "wire_ff": 1.0, "pin_ff": 1.0, "capacitance_ff": 2.0, "y1_ff": 2.0, "y2_ff_ps": -1.0,
+                        "y3_ff_ps2": 1.0, "pi": {"near_ff": 1.0, "resistance_ohm": 1.0, "far_ff": 1.0},
+                        "ramp_ns": 0.05, "items": items})
+    result = {"corner": "tt", "bounds": {"elmore_rel": 0.01, "ceff_rel": 0.05, "ceff_abs_ff": 0.1}, "nets": records,
+              "left_out": [], "library": "lib", "layers": {"tech": "tech", "variant": ""}}
+    for order in (["near", "far"], ["far", "near"]):
+        items = nets[order[0]] + nets[order[1]]
+        text = check.write_report(result, items, tmp_path / f"nets-{order[0]}.md").read_text()
+        summary = [line for line in text.splitlines() if line.startswith(("| Elmore |", "| Ceff |"))]
+        print(order, summary)
+        assert "| far | u:A |" in summary[0] and "+0.8000 %" in summary[0]
+        assert "| far | strong |" in summary[1] and "-0.4000 fF" in summary[1]

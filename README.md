@@ -473,6 +473,7 @@ The limits are the specification's, in `spec/accuracy.toml` and
 | Miller | the Miller part of every arc of mux2i_1 A0 with S = 0, and the largest Miller part of the corner, as `fit` writes them in the model, against a direct free run less a direct held-output run at the reference point, rendered by `checks/miller.py` | 5 % or 0.1 fF |
 | gate capacitance | device part of clkbuf_8 A against Cox W L plus overlap from the model card, with W and L read from the kit's SPICE netlist, at each corner | factor 1.5 |
 | mapping | Yosys maps `tests/cases/map/small.v` with each written library and proves it against its RTL with the written functions and the kit's. OpenSTA's `report_net` loads on one net against the written figures, and the chip area against the library's areas | no error or unexpected warning, every output proven, 6-digit rounding |
+| boundary nets | each net's Elmore delays from its moments, and its pi model's effective capacitance at three drivers, against ngspice on the full RC tree, at each corner (section "Boundary nets") | 1 %, and 5 % or 0.1 fF |
 | sign-off | `signoff run`: logic, Liberty, capacitance by charge over swing | the locked limits |
 
 The device netlist itself is checked twice, by the extraction check and by the hand
@@ -655,6 +656,19 @@ The kit's SPICE has no wiring. At tt fa_1 CIN reads 4.87 fF rise on the full net
 and 2.59 fF on the plain one, against the kit's 4.58 fF, so the plain figure is 44 %
 under the kit. The specification's 25 % for plain netlists holds as a median only.
 
+The pi model of a long resistive net misses the full tree with a sharp ramp and a
+strong driver, because it matches only the first three moments of the net's
+admittance. On `clock_long`, the 1 mm met1 line, with a 20 ps ramp through 100 ohm at
+ss, the pi model reads 28.97 fF against 26.82 fF on the full tree in ngspice, 8.0 %
+over the 5 % bound (`tests/test_nets.py::test_pi_model_on_a_sharp_ramp_and_strong_driver`,
+a listed miss). The net files give a 50 ps ramp, where the same case reads 0.9 % over.
+Use the detailed tree, not the pi model, where a strong driver meets a long line.
+
+The boundary nets model each wire over the substrate. Coupling to other nets, the
+segment ends, the via landings and the vias' own capacitance are left out, and the
+extracted net of a routed design is not built yet (`iris:boundary_nets` in
+`signoff/pending`).
+
 ## Bad input
 
 Bad input stops the command with one line on stderr that names the file, cell or deck,
@@ -698,6 +712,12 @@ ngspice on PATH run `pincap` itself.
 | `check map` with a library ABC can't map with, such as inv_1 alone | 1 | `Yosys mapping with FILE failed with exit 1: ABC: Error: Current library is not available.; ... The library holds 1 combinational cell class: sky130_fd_sc_hd__inv_1` |
 | `check map` with a garbled library, such as `area : 3.75#36;` | 1 | `FILE: cell sky130_fd_sc_hd__inv_1 area reads '3.75#36', not a finite number` |
 | `check map` with a design that needs a cell the library lacks, such as a flop | 1 | `the design mapped with FILE holds cells the library lacks: 1 $_DFF_P_` |
+| `layers` at a corner that has no variant, such as `layers xx` | 2 | `unknown corner 'xx' for layer data; known: tt, ss, ff` |
+| a tech file whose extract style lacks a value, or holds a garbled one | 2 | the tech file and line, such as `FILE:4879: style ngspice variant (hi) has no defaultareacap for met1` |
+| a net file with a loop, a floating node, an unknown layer or a width or length of zero or less | 2 | `net loop: resistor segment 3 section 4 (loop_s3_3 to pin) joins nodes that are already connected, which closes a loop` |
+| a net load on a pin that the library lacks | 2 | `net missing_pin load 1: the library has no input pin Q on sky130_fd_sc_hd__mux2i_1` |
+| `check nets` before `merge` | 1 | `library FILE is missing; run pincap merge first` |
+| `check nets` where the pi model misses the full tree | 1 | `1 boundary-net figures at tt miss their bounds; first: net sel at tt, driver weak (4000 ohm): Ceff ...` |
 | `check map` with a wrong `function`, such as mux2i_1 with its select inverted | 1 | `equivalence with the kit library failed with exit 1: ERROR: Found 1 unproven $equiv cells ...` |
 
 A deck that fails is not cached. The runner keeps its deck and log under
