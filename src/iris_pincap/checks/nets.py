@@ -362,14 +362,16 @@ def plot(result, path):
     figure, axes = plt.subplots(1, len(records), figsize=(3.2 * len(records), 3.4), squeeze=False)
     for axis, record in zip(axes[0], records, strict=True):
         items = [item for item in record["items"] if item["kind"] == "ceff"]
-        ohms = [item["ohms"] for item in items]
-        axis.plot(ohms, [item["value_ff"] for item in items], "o-", label="pi model")
-        axis.plot(ohms, [item["direct_ff"] for item in items], "s--", label="full tree (ngspice)")
-        axis.set_xscale("log")
+        places = list(range(len(items)))
+        # Draw the pi model and the full tree side by side at each driver
+        axis.bar([place - 0.2 for place in places], [item["value_ff"] for item in items], 0.4, label="pi model")
+        axis.bar([place + 0.2 for place in places], [item["direct_ff"] for item in items], 0.4,
+                 label="full tree (ngspice)")
+        axis.axhline(record["capacitance_ff"], color="grey", linestyle="--", linewidth=0.8, label="total C (y1)")
+        axis.set_xticks(places, [f"{item['driver']}\n{item['ohms']:g} ohm" for item in items], fontsize=7)
         axis.set_title(record["net"], fontsize=9)
-        axis.set_xlabel("driver resistance (ohm)")
         axis.set_ylabel("Ceff (fF)")
-        axis.grid(True, alpha=0.3)
+        axis.grid(True, axis="y", alpha=0.3)
     axes[0][0].legend(fontsize=7)
     figure.suptitle(f"Effective capacitance at {result['corner']}", fontsize=10)
     figure.tight_layout()
