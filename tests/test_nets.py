@@ -232,7 +232,7 @@ def test_nodes_that_differ_by_case_fail(tmp_path):
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with a 20 ps ramp the pi model of clock_long at ss reads 28.97 fF "
                                        "at the strong driver against 26.82 fF on the full tree in ngspice, +8.0 %, past "
-                                       "the 5 % bound. The nets' files give 50 ps, where it reads +0.9 %")
+                                       "the 5 % bound. The nets' files give 50 ps, where it reads +1.0 %")
 def test_pi_model_on_a_sharp_ramp_and_strong_driver(kit, tmp_path):
     corner = kits.corner("ss")
     net = read_net(ROOT / "nets" / "clock_long.toml")

@@ -458,6 +458,98 @@ The mapping cells are compared with the kit's Liberty in a table of their own in
 | ss | 5.03 % | 13.05 % | inv_1 A fall, +9.10 % |
 | ff | 6.95 % | 9.76 % | nand2_1 A fall, +11.71 % |
 
+## Boundary nets
+
+A boundary net runs from a pin of the macro to the interface cells that it feeds. The
+integrator's timing of that pin depends on the net's model as much as on the pin
+capacitance of the library. Each net of `nets/` is a tree of wire segments and via
+stacks from the macro pin (the root) to named loads, each load an input pin of an
+interface cell. `pincap check nets CORNER` builds the RC tree of each net at the
+corner, works out its moments, pi model and Elmore delays, and checks them against
+ngspice on the full tree.
+
+| net | what it is | loads |
+|---|---|---|
+| `sel` | a 50 um met1 net with an mcon down to the pin | u_mux mux2i_1 S |
+| `enable` | a 120 um met2 trunk that branches, 40 and 65 um, to two bits, each through a via1 and mcon stack of two cuts | u_out0 and u_out1 ebufn_2 TE_B |
+| `clock` | a 300 um met3 spine, 0.3 um wide, with a via2, via1 and mcon stack of two cuts | u_clock clkbuf_8 A |
+| `clock_long` | a 1 mm met1 line, 0.14 um wide, with no via (the line of design review finding R6) | u_clock clkbuf_8 A |
+| `data` | a met2 trunk of 150, 60 and 80 um with two met1 stubs | u_adder fa_1 A, u_logic a2bb2o_4 A1_N, u_flop sdfxtp_1 D |
+
+### Layer data
+
+`pincap layers CORNER` reads the sheet resistance (`resist`), the area and perimeter
+capacitance to substrate (`defaultareacap`, `defaultperimeter`) of li1 and met1 to
+met5, and the resistance of each contact and via (mcon, via1 to via4) from the kit's
+Magic tech file, extract style `ngspice`. It writes `layers-CORNER.md`, with every
+value, its unit in the tech, the converted value and its line.
+
+| corner | variant of the style | met1 sheet | met1 area | met1 perimeter | mcon |
+|---|---|---|---|---|---|
+| tt | nominal | 0.125 ohm/sq | 25.78 aF/um^2 | 40.57 aF/um | 9.3 ohm |
+| ss | `hrhc`, high R and high C | 0.145 ohm/sq | 35.7 aF/um^2 | 49.59 aF/um | 23 ohm |
+| ff | `lrlc`, low R and low C | 0.105 ohm/sq | 20.2 aF/um^2 | 34.41 aF/um | 1.6 ohm |
+
+A slow corner's nets are therefore slow too. The tech names its layers through its own
+types and aliases (`allm1` for met1, `m2c` for via1), and the reader resolves them so.
+A layer or variant that the tech lacks, a value that doesn't parse or is negative, two
+rules for one layer, or a style without `units microns` stops the command with the
+file and line.
+
+### Net files
+
+| key | meaning |
+|---|---|
+| `name`, `root` | the net and its root node, the macro pin |
+| `sections` | the count of sections each segment is cut into. Each section has R/N and puts half its C at each end |
+| `ramp_ns` | the 0 to 100 % ramp of the effective capacitance check |
+| `[drivers]` | `strong`, `typical` and `weak` driver resistances in ohm |
+| `[[segments]]` | `from`, `to`, `layer` (li1, met1 to met5), `width_um`, `length_um` |
+| `[[vias]]` | `from`, `to`, `layers` (a stack such as `["via1", "mcon"]`), `cuts`. Each via's cut resistance is divided by the cuts, and the stack adds in series |
+| `[[loads]]` | `node`, `instance`, `cell`, `pin`. The sink is named `instance:pin` |
+
+A segment's capacitance is its area times the area capacitance plus both long sides
+times the perimeter capacitance. The segment ends and via landings are left out, and
+so is the vias' own capacitance. Each load carries the written `capacitance` of its pin
+at the corner, read from the merged library. A net whose load cell the corner's library
+lacks is left out of that corner's set and listed by name in the report (design review
+finding R32), so `make ci` leaves out `data`, whose cells the CI sample lacks. A net
+with a loop, a floating node or load, an unknown layer or via, a width or length of
+zero or less, or a load pin that the library lacks stops the command, naming the net
+and the item.
+
+### Moments, pi model and checks
+
+The tree gives the driving-point admittance moments y1, y2 and y3 at the root in one
+pass, and the pi model of O'Brien and Savarino, C_far = y2^2/y3, R = -y3^2/y2^3 and
+C_near = y1 - C_far, with C_near on the driver side. A net with no resistance is a
+lumped capacitor y1.
+
+| check | compares | bound |
+|---|---|---|
+| Elmore | each sink's Elmore delay from the tree against the area between an ideal step at the root and the sink's response in ngspice, on the full tree. The deck's length is 30 times a bound of the tree's largest time constant, in 2000 steps | `elmore_rel`, 1 % |
+| effective capacitance | the pi model driven through each driver resistance by the net's ramp, worked out by the project's own code, against ngspice on the full tree with the same source. Each is the charge up to the driver output's 50 % crossing over half the swing | `ceff_rel` or `ceff_abs_ff`, 5 % or 0.1 fF |
+| hand check | one net's total R and C, recomputed in `tests/test_nets_hand.py` from the cited tech lines with their units, at every corner. met1 read as 125 ohm per square instead of 0.125 fails it | `hand_net_rel`, 1 % |
+
+A miss stops `pincap check nets` with the net, corner and driver or sink. `make` checks
+every net at tt, ss and ff, and `make ci` the nets that `ci/sample.toml` names.
+
+The eight-cell libraries of tt, ss and ff, built by the steps of `make lib` at commit
+ef5fda2 (the nets code reads them and changes nothing in them), gave these figures with `pincap check nets` at commit
+cd32d5a (`reports/nets-CORNER.md`, `reports/layers-CORNER.md`). Every net is in every
+corner's set, and all 23 figures of each corner are within their bounds.
+
+| corner | clock_long R and C | worst Elmore error | worst Ceff error | nearest its bound |
+|---|---|---|---|---|
+| tt | 892.9 ohm, 84.75 fF wire and 4.25 fF pin | -0.0003 %, data u_flop:D (5.9519 ps) | +0.25 %, clock_long strong (39.19 against 39.09 fF) | clock_long strong, 0.05 of the bound |
+| ss | 1035.7 ohm, 104.18 fF wire and 4.16 fF pin | +0.0003 %, data u_flop:D (7.8121 ps) | +1.00 %, clock_long strong (40.97 against 40.57 fF) | clock_long strong, 0.20 of the bound |
+| ff | 750.0 ohm, 71.65 fF wire and 4.31 fF pin | -0.0002 %, clock u_clock:A (0.6010 ps) | -0.09 %, clock_long typical (54.99 against 55.04 fF) | clock_long typical, 0.02 of the bound |
+
+The Elmore delays agree to a few parts in a million because the moments and the step
+deck describe the same tree. The check guards the moments' code and the step deck, not
+the tree itself, whose total R and C the hand check recomputes from the tech lines. The
+pi model of clock_long at tt is C_near 15.17 fF, R 453.1 ohm and C_far 73.83 fF.
+
 ## Checks
 
 The limits are the specification's, in `spec/accuracy.toml` and
@@ -661,7 +753,8 @@ strong driver, because it matches only the first three moments of the net's
 admittance. On `clock_long`, the 1 mm met1 line, with a 20 ps ramp through 100 ohm at
 ss, the pi model reads 28.97 fF against 26.82 fF on the full tree in ngspice, 8.0 %
 over the 5 % bound (`tests/test_nets.py::test_pi_model_on_a_sharp_ramp_and_strong_driver`,
-a listed miss). The net files give a 50 ps ramp, where the same case reads 0.9 % over.
+a listed miss). The net files give a 50 ps ramp, where the same case reads 1.0 % over
+(`reports/nets-ss.md`).
 Use the detailed tree, not the pi model, where a strong driver meets a long line.
 
 The boundary nets model each wire over the substrate. Coupling to other nets, the
