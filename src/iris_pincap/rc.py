@@ -68,24 +68,23 @@ class Tree:
     sinks: dict
     order: list
 
+    def _downward(self, weights):
+        """Return each node's sum over the tree of shared path resistance times weight, negated."""
+        # Sum the weight below each node, leaves first.
+        below = dict(weights)
+        for node in reversed(self.order[1:]):
+            below[self.parent[node][0]] += below[node]
+        # Walk down from the root.
+        found = {self.root: 0.0}
+        for node in self.order[1:]:
+            up, ohms = self.parent[node]
+            found[node] = found[up] - ohms * below[node]
+        return found
+
     def voltage_moments(self):
         """Return the first and second moments of each node's voltage for a unit source at the root."""
-        # Sum the capacitance below each node, leaves first.
-        below = dict(self.capacitance)
-        for node in reversed(self.order[1:]):
-            below[self.parent[node][0]] += below[node]
-        first = {self.root: 0.0}
-        for node in self.order[1:]:
-            up, ohms = self.parent[node]
-            first[node] = first[up] - ohms * below[node]
-        # Sum the capacitance times first moment below each node.
-        below = {node: self.capacitance[node] * first[node] for node in self.order}
-        for node in reversed(self.order[1:]):
-            below[self.parent[node][0]] += below[node]
-        second = {self.root: 0.0}
-        for node in self.order[1:]:
-            up, ohms = self.parent[node]
-            second[node] = second[up] - ohms * below[node]
+        first = self._downward(self.capacitance)
+        second = self._downward({node: self.capacitance[node] * first[node] for node in self.order})
         return first, second
 
     def moments(self):
