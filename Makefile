@@ -25,7 +25,7 @@ HELD ?=
 CORNERS ?= tt ss ff
 # The kit-median check runs its own decks on every interface and mapping cell at every corner.
 CHECK_CORNERS ?= tt ss ff
-# Boundary nets of nets/ to check; empty checks every one. Each corner leaves out a net whose load cell its library lacks.
+# Boundary nets of nets/ to check, or every one where empty. Each corner leaves out a net whose load cell its library lacks.
 NETS ?=
 
 # Check the variables that the recipes pass to the shell unquoted, before any step or $(shell) runs
