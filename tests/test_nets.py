@@ -96,6 +96,10 @@ def test_garbled_and_missing_net_files_fail(tmp_path):
     unknown.write_text((CASES / "loop.toml").read_text().replace("sections = 4", "sections = 4\nlenght = 3"))
     with pytest.raises(NetError, match="unknown key lenght"):
         read_net(unknown)
+    stack = tmp_path / "stack.toml"
+    stack.write_text((CASES / "unknown_via.toml").read_text().replace("cuts = 1", "cuts = 1\nholes = 2"))
+    with pytest.raises(NetError, match="via stack 1: unknown key holes"):
+        read_net(stack)
     with pytest.raises(NetError, match="no net file .* holds net nosuch"):
         read_nets(["nosuch"], ROOT / "nets")
 

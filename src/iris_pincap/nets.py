@@ -107,12 +107,12 @@ def _count(where, value, key):
     return value
 
 
-def _items(where, data, key, allowed, required):
+def _items(where, data, key, label, allowed, required):
     items = data.get(key, [])
     if not isinstance(items, list):
         _fail(where, f"{key} is not a list of tables")
     for number, item in enumerate(items, start=1):
-        _keys(f"{where} {key[:-1]} {number}", item, allowed, required)
+        _keys(f"{where} {label} {number}", item, allowed, required)
     return items
 
 
@@ -134,13 +134,13 @@ def read_net(path):
     drivers = {driver: _positive(f"{where} driver {driver}", drivers[driver], "ohms") for driver in DRIVERS}
 
     segments = []
-    for number, item in enumerate(_items(where, data, "segments", SEGMENT_KEYS, SEGMENT_KEYS), start=1):
+    for number, item in enumerate(_items(where, data, "segments", "segment", SEGMENT_KEYS, SEGMENT_KEYS), start=1):
         at = f"{where} segment {number}"
         segments.append(Segment(_name(at, item["from"], "from"), _name(at, item["to"], "to"),
                                 _name(at, item["layer"], "layer"), _positive(at, item["width_um"], "width_um"),
                                 _positive(at, item["length_um"], "length_um")))
     vias = []
-    for number, item in enumerate(_items(where, data, "vias", VIA_KEYS, VIA_KEYS), start=1):
+    for number, item in enumerate(_items(where, data, "vias", "via stack", VIA_KEYS, VIA_KEYS), start=1):
         at = f"{where} via stack {number}"
         layers = item["layers"]
         if not isinstance(layers, list) or not layers:
@@ -148,7 +148,7 @@ def read_net(path):
         vias.append(ViaStack(_name(at, item["from"], "from"), _name(at, item["to"], "to"),
                              tuple(_name(at, layer, "layer") for layer in layers), _count(at, item["cuts"], "cuts")))
     loads = []
-    for number, item in enumerate(_items(where, data, "loads", LOAD_KEYS, LOAD_KEYS), start=1):
+    for number, item in enumerate(_items(where, data, "loads", "load", LOAD_KEYS, LOAD_KEYS), start=1):
         at = f"{where} load {number}"
         loads.append(Load(_name(at, item["node"], "node"), _name(at, item["instance"], "instance"),
                           _name(at, item["cell"], "cell"), _name(at, item["pin"], "pin")))
