@@ -282,6 +282,10 @@ Findings of this project's runs
      - On the kit's 7 slews the receiver window C2 missed its direct runs at the unseen slews. C2 peaks between the kit's slews, where the ramp lasts about as long as the cell's delay. At tt the unseen check missed on clkbuf_8 A (model C2 fall at 1 ns, +5.76 %), a2bb2o_4 A1_N and nand2_1 A (written C2 rise at 0.2 ns, -5.90 % and -5.88 %). At ff it missed on mux2i_1, ebufn_2, fa_1 and a2bb2o_4, worst the written C2 fall of a2bb2o_4 A2_N at 1 ns, -7.07 %. At 10 ps steps the readings at 0.01 ns also sat 2.9 % off a 1 ps run (C1 rise of clkbuf_8 A), as no time step fell on the crossings.
      - The fitting grid puts the geometric mean between each pair of the kit's slews (13 x 7). A scratch run of the three worst cases above, the mean over their arc states at the reference load, read -0.11 %, -0.84 % and +0.14 % against direct runs once that point was added, interpolated in log slew. Each cell's unseen list keeps its four points and adds four more at the centres of the fitting grid's slew intervals that hold them, since the new grid points land within 8 % of the old slews. The driven pin's ramp has a breakpoint at each threshold crossing. Held-output runs keep the readings but not the breakpoints, which made ngspice stop with "Timestep too small" at the end of sdfxtp_1 CLK held points at tt.
      - ``pincap check unseen`` at every corner in ``make`` and ``make ci``, ``test_receiver.py::test_rendered_crossings``, ``test_table.py::test_refined_axis``, ``test_measure.py::test_grid_refines_the_kit_slews``, ``test_held.py::test_held_ramp_has_no_crossing_breakpoints``, ``test_second_run.py::test_receiver1_matches_by_edge``
+   * - P12
+     - Known limits said a pin draws less than C only on sharp nets. At tt clkbuf_8 A's ``receiver_capacitance1_fall`` reads 3.283 to 3.388 fF over every slew, against C 4.248 fF.
+     - The README and ``doc/liberty.md`` say so at every slew.
+     - ``reports/pins-tt.md``
 
 Review of the first slice
 -------------------------

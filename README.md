@@ -714,11 +714,16 @@ end of the window that the window formula gives. In the rows of `make` at commit
 the largest share is 0.225 % at tt, 0.264 % at ss and 0.200 % at ff, against at most
 0.082 % on every other pin. `signoff/pending` holds this as `iris:z_settle`.
 
-At the fastest slews a pin presents less than C while its net moves. At 0.01 ns the
-edge charge of clkbuf_8 A is 16 % (rise) and 19 % (fall) under C at tt, 16 % and 20 %
-at ss, and 15 % and 18 % at ff (`reports/pins-CORNER.md`), so hold analysis on very
-sharp nets sees a slightly heavy load. The edge charge tables give the figure for
-each pin. The receiver tables carry this into CCS-capable timers, but OpenSTA 3.1.0
+A pin draws less than C before its net reaches the delay threshold, at every slew,
+because its gate capacitance changes over the swing. At tt the
+`receiver_capacitance1_fall` table of clkbuf_8 A reads 3.283 to 3.388 fF over the whole
+slew index, against C 4.248 fF (`reports/pins-tt.md`). A timer that uses the scalars
+therefore computes too long a delay into a pin that carries much of its net's load, on
+slow nets as well as sharp ones, and hold analysis is optimistic by that share. At the
+fastest slews the pin draws less still while its net moves. At 0.01 ns the edge charge
+of clkbuf_8 A is 16 % (rise) and 19 % (fall) under C at tt, 16 % and 20 % at ss, and
+15 % and 18 % at ff (`reports/pins-CORNER.md`). The edge charge tables give the figure
+for each pin. The receiver tables carry this into CCS-capable timers, but OpenSTA 3.1.0
 times with the scalars while the library has no CCS driver tables (design review
 finding R20), so the limit stands until driver tables are written.
 

@@ -43,7 +43,7 @@ An arc is a side state in which the edge causes an output event. Where an edge h
 
 The reference point is the 4th point of the slew index and the geometric mean of the first two points of the load index.
 
-The ranges span all side states of the edge, arcs and non-arcs alike. Early paths therefore see the lightest load the pin can present. Each mean lies inside its range.
+The ranges span all side states of the edge, arcs and non-arcs alike. Early paths therefore see the least energy charge of the pin over its side states. The load that a driver's delay sees is lighter still (README, "Known limits"). Each mean lies inside its range.
 
 ## Receiver capacitance
 
